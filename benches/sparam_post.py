@@ -1,0 +1,61 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetal import MeasurementError  # noqa: E402
+from vetal import rf  # noqa: E402
+
+TEST_FREQUENCY = 60e9
+MATCH_BAND = (57e9, 64e9)
+STABILITY_BAND = (1e9, 120e9)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        return Path.cwd()
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is set but empty")
+    return Path(folder)
+
+
+def mode_figures(path):
+    network = rf.read_s2p(path)
+    rf.check_port_order(network, TEST_FREQUENCY)
+    return (
+        rf.gain_db(network, TEST_FREQUENCY),
+        rf.worst_s11_db(network, *MATCH_BAND),
+        rf.least_mu(network, *STABILITY_BAND),
+    )
+
+
+def figures(folder):
+    gain_hg, s11_hg, mu_hg = mode_figures(folder / "hg.s2p")
+    gain_lg, s11_lg, mu_lg = mode_figures(folder / "lg.s2p")
+    return {
+        "gain_hg_db": gain_hg,
+        "gain_lg_db": gain_lg,
+        "gain_step_db": gain_hg - gain_lg,
+        "s11_hg_db": s11_hg,
+        "s11_lg_db": s11_lg,
+        "mu_hg": mu_hg,
+        "mu_lg": mu_lg,
+    }
+
+
+def main():
+    try:
+        results = figures(run_folder())
+    except (MeasurementError, OSError) as error:
+        print(f"sparam_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

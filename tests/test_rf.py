@@ -1,0 +1,331 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+import skrf
+
+from vetal import DataFileError, FrequencyRangeError
+from vetal import rf
+
+GHZ = 1e9
+
+
+def two_port(frequencies, s11=0.0, s21=0.0, s12=0.0, s22=0.0, name="test"):
+    count = len(frequencies)
+    s = np.zeros((count, 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    s[:, 1, 1] = s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=50, name=name)
+
+
+@pytest.fixture(scope="module")
+def pad_file(tmp_path_factory, cases, run_ngspice):
+    folder = run_ngspice((cases / "pad_sparam.sp").read_text(), tmp_path_factory.mktemp("pad_sparam"))
+    return folder / "pad.s2p"
+
+
+@pytest.fixture(scope="module")
+def pad(pad_file):
+    return rf.read_s2p(pad_file)
+
+
+# ngspice wrs2p layout
+
+def test_wrs2p_layout(pad_file):
+    lines = pad_file.read_text().splitlines()
+    options = [line for line in lines if line.startswith("#")]
+    rows = [line.split() for line in lines if line.strip() and line.lstrip()[0] not in "!#"]
+    assert options == ["# Hz S RI R 50"]
+    assert len(rows) == 120
+    assert {len(row) for row in rows} == {9}
+    assert float(rows[59][0]) == 60 * GHZ
+
+
+# matched 6 dB pad
+
+def test_pad_gain(pad):
+    assert rf.gain_db(pad, 60 * GHZ) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_pad_mu(pad):
+    least = rf.least_mu(pad, 1 * GHZ, 120 * GHZ)
+    assert least == pytest.approx(4.0, abs=1e-3)
+    assert rf.is_stable(least)
+
+
+def test_pad_match(pad):
+    assert rf.worst_s11_db(pad, 57 * GHZ, 64 * GHZ) < -100
+
+
+# lossless matched line
+
+def test_typed_lossless_line(cases):
+    line = rf.read_s2p(cases / "lossless_line.s2p")
+    assert np.max(np.abs(rf.stability_mu(line) - 1.0)) < 1e-12
+    least = rf.least_mu(line, 50 * GHZ, 70 * GHZ)
+    assert least == pytest.approx(1.0, abs=1e-12)
+    assert not rf.is_stable(least)
+    assert rf.gain_db(line, 60 * GHZ) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_scikit_rf_lossless_line():
+    frequency = skrf.Frequency(1, 120, 120, unit="ghz")
+    line = skrf.media.DefinedGammaZ0(frequency, z0=50).line(135, unit="deg", name="line")
+    least = rf.least_mu(line, 1 * GHZ, 120 * GHZ)
+    assert least == pytest.approx(1.0, abs=1e-12)
+    assert not rf.is_stable(least)
+
+
+def test_stability_threshold():
+    assert not rf.is_stable(1.0)
+    assert not rf.is_stable(1.0 + 5e-10)
+    assert rf.is_stable(1.0 + 1e-8)
+    assert not rf.is_stable(0.9)
+    assert not rf.is_stable(float("nan"))
+
+
+# known answers
+
+def test_gain_is_twenty_log():
+    network = two_port([50 * GHZ, 70 * GHZ], s21=4.0, s12=0.05)
+    assert rf.gain_db(network, 60 * GHZ) == pytest.approx(12.0412, abs=1e-4)
+
+
+def test_gain_interpolates_magnitude():
+    network = two_port([50 * GHZ, 70 * GHZ], s21=np.array([1.0, -3.0j]))
+    assert rf.gain_db(network, 60 * GHZ) == pytest.approx(20 * math.log10(2.0), abs=1e-12)
+
+
+def test_s11_is_negative_twenty_log():
+    network = two_port([50 * GHZ, 70 * GHZ], s11=0.1j, s21=2.0)
+    assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_mu_asymmetric_two_port():
+    # delta = -0.25 + 0.1j, so s22 - delta conj(s11) = 0.15 - 0.125j
+    network = two_port([50 * GHZ, 70 * GHZ], s11=0.5j, s21=0.5, s12=0.5, s22=0.2)
+    expected = 0.75 / (math.hypot(0.15, 0.125) + 0.25)
+    assert rf.least_mu(network, 55 * GHZ, 65 * GHZ) == pytest.approx(expected, abs=1e-12)
+    assert expected == pytest.approx(1.68442, abs=1e-5)
+
+    # seen from the other side the same two-port reads mu' instead
+    flipped = network.flipped()
+    expected_flipped = 0.96 / (math.hypot(0.05, 0.48) + 0.25)
+    assert rf.least_mu(flipped, 55 * GHZ, 65 * GHZ) == pytest.approx(expected_flipped, abs=1e-12)
+
+
+# worst over a band
+
+BAND_GRID = [50 * GHZ, 57 * GHZ, 60 * GHZ, 64 * GHZ, 70 * GHZ]
+
+
+@pytest.mark.parametrize(
+    "magnitudes",
+    [
+        [0.9, 0.3, 0.1, 0.2, 0.9],
+        [0.9, 0.2, 0.1, 0.3, 0.9],
+        [0.9, 0.1, 0.3, 0.2, 0.9],
+    ],
+    ids=["low_end", "high_end", "mid_band"],
+)
+def test_worst_s11_over_band(magnitudes):
+    network = two_port(BAND_GRID, s11=np.array(magnitudes) * np.exp(0.7j), s21=3.0)
+    assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
+
+
+def test_worst_s11_interpolates_band_edge():
+    network = two_port([56 * GHZ, 58 * GHZ, 63 * GHZ, 65 * GHZ], s11=np.array([0.5, 0.1, 0.1, 0.1]), s21=3.0)
+    assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
+
+
+MU_GRID = [0.5 * GHZ, 1 * GHZ, 60 * GHZ, 120 * GHZ, 130 * GHZ]
+
+
+@pytest.mark.parametrize(
+    "mu_values",
+    [
+        [0.5, 1.5, 3.0, 2.0, 0.5],
+        [0.5, 2.0, 3.0, 1.5, 0.5],
+        [0.5, 2.0, 1.5, 3.0, 0.5],
+    ],
+    ids=["low_end", "high_end", "mid_band"],
+)
+def test_least_mu_over_band(mu_values):
+    # with s11 = s22 = 0, mu is 1 / |s12 s21|
+    s12 = 1.0 / (2.0 * np.array(mu_values))
+    network = two_port(MU_GRID, s21=2.0, s12=s12)
+    assert rf.least_mu(network, 1 * GHZ, 120 * GHZ) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_undefined_mu_is_an_error():
+    # a lossless reflection with no transmission gives mu = 0 / 0
+    network = two_port([50 * GHZ, 70 * GHZ], s11=1.0, name="open")
+    with pytest.raises(rf.MeasurementError, match="open: mu is undefined"):
+        rf.least_mu(network, 55 * GHZ, 65 * GHZ)
+
+
+# port order
+
+def test_port_order():
+    amplifier = two_port([50 * GHZ, 70 * GHZ], s11=0.1, s21=4.0, s12=0.05, s22=0.2, name="amplifier")
+    rf.check_port_order(amplifier, 60 * GHZ)
+    with pytest.raises(rf.PortOrderError, match="swapped"):
+        rf.check_port_order(amplifier.flipped(), 60 * GHZ)
+
+
+def test_port_order_rejects_equal_transmission(pad):
+    with pytest.raises(rf.PortOrderError, match="swapped"):
+        rf.check_port_order(pad, 60 * GHZ)
+
+
+# bad data
+
+def test_missing_file(tmp_path):
+    with pytest.raises(DataFileError, match="absent.s2p: no such file"):
+        rf.read_s2p(tmp_path / "absent.s2p")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.s2p"
+    path.write_text("\n  \n")
+    with pytest.raises(DataFileError, match="empty.s2p: file is empty"):
+        rf.read_s2p(path)
+
+
+def test_garbled_number(tmp_path, pad_file):
+    lines = pad_file.read_text().splitlines()
+    lines[6] = lines[6].replace("e-01", "x-01", 1)
+    path = tmp_path / "garbled.s2p"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataFileError, match=r"garbled.s2p, line 7: garbled line"):
+        rf.read_s2p(path)
+
+
+def test_short_line(tmp_path, pad_file):
+    lines = pad_file.read_text().splitlines()
+    lines[9] = " ".join(lines[9].split()[:7])
+    path = tmp_path / "short.s2p"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataFileError, match=r"short.s2p, line 10: .*found 7 fields"):
+        rf.read_s2p(path)
+
+
+def test_too_few_points(tmp_path, write_s2p):
+    path = write_s2p(tmp_path / "single.s2p", [60 * GHZ], [[[0, 0.05], [4, 0]]])
+    with pytest.raises(DataFileError, match="single.s2p: too few points"):
+        rf.read_s2p(path)
+
+
+def test_missing_option_line(tmp_path, pad_file):
+    lines = [line for line in pad_file.read_text().splitlines() if not line.startswith("#")]
+    path = tmp_path / "nooption.s2p"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataFileError, match="nooption.s2p, line 5: data before the option line"):
+        rf.read_s2p(path)
+
+
+def test_wrong_reference(tmp_path, pad_file):
+    path = tmp_path / "reference.s2p"
+    path.write_text(pad_file.read_text().replace("R 50", "R 75"))
+    with pytest.raises(DataFileError, match="reference.s2p, line 4: reference impedance is 75 ohm"):
+        rf.read_s2p(path)
+
+
+def test_decreasing_frequency(tmp_path, write_s2p):
+    path = write_s2p(tmp_path / "order.s2p", [60 * GHZ, 50 * GHZ], np.zeros((2, 2, 2)))
+    with pytest.raises(DataFileError, match="order.s2p, line 5: .*does not increase"):
+        rf.read_s2p(path)
+
+
+def test_frequency_outside_data(tmp_path, write_s2p):
+    grid = [58 * GHZ, 60 * GHZ, 70 * GHZ]
+    network = rf.read_s2p(write_s2p(tmp_path / "narrow.s2p", grid, np.full((3, 2, 2), 0.5)))
+    with pytest.raises(FrequencyRangeError, match="narrow.s2p: .*does not include 57 to 64 GHz"):
+        rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ)
+    with pytest.raises(FrequencyRangeError, match="narrow.s2p: .*does not include 1 to 120 GHz"):
+        rf.least_mu(network, 1 * GHZ, 120 * GHZ)
+    with pytest.raises(FrequencyRangeError, match="narrow.s2p: .*does not include 75 GHz"):
+        rf.gain_db(network, 75 * GHZ)
+
+
+# post-processing script
+
+def amplifier_grid():
+    return np.linspace(1, 120, 239) * GHZ
+
+
+def write_amplifier(write_s2p, path, s11, s21, s12):
+    count = len(amplifier_grid())
+    s = np.zeros((count, 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    return write_s2p(path, amplifier_grid(), s)
+
+
+@pytest.fixture
+def mode_files(tmp_path, write_s2p):
+    write_amplifier(write_s2p, tmp_path / "hg.s2p", 0.2j, 6.0 * np.exp(-1j), 0.01)
+    write_amplifier(write_s2p, tmp_path / "lg.s2p", -0.25, 2.0 * np.exp(2j), 0.02)
+    return tmp_path
+
+
+def test_sparam_post(mode_files, run_post, read_figures):
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert list(figures) == [
+        "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "mu_hg", "mu_lg",
+    ]
+
+    # with s22 = 0, mu is (1 - |s11|) / |s12 s21|
+    expected = {
+        "gain_hg_db": 20 * math.log10(6.0),
+        "gain_lg_db": 20 * math.log10(2.0),
+        "gain_step_db": 20 * math.log10(3.0),
+        "s11_hg_db": 20 * math.log10(0.2),
+        "s11_lg_db": 20 * math.log10(0.25),
+        "mu_hg": 0.8 / 0.06,
+        "mu_lg": 0.75 / 0.04,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_sparam_post_uses_working_folder(mode_files, root):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run(
+        [sys.executable, str(root / "benches" / "sparam_post.py")],
+        cwd=mode_files, env=environment, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("gain_hg_db = ")
+
+
+def test_sparam_post_swapped_ports(mode_files, run_post):
+    network = rf.read_s2p(mode_files / "lg.s2p")
+    network.flipped().write_touchstone(str(mode_files / "lg"))
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "lg.s2p" in result.stderr and "swapped" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled"])
+def test_sparam_post_bad_file(mode_files, run_post, damage):
+    path = mode_files / "hg.s2p"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    else:
+        path.write_text(path.read_text().replace("e+10", "e+1O", 1))
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "hg.s2p" in result.stderr
+    assert result.stdout == ""

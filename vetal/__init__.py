@@ -1,0 +1,10 @@
+class MeasurementError(ValueError):
+    pass
+
+
+class DataFileError(MeasurementError):
+    pass
+
+
+class FrequencyRangeError(MeasurementError):
+    pass
