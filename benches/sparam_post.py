@@ -5,11 +5,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetal import MeasurementError  # noqa: E402
-from vetal import rf  # noqa: E402
+from vetal import rf, ringing  # noqa: E402
 
 TEST_FREQUENCY = 60e9
 MATCH_BAND = (57e9, 64e9)
 STABILITY_BAND = (1e9, 120e9)
+
+# kick at 50 ps; first swing, then the last 0.5 ns of the 2 ns run
+EARLY_WINDOW = (50e-12, 600e-12)
+LATE_WINDOW = (1.5e-9, 2e-9)
 
 
 def run_folder():
@@ -31,18 +35,36 @@ def mode_figures(path):
     )
 
 
+def kick_decay(path):
+    time, waves = ringing.read_waveforms(path)
+    return ringing.ring_decay(time, waves, EARLY_WINDOW, LATE_WINDOW)
+
+
 def figures(folder):
     gain_hg, s11_hg, mu_hg = mode_figures(folder / "hg.s2p")
     gain_lg, s11_lg, mu_lg = mode_figures(folder / "lg.s2p")
-    return {
+    decay_hg = kick_decay(folder / "kick_hg.txt")
+    decay_lg = kick_decay(folder / "kick_lg.txt")
+    results = {
         "gain_hg_db": gain_hg,
         "gain_lg_db": gain_lg,
         "gain_step_db": gain_hg - gain_lg,
         "s11_hg_db": s11_hg,
         "s11_lg_db": s11_lg,
-        "mu_hg": mu_hg,
-        "mu_lg": mu_lg,
+        "ring_decay_hg": decay_hg,
+        "ring_decay_lg": decay_lg,
     }
+
+    # mu proves stability only when the amplifier has no growing mode of its own
+    if ringing.has_settled(decay_hg):
+        results["mu_hg"] = mu_hg
+    else:
+        print("sparam_post: mu_hg voided, the kick response did not decay", file=sys.stderr)
+    if ringing.has_settled(decay_lg):
+        results["mu_lg"] = mu_lg
+    else:
+        print("sparam_post: mu_lg voided, the kick response did not decay", file=sys.stderr)
+    return results
 
 
 def main():

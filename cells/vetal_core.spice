@@ -1,4 +1,34 @@
+* amplifier core: three stages, bias, switch and coupling capacitors, coils off-core
+.include vetal_stage1.spice
 .include vetal_stage.spice
-.subckt vetal_core c b vss
-xs c b vss vetal_stage
+.include vetal_bias.spice
+.include vetal_switch.spice
+
+.subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
+xbias iref ref1 ref23 vdd vss vetal_bias
+
+* input dc block, 62 fF, part of the series resonance with Lb
+xcin rfin xin cap_cmim w=6.38u l=6.38u
+xstage1 c1 b1 e1 ref1 vss vetal_stage1
+
+* interstage coupling, 121 and 103 fF, large against the base capacitances
+xc12 c1 b2 cap_cmim w=8.93u l=8.93u
+xstage2 c2 b2 ref23 vss vetal_stage nx=2 rbl=2.62u
+xc23 c2 b3 cap_cmim w=8.23u l=8.23u
+xstage3 c3 b3 ref23 vss vetal_stage nx=2 rbl=2.62u
+
+* series arm of the output L-section, 20 fF
+xcout c3 rfout cap_cmim w=3.60u l=3.60u
+xswitch c3 mode vss vetal_switch
+
+* 150 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
+xrout rfout vss vss rppd w=2u l=0.88u
+
+* estimated wire loads until the core is drawn
+xwb1 b1 vss cparasitic c=10f
+xwc1 c1 vss cparasitic c=10f
+xwb2 b2 vss cparasitic c=10f
+xwc2 c2 vss cparasitic c=10f
+xwb3 b3 vss cparasitic c=10f
+xwc3 c3 vss cparasitic c=10f
 .ends vetal_core

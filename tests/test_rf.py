@@ -268,10 +268,21 @@ def write_amplifier(write_s2p, path, s11, s21, s12):
     return write_s2p(path, amplifier_grid(), s)
 
 
+def write_kick(path, rate):
+    # 60 GHz ring from 50 ps, envelope exp(rate t), on a 1.1 V operating point
+    time = np.arange(0, 2e-9 + 1e-13, 0.2e-12)
+    ring = np.where(time > 50e-12, np.exp(rate * (time - 50e-12)) * np.sin(2 * np.pi * 60e9 * (time - 50e-12)), 0)
+    columns = np.column_stack([time, 1.1 + 0.01 * ring, 0.02 * ring])
+    np.savetxt(path, columns)
+    return path
+
+
 @pytest.fixture
 def mode_files(tmp_path, write_s2p):
     write_amplifier(write_s2p, tmp_path / "hg.s2p", 0.2j, 6.0 * np.exp(-1j), 0.01)
     write_amplifier(write_s2p, tmp_path / "lg.s2p", -0.25, 2.0 * np.exp(2j), 0.02)
+    write_kick(tmp_path / "kick_hg.txt", -1 / 100e-12)
+    write_kick(tmp_path / "kick_lg.txt", -1 / 100e-12)
     return tmp_path
 
 
@@ -280,7 +291,8 @@ def test_sparam_post(mode_files, run_post, read_figures):
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert list(figures) == [
-        "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "mu_hg", "mu_lg",
+        "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db",
+        "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
     ]
 
     # with s22 = 0, mu is (1 - |s11|) / |s12 s21|
@@ -295,6 +307,28 @@ def test_sparam_post(mode_files, run_post, read_figures):
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert 0 < figures["ring_decay_hg"] < 1e-4
+
+
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+def test_sparam_post_voids_mu_of_a_growing_kick(mode_files, run_post, read_figures, mode):
+    write_kick(mode_files / f"kick_{mode}.txt", 1 / 1e-9)
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert f"mu_{mode}" not in figures
+    other = "lg" if mode == "hg" else "hg"
+    assert f"mu_{other}" in figures
+    assert figures[f"ring_decay_{mode}"] > 1
+    assert f"mu_{mode} voided" in result.stderr
+
+
+def test_sparam_post_missing_kick(mode_files, run_post):
+    (mode_files / "kick_lg.txt").unlink()
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "kick_lg.txt: no such file" in result.stderr
+    assert result.stdout == ""
 
 
 def test_sparam_post_uses_working_folder(mode_files, root):

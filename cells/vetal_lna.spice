@@ -1,0 +1,18 @@
+* whole amplifier: core with its six lumped coils
+.include vetal_coil.spice
+
+.subckt vetal_lna rfin rfout vdd vss iref mode
+xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode vetal_core
+
+* input match: Lb with Cin and Q1's input, Le for the real part
+xlb xin b1 vetal_coil l=81p
+xle e1 vss vetal_coil l=64p
+
+* tuned loads
+xlc1 c1 vdd vetal_coil l=152p
+xlc2 c2 vdd vetal_coil l=80p
+xlc3 c3 vdd vetal_coil l=151p
+
+* shunt arm of the output L-section
+xlout rfout vss vetal_coil l=571p
+.ends vetal_lna
