@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all venv test ft drive table clean
+.PHONY: all venv test typical ft drive clean
 
 all: venv
 
@@ -14,8 +14,18 @@ venv: .venv/.done
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+typical: venv
+	@for bench in sparam noise function; do \
+	  signoff sim signoff/vetal.toml $$bench --corner tt >/dev/null || exit 1; \
+	  tail -n +3 build/signoff/vetal.sim.$$bench/spec/table.md | grep -v 'not measured' >> build/typical.rows; \
+	done; \
+	head -n 2 build/signoff/vetal.sim.sparam/spec/table.md; sort -u build/typical.rows; rm -f build/typical.rows
+
 ft: venv
 	$(PYTHON) scripts/ft_sweep.py --build build/ft --out doc
+
+drive: venv
+	$(PYTHON) scripts/drive_sweep.py --build build/drive --out doc
 
 clean:
 	rm -rf build

@@ -7,10 +7,10 @@ xmp1 ref1 iref vdd vdd sg13_lv_pmos w=160u l=0.25u ng=32 ad=30.4p as=31.9p pd=17
 * 25 x iref into the shared reference, one emitter at peak-fT density; 1 mm wide for saturation at low supply
 xmp2 ref23 iref vdd vdd sg13_lv_pmos w=1000u l=0.25u ng=200 ad=190p as=191.5p pd=1076u ps=1087u
 
-* stage-1 reference: base lead 8 x 3 kohm, emitter 8 x the 2 ohm series resistance of Le
+* stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
 xq1 ref1 b1 e1 vss npn13G2 Nx=1
 xrb1 ref1 b1 vss rppd w=0.5u l=45.88u
-xre1 e1 vss vss rppd w=20u l=0.96u
+xre1 e1 vss vss rppd w=20u l=0.88u
 * 2 pF decoupling
 xc1 ref1 vss cap_cmim w=36.46u l=36.46u
 

@@ -7,18 +7,18 @@
 .subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
 xbias iref ref1 ref23 vdd vss vetal_bias
 
-* input dc block, 62 fF, part of the series resonance with Lb
-xcin rfin xin cap_cmim w=6.38u l=6.38u
+* input dc block, 61 fF, part of the series resonance with Lb
+xcin rfin xin cap_cmim w=6.32u l=6.32u
 xstage1 c1 b1 e1 ref1 vss vetal_stage1
 
-* interstage coupling, 121 and 103 fF, large against the base capacitances
-xc12 c1 b2 cap_cmim w=8.93u l=8.93u
+* interstage coupling, 142 and 98 fF, large against the base capacitances
+xc12 c1 b2 cap_cmim w=9.68u l=9.68u
 xstage2 c2 b2 ref23 vss vetal_stage nx=2 rbl=2.62u
-xc23 c2 b3 cap_cmim w=8.23u l=8.23u
+xc23 c2 b3 cap_cmim w=8.03u l=8.03u
 xstage3 c3 b3 ref23 vss vetal_stage nx=2 rbl=2.62u
 
-* series arm of the output L-section, 20 fF
-xcout c3 rfout cap_cmim w=3.60u l=3.60u
+* series arm of the output L-section, 23 fF
+xcout c3 rfout cap_cmim w=3.86u l=3.86u
 xswitch c3 mode vss vetal_switch
 
 * 150 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8

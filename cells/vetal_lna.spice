@@ -5,14 +5,14 @@
 xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode vetal_core
 
 * input match: Lb with Cin and Q1's input, Le for the real part
-xlb xin b1 vetal_coil l=81p
-xle e1 vss vetal_coil l=64p
+xlb xin b1 vetal_coil l=70p
+xle e1 vss vetal_coil l=59p
 
 * tuned loads
-xlc1 c1 vdd vetal_coil l=152p
-xlc2 c2 vdd vetal_coil l=80p
-xlc3 c3 vdd vetal_coil l=151p
+xlc1 c1 vdd vetal_coil l=181p
+xlc2 c2 vdd vetal_coil l=74p
+xlc3 c3 vdd vetal_coil l=142p
 
 * shunt arm of the output L-section
-xlout rfout vss vetal_coil l=571p
+xlout rfout vss vetal_coil l=665p
 .ends vetal_lna

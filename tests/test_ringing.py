@@ -104,3 +104,24 @@ def test_garbled_file(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(DataFileError, match=message):
         ringing.read_waveforms(path)
+
+
+@pytest.fixture(scope="module")
+def kicked_tank(tmp_path_factory, cases, run_ngspice):
+    folder = tmp_path_factory.mktemp("kick")
+    return run_ngspice((cases / "kick_tank.sp").read_text(), folder)
+
+
+def test_simulated_lossy_tank_decays(kicked_tank):
+    # 2 kohm across 70 fF: the envelope falls as exp(-t / 280 ps)
+    time, waves = ringing.read_waveforms(kicked_tank / "lossy.txt")
+    decay = ringing.ring_decay(time, waves, EARLY, LATE)
+    assert ringing.has_settled(decay)
+    assert decay == pytest.approx(math.exp(-(1.5e-9 - 50e-12) / 280e-12), rel=0.5)
+
+
+def test_simulated_negative_resistance_grows(kicked_tank):
+    time, waves = ringing.read_waveforms(kicked_tank / "growing.txt")
+    decay = ringing.ring_decay(time, waves, EARLY, LATE)
+    assert not ringing.has_settled(decay)
+    assert decay > 20
