@@ -32,7 +32,8 @@ def test_soft_curve_known_answer():
 
 def test_coarse_steps_stay_close():
     powers = np.arange(-45.0, 0.5, 1.0)
-    assert drive_sweep.compression_point(powers, soft_gain(powers)) == pytest.approx(EXACT_P1DB, abs=0.1)
+    p1db = drive_sweep.compression_point(powers, soft_gain(powers))
+    assert p1db == pytest.approx(EXACT_P1DB, abs=0.1)
 
 
 # straight lines between points: the crossing is exact

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of VETAL was reviewed before design work by readings that worked concrete cases through it at the worst corner, with real loads and parasitics. Each finding below was shown with a failing case. The table gives the fix taken into the design and the testbench or run that now covers the case. A second reading of the plan added case S1, which is covered in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - High gain at tt. A bias budget without the reference diodes and self-heating put supply power at 24.7 to 26.4 mW against the 25 mW limit.
+     - serious
+     - Q2 and Q3 share one reference, and the mirror ratios are set from an operating point with self-heating on. The function testbench reads 18.7 mW at tt.
+     - power_hg at tt; the bias table of the README, from the function testbench
+   * - R2
+     - Low gain at ff_cold. With a constant reference the gain rises about 7 dB, and Q3 clips at its DC current, so input compression falls below -20 dBm.
+     - serious
+     - The bench reference is PTAT (corner parameter iref). The fT sweep gives ff_cold / tt = 1.40 to 1.43 and ss_hot / tt = 0.72 to 0.73 at the chosen densities. The gain window is not held yet: high-gain S21 spans 16.3 dB at ss_hot to 29.4 dB at ff_cold, and the drive sweep puts the low-gain input compression at -22.5 dBm at tt and -27.6 dBm at ff_cold. Local resistive feedback on stages 2 and 3 is the planned fix.
+     - gain_hg and function at every corner; ``make drive`` at tt and ff_cold (doc/drive.rst); model_p1db_lg, pending with the model
+   * - R3
+     - tt. A 3 ns function testbench ends before the thermal and bias time constants, so power reads 0.6 to 0.9 mW low.
+     - serious
+     - 30 ns of settling from a supply ramp, the tone in the last 1 ns, power averaged over the last 0.5 ns and voided when the supply current moved more than 0.5% over the last 5 ns. This caught a slow PMOS gate node (design notes).
+     - function_tt, function and power_hg; the printed supply_drift_pct
+   * - R4
+     - Both modes. Rsh between Cs and the switch drain leaves the off drain capacitance terminated by Rsh, which loads c3 in high gain and cuts the step to 2 to 6 dB.
+     - serious
+     - Msw sits next to Cs, Rsh runs from its source to vss, and the gate is held at AC ground by a MIM capacitor. The step was still 2 to 3 dB until Q3 was made smaller (design notes). It reads 7.9 dB at tt and 6.4 to 9.7 dB over the corners.
+     - gain_step and gain_hg at every corner
+   * - R5
+     - High gain, 57 GHz. Sizing Le from 2 pi fT Le = 50 ohm ignores Miller feedback into the tuned c1 load, and S11 reads -6.5 dB.
+     - serious
+     - Le and Lb are sized on the whole amplifier with the real second stage attached, at all four corners. S11 is -12.3 dB (high gain) and -11.7 dB (low gain) at tt, and no worse than -11.1 and -10.0 dB at ff_cold.
+     - s11_hg and s11_lg at every corner
+   * - R6
+     - ss_cold, 1.14 V. A reference node near 1.0 V leaves the PMOS mirror outputs 0.1 V, so they may leave saturation and starve the bias.
+     - moderate
+     - The mirror devices are wide (W/L of 160 to 4000) and the function testbench prints the margin of the worse output over its saturation voltage. It reads 0.089 V at tt and 0.032 V at ss_cold, but -0.033 V at ss_hot, where the mirror is in triode. Function is still met there, and the fix is left to the corner work.
+     - function at every corner; the printed pmos_headroom_v
+   * - R7
+     - tt. The DC resistance of Le in Q1's emitter has no counterpart in its reference, which lowers Ic1 by about 7%.
+     - moderate
+     - The stage-1 reference has 15 ohm in its emitter, eight times the series resistance of Le.
+     - the bias table of the README; nf_hg
+   * - R8
+     - ff_cold, 10 to 40 GHz. Below its resonance Q3's input resistance turns negative, a path to mu below 1 out of band.
+     - moderate
+     - Mu is taken from 1 to 120 GHz with the real bias feeds. A 150 ohm output damping resistor keeps it at 1.84 or more in both modes at every corner.
+     - mu_hg and mu_lg at every corner
+   * - R9
+     - After layout. About 10 fF more at b1 moves the input resonance by about 9%.
+     - moderate
+     - The schematic carries 10 fF estimated wire loads on b1, c1, b2, c2, b3 and c3 until the core is drawn. Once drawn, every row runs on the extracted core and the coils are retuned to it.
+     - every row of vetal after drawing (the drawn core is pending)
+   * - S1
+     - ff_cold, either mode. A loop between stages that grows (for example through C23 and Q3's negative input resistance) still gives finite S-parameters, and Q1 and Q2 isolate it from the ports, so mu can read above 1 while the amplifier oscillates.
+     - serious
+     - The S-parameter testbench also kicks b1, b2 and b3 with 2 fC from the operating point in each mode and runs 2 ns at 0.2 ps steps. The largest swing at c1, c2, c3 and rfout over the last 0.5 ns must be under 1% of the first swing, or the mu figures of that mode are voided. The kick decays to 0.11% at tt and to 0.17% at worst (ss_cold). The function testbench now takes 0.2 ps steps for all 31 ns.
+     - kick_hg and kick_lg at every corner and in mismatch; tests/test_ringing.py, which includes a simulated tank with negative resistance

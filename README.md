@@ -1,0 +1,89 @@
+# VETAL
+
+VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
+
+This is the first cut of the circuit. It is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic. The drawn core, the behavioural model and the planted faults are not built yet (see Open items).
+
+## Block diagram
+
+```
+                  vetal_core (drawn) .........................................................
+rfin -- Cin --o xin  Lb  o b1 -- Q1 --o c1  Lc1 to vdd
+                             |    |
+                           Rb1   o e1  Le to vss
+                             |
+          c1 -- C12 -- b2 -- Q2 --o c2  Lc2 to vdd
+          c2 -- C23 -- b3 -- Q3 --o c3  Lc3 to vdd
+                                   |
+                                   +-- Cs -- Msw -- Rsh -- vss     (Msw gate: mode, MIM to vss)
+                                   +-- Cout --o rfout  Lout to vss, Rout to vss
+iref -- PMOS diode and mirror -- reference diodes -- Rb1, Rb2, Rb3 -- b1, b2, b3
+```
+
+Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz.
+
+## Results at the typical corner
+
+Corner tt is typical process, 1.20 V, 27 C and a 100 uA bench reference. Every figure below is from the schematic, made by `make typical`, which runs `signoff sim signoff/vetal.toml BENCH --corner tt` for the testbenches sparam, noise and function.
+
+| figure | value | limit | testbench |
+|---|---|---|---|
+| gain S21 at 60 GHz, high gain | 22.8 dB | at least 14 dB | sparam |
+| gain S21 at 60 GHz, low gain | 14.8 dB | | sparam |
+| gain step | 7.9 dB | 6 to 10 dB | sparam |
+| worst S11, 57 to 64 GHz, high gain | -12.3 dB | at most -8 dB | sparam |
+| worst S11, 57 to 64 GHz, low gain | -11.7 dB | at most -8 dB | sparam |
+| least mu, 1 to 120 GHz, high gain | 1.94 | above 1 | sparam |
+| least mu, 1 to 120 GHz, low gain | 1.94 | above 1 | sparam |
+| kick response after 1.5 ns, both modes | 0.11% of the first swing | under 1% | sparam |
+| noise figure at 60 GHz, high gain | 3.89 dB | at most 6 dB | noise |
+| 60 GHz tone gain from power-up, high gain | 22.7 dB | at least 14 dB | function |
+| supply power, high gain | 18.7 mW | at most 25 mW | function |
+
+Over the four corners of `signoff run signoff/vetal.toml` (schematic), every transistor row is met. The tightest are the noise figure at ss_hot (5.80 dB against 6 dB), the gain step at ff_cold (9.69 dB against 10 dB) and the high-gain gain at ss_hot (16.3 dB against 14 dB). High-gain gain spans 16.3 dB at ss_hot to 29.4 dB at ff_cold. The low-gain input compression from `make drive` is below the -20 dBm that the specification asks of the model (see Open items).
+
+## Bias
+
+Currents are from the settled function testbench at tt, with self-heating on.
+
+| device | emitters | current (mA) | per emitter (mA) |
+|---|---|---|---|
+| Q1 | 8 | 3.21 | 0.40 |
+| Q2 | 2 | 4.80 | 2.40 |
+| Q3 | 2 | 4.79 | 2.40 |
+| stage-1 reference | 1 | 0.38 | 0.38 |
+| shared reference | 1 | 2.25 | 2.25 |
+| bench reference | | 0.10 | |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, DC-blocked inside the core |
+| rfout | output | 50 ohm RF output, DC path to vss through Lout |
+| vdd | supply | 1.14 to 1.26 V |
+| vss | ground | |
+| iref | bias | reference current sunk by the bench, 100 uA at 27 C and proportional to absolute temperature; the pin sits one PMOS gate voltage below vdd |
+| mode | input | static; 0 selects high gain, vdd selects low gain |
+
+The core adds the coil pins xin, b1, e1, c1, c2 and c3.
+
+## Set-up and use
+
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. Python packages are pinned in requirements.txt and installed into .venv by the Makefile.
+
+| command | what it does |
+|---|---|
+| `make typical` | installs the Python packages, runs the testbenches at tt and prints the table of results |
+| `make test` | installs the Python packages and runs the measurement tests (pytest) |
+| `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
+| `make drive` | transistor drive sweep at 60 GHz in low gain at tt and ff_cold (doc/drive.rst) |
+| `.ci/run` | everything that CI runs: installs, tests and `signoff run` on each configuration |
+
+## Sign-off
+
+The sign-off of VETAL is `signoff run signoff/vetal.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml, which is copied unchanged and included by signoff/vetal.toml. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain row also over ten mismatch samples at tt.
+
+## Open items
+
+Every limit not yet met and every part not yet built is listed in signoff/pending with its reason, and CI prints that list. The design failures met so far are in doc/design_notes.rst and the review of the plan is in doc/design_review.rst.
