@@ -20,6 +20,7 @@ typical: venv
 	  tail -n +3 build/signoff/vetal.sim.$$bench/spec/table.md | grep -v 'not measured' >> build/typical.rows; \
 	done; \
 	head -n 2 build/signoff/vetal.sim.sparam/spec/table.md; sort -u build/typical.rows; rm -f build/typical.rows
+	$(PYTHON) scripts/plot_sparam.py --run build/signoff/vetal.sim.sparam/spec/sparam/tt --out doc/plots/sparam.png
 
 ft: venv
 	$(PYTHON) scripts/ft_sweep.py --build build/ft --out doc

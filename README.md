@@ -40,6 +40,10 @@ Corner tt is typical process, 1.20 V, 27 C and a 100 uA bench reference. Every f
 | 60 GHz tone gain from power-up, high gain | 22.7 dB | at least 14 dB | function |
 | supply power, high gain | 18.7 mW | at most 25 mW | function |
 
+![S-parameters at tt](doc/plots/sparam.png)
+
+The plot is drawn by scripts/plot_sparam.py from the sparam run of `make typical`. High-gain S21 peaks at 54.5 GHz, 2.7 dB above its value at 60 GHz, and falls by 4.1 dB across 57 to 64 GHz. The rppd resistors carry their thermal noise in the noise run, and the base feeds of Q1 and Q2 are the largest resistor contributions at the output.
+
 Over the four corners of `signoff run signoff/vetal.toml` (schematic), every transistor row is met. The tightest are the noise figure at ss_hot (5.80 dB against 6 dB), the gain step at ff_cold (9.69 dB against 10 dB) and the high-gain gain at ss_hot (16.3 dB against 14 dB). High-gain gain spans 16.3 dB at ss_hot to 29.4 dB at ff_cold. The low-gain input compression from `make drive` is below the -20 dBm that the specification asks of the model (see Open items).
 
 ## Bias
@@ -74,7 +78,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the testbenches at tt and prints the table of results |
+| `make typical` | installs the Python packages, runs the testbenches at tt, prints the table of results and redraws doc/plots/sparam.png |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make drive` | transistor drive sweep at 60 GHz in low gain at tt and ff_cold (doc/drive.rst) |
