@@ -2,6 +2,7 @@
 .include vetal_coil.spice
 
 .subckt vetal_lna rfin rfout vdd vss iref mode
+* coil values tuned on the whole amplifier against S11, gain, step, mu and noise at the four corners
 xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode vetal_core
 
 * input match: Lb with Cin and Q1's input, Le for the real part

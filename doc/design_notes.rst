@@ -51,7 +51,7 @@ The transient first read 20.1 dB against 23.6 dB of S21. The tone amplitude was 
 Input match at ff_cold
 ----------------------
 
-Sized at typical alone, the amplifier read S11 of -7.0 dB in high gain and -5.6 dB in low gain at ff_cold, where fT is 1.4 times its typical value and the real part of the input moves with it. Gain at ff_cold was 30 dB. The coils, coupling capacitors, Rsh and the output damping were retuned against all four corners at once, at the cost of 0.8 dB of gain at typical. S11 is now -11.1 and -10.0 dB at ff_cold.
+Sized at typical alone, the amplifier read S11 of -7.0 dB in high gain and -5.6 dB in low gain at ff_cold, where fT is 1.4 times its typical value and the real part of the input moves with it. Gain at ff_cold was 30 dB. The coils, coupling capacitors, Rsh and the output damping were retuned against all four corners at once, at the cost of 0.8 dB of gain at typical. The values come from a Nelder-Mead search over the sparam and noise testbenches run outside the project; the search script is not part of it. S11 is now -11.1 and -10.0 dB at ff_cold.
 
 PMOS mirror at ss_hot
 ---------------------
