@@ -1,3 +1,6 @@
+from pathlib import Path
+
+
 class MeasurementError(ValueError):
     pass
 
@@ -8,3 +11,13 @@ class DataFileError(MeasurementError):
 
 class FrequencyRangeError(MeasurementError):
     pass
+
+
+def read_text_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DataFileError(f"{path}: no such file")
+    try:
+        return path.read_text(encoding="ascii")
+    except UnicodeDecodeError as error:
+        raise DataFileError(f"{path}: not a text file ({error})") from None

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import Boltzmann
 
-from vetal import DataFileError, FrequencyRangeError
+from vetal import DataFileError, FrequencyRangeError, read_text_file
 
 REFERENCE_TEMPERATURE = 290.0
 SOURCE_RESISTANCE = 50.0
@@ -21,12 +21,7 @@ class NoiseSpectrum:
 
 def read_inoise(path):
     path = Path(path)
-    if not path.is_file():
-        raise DataFileError(f"{path}: no such file")
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError as error:
-        raise DataFileError(f"{path}: not a text file ({error})") from None
+    text = read_text_file(path)
     if not text.strip():
         raise DataFileError(f"{path}: file is empty")
 

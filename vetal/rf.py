@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from vetal import DataFileError, FrequencyRangeError, MeasurementError
+from vetal import DataFileError, FrequencyRangeError, MeasurementError, read_text_file
 
 REFERENCE_IMPEDANCE = 50.0
 STABILITY_TOLERANCE = 1e-9
@@ -46,10 +46,7 @@ def _parse_option_line(path, number, body):
 
 
 def _scan_touchstone(path):
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError as error:
-        raise DataFileError(f"{path}: not a text file ({error})") from None
+    text = read_text_file(path)
     if not text.strip():
         raise DataFileError(f"{path}: file is empty")
 

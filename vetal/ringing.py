@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetal import DataFileError, MeasurementError
+from vetal import DataFileError, MeasurementError, read_text_file
 
 # a kick must have died to this fraction of its first swing by the late window
 DECAY_LIMIT = 0.01
@@ -12,12 +12,7 @@ DECAY_LIMIT = 0.01
 def read_waveforms(path):
     """Read a wrdata file written with wr_singlescale: time, then one column a node."""
     path = Path(path)
-    if not path.is_file():
-        raise DataFileError(f"{path}: no such file")
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError as error:
-        raise DataFileError(f"{path}: not a text file ({error})") from None
+    text = read_text_file(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
