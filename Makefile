@@ -15,7 +15,8 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 typical: venv
-	@for bench in sparam noise function; do \
+	@mkdir -p build; rm -f build/typical.rows; \
+	for bench in sparam noise function; do \
 	  signoff sim signoff/vetal.toml $$bench --corner tt >/dev/null || exit 1; \
 	  tail -n +3 build/signoff/vetal.sim.$$bench/spec/table.md | grep -v 'not measured' >> build/typical.rows; \
 	done; \

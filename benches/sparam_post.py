@@ -56,14 +56,11 @@ def figures(folder):
     }
 
     # mu proves stability only when the amplifier has no growing mode of its own
-    if ringing.has_settled(decay_hg):
-        results["mu_hg"] = mu_hg
-    else:
-        print("sparam_post: mu_hg voided, the kick response did not decay", file=sys.stderr)
-    if ringing.has_settled(decay_lg):
-        results["mu_lg"] = mu_lg
-    else:
-        print("sparam_post: mu_lg voided, the kick response did not decay", file=sys.stderr)
+    for mode, decay, mu in (("hg", decay_hg, mu_hg), ("lg", decay_lg, mu_lg)):
+        if ringing.has_settled(decay):
+            results[f"mu_{mode}"] = mu
+        else:
+            print(f"sparam_post: mu_{mode} voided, the kick response did not decay", file=sys.stderr)
     return results
 
 
