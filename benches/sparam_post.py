@@ -32,6 +32,7 @@ def mode_figures(path):
         rf.gain_db(network, TEST_FREQUENCY),
         rf.worst_s11_db(network, *MATCH_BAND),
         rf.least_mu(network, *STABILITY_BAND),
+        rf.gain_range_db(network, *MATCH_BAND),
     )
 
 
@@ -41,8 +42,8 @@ def kick_decay(path):
 
 
 def figures(folder):
-    gain_hg, s11_hg, mu_hg = mode_figures(folder / "hg.s2p")
-    gain_lg, s11_lg, mu_lg = mode_figures(folder / "lg.s2p")
+    gain_hg, s11_hg, mu_hg, band_hg = mode_figures(folder / "hg.s2p")
+    gain_lg, s11_lg, mu_lg, _ = mode_figures(folder / "lg.s2p")
     decay_hg = kick_decay(folder / "kick_hg.txt")
     decay_lg = kick_decay(folder / "kick_lg.txt")
     results = {
@@ -51,6 +52,8 @@ def figures(folder):
         "gain_step_db": gain_hg - gain_lg,
         "s11_hg_db": s11_hg,
         "s11_lg_db": s11_lg,
+        "band_gain_min_hg_db": band_hg[0],
+        "band_gain_max_hg_db": band_hg[1],
         "ring_decay_hg": decay_hg,
         "ring_decay_lg": decay_lg,
     }

@@ -1,21 +1,34 @@
-* current-mirror bias from the bench reference into two npn reference diodes
-.subckt vetal_bias iref ref1 ref23 vdd vss
-* pmos diode: 100 uA from the bench; 0.25 um keeps the gate node fast enough to settle in 30 ns
-xmp0 iref iref vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-* 4 x iref, 0.4 mA, into the stage-1 reference, one emitter at Q1's density
-xmp1 ref1 iref vdd vdd sg13_lv_pmos w=160u l=0.25u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
-* 25 x iref into the shared reference, one emitter at peak-fT density; 1 mm wide for saturation at low supply
-xmp2 ref23 iref vdd vdd sg13_lv_pmos w=1000u l=0.25u ng=200 ad=190p as=191.5p pd=1076u ps=1087u
+* current-mirror bias from the bench reference into three npn reference diodes
+.subckt vetal_bias iref ref1 ref2 ref3 vdd vss
+* pmos mirror: 5 um by 0.25 um unit fingers throughout; the width holds each output
+* 50 mV over its saturation voltage at 1.14 V and 105 C
+xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 ad=11.4p as=12.4p pd=249.1u ps=249.9u
+* 2.1 kohm in the diode's drain lowers its drain voltage toward the outputs', for the ratio
+xrd d0 iref vss rppd w=0.5u l=3.8u
+* 205/24 x iref, 0.85 mA at 27 C, into the stage-1 reference and its slope resistor
+xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1025u l=0.25u ng=205 ad=96.9p as=97.8p pd=2128u ps=2129u
+* 317/24 x iref, 1.4 mA, one emitter at Q2's density
+xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1585u l=0.25u ng=317 ad=150p as=151p pd=3290u ps=3291u
+* 335/24 x iref, 1.5 mA, one emitter at Q3's density
+xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1675u l=0.25u ng=335 ad=159p as=160p pd=3477u ps=3478u
 
 * stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
 xq1 ref1 b1 e1 vss npn13G2 Nx=1
 xrb1 ref1 b1 vss rppd w=0.5u l=45.88u
 xre1 e1 vss vss rppd w=20u l=0.88u
+* 1.4 kohm takes Vbe / R from the mirror current, so stage 1 rises faster than ptat:
+* 0.31 mA of 0.85 mA reaches the diode at 27 C, 0.06 mA at -40 C and fast process
+xrs1 ref1 vss vss rppd w=0.5u l=2.473u
 * 2 pF decoupling
 xc1 ref1 vss cap_cmim w=36.46u l=36.46u
 
-* shared reference: base lead 3 kohm, equal to 2 x 1.5 kohm at Q2 and at Q3
-xq23 ref23 b23 vss vss npn13G2 Nx=1
-xrb23 ref23 b23 vss rppd w=0.5u l=5.5u
-xc23 ref23 vss cap_cmim w=36.46u l=36.46u
+* stage-2 reference: base lead 2 x 1.5 kohm
+xq2 ref2 b2 vss vss npn13G2 Nx=1
+xrb2 ref2 b2 vss rppd w=0.5u l=5.509u
+xc2 ref2 vss cap_cmim w=36.46u l=36.46u
+
+* stage-3 reference: base lead 3 x 1.05 kohm
+xq3 ref3 b3 vss vss npn13G2 Nx=1
+xrb3 ref3 b3 vss rppd w=0.5u l=5.788u
+xc3 ref3 vss cap_cmim w=36.46u l=36.46u
 .ends vetal_bias

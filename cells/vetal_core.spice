@@ -5,24 +5,25 @@
 .include vetal_switch.spice
 
 .subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
-xbias iref ref1 ref23 vdd vss vetal_bias
+xbias iref ref1 ref2 ref3 vdd vss vetal_bias
 
-* input dc block, 61 fF, part of the series resonance with Lb
-xcin rfin xin cap_cmim w=6.32u l=6.32u
+* input dc block, 78 fF, part of the series resonance with Lb
+xcin rfin xin cap_cmim w=7.231u l=7.231u
 xstage1 c1 b1 e1 ref1 vss vetal_stage1
 
-* interstage coupling, 142 and 98 fF, large against the base capacitances
-xc12 c1 b2 cap_cmim w=9.68u l=9.68u
-xstage2 c2 b2 ref23 vss vetal_stage nx=2 rbl=2.62u
-xc23 c2 b3 cap_cmim w=8.03u l=8.03u
-xstage3 c3 b3 ref23 vss vetal_stage nx=2 rbl=2.62u
+* interstage coupling: 232 fF passes c1 to b2; 64 fF is a tap on the c2 tank into Q3's input
+xc12 c1 b2 cap_cmim w=12.43u l=12.43u
+xstage2 c2 b2 ref2 vss vetal_stage nx=2 rbl=2.62u
+xc23 c2 b3 cap_cmim w=6.549u l=6.549u
+* three emitters: clip current for the low-gain compression, at a Cbc that keeps c3 above 100 ohm
+xstage3 c3 b3 ref3 vss vetal_stage nx=3 rbl=1.75u
 
-* series arm of the output L-section, 23 fF
-xcout c3 rfout cap_cmim w=3.86u l=3.86u
+* series arm of the output L-section, 19 fF
+xcout c3 rfout cap_cmim w=3.545u l=3.545u
 xswitch c3 mode vss vetal_switch
 
-* 150 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
-xrout rfout vss vss rppd w=2u l=0.88u
+* 157 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
+xrout rfout vss vss rppd w=2u l=0.9394u
 
 * estimated wire loads until the core is drawn
 xwb1 b1 vss cparasitic c=10f

@@ -143,6 +143,26 @@ def test_worst_s11_interpolates_band_edge():
     assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
 
 
+@pytest.mark.parametrize(
+    "magnitudes",
+    [
+        [9.0, 2.0, 4.0, 8.0, 0.5],
+        [0.5, 8.0, 4.0, 2.0, 9.0],
+    ],
+    ids=["falling", "rising"],
+)
+def test_band_gain_range_in_both_orders(magnitudes):
+    network = two_port(BAND_GRID, s11=0.1, s21=np.array(magnitudes))
+    low, high = rf.gain_range_db(network, 57 * GHZ, 64 * GHZ)
+    assert low == pytest.approx(20 * math.log10(2.0), abs=1e-12)
+    assert high == pytest.approx(20 * math.log10(8.0), abs=1e-12)
+
+
+def test_band_gain_range_reads_s21_not_s12():
+    network = two_port(BAND_GRID, s11=0.1, s21=4.0, s12=0.01)
+    assert rf.gain_range_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx((20 * math.log10(4.0),) * 2, abs=1e-12)
+
+
 MU_GRID = [0.5 * GHZ, 1 * GHZ, 60 * GHZ, 120 * GHZ, 130 * GHZ]
 
 
@@ -292,6 +312,7 @@ def test_sparam_post(mode_files, run_post, read_figures):
     figures = read_figures(result.stdout)
     assert list(figures) == [
         "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db",
+        "band_gain_min_hg_db", "band_gain_max_hg_db",
         "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
     ]
 
@@ -302,6 +323,8 @@ def test_sparam_post(mode_files, run_post, read_figures):
         "gain_step_db": 20 * math.log10(3.0),
         "s11_hg_db": 20 * math.log10(0.2),
         "s11_lg_db": 20 * math.log10(0.25),
+        "band_gain_min_hg_db": 20 * math.log10(6.0),
+        "band_gain_max_hg_db": 20 * math.log10(6.0),
         "mu_hg": 0.8 / 0.06,
         "mu_lg": 0.75 / 0.04,
     }

@@ -176,6 +176,12 @@ def worst_s11_db(network, start, stop):
     return _decibels(magnitudes.max())
 
 
+def gain_range_db(network, start, stop):
+    _check_two_port(network)
+    magnitudes = _band_values(network, np.abs(network.s[:, 1, 0]), start, stop)
+    return _decibels(magnitudes.min()), _decibels(magnitudes.max())
+
+
 def stability_mu(network):
     s11 = network.s[:, 0, 0]
     s12 = network.s[:, 0, 1]
