@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all venv test typical ft drive clean
+.PHONY: all venv test typical ft drive crossings clean
 
 all: venv
 
@@ -28,6 +28,9 @@ ft: venv
 
 drive: venv
 	$(PYTHON) scripts/drive_sweep.py --build build/drive --out doc
+
+crossings: venv
+	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
 
 clean:
 	rm -rf build

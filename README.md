@@ -82,11 +82,14 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make drive` | transistor drive sweep at 60 GHz in low gain at tt and ff_cold (doc/drive.rst) |
+| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
 | `.ci/run` | everything that CI runs: installs, tests and `signoff run` on each configuration |
 
 ## Sign-off
 
 The sign-off of VETAL is `signoff run signoff/vetal.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml, which is copied unchanged and included by signoff/vetal.toml. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain row also over ten mismatch samples at tt.
+
+The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. On the first cut every applicable transistor row is met at the crossings except the low-gain S11, which reads -7.99 dB against -8 dB with ff transistors, wcs passives, -40 C and 1.26 V (doc/crossings.rst).
 
 ## Open items
 
