@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from vetal import DataFileError, FrequencyRangeError
+from vetal import DataFileError, FrequencyRangeError, MeasurementError
 from vetal import rf
 
 GHZ = 1e9
@@ -386,3 +386,40 @@ def test_sparam_post_bad_file(mode_files, run_post, damage):
     assert result.returncode != 0
     assert "hg.s2p" in result.stderr
     assert result.stdout == ""
+
+
+def write_node_voltage(path, frequencies, admittances):
+    voltages = 1.0 / np.asarray(admittances)
+    path.write_text("".join(f"{f:.6e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(frequencies, voltages)))
+    return path
+
+
+def test_node_admittance_known_answer(tmp_path):
+    frequencies = [40e9, 50e9, 60e9, 70e9]
+    admittances = [0.02 + 0.01j, -0.0015 + 0.03j, 0.05 - 0.004j, 0.08 + 0j]
+    path = write_node_voltage(tmp_path / "b3.txt", frequencies, admittances)
+    frequency, admittance = rf.node_admittance(path)
+    assert frequency == pytest.approx(frequencies)
+    assert admittance.real == pytest.approx([a.real for a in admittances], abs=1e-12)
+    assert admittance.imag == pytest.approx([a.imag for a in admittances], abs=1e-12)
+    # the negative conductance keeps its sign
+    assert admittance.real.min() == pytest.approx(-0.0015, abs=1e-12)
+
+
+def test_node_admittance_needs_two_columns(tmp_path):
+    path = tmp_path / "b3.txt"
+    path.write_text("40e9 1.0\n50e9 1.0\n60e9 1.0\n")
+    with pytest.raises(MeasurementError):
+        rf.node_admittance(path)
+
+
+def test_node_admittance_garbled_file_fails(tmp_path):
+    path = tmp_path / "b3.txt"
+    path.write_text("40e9 1.0 0.5\n50e9 x 0.5\n60e9 1.0 0.5\n")
+    with pytest.raises(MeasurementError):
+        rf.node_admittance(path)
+
+
+def test_node_admittance_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        rf.node_admittance(tmp_path / "none.txt")

@@ -214,3 +214,16 @@ def check_port_order(network, frequency):
             f"{_label(network)}: |S21| = {forward:.4g} does not exceed "
             f"|S12| = {reverse:.4g} at {frequency / 1e9:g} GHz, the ports look swapped"
         )
+
+
+def node_admittance(path):
+    """Admittance of a node from a wrdata file of its voltage under 1 A of ac test current."""
+    from vetal import ringing
+
+    frequency, columns = ringing.read_waveforms(path)
+    if len(columns) != 2:
+        raise DataFileError(f"{path}: expected frequency, real and imaginary columns")
+    voltage = columns[0] + 1j * columns[1]
+    if np.any(voltage == 0):
+        raise DataFileError(f"{path}: zero node voltage, the test current is missing")
+    return frequency, 1.0 / voltage
