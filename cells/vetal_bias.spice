@@ -5,20 +5,20 @@
 xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 ad=11.4p as=12.4p pd=249.1u ps=249.9u
 * 2.1 kohm in the diode's drain lowers its drain voltage toward the outputs', for the ratio
 xrd d0 iref vss rppd w=0.5u l=3.8u
-* 205/24 x iref, 0.85 mA at 27 C, into the stage-1 reference and its slope resistor
-xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1025u l=0.25u ng=205 ad=96.9p as=97.8p pd=2128u ps=2129u
-* 317/24 x iref, 1.4 mA, one emitter at Q2's density
-xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1585u l=0.25u ng=317 ad=150p as=151p pd=3290u ps=3291u
-* 335/24 x iref, 1.5 mA, one emitter at Q3's density
-xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1675u l=0.25u ng=335 ad=159p as=160p pd=3477u ps=3478u
+* 228/24 x iref, 0.95 mA at 27 C, into the stage-1 reference and its slope resistor
+xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=228 ad=108p as=109p pd=2367u ps=2367u
+* 352/24 x iref, 1.5 mA, one emitter at Q2's density
+xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1760u l=0.25u ng=352 ad=167p as=168p pd=3654u ps=3655u
+* 330/24 x iref, 1.4 mA, one emitter at Q3's density
+xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1650u l=0.25u ng=330 ad=157p as=158p pd=3425u ps=3426u
 
 * stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
 xq1 ref1 b1 e1 vss npn13G2 Nx=1
 xrb1 ref1 b1 vss rppd w=0.5u l=45.88u
 xre1 e1 vss vss rppd w=20u l=0.88u
-* 1.4 kohm takes Vbe / R from the mirror current, so stage 1 rises faster than ptat:
-* 0.31 mA of 0.85 mA reaches the diode at 27 C, 0.06 mA at -40 C and fast process
-xrs1 ref1 vss vss rppd w=0.5u l=2.473u
+* 1.55 kohm takes Vbe / R from the mirror current, so stage 1 rises faster than ptat:
+* 0.45 mA of 0.95 mA reaches the diode at 27 C, 0.17 mA at -40 C and fast process
+xrs1 ref1 vss vss rppd w=0.5u l=2.716u
 * 2 pF decoupling
 xc1 ref1 vss cap_cmim w=36.46u l=36.46u
 

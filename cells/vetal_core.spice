@@ -7,23 +7,23 @@
 .subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
 xbias iref ref1 ref2 ref3 vdd vss vetal_bias
 
-* input dc block, 78 fF, part of the series resonance with Lb
-xcin rfin xin cap_cmim w=7.231u l=7.231u
+* input dc block, 62 fF, part of the series resonance with Lb
+xcin rfin xin cap_cmim w=6.451u l=6.451u
 xstage1 c1 b1 e1 ref1 vss vetal_stage1
 
-* interstage coupling: 232 fF passes c1 to b2; 64 fF is a tap on the c2 tank into Q3's input
-xc12 c1 b2 cap_cmim w=12.43u l=12.43u
+* interstage coupling: 153 fF passes c1 to b2; 70 fF is a tap on the c2 tank into Q3's input
+xc12 c1 b2 cap_cmim w=10.11u l=10.11u
 xstage2 c2 b2 ref2 vss vetal_stage nx=2 rbl=2.62u
-xc23 c2 b3 cap_cmim w=6.549u l=6.549u
+xc23 c2 b3 cap_cmim w=6.834u l=6.834u
 * three emitters: clip current for the low-gain compression, at a Cbc that keeps c3 above 100 ohm
 xstage3 c3 b3 ref3 vss vetal_stage nx=3 rbl=1.75u
 
-* series arm of the output L-section, 19 fF
-xcout c3 rfout cap_cmim w=3.545u l=3.545u
+* series arm of the output L-section, 23 fF
+xcout c3 rfout cap_cmim w=3.888u l=3.888u
 xswitch c3 mode vss vetal_switch
 
-* 157 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
-xrout rfout vss vss rppd w=2u l=0.9394u
+* 151 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
+xrout rfout vss vss rppd w=2u l=0.8911u
 
 * estimated wire loads until the core is drawn
 xwb1 b1 vss cparasitic c=10f

@@ -6,14 +6,14 @@
 xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode vetal_core
 
 * input match: Lb with Cin and Q1's input, Le for the real part
-xlb xin b1 vetal_coil l=61.9p
-xle e1 vss vetal_coil l=75.37p
+xlb xin b1 vetal_coil l=70.7p
+xle e1 vss vetal_coil l=66.47p
 
 * tuned loads
-xlc1 c1 vdd vetal_coil l=157.7p
-xlc2 c2 vdd vetal_coil l=64.4p
-xlc3 c3 vdd vetal_coil l=108.1p
+xlc1 c1 vdd vetal_coil l=169.0p
+xlc2 c2 vdd vetal_coil l=61.35p
+xlc3 c3 vdd vetal_coil l=123.4p
 
 * shunt arm of the output L-section
-xlout rfout vss vetal_coil l=704.1p
+xlout rfout vss vetal_coil l=704.7p
 .ends vetal_lna
