@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These are the design failures met while building the first cut of VETAL, each with its cause and its fix. Figures come from ngspice runs on the schematic at the typical corner unless a corner is named.
+These are the design failures met while building VETAL, each with its cause and its fix. Figures come from ngspice runs on the schematic at the typical corner unless a corner is named.
 
 Coil quality factor
 -------------------
@@ -53,12 +53,41 @@ Input match at ff_cold
 
 Sized at typical alone, the amplifier read S11 of -7.0 dB in high gain and -5.6 dB in low gain at ff_cold, where fT is 1.4 times its typical value and the real part of the input moves with it. Gain at ff_cold was 30 dB. The coils, coupling capacitors, Rsh and the output damping were retuned against all four corners at once, at the cost of 0.8 dB of gain at typical. The values come from a Nelder-Mead search over the sparam and noise testbenches run outside the project; the search script is not part of it. S11 is now -11.1 and -10.0 dB at ff_cold.
 
-PMOS mirror at ss_hot
----------------------
+Mirror out of saturation at ss_hot
+----------------------------------
 
-At ss_hot (1.14 V, 105 C, 126 uA reference) the mirror outputs sit 0.033 V below their saturation voltage. The shared reference then carries 2.57 mA instead of about 3.1 mA, and the stage-1 reference 0.46 mA instead of 0.50 mA. At typical both already run about 10% below the width ratio, from the channel-length modulation of 0.25 um devices at unequal drain voltages. Every row is still met at ss_hot, and the fix (wider or cascoded mirror outputs) is open.
+In the first cut the PMOS mirror outputs sat 0.033 V below their saturation voltage at ss_hot (1.14 V, 105 C, 126 uA reference), and the shared reference ran 18% below its width ratio. A reference diode at the peak-fT density sits near 1.0 V at every corner, because its emitter and base resistances dominate its Vbe there, so widening the PMOS alone did not help: three times the width lowered the saturation voltage only from 0.20 to 0.16 V at ss_hot, where the device is in moderate inversion. The fix has three parts. Q2 and Q3 now run at about 1.5 mA per emitter, 60% of the peak-fT density, which lowers the reference nodes by about 60 mV. The mirror is about three times wider. A 2.1 kohm resistor in the diode's drain brings the diode's drain voltage down toward the outputs', which holds the width ratio at typical. The function testbench now reads at least 0.06 V of margin at every corner (row pmos_headroom).
 
-Low-gain compression
---------------------
+Mirror ratio at ss_cold
+-----------------------
 
-The drive sweep puts the input 1 dB compression point in low gain at -22.5 dBm at tt and -27.6 dBm at ff_cold, below the -20 dBm that the specification asks of the model. Q3 runs at 4.8 mA, below the 7.5 mA of the budget, and the gain ahead of it is too high. At ff_cold, where the high-gain gain is 6.6 dB above typical, the point is 7.6 dB short. It stays open with the gain window of the corners.
+With 0.13 um channels the mirror was three times smaller and started faster, but its outputs ran 20 to 26% below the width ratio at ss_cold. At 0.25 um the outputs still run about 11% below their typical value at ss_cold, although each sits 0.09 V above its saturation voltage. At -40 C the PSP model leaves the saturation region slowly, and the margin that the row asks for is not enough to hold the ratio within 5% there. The gain and noise rows hold at ss_cold, and the miss is listed as open.
+
+Slow start at cold corners
+--------------------------
+
+With the wider mirror the function testbench read a supply current still moving by 3.2% at 60 ns at ss_cold. The bench reference alone discharges about 11 pF of PMOS gate capacitance by 0.5 V after the supply ramp, which takes about 70 ns at 78 uA. The testbench now settles for 120 ns, and the drift at the end is below 0.35% at every corner. Shorter channels would start faster but lose the mirror ratio (see above).
+
+Stage-1 bias slope
+------------------
+
+The gain window of the first cut (16.3 dB at ss_hot to 29.4 dB at ff_cold) set the low-gain compression at ff_cold. A 1.55 kohm rppd from the stage-1 reference node to ground takes about Vbe / R from the mirror current, so the current that reaches the reference diode rises faster than the PTAT bench reference: Q1 runs at 3.6 mA at tt, 5.8 mA at ss_hot and 1.4 mA at ff_cold. High-gain S21 now spans 16.0 dB (ss_hot) to 25.5 dB (ff_cold), and the noise figure at ss_hot stays below 6 dB.
+
+The slope is a difference of two currents, so it magnifies the spread of the resistor. A stronger version (Q1 at 0.47 mA at ff_cold) reached a low-gain input P1dB of -19.5 dBm or better at all four corners, but at the crossings it failed several rows: mu of -1.7 at fast and cold at 1.14 V (Q1 below 0.06 mA per emitter), 11.9 dB of gain and a 6.7 dB noise figure with slow transistors and fast passives at -40 C, and S11 of -6.8 dB with fast transistors and slow passives at 105 C, where Q1 drew 9.5 mA. The slope was moderated until those crossings held the gain, noise and stability rows, at the cost of about 3 dB of compression at ff_cold (see the open items).
+
+A temperature slope cannot separate ff_cold from ss_cold, which share -40 C. The first cut had 11 dB of gain between those two corners, from the process alone.
+
+Compression estimates from small-signal runs
+--------------------------------------------
+
+To search the coil and bias space quickly, the compression point was first estimated from ac runs, as the input power at which each stage's collector current swing reaches its DC current. Against transient drive sweeps these estimates were off by 3 to 7 dB, and did not even rank designs correctly, because the stage-1 compression is soft at low current density and the bias shifts under drive. Every compression figure quoted by the project comes from a transient drive sweep.
+
+Negative input resistance at 35 GHz
+-----------------------------------
+
+The first search with Q1 at 0.22 mA per emitter at ff_cold read |S11| above 1 at 35 GHz and mu of -2.5. Below its resonance the c1 tank is inductive, and Q1's base-collector capacitance then reflects a negative resistance into the input. The retune of all six coils, the coupling capacitors and the bias kept mu at 1.85 or more at every corner, and the kick testbench shows no growing mode.
+
+Negative conductance at b3
+--------------------------
+
+The admittance at b3 (testbench b3) has a negative real part between 40 and 50 GHz at ff_cold in high gain, at most -1.5 mS against a susceptance of 30 to 54 mS, so no resonance forms there. This is the Cbc feedback of Q3 below c3's resonance. The node resonates near 70 GHz, where its conductance is above 80 mS. The figures g_b3_min_hg_ms and g_b3_min_lg_ms are printed at every corner.

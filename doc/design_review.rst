@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of VETAL was reviewed before design work by readings that worked concrete cases through it at the worst corner, with real loads and parasitics. Each finding below was shown with a failing case. The table gives the fix taken into the design and the testbench or run that now covers the case. A second reading of the plan added case S1, which is covered in the same way.
+The plan of VETAL was reviewed before design work by readings that worked concrete cases through it at the worst corner, with real loads and parasitics. Each finding below was shown with a failing case. The table gives the fix taken into the design and the testbench or run that now covers the case. A second reading of the plan added case S1, which is covered in the same way. Two later readings of the corner-closure plan added cases C1 to C5 and D1 to D5.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,54 @@ The plan of VETAL was reviewed before design work by readings that worked concre
      - serious
      - The S-parameter testbench also kicks b1, b2 and b3 with 2 fC from the operating point in each mode and runs 2 ns at 0.2 ps steps. The largest swing at c1, c2, c3 and rfout over the last 0.5 ns must be under 1% of the first swing, or the mu figures of that mode are voided. The kick decays to 0.11% at tt and to 0.17% at worst (ss_cold). The function testbench now takes 0.2 ps steps for all 31 ns.
      - kick_hg and kick_lg at every corner and in mismatch; tests/test_ringing.py, which includes a simulated tank with negative resistance
+   * - C1
+     - ff_cold, low gain. Closing the gain window with strong feedback in stages 2 and 3 costs more high-gain gain at ss_hot than it returns in compression.
+     - serious
+     - No feedback in stages 2 and 3. The window is narrowed by the stage-1 bias slope instead, from 16.3 to 29.4 dB in the first cut to 16.0 to 25.5 dB. The low-gain input P1dB at ff_cold is still below -20 dBm (open items).
+     - the drive testbench's p1db_lg_dbm at every corner; gain_hg at ss_hot
+   * - C2
+     - ss_hot, high gain. Series feedback on Q2 multiplies its referred noise, and the noise figure passes 6 dB.
+     - serious
+     - Stage 2 has no emitter resistor. The stage-1 slope raises Q1's current at 105 C, which holds the gain ahead of Q2.
+     - nf_hg at every corner; nf_hg_mismatch over ten samples
+   * - C3
+     - ss_cold, 1.14 V. A replicated emitter drop puts the PMOS mirror in triode.
+     - serious
+     - No emitter resistors in the references of stages 2 and 3, references at 60% of the peak-fT density, a mirror three times wider, and 120 ns of settling in the function testbench.
+     - pmos_headroom at every corner; the function testbench's drift check
+   * - C4
+     - tt. One reference shared by a plain Q2 and a degenerated Q3 sets one of them at the wrong current.
+     - serious
+     - Each stage has its own reference at its own density. Q3 has no emitter resistor (see D4), and has three emitters at 1.5 mA each.
+     - the bias table of the function testbench; power_hg
+   * - C5
+     - tt, 1.14 V, high gain near 57 GHz. Q3's base-collector capacitance reflects negative conductance into b3 below c3's resonance and retunes c2 between the modes.
+     - serious
+     - The admittance at b3 is printed from 40 to 70 GHz in both modes. Its real part is negative only between 40 and 50 GHz at ff_cold, far from any resonance of the node (design notes).
+     - testbench b3 (g_b3_min_hg_ms, g_b3_min_lg_ms) at every corner; kick_hg, kick_lg, mu_hg and mu_lg
+   * - D1
+     - ff_cold, low gain. A low-gain bias boost on Q2 and Q3 moves Q2's clip by only about 0.7 dB.
+     - serious
+     - No bias boost.
+     - the drive testbench at every corner
+   * - D2
+     - Fast, -40 C, 1.14 V, low gain. The swing at c3 caps the output power whatever the bias.
+     - serious
+     - The low-gain drive sweep runs at this crossing in ``make crossings`` (doc/crossings.rst).
+     - ``make crossings``, crossing ff_cold_1v14
+   * - D3
+     - ss_hot, high gain. Taking the compression lever as a lower current gain ahead of Q2 raises the noise figure to about 7.6 dB.
+     - serious
+     - The current gain ahead of Q2 is lowered at cold corners only, by the stage-1 bias slope. The clip record at ff_cold is in doc/drive.rst.
+     - nf_hg at every corner; the clip record of ``make drive``
+   * - D4
+     - ss_hot, high gain. A Q3 emitter resistor at the drop that the mirror allows takes the gain below 14 dB.
+     - serious
+     - Q3 has no emitter resistor.
+     - gain_hg at ss_hot
+   * - D5
+     - ss_cold, 1.14 V, low gain. A bias boost costs mirror headroom and 60 to 80 ns of settling on each mode change.
+     - moderate
+     - No bias boost, so the mode change moves no bias current.
+     - pmos_headroom at every corner
+
