@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all venv test typical ft drive clean
+.PHONY: all venv test typical ft drive drive-check clean
 
 all: venv
 
@@ -28,6 +28,9 @@ ft: venv
 
 drive: venv
 	$(PYTHON) scripts/drive_sweep.py --build build/drive --out doc
+
+drive-check: venv
+	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
 
 clean:
 	rm -rf build

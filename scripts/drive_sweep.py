@@ -1,14 +1,11 @@
 import argparse
+import json
 import math
-import os
-import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
-
-import numpy as np
 
 import matplotlib
 
@@ -23,445 +20,452 @@ for folder in (SCRIPTS, ROOT):
 
 from ft_sweep import rst_table  # noqa: E402
 from vetal import MeasurementError  # noqa: E402
+from vetal import drive  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "vetal.limits.toml"
-CELLS = ROOT / "cells"
-CORNER_NAMES = ["tt", "ff_cold"]
-OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-FREQUENCY = 60e9
-IMPEDANCE = 50.0
-PROCESSES = 6
+CONFIG = "signoff/vetal.toml"
+BENCH = "drive"
+RECORD = "drive.json"
+CHECK_RECORD = "drive_check.json"
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
+CHECK_CORNERS = ["tt", "ff_cold"]
+CHECK_MODE = "lg"
+DEVICES = {"q1": "Q1", "q2": "Q2", "q3": "Q3"}
 
 # the specification asks for at least -20 dBm input-referred compression in low-gain mode
 P1DB_LIMIT = -20.0
-COMPRESSION = 1.0
-
-# available input power: 1 dB steps, then 0.25 dB steps around the first crossing
-COARSE_STEP = 1.0
-COARSE_POWERS = np.arange(-45.0, COARSE_STEP / 2, COARSE_STEP)
-FINE_STEP = 0.25
-FINE_MARGIN = 1.0
-
-# supply and bias settle before the tone, then 90 periods of tone and two windows of 30;
-# the bias reference still moves by tenths of a dB of gain 30 ns after the ramp, and 60 ns
-# brings the compression point to within a few hundredths of a dB of a 120 ns settle
-SETTLE = 60e-9
-WINDOW = 30 / FREQUENCY
-STOP = SETTLE + 3 * WINDOW
-TIME_STEP = 0.25e-12
-
-# the two lowest powers must agree this well for the lowest to count as small-signal
-LINEAR_TOLERANCE = 0.05
-# output change from one window to the next that still counts as steady
-DRIFT_LIMIT = 0.1
-# transient small-signal gain against the ac gain at the operating point; a bias that has
-# not settled shows here first
-AC_TOLERANCE = 0.15
-
-MEASURES = ["rms_early", "rms_late", "fund_cos", "fund_sin", "end_time"]
+AGREEMENT = 0.3
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        sys.exit(f"PDK_ROOT={root} holds no ihp-sg13g2 folder")
-    return kit
+def run_folder(build, corner):
+    return build / corner / "spec" / BENCH / corner
 
 
-def read_corners(path, names):
-    with open(path, "rb") as handle:
-        entries = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
-    corners = []
-    for name in names:
-        if name not in entries:
-            sys.exit(f"{path}: no corner named {name}")
-        entry = entries[name]
+def run_bench(build, corner):
+    """One signoff sim of the drive bench at one corner, in its own output folder."""
+    out = build / corner
+    log = build / f"{corner}.log"
+    build.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
         try:
-            corners.append({
-                "name": name,
-                "vdd": float(entry["vdd"]),
-                "temp": float(entry["temp"]),
-                "iref": float(entry["params"]["iref"]),
-                "mos": f"mos_{entry['process']}",
-                "dio": f"dio_{entry['process']}",
-                "res": f"res_{entry.get('res', 'typ')}",
-                "cap": f"cap_{entry.get('cap', 'typ')}",
-                "hbt": f"hbt_{entry.get('hbt', 'typ')}",
-            })
-        except KeyError as error:
-            sys.exit(f"{path}: corner {name} has no {error.args[0]}")
-    return corners
+            result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", corner,
+                                     "-j", "1", "--out", str(out)],
+                                    cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise MeasurementError("signoff is not on PATH") from None
+    # signoff sim exits with 1 for a missed row as well as for a failed bench, so the
+    # bench's own record decides
+    if result.returncode not in (0, 1):
+        raise MeasurementError(f"{corner}: signoff sim exited with {result.returncode} "
+                               f"(see {log})")
+    try:
+        return read_run(run_folder(build, corner), corner)
+    except MeasurementError as error:
+        said = [line for line in log.read_text(errors="replace").splitlines()
+                if line.startswith(f"{BENCH} {corner}:")]
+        raise MeasurementError("\n".join([f"{corner}: {error}"] + said)) from None
 
 
-def corner_libraries(kit, corner):
-    models = kit / "libs.tech" / "ngspice" / "models"
-    sections = [("cornerMOSlv.lib", corner["mos"]), ("cornerMOShv.lib", corner["mos"]),
-                ("cornerRES.lib", corner["res"]), ("cornerCAP.lib", corner["cap"]),
-                ("cornerHBT.lib", corner["hbt"]), ("cornerDIO.lib", corner["dio"])]
-    lines = []
-    for library, section in sections:
-        path = models / library
-        names = [line.split()[1].lower() for line in path.read_text().splitlines()
-                 if line.lower().startswith(".lib ") and len(line.split()) > 1]
-        if section.lower() not in names:
-            sys.exit(f"{path} has no section {section} for corner {corner['name']}")
-        lines.append(f".lib {path} {section}")
-    return "\n".join(lines)
+def read_run(folder, corner):
+    path = Path(folder) / RECORD
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, the drive bench left no record "
+                               f"(see command.log beside it)")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MeasurementError(f"{path}: not a drive record ({error})") from None
+    try:
+        if record["corner"] != corner:
+            raise MeasurementError(f"{path}: record of corner {record['corner']!r}, "
+                                   f"not {corner}")
+        for mode in drive.MODES:
+            result = record["modes"][mode]
+            numbers = [result["p1db"], result["small_signal"], result["drift"],
+                       result["clip"]["c3_low"], result["clip"]["c3_high"]]
+            numbers += [result["clip"][device] for device in drive.COLLECTORS]
+            numbers += [step[key] for step in result["steps"] + result["search"]
+                        for key in ("power", "gain")]
+            if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                       for value in numbers):
+                raise MeasurementError(f"{path}: {mode} holds a value that is not a number")
+            if result["clip"]["first"] not in drive.COLLECTORS:
+                raise MeasurementError(f"{path}: {mode} names no transistor as the first to clip")
+            if len(result["steps"]) < 2:
+                raise MeasurementError(f"{path}: {mode} has fewer than two steps")
+        float(record["seconds"])
+        str(record["netlist"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: not a drive record, {error!r} is missing or "
+                               f"malformed") from None
+    return record
 
 
-def snapshot_cells(folder):
-    """Copy the cells once, so that every run simulates the same netlist."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for path in sorted(CELLS.glob("*.spice")):
-        shutil.copy(path, folder / path.name)
-    if not (folder / "vetal_lna.spice").exists() or not (folder / "vetal_core.spice").exists():
-        sys.exit(f"{CELLS} holds no vetal_lna.spice and vetal_core.spice")
-    return folder
-
-
-def changed_cells(folder):
-    current = {path.name: path.read_bytes() for path in CELLS.glob("*.spice")}
-    copied = {path.name: path.read_bytes() for path in folder.glob("*.spice")}
-    return sorted(name for name in current.keys() | copied.keys()
-                  if current.get(name) != copied.get(name))
-
-
-def spiceinit(kit):
-    osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    return "\n".join(["set ng_nomodcheck", "set num_threads=1"]
-                     + [f"osdi {osdi / name}" for name in OSDI_MODELS]) + "\n"
-
-
-def source_amplitude(power):
-    """Peak source voltage behind IMPEDANCE that makes power (dBm) available."""
-    return math.sqrt(8 * IMPEDANCE * 1e-3 * 10 ** (power / 10))
-
-
-def circuit(kit, cells, corner, title):
-    return f"""* {title}
-{corner_libraries(kit, corner)}
-.temp {corner['temp']:g}
-.include {cells / 'vetal_core.spice'}
-.include {cells / 'vetal_lna.spice'}
-
-xlna rfin rfout vdd 0 iref mode vetal_lna
-rsource src rfin {IMPEDANCE:g}
-rload rfout 0 {IMPEDANCE:g}
-* low gain: mode driven high through 1 kohm
-rmode modein mode 1k
-"""
-
-
-def tone_deck(kit, cells, corner, power):
-    early, late = STOP - 2 * WINDOW, STOP - WINDOW
-    title = f"vetal drive at 60 GHz, low gain, {corner['name']}, {power:+.2f} dBm available"
-    return circuit(kit, cells, corner, title) + f"""
-vdd vdd 0 pwl(0 0 1n {corner['vdd']:g})
-vmode modein 0 pwl(0 0 1n {corner['vdd']:g})
-iref iref 0 pwl(0 0 1n {corner['iref']:g})
-vrf src 0 dc 0 sin(0 {source_amplitude(power):.6e} {FREQUENCY:g} {SETTLE:g})
-
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-save v(rfout)
-tran {TIME_STEP:g} {STOP:g} 0 {TIME_STEP:g}
-meas tran rms_early rms v(rfout) from={early:g} to={late:g}
-meas tran rms_late rms v(rfout) from={late:g} to={STOP:g}
-let phase = 2*pi*{FREQUENCY:g}*time
-let vcos = v(rfout)*cos(phase)
-let vsin = v(rfout)*sin(phase)
-meas tran fund_cos avg vcos from={late:g} to={STOP:g}
-meas tran fund_sin avg vsin from={late:g} to={STOP:g}
-let end_time = time[length(time)-1]
-""" + "\n".join(f"echo \"measure {name} $&{name}\"" for name in MEASURES) + """
-.endc
-.end
-"""
-
-
-def ac_deck(kit, cells, corner):
-    title = f"vetal small-signal gain at 60 GHz, low gain, {corner['name']}"
-    return circuit(kit, cells, corner, title) + f"""
-vdd vdd 0 dc {corner['vdd']:g}
-vmode modein 0 dc {corner['vdd']:g}
-iref iref 0 dc {corner['iref']:g}
-vrf src 0 dc 0 ac 1
-
-.control
-set num_threads=1
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-* transducer gain: 4 |v(rfout)|^2 over the source's |v|^2
-let ac_gain = db(2*v(rfout))
-echo "measure ac_gain $&ac_gain"
-.endc
-.end
-"""
-
-
-def simulate(job):
-    folder, deck, init = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init)
-    (folder / "run.sp").write_text(deck)
-    for stale in ("run.log", "run.err"):
-        (folder / stale).unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    # keep stderr apart, its convergence notes would split the echoed results
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=err, env=environment)
-    return folder, result.returncode
-
-
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        results = list(pool.map(simulate, jobs))
-    failed = [str(folder) for folder, code in results if code != 0]
-    if failed:
-        sys.exit("ngspice failed in " + ", ".join(failed))
-
-
-def read_measures(folder, names):
-    values = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        words = line.strip().strip("\"").split()
-        if len(words) != 3 or words[0] != "measure":
-            continue
+def run_corners(build, corners, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner: pool.submit(run_bench, build, corner) for corner in corners}
+    failures = []
+    records = {}
+    for corner, future in futures.items():
         try:
-            values[words[1]] = float(words[2])
-        except ValueError:
-            continue
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        sys.exit(f"{folder}: missing measures {', '.join(missing)} (see run.log and run.err)")
-    return values
+            records[corner] = future.result()
+        except MeasurementError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasurementError("\n".join(failures))
+    digests = {record["netlist"] for record in records.values()}
+    if len(digests) > 1:
+        raise MeasurementError("the corners ran on different netlists, the cells changed during "
+                               "the sweep")
+    return records
 
 
-def power_dbm(rms):
-    return 10 * math.log10(rms ** 2 / IMPEDANCE / 1e-3)
+def check_runs(build, records, jobs):
+    """One transient a power at the stepped sweep's powers, and the sweep with long steps."""
+    work = []
+    for corner, record in records.items():
+        folder = run_folder(build, corner)
+        init = build / corner / "spice"
+        if not (init / ".spiceinit").is_file():
+            raise MeasurementError(f"{init}: no .spiceinit from signoff")
+        files = (folder / "header.spice", folder / "cells.spice", CHECK_MODE)
+        environment = {"SPICE_USERINIT_DIR": str(init)}
+        steps = record["modes"][CHECK_MODE]["steps"]
+        work.append((corner, "long", partial(
+            drive.run_ladder, folder / "long", f"long_{CHECK_MODE}", *files, drive.SETTLE,
+            drive.long_steps(steps), environment=environment)))
+        work += [(corner, "single", partial(drive.single_power, folder / "single", *files,
+                                            step["power"], environment=environment))
+                 for step in steps]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(corner, kind, pool.submit(job)) for corner, kind, job in work]
+    results = {corner: {"single": [], "long": [], "seconds": 0.0} for corner in records}
+    for corner, kind, future in futures:
+        outcome, seconds = future.result()
+        results[corner]["seconds"] += seconds
+        if kind == "single":
+            results[corner]["single"].append(outcome)
+        else:
+            results[corner]["long"] = outcome
+    return results
 
 
-def tone_folder(build, corner, power):
-    return build / corner["name"] / f"pin{power:+06.2f}"
-
-
-def read_point(build, corner, power):
-    folder = tone_folder(build, corner, power)
-    values = read_measures(folder, MEASURES)
-    if values["end_time"] < STOP * (1 - 1e-6):
-        sys.exit(f"{folder}: transient stopped at {values['end_time']:g} s")
-    if values["rms_early"] <= 0 or values["rms_late"] <= 0:
-        sys.exit(f"{folder}: no output tone")
-    fundamental = math.sqrt(2 * (values["fund_cos"] ** 2 + values["fund_sin"] ** 2))
-    drift = 20 * math.log10(values["rms_late"] / values["rms_early"])
-    if abs(drift) > DRIFT_LIMIT:
-        sys.exit(f"{folder}: output moves {drift:+.3f} dB between the last two windows of "
-                 f"30 periods, it has not reached a steady state")
+def agreement(corner, record, runs):
+    stepped = record["modes"][CHECK_MODE]
+    single = sorted(runs["single"], key=lambda point: point["power"])
+    drive.check_small_signal(single, drive.LINEAR_TOLERANCE, f"{corner} one run per power")
+    single_p1db = drive.compression_point(*drive.curve(single))
+    drive.check_small_signal(runs["long"], drive.LINEAR_TOLERANCE, f"{corner} long steps")
+    long_p1db = drive.compression_point(*drive.curve(runs["long"]))
+    fine = [point for point in single if point["power"] > stepped["steps"][1]["power"]]
     return {
-        "power": power,
-        "gain": power_dbm(values["rms_late"]) - power,
-        "drift": drift,
-        "harmonics": 20 * math.log10(values["rms_late"] / fundamental),
+        "corner": corner,
+        "mode": CHECK_MODE,
+        "netlist": record["netlist"],
+        "stepped": stepped["p1db"],
+        "single": single_p1db,
+        "long": long_p1db,
+        "difference": stepped["p1db"] - single_p1db,
+        "settled_difference": stepped["p1db"] - long_p1db,
+        "single_drift": max(abs(point["drift"]) for point in fine),
+        "seconds": runs["seconds"],
+        "single_points": [{"power": point["power"], "gain": point["gain"],
+                           "drift": point["drift"]} for point in single],
+        "long_points": [{"power": point["power"], "gain": point["gain"],
+                         "drift": point["drift"]} for point in runs["long"]],
     }
 
 
-def compression_point(powers, gains, compression=COMPRESSION):
-    """Input power where the gain first falls compression dB below the gain at the lowest power."""
-    powers = np.asarray(powers, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if powers.ndim != 1 or powers.shape != gains.shape or len(powers) < 2:
-        raise MeasurementError("compression needs at least two powers, each with one gain")
-    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(gains))):
-        raise MeasurementError("compression needs finite powers and gains")
-    if np.any(np.diff(powers) <= 0):
-        raise MeasurementError("input powers must rise strictly")
-    if compression <= 0:
-        raise MeasurementError(f"compression of {compression:g} dB is not a drop in gain")
-    target = gains[0] - compression
-    below = np.flatnonzero(gains <= target)
-    if below.size == 0:
-        raise MeasurementError(f"gain stays within {compression:g} dB of {gains[0]:.2f} dB up to "
-                               f"{powers[-1]:g} dBm, no compression point in the sweep")
-    last = below[0]
-    fraction = (gains[last - 1] - target) / (gains[last - 1] - gains[last])
-    return float(powers[last - 1] + fraction * (powers[last] - powers[last - 1]))
+def read_check(path):
+    if not path.is_file():
+        return None
+    try:
+        entries = json.loads(path.read_text())
+        for entry in entries:
+            for key in ("stepped", "single", "long", "difference", "settled_difference",
+                        "single_drift"):
+                float(entry[key])
+            str(entry["corner"]), str(entry["netlist"])
+    except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: not an agreement record ({error!r})") from None
+    return entries
 
 
-def fine_powers(powers, p1db):
-    above = powers[np.searchsorted(powers, p1db)]
-    start, stop = above - COARSE_STEP - FINE_MARGIN, above + FINE_MARGIN
-    grid = np.arange(round(start / FINE_STEP), round(stop / FINE_STEP) + 1) * FINE_STEP
-    known = {round(power / FINE_STEP) for power in powers}
-    return [float(power) for power in grid if round(power / FINE_STEP) not in known
-            and COARSE_POWERS[0] < power < COARSE_POWERS[-1]]
-
-
-def analyse(corner, points):
-    points = sorted(points, key=lambda point: point["power"])
-    powers = np.array([point["power"] for point in points])
-    gains = np.array([point["gain"] for point in points])
-    if abs(gains[1] - gains[0]) > LINEAR_TOLERANCE:
-        raise MeasurementError(f"{corner['name']}: gain moves {gains[1] - gains[0]:+.3f} dB "
-                               f"between {powers[0]:g} and {powers[1]:g} dBm, the sweep does not "
-                               f"start small-signal")
-    return powers, gains, compression_point(powers, gains)
-
-
-def sweep(build, kit, cells, corners, init, powers):
-    jobs = [(tone_folder(build, corner, power), tone_deck(kit, cells, corner, power), init)
-            for corner in corners for power in powers[corner["name"]]]
-    run_all(jobs)
-    return {corner["name"]: [read_point(build, corner, power) for power in powers[corner["name"]]]
-            for corner in corners}
-
-
-def plot(corners, summaries, path):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    for corner in corners:
-        summary = summaries[corner["name"]]
-        line, = axis.plot(summary["powers"], summary["gains"], label=corner["name"])
-        axis.plot(summary["p1db"], summary["small_signal"] - COMPRESSION, "o",
-                  color=line.get_color())
-    axis.axvline(P1DB_LIMIT, color="grey", linestyle="--", label=f"limit {P1DB_LIMIT:g} dBm")
-    axis.set_xlabel("available input power (dBm)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title("VETAL low gain at 60 GHz (scripts/drive_sweep.py)", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+def plot(records, path):
+    figure, axes = plt.subplots(1, 2, figsize=(9.6, 4.0), sharey=False)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for axis, mode in zip(axes, ("lg", "hg")):
+        for colour, (corner, record) in zip(colours, records.items()):
+            result = record["modes"][mode]
+            search = sorted(result["search"], key=lambda step: step["power"])
+            steps = sorted(result["steps"], key=lambda step: step["power"])
+            axis.plot([step["power"] for step in search], [step["gain"] for step in search],
+                      "--", color=colour, linewidth=0.8)
+            axis.plot([step["power"] for step in steps], [step["gain"] for step in steps],
+                      ".-", color=colour, label=corner)
+            axis.plot(result["p1db"], result["small_signal"] - drive.COMPRESSION, "o",
+                      color=colour, markerfacecolor="none", markersize=8)
+        if mode == "lg":
+            axis.axvline(P1DB_LIMIT, color="grey", linestyle=":",
+                         label=f"limit {P1DB_LIMIT:g} dBm")
+        axis.set_title(f"{drive.MODES[mode]}", fontsize=10)
+        axis.set_xlabel("available input power (dBm)")
+        axis.set_ylabel("gain (dB)")
+        # the compression region, not the deep overdrive of the search
+        levels = [record["modes"][mode]["small_signal"] for record in records.values()]
+        axis.set_xlim(-50, -10)
+        axis.set_ylim(min(levels) - 5, max(levels) + 1.5)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle("VETAL at 60 GHz, schematic (scripts/drive_sweep.py)", fontsize=10)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
-def write_page(corners, summaries, path):
+def percent(value):
+    return f"{100 * value:.0f}"
+
+
+def first_to_clip(records):
+    firsts = {record["modes"][mode]["clip"]["first"]
+              for record in records.values() for mode in drive.MODES}
+    if len(firsts) == 1:
+        device = DEVICES[firsts.pop()]
+        return (f"{device} swings furthest at every compression point, so {device} "
+                f"compresses first in both modes at every corner.")
+    rows = []
+    for corner, record in records.items():
+        for mode in drive.MODES:
+            rows.append(f"{DEVICES[record['modes'][mode]['clip']['first']]} in "
+                        f"{drive.MODES[mode]} at {corner}")
+    return ("The transistor that swings furthest, and so compresses first, is "
+            + ", ".join(rows[:-1]) + " and " + rows[-1] + ".")
+
+
+def check_section(entries, digest):
+    if not entries:
+        return ["``make drive-check`` has not been run, so the stepped sweep has no recorded "
+                "agreement with one run per power."]
+    header = ["corner", "mode", "stepped (dBm)", "one run per power (dBm)", "difference (dB)",
+              f"steps x{drive.LONG_FACTOR} (dBm)", "difference (dB)"]
+    rows = [[entry["corner"], drive.MODES[entry["mode"]], f"{entry['stepped']:.2f}",
+             f"{entry['single']:.2f}", f"{entry['difference']:+.2f}", f"{entry['long']:.2f}",
+             f"{entry['settled_difference']:+.2f}"] for entry in entries]
+    worst = max(entries, key=lambda entry: abs(entry["difference"]))
+    settled = max(abs(entry["settled_difference"]) for entry in entries)
+    drift = max(entry["single_drift"] for entry in entries)
+    same = all(entry["netlist"] == digest for entry in entries)
     lines = [
+        f"The stepped sweep is checked against the earlier method, in which every power has its "
+        f"own transient with its own supply ramp, {drive.SETTLE * 1e9:.0f} ns of settling and "
+        f"{drive.SINGLE_LENGTH * 1e9:.1f} ns of tone, measured over the last 30 periods. Both "
+        f"use the same deck, measures and powers, and their input P1dB must agree within "
+        f"{AGREEMENT:g} dB. The same sweep with every fine step {drive.LONG_FACTOR} times longer "
+        f"shows how far the stepped sweep is from a fully settled one.",
+        "",
+    ]
+    lines += rst_table(header, rows)
+    lines += [
+        "",
+        f"The largest difference from one run per power is {abs(worst['difference']):.2f} dB, "
+        f"at {worst['corner']}, and the stepped sweep lies within {settled:.2f} dB of the long "
+        f"steps. Most of the difference is the thermal shift that the single runs leave out. "
+        f"Their tone lasts only {drive.SINGLE_LENGTH * 1e9:.1f} ns, and their gain still moves "
+        f"by up to {drift:.3f} dB from one window of 30 periods to the next.",
+        "",
+        f"These figures were made by ``make drive-check`` (scripts/drive_sweep.py --check), "
+        f"which runs the drive testbench at each corner and then the single-power runs and the "
+        f"long steps on the header and netlist of that run, and records them in "
+        f"doc/{CHECK_RECORD}. "
+        + ("It ran on the same netlist as the sweep above."
+           if same else "It ran on an earlier netlist than the sweep above, so it must be "
+           "repeated."),
+    ]
+    return lines
+
+
+def search_offset(records):
+    """Largest amount by which the search reads the small-signal gain below the sweep."""
+    offsets = []
+    for record in records.values():
+        for result in record["modes"].values():
+            lowest = min(result["search"], key=lambda step: step["power"])
+            offsets.append(result["small_signal"] - lowest["gain"])
+    return max(offsets)
+
+
+def write_page(records, entries, path):
+    first = next(iter(records.values()))
+    modes_lines = [
         ".. generated by scripts/drive_sweep.py, do not edit",
         "",
-        "Drive sweep at 60 GHz, low gain",
-        "===============================",
+        "Drive sweep at 60 GHz",
+        "=====================",
         "",
-        f"The whole amplifier in low-gain mode settles for {SETTLE * 1e9:.0f} ns from a supply "
-        f"ramp and is then driven with a {FREQUENCY / 1e9:.0f} GHz tone from a "
-        f"{IMPEDANCE:g} ohm source into a {IMPEDANCE:g} ohm load, one transient per input power. "
-        f"The gain is the output power, from the rms of the output over the last 30 periods, "
-        f"over the available input power; the sweep runs in {COARSE_STEP:g} dB steps from "
-        f"{COARSE_POWERS[0]:g} to {COARSE_POWERS[-1]:g} dBm and in {FINE_STEP:g} dB steps "
-        f"around the compression point. The input 1 dB compression point is where the gain has "
-        f"fallen {COMPRESSION:g} dB below its value at the lowest power, interpolated between "
-        f"sweep points.",
+        f"The drive testbench (bench ``drive`` of signoff/vetal.toml, benches/drive.py with "
+        f"vetal/drive.py) drives vetal_lna with a {drive.FREQUENCY / 1e9:.0f} GHz tone from a "
+        f"{drive.IMPEDANCE:g} ohm source into a {drive.IMPEDANCE:g} ohm load. The core comes "
+        f"from the netlist that signoff hands the bench and the corner from its header. The mode "
+        f"pin is driven through 1 kohm, from 0 for high gain and from vdd for low gain.",
+        "",
+        f"Each mode is one transient. The supply and iref ramp in 1 ns and settle for "
+        f"{drive.SETTLE * 1e9:.0f} ns, and the available power then steps up inside the same "
+        f"run. The lowest step ({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression "
+        f"point if that is lower) gives the small-signal gain, and a step "
+        f"{drive.CHECK_RISE:g} dB higher must agree with it within "
+        f"{drive.LINEAR_TOLERANCE:g} dB. Then come {drive.FINE_STEP:g} dB steps from "
+        f"{drive.FINE_BELOW:g} dB below to {drive.FINE_ABOVE:g} dB above the estimated "
+        f"compression point. The first fine step lasts {drive.JUMP_LENGTH * 1e9:.0f} ns and "
+        f"every later one {drive.STEP_LENGTH * 1e9:.0f} ns, about one thermal time constant, "
+        f"which is enough because each step moves the dissipation little. The output "
+        f"fundamental is taken by Fourier over the last 30 periods of each step, and the gain "
+        f"is its power over the available input power. The input 1 dB compression point is "
+        f"where the gain first falls {drive.COMPRESSION:g} dB below the small-signal gain, "
+        f"interpolated between the two steps that bracket it.",
+        "",
+        f"The estimate comes from a search run before the sweep, with "
+        f"{drive.SEARCH_SETTLE * 1e9:.0f} ns of settling, "
+        f"{drive.SEARCH_POWERS[1] - drive.SEARCH_POWERS[0]:g} dB steps of "
+        f"{drive.SEARCH_LENGTH * 1e9:g} ns from {drive.SEARCH_POWERS[0]:g} to "
+        f"{drive.SEARCH_POWERS[-1]:g} dBm and a time step of "
+        f"{drive.SEARCH_TIME_STEP * 1e12:g} ps. The sweep runs at "
+        f"{drive.TIME_STEP * 1e12:g} ps with Gear integration and reltol = 1e-4. When the "
+        f"compression point falls outside the fine steps, the sweep is run once more around "
+        f"an estimate from its own steps.",
+        "",
+        "The testbench prints these figures for each mode, with MODE lg or hg, and writes "
+        f"the steps of both runs with their clip record to {RECORD} in its run folder.",
+        "",
+        *rst_table(["figure", "meaning"], [
+            ["p1db_MODE_dbm", "input 1 dB compression point (dBm)"],
+            ["gain_MODE_db", "small-signal gain at the lowest step (dB)"],
+            ["q1_swing_MODE_pct", "Q1 swing at the compression point (%), likewise q2 and q3"],
+            ["c3_low_MODE_v", "lowest voltage at c3 at the compression point (V)"],
+            ["c3_high_MODE_v", "highest voltage at c3 at the compression point (V)"],
+            ["drift_MODE_db", "largest gain change from the middle to the end of a step (dB)"],
+        ]),
         "",
         ".. figure:: plots/drive.png",
         "",
-        "   Gain against available input power in low-gain mode, generated by "
-        "scripts/drive_sweep.py. Dots mark the input 1 dB compression points, the dashed "
-        "line the limit.",
+        "   Gain against available input power. Dots joined by solid lines are the stepped "
+        f"sweep, dashed lines the search run, which reads up to {search_offset(records):.1f} dB "
+        "low with its coarser time step and shorter settling. Circles mark the input 1 dB "
+        "compression points, the dotted line the limit.",
+        "",
+        "Compression",
+        "-----------",
         "",
     ]
-    header = ["corner", "small-signal gain (dB)", "input P1dB (dBm)",
-              f"met (at least {P1DB_LIMIT:g} dBm)"]
+    header = ["corner", "mode", "small-signal gain (dB)", "input P1dB (dBm)",
+              f"at least {P1DB_LIMIT:g} dBm"]
     rows = []
-    for corner in corners:
-        summary = summaries[corner["name"]]
-        rows.append([corner["name"], f"{summary['small_signal']:.2f}", f"{summary['p1db']:.2f}",
-                     "met" if summary["p1db"] >= P1DB_LIMIT else "not met"])
-    lines += rst_table(header, rows)
-    drift = max(max(abs(point["drift"]) for point in summary["points"])
-                for summary in summaries.values())
-    harmonics = max(summary["harmonics"] for summary in summaries.values())
-    ac_error = max(abs(summary["small_signal"] - summary["ac_gain"])
-                   for summary in summaries.values())
+    for corner, record in records.items():
+        for mode in drive.MODES:
+            result = record["modes"][mode]
+            verdict = ""
+            if mode == "lg":
+                verdict = "met" if result["p1db"] >= P1DB_LIMIT else "not met"
+            rows.append([corner, drive.MODES[mode], f"{result['small_signal']:.2f}",
+                         f"{result['p1db']:.2f}", verdict])
+    lines = modes_lines + rst_table(header, rows)
+    drift = max(record["modes"][mode]["drift"] for record in records.values()
+                for mode in drive.MODES)
+    seconds = [record["seconds"] for record in records.values()]
     lines += [
         "",
-        f"The limit is the specification's low-gain compression requirement, input-referred. "
-        f"The small-signal gain agrees with an ac analysis at the same corner to within "
-        f"{ac_error:.2f} dB. At the compression point the harmonics add at most {harmonics:.2f} dB "
-        f"to the {FREQUENCY / 1e9:.0f} GHz output power, and the output moves by at most "
-        f"{drift:.3f} dB from one window of 30 periods to the next.",
+        "The limit is the specification's low-gain compression requirement, input-referred, "
+        "and high gain has no such row. From the middle to the end of a step, the gain moves "
+        f"by at most {drift:.3f} dB. One corner takes {min(seconds) / 60:.1f} to "
+        f"{max(seconds) / 60:.1f} minutes on one core, both modes together.",
         "",
-        "The figures come from the schematic, with no layout parasitics; ``make drive`` made "
-        "them, and scripts/drive_sweep.py generates this page.",
+        "Clip record",
+        "-----------",
+        "",
+        "At each step the bench records the collector current of Q1, Q2 and Q3 and the voltage "
+        "at c3 over the same 30 periods. The swing of a transistor is the fall of its collector "
+        "current below its average, as a share of that average, so 100% means that it cuts off. "
+        "The table gives each figure at the compression point, interpolated between steps.",
+        "",
+    ]
+    header = ["corner", "mode", "P1dB (dBm)", "Q1 swing (%)", "Q2 swing (%)", "Q3 swing (%)",
+              "c3 low (V)", "c3 high (V)", "first to clip"]
+    rows = []
+    for corner, record in records.items():
+        for mode in drive.MODES:
+            result = record["modes"][mode]
+            clip = result["clip"]
+            rows.append([corner, drive.MODES[mode], f"{result['p1db']:.2f}",
+                         percent(clip["q1"]), percent(clip["q2"]), percent(clip["q3"]),
+                         f"{clip['c3_low']:.2f}", f"{clip['c3_high']:.2f}",
+                         DEVICES[clip["first"]]])
+    lines += rst_table(header, rows)
+    lines += ["", first_to_clip(records), "",
+              "Agreement with one run per power",
+              "--------------------------------",
+              ""]
+    lines += check_section(entries, first["netlist"])
+    lines += [
+        "",
+        "The figures come from the schematic, with no layout parasitics. ``make drive`` made "
+        "them with ``signoff sim signoff/vetal.toml drive --corner C`` at each corner, and "
+        "scripts/drive_sweep.py generated this page from the runs' records.",
     ]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def sweep(arguments):
+    records = run_corners(arguments.build, CORNERS, arguments.jobs)
+    entries = read_check(arguments.out / CHECK_RECORD)
+    plot(records, arguments.out / "plots" / "drive.png")
+    write_page(records, entries, arguments.out / "drive.rst")
+    for corner, record in records.items():
+        for mode in drive.MODES:
+            result = record["modes"][mode]
+            print(f"{corner} {drive.MODES[mode]}: small-signal gain {result['small_signal']:.2f} "
+                  f"dB, input P1dB {result['p1db']:.2f} dBm, "
+                  f"{DEVICES[result['clip']['first']]} clips first")
+        print(f"{corner}: {record['seconds']:.0f} s on one core")
+
+
+def check(arguments):
+    records = run_corners(arguments.build, CHECK_CORNERS, arguments.jobs)
+    runs = check_runs(arguments.build, records, arguments.jobs)
+    entries = [agreement(corner, record, runs[corner]) for corner, record in records.items()]
+    path = arguments.out / CHECK_RECORD
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(entries, indent=1) + "\n")
+    failed = False
+    for entry in entries:
+        verdict = "agree" if abs(entry["difference"]) <= AGREEMENT else "DISAGREE"
+        failed |= verdict != "agree"
+        print(f"{entry['corner']} {drive.MODES[entry['mode']]}: stepped {entry['stepped']:.2f} "
+              f"dBm, one run per power {entry['single']:.2f} dBm, difference "
+              f"{entry['difference']:+.2f} dB, {verdict} within {AGREEMENT:g} dB; long steps "
+              f"{entry['long']:.2f} dBm ({entry['seconds']:.0f} s of check runs)")
+    if failed:
+        sys.exit(f"the stepped sweep and one run per power differ by more than {AGREEMENT:g} dB")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--check", action="store_true",
+                        help="compare the stepped sweep with one run per power")
     arguments = parser.parse_args()
-    build = arguments.build.resolve()
-
-    kit = kit_root()
-    init = spiceinit(kit)
-    corners = read_corners(LIMITS, CORNER_NAMES)
-    cells = snapshot_cells(build / "cells")
-    # runs from an earlier sweep would sit beside this one's
-    for corner in corners:
-        if (build / corner["name"]).exists():
-            shutil.rmtree(build / corner["name"])
-
-    # operating-point gain, to check the transient's small-signal gain against
-    run_all([(build / corner["name"] / "ac", ac_deck(kit, cells, corner), init)
-             for corner in corners])
-    ac_gains = {corner["name"]: read_measures(build / corner["name"] / "ac", ["ac_gain"])["ac_gain"]
-                for corner in corners}
-
+    arguments.build = arguments.build.resolve()
+    arguments.out = arguments.out.resolve()
     try:
-        coarse = sweep(build, kit, cells, corners, init,
-                       {corner["name"]: list(COARSE_POWERS) for corner in corners})
-        extra = {}
-        for corner in corners:
-            powers, gains, p1db = analyse(corner, coarse[corner["name"]])
-            extra[corner["name"]] = fine_powers(powers, p1db)
-        fine = sweep(build, kit, cells, corners, init, extra)
-
-        summaries = {}
-        for corner in corners:
-            name = corner["name"]
-            points = sorted(coarse[name] + fine[name], key=lambda point: point["power"])
-            powers, gains, p1db = analyse(corner, points)
-            summaries[name] = {
-                "points": points,
-                "powers": powers,
-                "gains": gains,
-                "small_signal": float(gains[0]),
-                "p1db": p1db,
-                "ac_gain": ac_gains[name],
-                "harmonics": float(np.interp(p1db, powers, [p["harmonics"] for p in points])),
-            }
+        if arguments.check:
+            check(arguments)
+        else:
+            sweep(arguments)
     except MeasurementError as error:
         sys.exit(str(error))
-
-    for corner in corners:
-        summary = summaries[corner["name"]]
-        if abs(summary["small_signal"] - summary["ac_gain"]) > AC_TOLERANCE:
-            sys.exit(f"{corner['name']}: transient small-signal gain "
-                     f"{summary['small_signal']:.2f} dB is not within {AC_TOLERANCE:g} dB of the "
-                     f"ac gain {summary['ac_gain']:.2f} dB")
-
-    plot(corners, summaries, arguments.out / "plots" / "drive.png")
-    write_page(corners, summaries, arguments.out / "drive.rst")
-
-    changed = changed_cells(cells)
-    if changed:
-        print(f"warning: {', '.join(changed)} changed during the sweep; the figures are for the "
-              f"copy in {cells}", file=sys.stderr)
-
-    for corner in corners:
-        summary = summaries[corner["name"]]
-        verdict = "met" if summary["p1db"] >= P1DB_LIMIT else "not met"
-        print(f"{corner['name']}: small-signal gain {summary['small_signal']:.2f} dB "
-              f"(ac {summary['ac_gain']:.2f} dB), input P1dB {summary['p1db']:.2f} dBm, "
-              f"{verdict} against {P1DB_LIMIT:g} dBm")
 
 
 if __name__ == "__main__":

@@ -41,6 +41,7 @@ def _run_ngspice(deck_text, folder, name="deck.sp"):
     )
     if result.returncode != 0:
         pytest.fail(f"ngspice failed on {name}:\n{result.stdout}\n{result.stderr}")
+    (folder / Path(name).with_suffix(".log")).write_text(result.stdout)
     return folder
 
 

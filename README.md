@@ -44,7 +44,7 @@ Corner tt is typical process, 1.20 V, 27 C and a 100 uA bench reference. Every f
 
 The plot is drawn by scripts/plot_sparam.py from the sparam run of `make typical`. High-gain S21 peaks at 54.5 GHz, 2.7 dB above its value at 60 GHz, and falls by 4.1 dB across 57 to 64 GHz. The rppd resistors carry their thermal noise in the noise run, and the base feeds of Q1 and Q2 are the largest resistor contributions at the output.
 
-Over the four corners of `signoff run signoff/vetal.toml` (schematic), every transistor row is met. The tightest are the noise figure at ss_hot (5.80 dB against 6 dB), the gain step at ff_cold (9.69 dB against 10 dB) and the high-gain gain at ss_hot (16.3 dB against 14 dB). High-gain gain spans 16.3 dB at ss_hot to 29.4 dB at ff_cold. The low-gain input compression from `make drive` is below the -20 dBm that the specification asks of the model (see Open items).
+Over the four corners of `signoff run signoff/vetal.toml` (schematic), every transistor row but the low-gain input compression is met. The tightest of the others are the noise figure at ss_hot (5.80 dB against 6 dB), the gain step at ff_cold (9.69 dB against 10 dB) and the high-gain gain at ss_hot (16.3 dB against 14 dB). High-gain gain spans 16.3 dB at ss_hot to 29.4 dB at ff_cold. The drive testbench puts the low-gain input 1 dB compression point at -22.6 dBm at tt, -18.8 dBm at ss_hot, -27.5 dBm at ff_cold and -21.5 dBm at ss_cold, against at least -20 dBm, and Q3 cuts off first at every corner (doc/drive.rst and Open items).
 
 ## Bias
 
@@ -81,7 +81,8 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
 | `make typical` | installs the Python packages, runs the testbenches at tt, prints the table of results and redraws doc/plots/sparam.png |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
-| `make drive` | transistor drive sweep at 60 GHz in low gain at tt and ff_cold (doc/drive.rst) |
+| `make drive` | runs the drive testbench in both modes at the four corners and writes doc/drive.rst with its plot |
+| `make drive-check` | compares the stepped drive sweep with one transient per power in low gain at tt and ff_cold (doc/drive_check.json, shown in doc/drive.rst) |
 | `.ci/run` | everything that CI runs: installs, tests and `signoff run` on each configuration |
 
 ## Sign-off
