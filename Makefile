@@ -2,6 +2,8 @@ PYTHON ?= .venv/bin/python
 
 .PHONY: all venv test typical ft drive crossings clean
 
+.PHONY: all venv test typical ft drive drive-check clean
+
 all: venv
 
 venv: .venv/.done
@@ -31,6 +33,9 @@ drive: venv
 
 crossings: venv
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
+
+drive-check: venv
+	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
 
 clean:
 	rm -rf build
