@@ -1,8 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all venv test typical ft drive crossings clean
-
-.PHONY: all venv test typical ft drive drive-check clean
+.PHONY: all venv test typical ft drive drive-check crossings clean
 
 all: venv
 
