@@ -37,13 +37,14 @@ MODES = {"lg": "low gain", "hg": "high gain"}
 # less time; its gain reads a few tenths of a dB low, and its compression point lands within
 # half a dB of the sweep's, inside the fine steps
 SEARCH_TIME_STEP = 0.5e-12
-SEARCH_SETTLE = 40e-9
+SEARCH_SETTLE = 120e-9
 SEARCH_POWERS = tuple(np.arange(-44.0, -9.5, 2.0))
 SEARCH_LENGTH = 0.75e-9
 SEARCH_TOLERANCE = 0.1
 
-# stepped sweep
-SETTLE = 60e-9
+# stepped sweep; the bench reference slews the mirror gate for about 70 ns at -40 C,
+# so both runs settle for 120 ns as the function testbench does
+SETTLE = 120e-9
 REFERENCE_POWER = -45.0
 REFERENCE_MARGIN = 20.0
 CHECK_RISE = 5.0
