@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
+KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive drive-check crossings clean
+.PHONY: all venv test typical ft drive drive-check crossings gds layout-plot clean
 
 all: venv
 
@@ -34,6 +35,12 @@ crossings: venv
 
 drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
+
+gds:
+	$(KLAYOUT) -r scripts/layout_core.py
+
+layout-plot: gds
+	$(KLAYOUT) -rd gds=build/gds/vetal_core.gds -rd png=doc/plots/layout.png -r scripts/plot_layout.py
 
 clean:
 	rm -rf build

@@ -91,3 +91,30 @@ Negative conductance at b3
 --------------------------
 
 The admittance at b3 (testbench b3) has a negative real part between 40 and 50 GHz at ff_cold in high gain, at most -1.5 mS against a susceptance of 30 to 54 mS, so no resonance forms there. This is the Cbc feedback of Q3 below c3's resonance. The node resonates near 70 GHz, where its conductance is above 80 mS. The figures g_b3_min_hg_ms and g_b3_min_lg_ms are printed at every corner.
+
+Low-gain compression
+--------------------
+
+The first cut compressed at -22.5 dBm at tt and -27.6 dBm at ff_cold in low gain, against the -20 dBm that the specification asks of the model, with Q3 clipping first. Three attempts were made on the schematic, each measured with the stepped drive sweep at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - low-gain input P1dB
+     - result at the crossings
+   * - 1
+     - Q3's own reference, Q2 and Q3 at 60% of the peak-fT density, Q3 with three emitters, first stage-1 slope (Q1 at 1.1 mA at ff_cold), retune
+     - -20.2 dBm at tt, -21.9 dBm at ff_cold
+     - not run
+   * - 2
+     - steeper stage-1 slope (Q1 at 0.47 mA at ff_cold), retune
+     - -19.4 to -19.5 dBm at tt, ff_cold and ss_cold, -16.7 dBm at ss_hot, -16.6 dBm at ff_cold at 1.14 V
+     - mu -1.7, gain 11.9 dB, noise figure 6.7 dB and S11 -6.8 dB at four crossings
+   * - 3
+     - slope moderated (Q1 at 1.4 mA at ff_cold), retune against the crossings as well
+     - -20.6 dBm at tt, -17.2 dBm at ss_hot, -22.9 dBm at ff_cold, -20.0 dBm at ss_cold
+     - S11 -7.5 to -7.9 dB at two passives-against-transistors crossings, noise figure 6.01 dB at one
+
+Attempt 3 is the design. The figures of attempts 1 and 2 come from the same stepped sweep started from the operating point, run outside the project on copies of the cells; those of attempt 3 from ``make drive``. After attempt 3 Q2 clips first at every corner. The row stays open at ff_cold, where the gain window still leaves 25.4 dB of high-gain gain. Closing it needs the gain at ff_cold lowered without the stage-1 current falling toward zero, which the temperature slope alone cannot do, because ff_cold and ss_cold share -40 C.
