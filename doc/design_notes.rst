@@ -90,7 +90,53 @@ The first search with Q1 at 0.22 mA per emitter at ff_cold read |S11| above 1 at
 Negative conductance at b3
 --------------------------
 
-The admittance at b3 (testbench b3) has a negative real part between 40 and 50 GHz at ff_cold in high gain, at most -1.5 mS against a susceptance of 30 to 54 mS, so no resonance forms there. This is the Cbc feedback of Q3 below c3's resonance. The node resonates near 70 GHz, where its conductance is above 80 mS. The figures g_b3_min_hg_ms and g_b3_min_lg_ms are printed at every corner.
+The admittance at b3, with every stage and both ports terminated, is printed by the b3 testbench (``signoff sim signoff/vetal.toml b3 --corner CORNER``; it has no row, so ``signoff run`` does not run it). The table gives it in mS, from the schematic, at ff_cold and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency (GHz)
+     - ff_cold, high gain
+     - ff_cold, low gain
+     - ss_cold, high gain
+     - ss_cold, low gain
+   * - 40
+     - -1.3 + j32.8
+     - 0.0 + j35.0
+     - 0.7 + j41.8
+     - 2.4 + j43.4
+   * - 45
+     - -2.2 + j42.8
+     - 2.6 + j46.1
+     - 2.5 + j57.3
+     - 7.9 + j58.2
+   * - 50
+     - -1.1 + j60.7
+     - 10.4 + j59.9
+     - 15.9 + j85.2
+     - 23.4 + j78.7
+   * - 55
+     - 18.8 + j93.5
+     - 29.8 + j77.5
+     - 76.1 + j109.6
+     - 73.5 + j98.3
+   * - 60
+     - 87.9 + j93.8
+     - 78.7 + j77.0
+     - 146.0 + j26.2
+     - 138.9 + j22.1
+   * - 65
+     - 114.2 + j22.6
+     - 103.0 + j17.8
+     - 83.6 - j34.6
+     - 78.1 - j35.3
+   * - 70
+     - 77.0 - j15.2
+     - 68.7 - j16.0
+     - 45.6 - j26.9
+     - 41.5 - j26.5
+
+At ff_cold in high gain its real part is negative between 40 and 50 GHz, at most -2.3 mS, against a susceptance of 33 to 61 mS, so no resonance forms there. This is the Cbc feedback of Q3 below c3's resonance. The node resonates near 66 to 68 GHz, where its conductance is above 100 mS. In low gain and at ss_cold the real part stays positive.
 
 Low-gain compression
 --------------------

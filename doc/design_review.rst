@@ -85,8 +85,8 @@ The plan of VETAL was reviewed before design work by readings that worked concre
    * - C5
      - tt, 1.14 V, high gain near 57 GHz. Q3's base-collector capacitance reflects negative conductance into b3 below c3's resonance and retunes c2 between the modes.
      - serious
-     - The admittance at b3 is printed from 40 to 70 GHz in both modes. Its real part is negative only between 40 and 50 GHz at ff_cold, far from any resonance of the node (design notes).
-     - testbench b3 (g_b3_min_hg_ms, g_b3_min_lg_ms) at every corner; kick_hg, kick_lg, mu_hg and mu_lg
+     - The admittance at b3 is printed from 40 to 70 GHz in both modes. Its real part is negative only between 40 and 50 GHz at ff_cold in high gain, far from any resonance of the node (design notes).
+     - the b3 testbench, run with signoff sim at ff_cold and ss_cold (design notes); kick_hg, kick_lg, mu_hg and mu_lg at every corner
    * - D1
      - ff_cold, low gain. A low-gain bias boost on Q2 and Q3 moves Q2's clip by only about 0.7 dB.
      - serious

@@ -2,7 +2,7 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-This is the first cut of the circuit. It is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic. The drawn core, the behavioural model and the planted faults are not built yet (see Open items).
+The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, but the drawn core is not simulated yet, and the behavioural model is not built (see Open items).
 
 ## Block diagram
 
@@ -17,7 +17,8 @@ rfin -- Cin --o xin  Lb  o b1 -- Q1 --o c1  Lc1 to vdd
                                    |
                                    +-- Cs -- Msw -- Rsh -- vss     (Msw gate: mode, MIM to vss)
                                    +-- Cout --o rfout  Lout to vss, Rout to vss
-iref -- PMOS diode and mirror -- reference diodes -- Rb1, Rb2, Rb3 -- b1, b2, b3
+iref -- PMOS diode and mirror -- three reference diodes -- Rb1, Rb2, Rb3 -- b1, b2, b3
+                                  (stage 1: less Vbe / R, faster than PTAT)
 ```
 
 Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz.
@@ -74,7 +75,7 @@ The core adds the coil pins xin, b1, e1, c1, c2 and c3.
 
 ## Set-up and use
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. Python packages are pinned in requirements.txt and installed into .venv by the Makefile.
+The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. Python packages are pinned in requirements.txt and installed into .venv by the Makefile.
 
 | command | what it does |
 |---|---|
@@ -84,13 +85,23 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
 | `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
 | `make drive` | runs the drive testbench in both modes at the four corners and writes doc/drive.rst with its plot |
 | `make drive-check` | compares the stepped drive sweep with one transient per power in low gain at tt and ff_cold (doc/drive_check.json, shown in doc/drive.rst) |
-| `.ci/run` | everything that CI runs: installs, tests and `signoff run` on each configuration |
+| `make gds` | draws the core with KLayout into build/gds/vetal_core.gds |
+| `make layout-plot` | redraws doc/plots/layout.png from the GDS |
+| `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
 
 ## Sign-off
 
 The sign-off of VETAL is `signoff run signoff/vetal.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml, which is copied unchanged and included by signoff/vetal.toml. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain row also over ten mismatch samples at tt.
 
 The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. On the first cut every applicable transistor row is met at the crossings except the low-gain S11, which reads -7.99 dB against -8 dB with ff transistors, wcs passives, -40 C and 1.26 V (doc/crossings.rst).
+
+## Layout
+
+scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. The extraction of signoff matches the drawing to the schematic, but the drawn core is not yet simulated: signoff/vetal_core.toml and signoff/vetal.toml keep the schematic until it is (see Open items).
+
+![Layout of vetal_core](doc/plots/layout.png)
+
+The picture is drawn by scripts/plot_layout.py (`make layout-plot`).
 
 ## Open items
 
