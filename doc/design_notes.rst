@@ -56,7 +56,7 @@ Sized at typical alone, the amplifier read S11 of -7.0 dB in high gain and -5.6 
 Mirror out of saturation at ss_hot
 ----------------------------------
 
-In the first cut the PMOS mirror outputs sat 0.033 V below their saturation voltage at ss_hot (1.14 V, 105 C, 126 uA reference), and the shared reference ran 18% below its width ratio. A reference diode at the peak-fT density sits near 1.0 V at every corner, because its emitter and base resistances dominate its Vbe there, so widening the PMOS alone did not help: three times the width lowered the saturation voltage only from 0.20 to 0.16 V at ss_hot, where the device is in moderate inversion. The fix has three parts. Q2 and Q3 now run at about 1.5 mA per emitter, 60% of the peak-fT density, which lowers the reference nodes by about 60 mV. The mirror is about three times wider. A 2.1 kohm resistor in the diode's drain brings the diode's drain voltage down toward the outputs', which holds the width ratio at typical. The function testbench now reads at least 0.06 V of margin at every corner (row pmos_headroom).
+In the first cut the PMOS mirror outputs sat 0.033 V below their saturation voltage at ss_hot (1.14 V, 105 C, 126 uA reference), and the shared reference ran 18% below its width ratio. A reference diode at the peak-fT density sits near 1.0 V at every corner, because its emitter and base resistances dominate its Vbe there, so widening the PMOS alone did not help: three times the width lowered the saturation voltage only from 0.20 to 0.16 V at ss_hot, where the device is in moderate inversion. The fix has three parts. Q2 and Q3 now run at about 1.5 mA per emitter, 60% of the peak-fT density, which lowers the reference nodes by about 60 mV. The mirror is about three times wider. A 2.1 kohm resistor in the diode's drain brings the diode's drain voltage down toward the outputs', which holds the width ratio at typical. The function testbench now reads at least 0.054 V of margin at every corner, the least at ss_hot (row pmos_headroom, signoff run).
 
 Mirror ratio at ss_cold
 -----------------------

@@ -23,41 +23,45 @@ iref -- PMOS diode and mirror -- three reference diodes -- Rb1, Rb2, Rb3 -- b1, 
 
 Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz.
 
-## Results at the typical corner
+## Results
 
-Corner tt is typical process, 1.20 V, 27 C and a 100 uA bench reference. Every figure below is from the schematic, made by `make typical`, which runs `signoff sim signoff/vetal.toml BENCH --corner tt` for the testbenches sparam, noise and function.
+Every figure below is from the schematic, with estimated wire loads of 10 fF on the six RF nodes, and comes from one run of `signoff run signoff/vetal.toml` over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
-| figure | value | limit | testbench |
-|---|---|---|---|
-| gain S21 at 60 GHz, high gain | 22.8 dB | at least 14 dB | sparam |
-| gain S21 at 60 GHz, low gain | 14.8 dB | | sparam |
-| gain step | 7.9 dB | 6 to 10 dB | sparam |
-| worst S11, 57 to 64 GHz, high gain | -12.3 dB | at most -8 dB | sparam |
-| worst S11, 57 to 64 GHz, low gain | -11.7 dB | at most -8 dB | sparam |
-| least mu, 1 to 120 GHz, high gain | 1.94 | above 1 | sparam |
-| least mu, 1 to 120 GHz, low gain | 1.94 | above 1 | sparam |
-| kick response after 1.5 ns, both modes | 0.11% of the first swing | under 1% | sparam |
-| noise figure at 60 GHz, high gain | 3.89 dB | at most 6 dB | noise |
-| 60 GHz tone gain from power-up, high gain | 22.7 dB | at least 14 dB | function |
-| supply power, high gain | 18.7 mW | at most 25 mW | function |
+| figure | tt | worst | limit | testbench |
+|---|---|---|---|---|
+| gain S21 at 60 GHz, high gain | 21.2 dB | 16.0 dB (ss_hot) | at least 14 dB | sparam |
+| gain S21 at 60 GHz, low gain | 13.3 dB | | | sparam |
+| gain step | 7.9 dB | 6.6 dB (ss_hot) | 6 to 10 dB | sparam |
+| worst S11, 57 to 64 GHz, high gain | -11.4 dB | -8.9 dB (ff_cold) | at most -8 dB | sparam |
+| worst S11, 57 to 64 GHz, low gain | -11.2 dB | -8.9 dB (ff_cold) | at most -8 dB | sparam |
+| least mu, 1 to 120 GHz, high gain | 2.02 | 1.95 (ss_cold) | above 1 | sparam |
+| least mu, 1 to 120 GHz, low gain | 1.94 | 1.84 (ss_cold) | above 1 | sparam |
+| kick response after 1.5 ns, both modes | 0.10% of the first swing | 0.16% (ss_cold) | under 1% | sparam |
+| noise figure at 60 GHz, high gain | 3.92 dB | 5.76 dB (ss_hot) | at most 6 dB | noise |
+| 60 GHz tone gain from power-up, high gain | 21.1 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
+| supply power, high gain | 18.4 mW | | at most 25 mW at tt | function |
+| PMOS mirror margin over saturation | 0.16 V | 0.054 V (ss_hot) | at least 0.05 V | function |
+| input P1dB, low gain | -20.6 dBm | -22.8 dBm (ff_cold) | at least -20 dBm | drive |
+| input P1dB, high gain | -22.1 dBm | | | drive |
+
+Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.2 dB, the gain step 7.6 to 8.2 dB and the noise figure 3.8 to 4.1 dB. The low-gain input P1dB misses its row at ff_cold, where high-gain gain is still 25.5 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
-The plot is drawn by scripts/plot_sparam.py from the sparam run of `make typical`. High-gain S21 peaks at 54.5 GHz, 2.7 dB above its value at 60 GHz, and falls by 4.1 dB across 57 to 64 GHz. The rppd resistors carry their thermal noise in the noise run, and the base feeds of Q1 and Q2 are the largest resistor contributions at the output.
-
-Over the four corners of `signoff run signoff/vetal.toml` (schematic), every transistor row but the low-gain input compression is met. The tightest of the others are the noise figure at ss_hot (5.80 dB against 6 dB), the gain step at ff_cold (9.69 dB against 10 dB) and the high-gain gain at ss_hot (16.3 dB against 14 dB). High-gain gain spans 16.3 dB at ss_hot to 29.4 dB at ff_cold. The drive testbench puts the low-gain input 1 dB compression point at -22.6 dBm at tt, -18.8 dBm at ss_hot, -27.5 dBm at ff_cold and -21.5 dBm at ss_cold, against at least -20 dBm, and Q3 cuts off first at every corner (doc/drive.rst and Open items).
+The plot is drawn by scripts/plot_sparam.py from the sparam run of `make typical`. Across 57 to 64 GHz high-gain S21 lies between 19.4 and 21.7 dB at tt.
 
 ## Bias
 
-Currents are from the settled function testbench at tt, with self-heating on.
+Currents are from the settled function testbench at tt in the same run, with self-heating on. Each stage has its own reference diode, fed by its own PMOS mirror output. A 1.55 kohm resistor across the stage-1 reference takes about Vbe / R from its mirror current, so that Q1's current rises faster than the PTAT bench reference: 1.4 mA at ff_cold, 3.6 mA at tt and 5.8 mA at ss_hot.
 
 | device | emitters | current (mA) | per emitter (mA) |
 |---|---|---|---|
-| Q1 | 8 | 3.21 | 0.40 |
-| Q2 | 2 | 4.80 | 2.40 |
-| Q3 | 2 | 4.79 | 2.40 |
-| stage-1 reference | 1 | 0.38 | 0.38 |
-| shared reference | 1 | 2.25 | 2.25 |
+| Q1 | 8 | 3.61 | 0.45 |
+| Q2 | 2 | 3.20 | 1.60 |
+| Q3 | 3 | 4.52 | 1.51 |
+| stage-1 reference | 1 | 0.43 | 0.43 |
+| stage-2 reference | 1 | 1.51 | 1.51 |
+| stage-3 reference | 1 | 1.41 | 1.41 |
 | bench reference | | 0.10 | |
 
 ## Ports
@@ -91,9 +95,9 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run signoff/vetal.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml, which is copied unchanged and included by signoff/vetal.toml. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain row also over ten mismatch samples at tt.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain) that the gain-step row must catch.
 
-The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. On the first cut every applicable transistor row is met at the crossings except the low-gain S11, which reads -7.99 dB against -8 dB with ff transistors, wcs passives, -40 C and 1.26 V (doc/crossings.rst).
+The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. On the schematic the S11 rows miss with fast transistors against slow passives at 27 C and at 105 C (-7.5 to -7.9 dB), and the noise figure reads 6.01 dB with slow transistors against fast passives at 105 C (doc/crossings.rst and Open items).
 
 ## Layout
 
