@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
+KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive crossings clean
+.PHONY: all venv test typical ft drive crossings gds layout-plot clean
 
 all: venv
 
@@ -31,6 +32,12 @@ drive: venv
 
 crossings: venv
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
+
+gds:
+	$(KLAYOUT) -r scripts/layout_core.py
+
+layout-plot: gds
+	$(KLAYOUT) -rd gds=build/gds/vetal_core.gds -rd png=doc/plots/layout.png -r scripts/plot_layout.py
 
 clean:
 	rm -rf build
