@@ -2,37 +2,43 @@ import os
 
 import pya
 
-# device sizes, one line each, as in cells/*.spice
+# device sizes, one line each, as in cells/*.spice rounded to the 5 nm drawing grid
 DEVICES = {
-    "cin": ("cmim", {"w": "6.32u", "l": "6.32u"}),
+    "cin": ("cmim", {"w": "6.45u", "l": "6.45u"}),
     "q1": ("npn13G2", {"Nx": 8}),
     "rb1": ("rppd", {"w": "0.5u", "l": "5.5u"}),
-    "c12": ("cmim", {"w": "9.68u", "l": "9.68u"}),
+    "c12": ("cmim", {"w": "10.11u", "l": "10.11u"}),
     "q2": ("npn13G2", {"Nx": 2}),
     "rb2": ("rppd", {"w": "0.5u", "l": "2.62u"}),
-    "c23": ("cmim", {"w": "8.03u", "l": "8.03u"}),
-    "q3": ("npn13G2", {"Nx": 2}),
-    "rb3": ("rppd", {"w": "0.5u", "l": "2.62u"}),
-    "cout": ("cmim", {"w": "3.86u", "l": "3.86u"}),
-    "rout": ("rppd", {"w": "2u", "l": "0.88u"}),
+    "c23": ("cmim", {"w": "6.835u", "l": "6.835u"}),
+    "q3": ("npn13G2", {"Nx": 3}),
+    "rb3": ("rppd", {"w": "0.5u", "l": "1.75u"}),
+    "cout": ("cmim", {"w": "3.89u", "l": "3.89u"}),
+    "rout": ("rppd", {"w": "2u", "l": "0.89u"}),
     "cs": ("cmim", {"w": "14.09u", "l": "14.09u"}),
     "msw": ("nmos", {"w": "20u", "l": "0.13u", "ng": 4}),
-    "rsh": ("rppd", {"w": "4u", "l": "1.35u"}),
+    "rsh": ("rppd", {"w": "4u", "l": "1.605u"}),
     "rds": ("rppd", {"w": "0.5u", "l": "38.19u"}),
     "rg": ("rppd", {"w": "0.5u", "l": "18.96u"}),
     "cg": ("cmim", {"w": "25.77u", "l": "25.77u"}),
+    "rd": ("rppd", {"w": "0.5u", "l": "3.8u"}),
     "qref1": ("npn13G2", {"Nx": 1}),
     "rbref1": ("rppd", {"w": "0.5u", "l": "45.88u"}),
     "reref1": ("rppd", {"w": "20u", "l": "0.88u"}),
+    "rsref1": ("rppd", {"w": "0.5u", "l": "2.715u"}),
     "cref1": ("cmim", {"w": "36.46u", "l": "36.46u"}),
-    "qref23": ("npn13G2", {"Nx": 1}),
-    "rbref23": ("rppd", {"w": "0.5u", "l": "5.5u"}),
-    "cref23": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "qref2": ("npn13G2", {"Nx": 1}),
+    "rbref2": ("rppd", {"w": "0.5u", "l": "5.51u"}),
+    "cref2": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "qref3": ("npn13G2", {"Nx": 1}),
+    "rbref3": ("rppd", {"w": "0.5u", "l": "5.79u"}),
+    "cref3": ("cmim", {"w": "36.46u", "l": "36.46u"}),
 }
 
-# pmos mirror: equal fingers in one row, fingers per drain net
+# pmos mirror: equal fingers in rows, fingers per drain net
 FINGER = {"w": "5u", "l": "0.25u"}
-MIRROR = [("iref", 8), ("ref1", 32), ("ref23", 200)]
+MIRROR = [("d0", 24), ("ref1", 228), ("ref2", 352), ("ref3", 330)]
+MIRROR_ROWS = 4
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0),
@@ -60,7 +66,7 @@ def snap(value):
 
 
 def box(x1, y1, x2, y2):
-    return pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    return pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
 
 
 def rect(name, x1, y1, x2, y2):
@@ -166,7 +172,7 @@ def gate_strap(gates, y, x_end):
     rect("GatPoly", gates[0].left, y, gates[-1].right, y + 0.3)
     for gate in gates:
         Placed(contact, gate.center().x, y + 0.15)
-    rect("M1", gates[0].left, y, x_end, y + 0.3)
+    rect("M1", min(gates[0].left, x_end), y, max(gates[-1].right, x_end), y + 0.3)
 
 
 def drain_via(stripe, y, height=0.3):
@@ -186,19 +192,34 @@ def ptap(x1, x2, y_top, to_m2=True):
         stack(box(x1 + 0.1, y_top - 0.9, x2 - 0.1, y_top - 0.1), "M1", "M2")
 
 
-# mirror order: largest output outermost, the diode in the middle, each half mirrored
-units = {net: fingers // 2 for net, fingers in MIRROR}
-order = []
-for net, count in sorted(units.items(), key=lambda item: -item[1]):
-    order += [net] * (count - count // 2)
-for net, count in sorted(units.items(), key=lambda item: item[1]):
-    order += [net] * (count // 2)
-fingers = 2 * len(order)
-mirror_cell = pcell("pmos", {"w": "%gu" % (float(FINGER["w"].rstrip("u")) * fingers), "l": FINGER["l"], "ng": fingers})
+# mirror: units of two fingers dealt evenly over the rows; in each row the largest output
+# outermost, the diode in the middle, each half mirrored
+shares = [{} for _ in range(MIRROR_ROWS)]
+spare = 0
+for net, fingers in MIRROR:
+    units = fingers // 2
+    for index, share in enumerate(shares):
+        share[net] = units // MIRROR_ROWS + int((index - spare) % MIRROR_ROWS < units % MIRROR_ROWS)
+    spare += units % MIRROR_ROWS
+ranked = [net for net, _ in sorted(MIRROR, key=lambda item: -item[1])]
+orders = []
+for share in shares:
+    order = []
+    for net in ranked:
+        order += [net] * (share[net] - share[net] // 2)
+    for net in reversed(ranked):
+        order += [net] * (share[net] // 2)
+    orders.append(order)
+finger_width = float(FINGER["w"].rstrip("u"))
+row_cells = [pcell("pmos", {"w": "%gu" % (finger_width * 2 * len(order)), "l": FINGER["l"], "ng": 2 * len(order)})
+             for order in orders]
 
 # floorplan
-X_ROW = 4.0
-WIDTH = snap(X_ROW + mirror_cell.dbbox().right + 4.5)
+X_ROW = 5.5
+IREF_LINE = (0.0, 1.0)
+D0_LINE = (3.2, 4.2)
+ROW_PITCH = 8.0
+WIDTH = snap(X_ROW + max(cell.dbbox().right for cell in row_cells) + 4.5)
 BUS = (-4.0, 0.0)
 RAIL = (-19.5, -18.0)
 M5_TOP = RAIL[0] - 2.0
@@ -375,22 +396,30 @@ rect("M3", qref1.trunk.left, qref1.trunk.top, qref1.trunk.right, low.bottom + 0.
 # its 24 kohm base lead runs along the band and comes back on m3
 rbref1 = resistor("rbref1", qref1.base_lead.left + 0.43, qref1.outline.bottom - 2.3, 270)
 rect("M1", rbref1.head1.left, rbref1.head1.bottom, rbref1.head1.left + 0.8, qref1.base_lead.bottom + 0.3)
-far = box(rbref1.head2.left - 0.1, rbref1.head2.bottom - 0.1, rbref1.head2.right + 0.9, rbref1.head2.top + 1.4)
+far = box(rbref1.head2.left - 0.1, rbref1.head2.bottom - 0.17, rbref1.head2.right + 0.9, rbref1.head2.top + 0.17)
 stack(far, "M1", "M3")
-rect("M3", qref1.trunk.left, far.top - 0.8, far.right, far.top)
-stack(box(qref1.trunk.left, far.top - 0.8, qref1.trunk.left + 1.2, far.top), "M3", "M4")
+rect("M3", qref1.trunk.left, far.bottom, far.right, far.top)
+stack(box(qref1.trunk.left, far.bottom, qref1.trunk.left + 1.2, far.top), "M3", "M4")
 
-# shared reference of stages 2 and 3
-qref23 = reference("qref23", q2, qref1.outline.top)
-e = qref23.emitter
-rect("M2", e.left, e.bottom, e.right, BUS[0] + 0.1)
-rbref23 = resistor("rbref23", qref23.outline.right + 0.8, qref23.collector.top - 4.93)
-rect("M1", qref23.trunk.left, rbref23.head2.bottom, rbref23.head2.right + 0.05, qref23.collector.top)
-rect("M1", qref23.base_lead.left, rbref23.head1.bottom - 0.1, rbref23.head1.right, rbref23.head1.top + 0.1)
-rect("M1", qref23.base_lead.left, rbref23.head1.bottom - 0.1, qref23.base_lead.left + 0.8, qref23.base_lead.bottom + 0.1)
-low2, low3 = feeds["rb2"].low, feeds["rb3"].low
-rect("M3", low2.left, low2.bottom, low3.right, low2.bottom + 0.8)
-rect("M3", qref23.trunk.left, qref23.trunk.top, qref23.trunk.right, low2.bottom + 0.8)
+# its slope resistor from the collector down to the rail
+rsref1 = resistor("rsref1", qref1.trunk.right + 0.8, qref1.collector.top - 0.43 - microns("rsref1", "l"))
+rect("M1", qref1.trunk.left, rsref1.head2.bottom, rsref1.head2.right, rsref1.head2.top)
+rect("M1", rsref1.head1.left, RAIL[1] - 0.1, rsref1.head1.right, rsref1.head1.top)
+
+# references of stages 2 and 3, emitters straight up into the bus
+references = {"ref1": qref1}
+for name, q, feed in (("qref2", q2, "rb2"), ("qref3", q3, "rb3")):
+    ref = reference(name, q, qref1.outline.top)
+    e = ref.emitter
+    rect("M2", e.left, e.bottom, e.right, BUS[0] + 0.1)
+    lead = resistor("rb" + name[1:], ref.outline.right + 0.8, ref.collector.top + 0.57 - microns("rb" + name[1:], "l"))
+    rect("M1", ref.trunk.left, ref.collector.top - 0.5, lead.head2.right + 0.05, lead.head2.top)
+    rect("M1", ref.base_lead.left, lead.head1.bottom - 0.1, lead.head1.right, lead.head1.top + 0.1)
+    rect("M1", ref.base_lead.left, lead.head1.bottom - 0.1, ref.base_lead.left + 0.8, ref.base_lead.bottom + 0.1)
+    low = feeds[feed].low
+    rect("M3", low.left, low.bottom, ref.trunk.right, low.bottom + 0.8)
+    rect("M3", ref.trunk.left, ref.trunk.top, ref.trunk.right, low.bottom + 0.8)
+    references["ref" + name[-1]] = ref
 
 # substrate ties under both ground rails, clear of the poly that crosses the bus
 blocked = sorted((r.outline.left - 1.0, r.outline.right + 1.0) for r in list(feeds.values()) + [rsh, rout])
@@ -405,11 +434,17 @@ ptap(2.5, WIDTH - 2.5, RAIL[1] - 0.25, to_m2=False)
 def decap(name, left, trunk, tabs):
     # top plate from its m4 trunk through a tm2 strap, bottom plate by m5 tabs to the rail
     c = cap(name, left, M5_TOP - 0.6 - microns(name) / 2)
-    x = min(max(trunk.left - 0.3, c.plate.left + 1.0), c.plate.right - 3.5)
-    top_box = box(x, c.plate.top + 1.75, x + 2.5, c.plate.top + 4.5)
-    stack(top_box, "M4", "TM2")
-    rect("M4", min(trunk.left, x), top_box.bottom, max(trunk.left + 1.2, x + 2.5), top_box.top)
-    onto_plate(c.plate, top_box.left, c.plate.top - 5.0, top_box.right, top_box.top)
+    x = min(max(trunk.left - 0.3, c.plate.left + 1.0), c.plate.right - 3.5) if trunk else c.plate.left + 1.0
+    c.top_box = box(x, c.plate.top + 1.75, x + 2.5, c.plate.top + 4.5)
+    stack(c.top_box, "M4", "TM2")
+    if trunk and abs(trunk.left - x) < 3.0:
+        rect("M4", min(trunk.left, x), c.top_box.bottom, max(trunk.left + 1.2, x + 2.5), c.top_box.top)
+    elif trunk:
+        # a long strap would short to the m4 of the tabs it crosses, so it runs on tm2
+        landing = box(trunk.left - 0.65, c.top_box.bottom, trunk.left + 1.85, c.top_box.top)
+        stack(landing, "M4", "TM2")
+        rect("TM2", min(landing.left, x), c.top_box.bottom, max(landing.right, x + 2.5), c.top_box.top)
+    onto_plate(c.plate, c.top_box.left, c.plate.top - 5.0, c.top_box.right, c.top_box.top)
     for fraction in tabs:
         x = c.bottom.left + fraction * c.bottom.width()
         rect("M5", x - 2.0, c.bottom.top - 0.5, x + 2.0, RAIL[1])
@@ -417,46 +452,65 @@ def decap(name, left, trunk, tabs):
     return c
 
 
-# decoupling row, with a free slot on the right
+# decoupling row
 cref1 = decap("cref1", 2.0, qref1.trunk, (0.25, 0.8))
-cref23 = decap("cref23", cref1.bottom.right + 2.3, qref23.trunk, (0.35, 0.8))
-cg = decap("cg", cref23.bottom.right + 2.3, g_box, (0.5, 0.8))
-rect("M4", g_box.left, cg.plate.top + 1.75, g_box.left + 1.2, g_box.top)
+cref2 = decap("cref2", cref1.bottom.right + 2.3, references["ref2"].trunk, (0.35, 0.8))
+cref3 = decap("cref3", cref2.bottom.right + 2.3, references["ref3"].trunk, (0.35, 0.8))
+cg = decap("cg", cref3.bottom.right + 2.3, None, (0.5, 0.8))
 
-# pmos row: drains to m2 buses over the fingers, sources down to the vdd rail over the ntap
-y_row = cref1.bottom.bottom - 1.5 - 5.48
-mirror = mos(mirror_cell, X_ROW, y_row)
-row_end = mirror.stripes[-1].right
+# switch gate to cg across the bias band, clear of the strap of cref3 under it
+y_gate = BUS[0] - 8.0
+rect("M4", g_box.left, y_gate, g_box.left + 1.2, g_box.top)
+rect("M4", g_box.left, y_gate, cg.top_box.left + 1.2, y_gate + 1.2)
+rect("M4", cg.top_box.left, cg.top_box.top, cg.top_box.left + 1.2, y_gate + 1.2)
+
+# pmos rows: drains to m2 buses over the fingers, sources down to a vdd rail over each row's ntap
+y_top = cref1.bottom.bottom - 1.5 - 5.48
 nets = [net for net, _ in MIRROR]
 bus_height = (4.8 - 0.5 * (len(nets) - 1)) / len(nets)
-buses = {}
-for index, net in enumerate(nets):
-    y_high = y_row + 4.9 - index * (bus_height + 0.5)
-    buses[net] = box(X_ROW, y_high - bus_height, row_end, y_high)
-    rect("M2", X_ROW, y_high - bus_height, row_end, y_high)
-for unit, net in enumerate(order):
-    drain_via(mirror.stripes[2 * unit + 1], buses[net].center().y, 0.77)
+row_buses = []
+for index, (order, cell) in enumerate(zip(orders, row_cells)):
+    y_row = y_top - index * ROW_PITCH
+    row = mos(cell, X_ROW, y_row)
+    row_end = row.stripes[-1].right
+    buses = {}
+    for bus_index, net in enumerate(nets):
+        y_high = y_row + 4.9 - bus_index * (bus_height + 0.5)
+        buses[net] = box(X_ROW, y_high - bus_height, row_end, y_high)
+        rect("M2", D0_LINE[0] if net == "d0" else X_ROW, y_high - bus_height, row_end, y_high)
+    for unit, net in enumerate(order):
+        drain_via(row.stripes[2 * unit + 1], buses[net].center().y, 0.77)
+    rail = box(X_ROW - 0.5, y_row - 1.9, WIDTH, y_row - 0.4)
+    stack(rail, "M1", "M2")
+    for stripe in row.stripes[0::2]:
+        rect("M1", stripe.left, rail.top - 0.1, stripe.right, y_row + 0.1)
+    Placed(pcell("ntap1", {"w": "1u", "l": "%gu" % round(row_end - X_ROW, 2)}), X_ROW, y_row - 0.65, 270)
+    gate_strap(row.gates, y_row + 5.18, IREF_LINE[0])
+    row_buses.append(buses)
+y_bottom = y_row
+rect("NWell", X_ROW - 0.6, y_bottom - 2.2, WIDTH - 3.0, y_top + 5.6)
 
-vdd_rail = box(0, y_row - 1.9, row_end + 0.5, y_row - 0.4)
-stack(vdd_rail, "M1", "M2")
-pin("vdd", "M2", 0, vdd_rail.bottom, 2.0, vdd_rail.top)
-for stripe in mirror.stripes[0::2]:
-    rect("M1", stripe.left, vdd_rail.top - 0.1, stripe.right, y_row + 0.1)
-Placed(pcell("ntap1", {"w": "1u", "l": "%gu" % round(row_end - X_ROW, 2)}), X_ROW, y_row - 0.65, 270)
-rect("NWell", X_ROW - 0.6, y_row - 2.2, row_end + 0.6, y_row + 5.6)
+# vdd rails joined at the right edge
+rect("M1", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_top - 0.4)
+rect("M2", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_top - 0.4)
+pin("vdd", "M2", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_bottom - 0.4)
 
-# gates: poly strap on top, tied to the iref bus over the diode's fingers
-gate_strap(mirror.gates, y_row + 5.18, row_end)
-diode = [unit for unit, net in enumerate(order) if net == "iref"]
-tie = box(mirror.stripes[2 * diode[0]].left, y_row + 5.18, mirror.stripes[2 * diode[-1] + 2].right, y_row + 5.48)
-rect("M2", tie.left, buses["iref"].top - 0.1, tie.right, tie.top)
-cuts("V1", tie.enlarged(-0.1, -0.055), 0.19, 0.29)
-pin("iref", "M2", 0, buses["iref"].bottom, X_ROW + 0.1, buses["iref"].top)
+# gate straps joined on m1 at the left edge, diode drains on m2 beside them, rd between the two
+rect("M1", IREF_LINE[0], y_bottom + 5.18, IREF_LINE[1], y_top + 6.5)
+stack(box(IREF_LINE[0], y_top + 5.7, IREF_LINE[1], y_top + 6.5), "M1", "M2")
+pin("iref", "M2", IREF_LINE[0], y_top + 5.7, IREF_LINE[1], y_top + 6.5)
+rect("M2", D0_LINE[0], row_buses[-1]["d0"].bottom, D0_LINE[1], row_buses[0]["d0"].top)
+rd = resistor("rd", IREF_LINE[1] + 0.6, y_bottom + 6.5)
+rect("M1", IREF_LINE[0], rd.head1.bottom, rd.head1.right, rd.head1.top)
+stack(rd.head2, "M1", "M2")
+rect("M2", rd.head2.left, rd.head2.bottom, D0_LINE[1], rd.head2.top)
 
-# m4 trunks from the mirror outputs up to the references
-for net, ref in (("ref1", qref1), ("ref23", qref23)):
-    rect("M4", ref.trunk.left, buses[net].bottom, ref.trunk.left + 1.2, ref.trunk.bottom)
-    stack(box(ref.trunk.left, buses[net].bottom, ref.trunk.left + 1.2, buses[net].top), "M2", "M4")
+# m4 trunks from the references down through every row
+for net, ref in references.items():
+    x = ref.trunk.left
+    rect("M4", x, row_buses[-1][net].bottom, x + 1.2, ref.trunk.bottom)
+    for buses in row_buses:
+        stack(box(x, buses[net].bottom, x + 1.2, buses[net].top), "M2", "M4")
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
