@@ -164,3 +164,12 @@ The first cut compressed at -22.5 dBm at tt and -27.6 dBm at ff_cold in low gain
      - S11 -7.5 to -7.9 dB at two passives-against-transistors crossings, noise figure 6.01 dB at one
 
 Attempt 3 is the design. The figures of attempts 1 and 2 come from the same stepped sweep started from the operating point, run outside the project on copies of the cells; those of attempt 3 from ``make drive``. After attempt 3 Q2 clips first at every corner. The row stays open at ff_cold, where the gain window still leaves 25.4 dB of high-gain gain. Closing it needs the gain at ff_cold lowered without the stage-1 current falling toward zero, which the temperature slope alone cannot do, because ff_cold and ss_cold share -40 C.
+
+Drawn core
+----------
+
+Sizes off the 5 nm drawing grid (the MIM capacitors and several rppd lengths) failed DRC on Metal5 inside the cmim PCells. The layout script rounds each to the grid, within 0.2% of the schematic, which LVS accepts.
+
+The extraction lists the 934 PMOS mirror fingers as separate devices. With ngspice's default sparse solver the kick transient of the sparam testbench on the extracted core ran past the 30-minute limit at tt, about 86 ms an iteration. KLU took the same stretch 15 times faster, so signoff/vetal_core.toml sets it; that configuration runs no noise analysis, which KLU breaks.
+
+On the extracted core with the coils tuned on the schematic, the sparam testbench reads 19.0 dB of high-gain gain, a 5.7 dB gain step and -9.2 dB of low-gain S11 at tt (signoff run signoff/vetal_core.toml). The extra capacitance at c3 and b3, about 1.4 pF of wiring over the whole core, detunes the third stage and lowers the share of the c3 load that the switch branch takes. The coils have not been retuned on the extracted core yet, and signoff/vetal.toml still simulates the schematic.

@@ -2,7 +2,7 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, but the drawn core is not simulated yet, and the behavioural model is not built (see Open items).
+The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, which passes DRC and LVS and is simulated after extraction on its own gain row. The whole amplifier is not yet signed off on the extracted core, and the behavioural model is not built (see Open items).
 
 ## Block diagram
 
@@ -101,7 +101,7 @@ The crossings of the specification's ranges (slow and cold at 1.26 V, fast and h
 
 ## Layout
 
-scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. The extraction of signoff matches the drawing to the schematic, but the drawn core is not yet simulated: signoff/vetal_core.toml and signoff/vetal.toml keep the schematic until it is (see Open items).
+scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. signoff/vetal_core.toml checks the drawing with DRC and LVS, extracts its capacitance and simulates the sparam testbench on the extracted core, with a planted layout fault (the via of the switch branch's ground left out) that LVS must catch. signoff/vetal.toml still simulates the schematic, until the coils are retuned on the extracted core (see Open items).
 
 ![Layout of vetal_core](doc/plots/layout.png)
 
