@@ -1,22 +1,12 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, run_folder  # noqa: E402
 from vetal import noise  # noqa: E402
 
 TEST_FREQUENCY = 60e9
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder is None:
-        return Path.cwd()
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is set but empty")
-    return Path(folder)
 
 
 def main():

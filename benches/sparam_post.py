@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, run_folder  # noqa: E402
 from vetal import rf, ringing  # noqa: E402
 
 TEST_FREQUENCY = 60e9
@@ -14,15 +13,6 @@ STABILITY_BAND = (1e9, 120e9)
 # kick at 50 ps; first swing, then the last 0.5 ns of the 2 ns run
 EARLY_WINDOW = (50e-12, 600e-12)
 LATE_WINDOW = (1.5e-9, 2e-9)
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder is None:
-        return Path.cwd()
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is set but empty")
-    return Path(folder)
 
 
 def mode_figures(path):

@@ -172,4 +172,4 @@ Sizes off the 5 nm drawing grid (the MIM capacitors and several rppd lengths) fa
 
 The extraction lists the 934 PMOS mirror fingers as separate devices. With ngspice's default sparse solver the kick transient of the sparam testbench on the extracted core ran past the 30-minute limit at tt, about 86 ms an iteration. KLU took the same stretch 15 times faster, so signoff/vetal_core.toml sets it; that configuration runs no noise analysis, which KLU breaks.
 
-On the extracted core with the coils tuned on the schematic, the sparam testbench reads 19.0 dB of high-gain gain, a 5.7 dB gain step and -9.2 dB of low-gain S11 at tt (signoff run signoff/vetal_core.toml). The extra capacitance at c3 and b3, about 1.4 pF of wiring over the whole core, detunes the third stage and lowers the share of the c3 load that the switch branch takes. The coils have not been retuned on the extracted core yet, and signoff/vetal.toml still simulates the schematic.
+On the extracted core with the coils tuned on the schematic, the sparam testbench reads 19.0 dB of high-gain gain, a 5.7 dB gain step and -9.2 dB of low-gain S11 at tt (a trial signoff run signoff/vetal_core.toml with the layout key set). The extra capacitance at c3 and b3, about 1.4 pF of wiring over the whole core, detunes the third stage and lowers the share of the c3 load that the switch branch takes. The schematic without its estimated wire loads, which LVS refuses, reads S11 of -3.9 dB at tt, so the match depends on about 10 fF at each RF node. Both configurations share that schematic, so both keep it, with its wire loads, until the coils are retuned on the extracted core.

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 
@@ -21,3 +22,13 @@ def read_text_file(path):
         return path.read_text(encoding="ascii")
     except UnicodeDecodeError as error:
         raise DataFileError(f"{path}: not a text file ({error})") from None
+
+
+def run_folder():
+    """The run folder that signoff names, or the working folder outside signoff."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        return Path.cwd()
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is set but empty")
+    return Path(folder)

@@ -2,7 +2,7 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, which passes DRC and LVS and is simulated after extraction on its own gain row. The whole amplifier is not yet signed off on the extracted core, and the behavioural model is not built (see Open items).
+The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, which passed DRC and LVS in a trial sign-off, but the drawn core is not yet simulated in CI, and the behavioural model is not built (see Open items).
 
 ## Block diagram
 
@@ -101,7 +101,7 @@ The crossings of the specification's ranges (slow and cold at 1.26 V, fast and h
 
 ## Layout
 
-scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. signoff/vetal_core.toml checks the drawing with DRC and LVS, extracts its capacitance and simulates the sparam testbench on the extracted core, with a planted layout fault (the via of the switch branch's ground left out) that LVS must catch. signoff/vetal.toml still simulates the schematic, until the coils are retuned on the extracted core (see Open items).
+scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. A trial `signoff run signoff/vetal_core.toml` with the layout key set and the estimated wire loads removed from the schematic passed DRC, LVS (33 devices, 12 ports) and its gain row on the extracted core (19.0 dB at tt, 14.3 dB at ss_hot), caught a planted layout fault (the via of the switch branch's ground left out), and gave a core of 158 by 114 um (18,014 um2) with 1396 fF of wiring capacitance. Both configurations share the schematic of vetal_core, and the whole amplifier still needs its estimated wire loads, without which its input match moves to -3.9 dB at tt. Both keep the schematic until the coils are retuned on the extracted core (see Open items).
 
 ![Layout of vetal_core](doc/plots/layout.png)
 
