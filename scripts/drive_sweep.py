@@ -280,8 +280,8 @@ def check_section(entries, digest):
         f"long steps on the header and netlist of that run, and records them in "
         f"doc/{CHECK_RECORD}. "
         + ("It ran on the same netlist as the sweep above."
-           if same else "It ran on an earlier netlist than the sweep above, so it must be "
-           "repeated."),
+           if same else "It ran on an earlier netlist than the sweep above, and with the "
+           "settling of that version of the testbench, so it must be repeated."),
     ]
     return lines
 
