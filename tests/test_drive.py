@@ -159,10 +159,14 @@ def test_deck_takes_the_corner_from_signoff(tmp_path):
 SINGLE = [drive.Step(-40.0, drive.SINGLE_LENGTH)]
 
 
+# the logs in tests/cases were written for a 60 ns settle, whatever the bench uses now
+CASE_SETTLE = 60e-9
+
+
 def read_case(cases, name):
-    names = drive.measure_names(SINGLE, drive.SETTLE)
+    names = drive.measure_names(SINGLE, CASE_SETTLE)
     values = drive.read_measures(cases / name, names)
-    return drive.step_records(values, SINGLE, drive.SETTLE, cases / name)
+    return drive.step_records(values, SINGLE, CASE_SETTLE, cases / name)
 
 
 def test_complete_log_reads(cases):
