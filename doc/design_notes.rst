@@ -141,6 +141,8 @@ At ff_cold in high gain its real part is negative between 40 and 50 GHz, at most
 Low-gain compression
 --------------------
 
+The values of the redesign (coils, coupling capacitors, Rsh, the slope resistor and the mirror widths) came from Nelder-Mead searches over ngspice S-parameter, noise and operating-point runs at the four corners and at five crossings. The searches ran outside the project and are not part of it.
+
 The first cut compressed at -22.5 dBm at tt and -27.6 dBm at ff_cold in low gain, against the -20 dBm that the specification asks of the model, with Q3 clipping first. Three attempts were made on the schematic, each measured with the stepped drive sweep at the four corners.
 
 .. list-table::
