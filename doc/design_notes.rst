@@ -165,7 +165,7 @@ The first cut compressed at -22.5 dBm at tt and -27.6 dBm at ff_cold in low gain
      - -20.6 dBm at tt, -17.2 dBm at ss_hot, -22.9 dBm at ff_cold, -20.0 dBm at ss_cold
      - S11 -7.5 to -7.9 dB at two passives-against-transistors crossings, noise figure 6.01 dB at one
 
-Attempt 3 is the design. The figures of attempts 1 and 2 come from the same stepped sweep started from the operating point, run outside the project on copies of the cells; those of attempt 3 from ``make drive``. After attempt 3 Q2 clips first at every corner. The row stays open at ff_cold, where the gain window still leaves 25.4 dB of high-gain gain. Closing it needs the gain at ff_cold lowered without the stage-1 current falling toward zero, which the temperature slope alone cannot do, because ff_cold and ss_cold share -40 C.
+Attempt 3 is the design. The figures of attempts 1 and 2 come from the same stepped sweep started from the operating point, run outside the project on copies of the cells; those of attempt 3 from ``make drive``. After attempt 3 Q2 clips first at every corner. The row stays open: it is met only at ss_hot, missed by 0.6 dB at tt and by less than 0.1 dB at ss_cold, and by 2.8 dB at ff_cold, where the gain window still leaves 25.4 dB of high-gain gain. Closing it needs the gain at ff_cold lowered without the stage-1 current falling toward zero, which the temperature slope alone cannot do, because ff_cold and ss_cold share -40 C.
 
 Drawn core
 ----------

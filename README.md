@@ -44,7 +44,7 @@ Every figure below is from the schematic, with estimated wire loads of 10 fF on 
 | input P1dB, low gain | -20.6 dBm | -22.8 dBm (ff_cold) | at least -20 dBm | drive |
 | input P1dB, high gain | -22.1 dBm | | | drive |
 
-Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.2 dB, the gain step 7.6 to 8.2 dB and the noise figure 3.8 to 4.1 dB. The low-gain input P1dB misses its row at ff_cold, where high-gain gain is still 25.5 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold.
+Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.2 dB, the gain step 7.6 to 8.2 dB and the noise figure 3.8 to 4.1 dB. The low-gain input P1dB meets its row only at ss_hot: it reads -20.6 dBm at tt and -20.0 dBm at ss_cold, just under -20 dBm, and -22.8 dBm at ff_cold, where high-gain gain is still 25.5 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
