@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from vetal import DataFileError, FrequencyRangeError, MeasurementError, read_text_file
+from vetal import DataFileError, FrequencyRangeError, MeasurementError, read_text_file, ringing
 
 REFERENCE_IMPEDANCE = 50.0
 STABILITY_TOLERANCE = 1e-9
@@ -218,8 +218,6 @@ def check_port_order(network, frequency):
 
 def node_admittance(path):
     """Admittance of a node from a wrdata file of its voltage under 1 A of ac test current."""
-    from vetal import ringing
-
     frequency, columns = ringing.read_waveforms(path)
     if len(columns) != 2:
         raise DataFileError(f"{path}: expected frequency, real and imaginary columns")
