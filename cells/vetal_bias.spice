@@ -1,16 +1,17 @@
 * current-mirror bias from the bench reference into three npn reference diodes
 .subckt vetal_bias iref ref1 ref2 ref3 vdd vss
-* pmos mirror: 5 um by 0.25 um unit fingers throughout; the width holds each output
-* 50 mV over its saturation voltage at 1.14 V and 105 C
-xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 ad=11.4p as=12.4p pd=249.1u ps=249.9u
+* pmos mirror: 30 um by 0.25 um unit fingers throughout, in units of two; the width holds
+* each output 50 mV over its saturation voltage at 1.14 V and 105 C, and the wide finger
+* keeps the extracted mirror at 156 devices
+xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=4 ad=11.4p as=17.1p pd=241.5u ps=247.2u
 * 2.1 kohm in the diode's drain lowers its drain voltage toward the outputs', for the ratio
 xrd d0 iref vss rppd w=0.5u l=3.8u
-* 228/24 x iref, 0.95 mA at 27 C, into the stage-1 reference and its slope resistor
-xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=228 ad=108p as=109p pd=2367u ps=2367u
-* 352/24 x iref, 1.5 mA, one emitter at Q2's density
-xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1760u l=0.25u ng=352 ad=167p as=168p pd=3654u ps=3655u
-* 330/24 x iref, 1.4 mA, one emitter at Q3's density
-xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1650u l=0.25u ng=330 ad=157p as=158p pd=3425u ps=3426u
+* 38/4 x iref, 0.95 mA at 27 C, into the stage-1 reference and its slope resistor
+xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=38 ad=108.3p as=114p pd=2294u ps=2300u
+* 58/4 x iref, 1.5 mA, one emitter at Q2's density
+xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1740u l=0.25u ng=58 ad=165.3p as=171p pd=3502u ps=3508u
+* 56/4 x iref, 1.4 mA, one emitter at Q3's density
+xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1680u l=0.25u ng=56 ad=159.6p as=165p pd=3381u ps=3387u
 
 * stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
 xq1 ref1 b1 e1 vss npn13G2 Nx=1
