@@ -35,10 +35,9 @@ DEVICES = {
     "cref3": ("cmim", {"w": "36.46u", "l": "36.46u"}),
 }
 
-# pmos mirror: equal fingers in rows, fingers per drain net
-FINGER = {"w": "5u", "l": "0.25u"}
-MIRROR = [("d0", 24), ("ref1", 228), ("ref2", 352), ("ref3", 330)]
-MIRROR_ROWS = 4
+# pmos mirror: equal fingers in one row, fingers per drain net
+FINGER = {"w": "30u", "l": "0.25u"}
+MIRROR = [("d0", 4), ("ref1", 38), ("ref2", 58), ("ref3", 56)]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0),
@@ -192,34 +191,19 @@ def ptap(x1, x2, y_top, to_m2=True):
         stack(box(x1 + 0.1, y_top - 0.9, x2 - 0.1, y_top - 0.1), "M1", "M2")
 
 
-# mirror: units of two fingers dealt evenly over the rows; in each row the largest output
-# outermost, the diode in the middle, each half mirrored
-shares = [{} for _ in range(MIRROR_ROWS)]
-spare = 0
-for net, fingers in MIRROR:
-    units = fingers // 2
-    for index, share in enumerate(shares):
-        share[net] = units // MIRROR_ROWS + int((index - spare) % MIRROR_ROWS < units % MIRROR_ROWS)
-    spare += units % MIRROR_ROWS
-ranked = [net for net, _ in sorted(MIRROR, key=lambda item: -item[1])]
-orders = []
-for share in shares:
-    order = []
-    for net in ranked:
-        order += [net] * (share[net] - share[net] // 2)
-    for net in reversed(ranked):
-        order += [net] * (share[net] // 2)
-    orders.append(order)
+# mirror: units of two fingers, the largest output outermost, the diode in the middle, each half mirrored
+units = {net: fingers // 2 for net, fingers in MIRROR}
+ranked = sorted(units, key=lambda net: -units[net])
+order = [net for net in ranked for _ in range(units[net] - units[net] // 2)]
+order += [net for net in reversed(ranked) for _ in range(units[net] // 2)]
 finger_width = float(FINGER["w"].rstrip("u"))
-row_cells = [pcell("pmos", {"w": "%gu" % (finger_width * 2 * len(order)), "l": FINGER["l"], "ng": 2 * len(order)})
-             for order in orders]
+mirror_cell = pcell("pmos", {"w": "%gu" % (finger_width * 2 * len(order)), "l": FINGER["l"], "ng": 2 * len(order)})
 
 # floorplan
 X_ROW = 5.5
 IREF_LINE = (0.0, 1.0)
 D0_LINE = (3.2, 4.2)
-ROW_PITCH = 8.0
-WIDTH = snap(X_ROW + max(cell.dbbox().right for cell in row_cells) + 4.5)
+WIDTH = 158.0
 BUS = (-4.0, 0.0)
 RAIL = (-19.5, -18.0)
 M5_TOP = RAIL[0] - 2.0
@@ -464,53 +448,48 @@ rect("M4", g_box.left, y_gate, g_box.left + 1.2, g_box.top)
 rect("M4", g_box.left, y_gate, cg.top_box.left + 1.2, y_gate + 1.2)
 rect("M4", cg.top_box.left, cg.top_box.top, cg.top_box.left + 1.2, y_gate + 1.2)
 
-# pmos rows: drains to m2 buses over the fingers, sources down to a vdd rail over each row's ntap
-y_top = cref1.bottom.bottom - 1.5 - 5.48
-nets = [net for net, _ in MIRROR]
-bus_height = (4.8 - 0.5 * (len(nets) - 1)) / len(nets)
-row_buses = []
-for index, (order, cell) in enumerate(zip(orders, row_cells)):
-    y_row = y_top - index * ROW_PITCH
-    row = mos(cell, X_ROW, y_row)
-    row_end = row.stripes[-1].right
-    buses = {}
-    for bus_index, net in enumerate(nets):
-        y_high = y_row + 4.9 - bus_index * (bus_height + 0.5)
-        buses[net] = box(X_ROW, y_high - bus_height, row_end, y_high)
-        rect("M2", D0_LINE[0] if net == "d0" else X_ROW, y_high - bus_height, row_end, y_high)
-    for unit, net in enumerate(order):
-        drain_via(row.stripes[2 * unit + 1], buses[net].center().y, 0.77)
-    rail = box(X_ROW - 0.5, y_row - 1.9, WIDTH, y_row - 0.4)
-    stack(rail, "M1", "M2")
-    for stripe in row.stripes[0::2]:
-        rect("M1", stripe.left, rail.top - 0.1, stripe.right, y_row + 0.1)
-    Placed(pcell("ntap1", {"w": "1u", "l": "%gu" % round(row_end - X_ROW, 2)}), X_ROW, y_row - 0.65, 270)
-    gate_strap(row.gates, y_row + 5.18, IREF_LINE[0])
-    row_buses.append(buses)
-y_bottom = y_row
-rect("NWell", X_ROW - 0.6, y_bottom - 2.2, WIDTH - 3.0, y_top + 5.6)
+# pmos row: drains to m2 buses across the fingers, sources down to a vdd rail, an ntap on each long side
+y_row = cref1.bottom.bottom - 34.5
+row = mos(mirror_cell, X_ROW, y_row)
+row_end = row.stripes[-1].right
+buses = {}
+for index, net in enumerate(net for net, _ in MIRROR):
+    y_high = y_row + 21.0 - index * 3.0
+    buses[net] = box(X_ROW, y_high - 2.0, row_end, y_high)
+    rect("M2", D0_LINE[0] if net == "d0" else X_ROW, y_high - 2.0, row_end, y_high)
+for unit, net in enumerate(order):
+    drain_via(row.stripes[2 * unit + 1], buses[net].center().y, 1.75)
+for stripe in row.stripes[0::2]:
+    rect("M1", stripe.left, y_row - 0.5, stripe.right, y_row + 0.1)
+gate_strap(row.gates, y_row + 30.18, IREF_LINE[0])
+ntap_length = "%gu" % round(row_end - X_ROW, 2)
+rails = []
+for y_tap in (y_row - 0.65, y_row + 32.05):
+    Placed(pcell("ntap1", {"w": "1u", "l": ntap_length}), X_ROW, y_tap, 270)
+    rails.append(box(X_ROW - 0.5, y_tap - 1.25, WIDTH, y_tap + 0.25))
+    stack(rails[-1], "M1", "M2")
+rect("NWell", X_ROW - 0.6, rails[0].bottom - 0.3, row.outline.right + 0.6, rails[1].top + 0.3)
 
 # vdd rails joined at the right edge
-rect("M1", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_top - 0.4)
-rect("M2", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_top - 0.4)
-pin("vdd", "M2", WIDTH - 2.0, y_bottom - 1.9, WIDTH, y_bottom - 0.4)
+rect("M1", WIDTH - 2.0, rails[0].bottom, WIDTH, rails[1].top)
+rect("M2", WIDTH - 2.0, rails[0].bottom, WIDTH, rails[1].top)
+pin("vdd", "M2", WIDTH - 2.0, rails[0].bottom, WIDTH, rails[0].top)
 
-# gate straps joined on m1 at the left edge, diode drains on m2 beside them, rd between the two
-rect("M1", IREF_LINE[0], y_bottom + 5.18, IREF_LINE[1], y_top + 6.5)
-stack(box(IREF_LINE[0], y_top + 5.7, IREF_LINE[1], y_top + 6.5), "M1", "M2")
-pin("iref", "M2", IREF_LINE[0], y_top + 5.7, IREF_LINE[1], y_top + 6.5)
-rect("M2", D0_LINE[0], row_buses[-1]["d0"].bottom, D0_LINE[1], row_buses[0]["d0"].top)
-rd = resistor("rd", IREF_LINE[1] + 0.6, y_bottom + 6.5)
+# gate strap to iref on m1 at the left edge, diode drains on m2 beside it, rd between the two
+rd = resistor("rd", IREF_LINE[1] + 0.6, buses["d0"].top + 1.0)
+rect("M1", IREF_LINE[0], rd.head1.bottom, IREF_LINE[1], y_row + 33.8)
+stack(box(IREF_LINE[0], y_row + 33.0, IREF_LINE[1], y_row + 33.8), "M1", "M2")
+pin("iref", "M2", IREF_LINE[0], y_row + 33.0, IREF_LINE[1], y_row + 33.8)
 rect("M1", IREF_LINE[0], rd.head1.bottom, rd.head1.right, rd.head1.top)
 stack(rd.head2, "M1", "M2")
 rect("M2", rd.head2.left, rd.head2.bottom, D0_LINE[1], rd.head2.top)
+rect("M2", D0_LINE[0], buses["d0"].bottom, D0_LINE[1], rd.head2.top)
 
-# m4 trunks from the references down through every row
+# m4 trunks from the references down to their buses
 for net, ref in references.items():
     x = ref.trunk.left
-    rect("M4", x, row_buses[-1][net].bottom, x + 1.2, ref.trunk.bottom)
-    for buses in row_buses:
-        stack(box(x, buses[net].bottom, x + 1.2, buses[net].top), "M2", "M4")
+    rect("M4", x, buses[net].bottom, x + 1.2, ref.trunk.bottom)
+    stack(box(x, buses[net].bottom, x + 1.2, buses[net].top), "M2", "M4")
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
