@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -43,8 +44,12 @@ def main():
         folder = environment_path("SIGNOFF_DIR")
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
-        results = {mode: drive.sweep_mode(folder, header, netlist, mode, report=progress)
-                   for mode in drive.MODES}
+        # one folder and one core for each mode
+        with ThreadPoolExecutor(max_workers=len(drive.MODES)) as pool:
+            futures = {mode: pool.submit(drive.sweep_mode, folder / mode, header, netlist, mode,
+                                         report=progress)
+                       for mode in drive.MODES}
+        results = {mode: future.result() for mode, future in futures.items()}
     except MeasurementError as error:
         sys.exit(f"drive: {error}")
 

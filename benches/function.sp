@@ -14,13 +14,25 @@ vrf src 0 dc 0 sin(0 {vtone} 60e9 {tsettle})
 rsource src rfin 50
 rload rfout 0 50
 
-.options method=gear reltol=1e-4
+* one mirror finger per output, at that output's gate, source and drain voltages: extraction
+* renames the mirror's own fingers, so these stand in for them
+esrc rsrc 0 vdd 0 1
+edrain1 rdrain1 0 xlna.xcore.ref1 0 1
+edrain2 rdrain2 0 xlna.xcore.ref2 0 1
+edrain3 rdrain3 0 xlna.xcore.ref3 0 1
+xreplica1 rdrain1 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
+xreplica2 rdrain2 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
+xreplica3 rdrain3 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
+
+* steps of up to 10 ps while the bias settles; the tight truncation-error tolerance holds the
+* tone within 0.02 dB of a run at 0.05 ps steps, where a fixed 0.2 ps step read 0.05 dB high
+.options method=gear reltol=1e-4 trtol=0.05
 .control
 set num_threads=1
 save v(rfout) i(vdd) v(vdd) v(xlna.xcore.ref1) v(xlna.xcore.ref2) v(xlna.xcore.ref3)
-save @q.xlna.xcore.xstage1.xq.qnpn13g2[ic] @q.xlna.xcore.xstage2.xq.qnpn13g2[ic] @q.xlna.xcore.xstage3.xq.qnpn13g2[ic]
-save @q.xlna.xcore.xbias.xq1.qnpn13g2[ic] @q.xlna.xcore.xbias.xq2.qnpn13g2[ic] @q.xlna.xcore.xbias.xq3.qnpn13g2[ic]
-tran 0.2p 121n 0 0.2p
+save i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil)
+save i(edrain1) i(edrain2) i(edrain3)
+tran 0.2p 121n 0 10p
 
 * tone over the last 0.5 ns, 30 periods
 meas tran vout_rms rms v(rfout) from=120.5n to=121n
@@ -42,30 +54,31 @@ end
 let vsd1 = vdd_end - v(xlna.xcore.ref1)[length(time)-1]
 let vsd2 = vdd_end - v(xlna.xcore.ref2)[length(time)-1]
 let vsd3 = vdd_end - v(xlna.xcore.ref3)[length(time)-1]
-let sat1 = @n.xlna.xcore.xbias.xmp1.nsg13_lv_pmos[vdss]
-let sat2 = @n.xlna.xcore.xbias.xmp2.nsg13_lv_pmos[vdss]
-let sat3 = @n.xlna.xcore.xbias.xmp3.nsg13_lv_pmos[vdss]
+let sat1 = @n.xreplica1.nsg13_lv_pmos[vdss]
+let sat2 = @n.xreplica2.nsg13_lv_pmos[vdss]
+let sat3 = @n.xreplica3.nsg13_lv_pmos[vdss]
 let headroom = min(min(vsd1-sat1, vsd2-sat2), vsd3-sat3)
 echo pmos_headroom_v = $&headroom
 
-* bias table, averaged over the tone
-meas tran q1_a avg @q.xlna.xcore.xstage1.xq.qnpn13g2[ic] from=120.5n to=121n
-meas tran q2_a avg @q.xlna.xcore.xstage2.xq.qnpn13g2[ic] from=120.5n to=121n
-meas tran q3_a avg @q.xlna.xcore.xstage3.xq.qnpn13g2[ic] from=120.5n to=121n
-meas tran ref1_a avg @q.xlna.xcore.xbias.xq1.qnpn13g2[ic] from=120.5n to=121n
-meas tran ref2_a avg @q.xlna.xcore.xbias.xq2.qnpn13g2[ic] from=120.5n to=121n
-meas tran ref3_a avg @q.xlna.xcore.xbias.xq3.qnpn13g2[ic] from=120.5n to=121n
-let q1_ma = 1e3*q1_a
-let q2_ma = 1e3*q2_a
-let q3_ma = 1e3*q3_a
-let ref1_ma = 1e3*ref1_a
-let ref2_ma = 1e3*ref2_a
-let ref3_ma = 1e3*ref3_a
+* bias table, averaged over the tone: stage currents through their load coils, mirror
+* outputs as finger count times the replica's current
+meas tran q1_a avg i(l.xlna.xlc1.lcoil) from=120.5n to=121n
+meas tran q2_a avg i(l.xlna.xlc2.lcoil) from=120.5n to=121n
+meas tran q3_a avg i(l.xlna.xlc3.lcoil) from=120.5n to=121n
+meas tran mirror1_a avg i(edrain1) from=120.5n to=121n
+meas tran mirror2_a avg i(edrain2) from=120.5n to=121n
+meas tran mirror3_a avg i(edrain3) from=120.5n to=121n
+let q1_ma = -1e3*q1_a
+let q2_ma = -1e3*q2_a
+let q3_ma = -1e3*q3_a
+let mirror1_ma = 38e3*mirror1_a
+let mirror2_ma = 58e3*mirror2_a
+let mirror3_ma = 56e3*mirror3_a
 echo q1_ma = $&q1_ma
 echo q2_ma = $&q2_ma
 echo q3_ma = $&q3_ma
-echo ref1_ma = $&ref1_ma
-echo ref2_ma = $&ref2_ma
-echo ref3_ma = $&ref3_ma
+echo mirror1_ma = $&mirror1_ma
+echo mirror2_ma = $&mirror2_ma
+echo mirror3_ma = $&mirror3_ma
 .endc
 .end

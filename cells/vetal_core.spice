@@ -25,11 +25,4 @@ xswitch c3 mode vss vetal_switch
 * 151 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
 xrout rfout vss vss rppd w=2u l=0.8911u
 
-* estimated wire loads; signoff/vetal_core.toml drops them once it sets the layout key
-xwb1 b1 vss cparasitic c=10f
-xwc1 c1 vss cparasitic c=10f
-xwb2 b2 vss cparasitic c=10f
-xwc2 c2 vss cparasitic c=10f
-xwb3 b3 vss cparasitic c=10f
-xwc3 c3 vss cparasitic c=10f
 .ends vetal_core

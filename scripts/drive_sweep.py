@@ -259,7 +259,7 @@ def check_section(entries, digest):
     same = all(entry["netlist"] == digest for entry in entries)
     lines = [
         f"The stepped sweep is checked against the earlier method, in which every power has its "
-        f"own transient with its own supply ramp, {drive.SETTLE * 1e9:.0f} ns of settling and "
+        f"own transient from its own operating point, with "
         f"{drive.SINGLE_LENGTH * 1e9:.1f} ns of tone, measured over the last 30 periods. Both "
         f"use the same deck, measures and powers, and their input P1dB must agree within "
         f"{AGREEMENT:g} dB. The same sweep with every fine step {drive.LONG_FACTOR} times longer "
@@ -280,8 +280,8 @@ def check_section(entries, digest):
         f"long steps on the header and netlist of that run, and records them in "
         f"doc/{CHECK_RECORD}. "
         + ("It ran on the same netlist as the sweep above."
-           if same else "It ran on an earlier netlist than the sweep above, and with the "
-           "settling of that version of the testbench, so it must be repeated."),
+           if same else "It ran on an earlier netlist than the sweep above, so it must be "
+           "repeated."),
     ]
     return lines
 
@@ -310,9 +310,9 @@ def write_page(records, entries, path):
         f"from the netlist that signoff hands the bench and the corner from its header. The mode "
         f"pin is driven through 1 kohm, from 0 for high gain and from vdd for low gain.",
         "",
-        f"Each mode is one transient. The supply and iref ramp in 1 ns and settle for "
-        f"{drive.SETTLE * 1e9:.0f} ns, and the available power then steps up inside the same "
-        f"run. The lowest step ({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression "
+        f"Each mode is one transient, which starts from the dc operating point. After "
+        f"{drive.SETTLE * 1e9:.0f} ns without a tone the available power steps up inside the "
+        f"same run. The two modes run side by side, each on one core. The lowest step ({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression "
         f"point if that is lower) gives the small-signal gain, and a step "
         f"{drive.CHECK_RISE:g} dB higher must agree with it within "
         f"{drive.LINEAR_TOLERANCE:g} dB. Then come {drive.FINE_STEP:g} dB steps from "
@@ -326,7 +326,6 @@ def write_page(records, entries, path):
         f"interpolated between the two steps that bracket it.",
         "",
         f"The estimate comes from a search run before the sweep, with "
-        f"{drive.SEARCH_SETTLE * 1e9:.0f} ns of settling, "
         f"{drive.SEARCH_POWERS[1] - drive.SEARCH_POWERS[0]:g} dB steps of "
         f"{drive.SEARCH_LENGTH * 1e9:g} ns from {drive.SEARCH_POWERS[0]:g} to "
         f"{drive.SEARCH_POWERS[-1]:g} dBm and a time step of "
@@ -351,7 +350,7 @@ def write_page(records, entries, path):
         "",
         "   Gain against available input power. Dots joined by solid lines are the stepped "
         f"sweep, dashed lines the search run, which reads up to {search_offset(records):.1f} dB "
-        "low with its coarser time step and shorter settling. Circles mark the input 1 dB "
+        "low with its coarser time step. Circles mark the input 1 dB "
         "compression points, the dotted line the limit.",
         "",
         "Compression",

@@ -134,24 +134,45 @@ def test_amplitude_ladder_holds_each_step():
     assert points[-1] == (pytest.approx(17e-9), drive.source_amplitude(-30.0))
 
 
-def test_deck_takes_the_corner_from_signoff(tmp_path):
+def test_deck_takes_the_corner_from_signoff(tmp_path, root):
     steps = drive.sweep_ladder(-22.0)
-    deck = drive.tone_deck(tmp_path / "header.spice", tmp_path / "cells.spice", "lg",
-                           drive.SETTLE, steps, "vetal drive test")
+    netlist = root / "cells" / "vetal_core.spice"
+    deck = drive.tone_deck(tmp_path / "header.spice", netlist, "lg", drive.SETTLE, steps,
+                           "vetal drive test")
     lines = deck.splitlines()
     assert lines[0] == "vetal drive test"
     assert f".include {tmp_path / 'header.spice'}" in lines
-    assert f".include {tmp_path / 'cells.spice'}" in lines
+    assert f".include {netlist}" in lines
     assert f".include {drive.AMPLIFIER}" in lines
     assert not any(line.lower().startswith(".lib") for line in lines)
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
-    assert "vmode modein 0 pwl(0 0 1n {vdd})" in lines
+    assert "vmode modein 0 dc {vdd}" in lines
+    assert "vdd vdd 0 dc {vdd}" in lines
     for probe in drive.COLLECTORS.values():
         assert probe in deck
-    high = drive.tone_deck("h", "n", "hg", drive.SETTLE, steps, "t")
+    high = drive.tone_deck("h", netlist, "hg", drive.SETTLE, steps, "t")
     assert "vmode modein 0 dc 0" in high.splitlines()
     with pytest.raises(MeasurementError):
-        drive.tone_deck("h", "n", "nokit", drive.SETTLE, steps, "t")
+        drive.tone_deck("h", netlist, "nokit", drive.SETTLE, steps, "t")
+
+
+# stage transistors in the schematic and in a flat, extracted core
+
+def test_schematic_probes_name_the_stage_subcircuits(root):
+    assert drive.collector_probes(root / "cells" / "vetal_core.spice") == drive.COLLECTORS
+
+
+def test_flat_core_probes_follow_the_collector_nets(cases):
+    probes = drive.collector_probes(cases / "core_flat.spice")
+    assert probes == {"q1": "@q.xlna.xcore.xstage1_xq.qnpn13g2[ic]",
+                      "q2": "@q.xlna.xcore.x17.qnpn13g2[ic]",
+                      "q3": "@q.xlna.xcore.xstage3_xq.qnpn13g2[ic]"}
+
+
+@pytest.mark.parametrize("name", ["core_flat_twice.spice", "pad_sparam.sp", "missing.spice"])
+def test_probes_refuse_a_core_they_cannot_read(cases, name):
+    with pytest.raises(MeasurementError):
+        drive.collector_probes(cases / name)
 
 
 # run output

@@ -1,6 +1,7 @@
 import hashlib
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,30 +22,34 @@ PERIOD = 1 / FREQUENCY
 WINDOW = 30 * PERIOD
 RAMP = 2 * PERIOD
 
-# clip record, named as in vetal_lna and vetal_core
+# clip record, named as in vetal_lna and vetal_core; an extracted core is flat, and its stage
+# transistors are found by their collector nets
 OUTPUT = "v(rfout)"
 COLLECTORS = {
     "q1": "@q.xlna.xcore.xstage1.xq.qnpn13g2[ic]",
     "q2": "@q.xlna.xcore.xstage2.xq.qnpn13g2[ic]",
     "q3": "@q.xlna.xcore.xstage3.xq.qnpn13g2[ic]",
 }
+COLLECTOR_NETS = {"q1": "c1", "q2": "c2", "q3": "c3"}
 SWING_NODE = "v(xlna.c3)"
 
 MODES = {"lg": "low gain", "hg": "high gain"}
 
+# every run starts from the dc operating point, not from a supply ramp: a ramp needs 120 ns
+# for the mirror gate to slew at -40 C, which on the extracted core costs more than the
+# whole sweep; the function testbench covers power-up
+SETTLE = 1e-9
+
 # search ladder
-# the search only places the fine steps, so it runs at twice the time step and settles for
-# less time; its gain reads a few tenths of a dB low, and its compression point lands within
-# half a dB of the sweep's, inside the fine steps
+# the search only places the fine steps, so it runs at twice the time step; its gain reads
+# a few tenths of a dB low, and its compression point lands within half a dB of the
+# sweep's, inside the fine steps
 SEARCH_TIME_STEP = 0.5e-12
-SEARCH_SETTLE = 120e-9
 SEARCH_POWERS = tuple(np.arange(-44.0, -9.5, 2.0))
 SEARCH_LENGTH = 0.75e-9
 SEARCH_TOLERANCE = 0.1
 
-# stepped sweep; the bench reference slews the mirror gate for about 70 ns at -40 C,
-# so both runs settle for 120 ns as the function testbench does
-SETTLE = 120e-9
+# stepped sweep
 REFERENCE_POWER = -45.0
 REFERENCE_MARGIN = 20.0
 CHECK_RISE = 5.0
@@ -117,6 +122,36 @@ def middle_window(start, end):
     return middle - WINDOW, middle
 
 
+def collector_probes(netlist):
+    """Collector-current probes of the three stages in the core that netlist holds."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    core = re.search(r"^\.subckt\s+vetal_core\s.*?^\.ends", path.read_text(errors="replace"),
+                     re.M | re.S | re.I)
+    if not core:
+        raise MeasurementError(f"{path}: no vetal_core subcircuit")
+    stages, transistors = set(), {}
+    for line in core.group(0).lower().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 3 or not words[0].startswith("x"):
+            continue
+        if words[-1] in ("vetal_stage1", "vetal_stage"):
+            stages.add(words[0])
+        elif words[-1] == "npn13g2":
+            for device, net in COLLECTOR_NETS.items():
+                if words[1] == net:
+                    transistors.setdefault(device, []).append(words[0])
+    if not transistors and stages == {"xstage1", "xstage2", "xstage3"}:
+        return dict(COLLECTORS)
+    if sorted(transistors) != sorted(COLLECTOR_NETS) or any(len(names) != 1
+                                                             for names in transistors.values()):
+        raise MeasurementError(f"{path}: cannot tell the three stage transistors apart "
+                               f"(found {transistors or 'none'})")
+    return {device: f"@q.xlna.xcore.{names[0]}.qnpn13g2[ic]"
+            for device, names in transistors.items()}
+
+
 def measure_names(steps, settle):
     names = ["end_time"]
     for index, (start, end) in enumerate(schedule(settle, steps)):
@@ -130,7 +165,8 @@ def measure_names(steps, settle):
     return names
 
 
-def measure_lines(steps, settle):
+def measure_lines(steps, settle, probes=None):
+    probes = probes or COLLECTORS
     lines = [
         f"let phase = 2*pi*{FREQUENCY:g}*time",
         f"let fund_cos = {OUTPUT}*cos(phase)",
@@ -147,7 +183,7 @@ def measure_lines(steps, settle):
             early = f"from={middle[0]:.9e} to={middle[1]:.9e}"
             lines += [f"meas tran {prefix}_mcos avg fund_cos {early}",
                       f"meas tran {prefix}_msin avg fund_sin {early}"]
-        for device, probe in COLLECTORS.items():
+        for device, probe in probes.items():
             lines += [f"meas tran {prefix}_{device}_{kind} {kind} {probe} {window}"
                       for kind in ("avg", "min", "max")]
         lines += [f"meas tran {prefix}_c3_{kind} {kind} {SWING_NODE} {window}"
@@ -168,9 +204,10 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP):
     if mode not in MODES:
         raise MeasurementError(f"mode {mode!r} is not one of {', '.join(MODES)}")
     stop = schedule(settle, steps)[-1][1]
-    mode_source = "pwl(0 0 1n {vdd})" if mode == "lg" else "dc 0"
+    mode_source = "dc {vdd}" if mode == "lg" else "dc 0"
     ladder = " ".join(f"{at:.9e} {value:.6e}" for at, value in amplitude_points(settle, steps))
-    probes = " ".join([OUTPUT, SWING_NODE] + list(COLLECTORS.values()))
+    collectors = collector_probes(netlist)
+    probes = " ".join([OUTPUT, SWING_NODE] + list(collectors.values()))
     return "\n".join([
         title,
         f".include {header}",
@@ -178,8 +215,8 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP):
         f".include {AMPLIFIER}",
         "",
         "xlna rfin rfout vdd 0 iref mode vetal_lna",
-        "vdd vdd 0 pwl(0 0 1n {vdd})",
-        "iref iref 0 pwl(0 0 1n {iref})",
+        "vdd vdd 0 dc {vdd}",
+        "iref iref 0 dc {iref}",
         f"vmode modein 0 {mode_source}",
         "rmode modein mode 1k",
         "",
@@ -194,7 +231,7 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP):
         "set num_threads=1",
         f"save {probes}",
         f"tran {time_step:g} {stop:.9e} 0 {time_step:g}",
-        *measure_lines(steps, settle),
+        *measure_lines(steps, settle, collectors),
         ".endc",
         ".end",
         "",
@@ -378,7 +415,7 @@ def clip_record(records, power):
 def sweep_mode(folder, header, netlist, mode, report=print):
     """Search, then the stepped sweep, for one mode at the corner that header sets."""
     seconds = 0.0
-    search, spent = run_ladder(folder, f"search_{mode}", header, netlist, mode, SEARCH_SETTLE,
+    search, spent = run_ladder(folder, f"search_{mode}", header, netlist, mode, SETTLE,
                                search_ladder(), SEARCH_TIME_STEP)
     seconds += spent
     check_small_signal(search, SEARCH_TOLERANCE, f"{MODES[mode]} search")
@@ -430,7 +467,7 @@ def sweep_mode(folder, header, netlist, mode, report=print):
 
 
 def single_power(folder, header, netlist, mode, power, environment=None):
-    """One transient for one power, with its own supply ramp and settle."""
+    """One transient for one power, from its own operating point."""
     name = f"single_{mode}_{power:+06.2f}"
     records, seconds = run_ladder(folder, name, header, netlist, mode, SETTLE,
                                   [Step(power, SINGLE_LENGTH)], environment=environment)
