@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive drive-check crossings gds layout-plot clean
+.PHONY: all venv test typical ft drive drive-page drive-check crossings gds layout-plot clean
 
 all: venv
 
@@ -32,6 +32,9 @@ drive: venv
 
 crossings: venv
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
+
+drive-page: venv
+	$(PYTHON) scripts/drive_sweep.py --records build/signoff/vetal/spec/drive --build build/drive --out doc
 
 drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc

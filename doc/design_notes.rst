@@ -172,6 +172,26 @@ Drawn core
 
 Sizes off the 5 nm drawing grid (the MIM capacitors and several rppd lengths) failed DRC on Metal5 inside the cmim PCells. The layout script rounds each to the grid, within 0.2% of the schematic, which LVS accepts.
 
-The extraction lists the 934 PMOS mirror fingers as separate devices. With ngspice's default sparse solver the kick transient of the sparam testbench on the extracted core ran past the 30-minute limit at tt, about 86 ms an iteration. KLU took the same stretch 15 times faster, so signoff/vetal_core.toml sets it; that configuration runs no noise analysis, which KLU breaks.
+Extracted mirror too slow to simulate
+-------------------------------------
 
-On the extracted core with the coils tuned on the schematic, the sparam testbench reads 19.0 dB of high-gain gain, a 5.7 dB gain step and -9.2 dB of low-gain S11 at tt (a trial signoff run signoff/vetal_core.toml with the layout key set). The extra capacitance at c3 and b3, about 1.4 pF of wiring over the whole core, detunes the third stage and lowers the share of the c3 load that the switch branch takes. The schematic without its estimated wire loads, which LVS refuses, reads S11 of -3.9 dB at tt, so the match depends on about 10 fF at each RF node. Both configurations share that schematic, so both keep it, with its wire loads, until the coils are retuned on the extracted core.
+The extraction lists every PMOS finger as a device of its own. With the mirror drawn from 934 fingers of 5 um, the sparam testbench at tt took 4.5 minutes on the extracted core with KLU, and past the 30-minute limit with ngspice's default sparse solver, against about 30 s on the schematic. The mirror is now drawn from 156 fingers of 30 um in one row, with an ntap along each long side, at the same total width. The output widths moved by less than 2% (1740 um for ref2, 1680 um for ref3), because each output keeps whole units of two fingers. The sparam testbench at tt now takes 34 s on the extracted core with either solver, so neither configuration sets KLU.
+
+Even so, each PSP finger costs about as much as the rest of the circuit together. A transient step on the extracted core takes about nine times as long as on the same netlist with the mirror merged into four devices.
+
+Function testbench on the extracted core
+----------------------------------------
+
+The function testbench probed the stage and reference currents and the mirror's saturation voltage by instance name, and the extracted netlist renames every device. The stage currents are now read through the load coils, which lie outside the core. The mirror's saturation voltage and output currents come from one 30 um finger per output in the testbench, at that output's gate, source and drain voltages.
+
+With a fixed 0.2 ps step over the 121 ns run, the testbench took 19.5 minutes at tt on the extracted core. Only the last nanosecond carries the tone, so the run now takes steps of up to 10 ps and a tight truncation-error tolerance (trtol = 0.05) instead. On the schematic at tt the tone gain reads 22.26 dB that way, against 22.25 dB with a fixed 0.05 ps step and 22.29 dB with the former 0.2 ps step. The default tolerance read 22.38 dB. The testbench now takes 48 s at tt on the extracted core.
+
+Drive testbench on the extracted core
+-------------------------------------
+
+The drive testbench ramped the supply and let the bias settle for 120 ns before each run, at a fixed step of 0.25 or 0.5 ps. On the extracted core that settle alone would have taken longer than the whole sweep. A variable step does not help here. With the default truncation-error tolerance the low-gain input P1dB at tt read -17.85 dBm against -19.67 dBm with the fixed step, and trtol = 0.05 took as long as the fixed step. Every run now starts from the dc operating point, with 1 ns before the first step, and keeps the fixed step. On a copy of the extracted core with the mirror merged into four devices, this start gave -19.80 dBm at tt, the same as a ramped run at trtol = 0.05. The two modes also run side by side, each on one core. One corner then takes about 12 minutes on the extracted core. The function testbench still covers power-up from a supply ramp.
+
+Coils retuned on the extracted core
+-----------------------------------
+
+With the coils tuned on the schematic, the extracted core read a gain step of 5.7 dB at tt and 4.8 dB at ss_hot, 13.9 dB of high-gain gain at ss_hot and S11 of -7.3 dB at ff_cold, with the high-gain peak at 54 to 56 GHz. At fast and cold at 1.14 V, |S11| reached 1.001 between 37 and 41 GHz (mu -2.5), which is the mechanism of the negative input resistance above. The extraction gives 907 fF of wiring capacitance in all. The RF nodes carry 7 to 12 fF each, close to the estimated wire loads, but the switch drain carries 12.9 fF and rfout 10.7 fF, which the estimate left out. The first lowers the share of the c3 load that the switch branch takes, and the second detunes the output section. The six coils were retuned on the extracted core against the four corners and five crossings, and Rsh was lowered from 122 to 74 ohm to restore the step. These figures and the search come from runs outside the project on a copy of the extracted netlist. The estimated wire loads have left the schematic, which LVS requires, and both configurations now simulate the extracted core.

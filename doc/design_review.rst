@@ -55,8 +55,8 @@ The plan of VETAL was reviewed before design work by readings that worked concre
    * - R9
      - After layout. About 10 fF more at b1 moves the input resonance by about 9%.
      - moderate
-     - The schematic carries 10 fF estimated wire loads on b1, c1, b2, c2, b3 and c3 until the core is drawn. Once drawn, every row runs on the extracted core and the coils are retuned to it.
-     - every row of vetal after drawing (the drawn core is pending)
+     - The core is drawn and extracted with its wiring capacitance (907 fF), and every row of both configurations runs on the extracted core. The coils and Rsh were retuned to it (design notes, Coils retuned on the extracted core).
+     - every row of vetal and vetal_core, on the extracted core
    * - S1
      - ff_cold, either mode. A loop between stages that grows (for example through C23 and Q3's negative input resistance) still gives finite S-parameters, and Q1 and Q2 isolate it from the ports, so mu can read above 1 while the amplifier oscillates.
      - serious

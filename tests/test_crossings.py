@@ -103,6 +103,15 @@ def test_figures_are_read_as_printed():
     assert folder == Path("build/signoff/x.sim.noise/spec/noise") / CROSSING
 
 
+def test_extracted_runs_are_read_as_printed():
+    text = ("noise ss_cold_1v26: nf_hg_db=4.1\n"
+            "Not a sign-off. Configured netlists; runs in build/signoff/x.sim.noise/spec\n")
+    figures, netlist, folder = crossings.parse_output(text, "noise", CROSSING)
+    assert figures == {"nf_hg_db": ("4.1", 4.1)}
+    assert netlist == "configured netlists"
+    assert folder == Path("build/signoff/x.sim.noise/spec/noise") / CROSSING
+
+
 def test_failed_run_cannot_be_read():
     text = ("noise ss_cold_1v26: ngspice: Error: RHS \"v(x)\" invalid; see run.log\n"
             "Not a sign-off. Schematic of vetal_core; runs in build/signoff/x.sim.noise/spec\n")

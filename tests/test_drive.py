@@ -32,6 +32,12 @@ def test_soft_curve_known_answer():
     assert p1db == pytest.approx(EXACT_P1DB, abs=0.02)
 
 
+def test_fine_steps_stay_close():
+    powers = np.arange(-45.0, 0.5, drive.FINE_STEP)
+    p1db = drive.compression_point(powers, soft_gain(powers))
+    assert p1db == pytest.approx(EXACT_P1DB, abs=0.03)
+
+
 def test_coarse_steps_stay_close():
     powers = np.arange(-45.0, 0.5, 1.0)
     p1db = drive.compression_point(powers, soft_gain(powers))

@@ -49,17 +49,20 @@ SEARCH_POWERS = tuple(np.arange(-44.0, -9.5, 2.0))
 SEARCH_LENGTH = 0.75e-9
 SEARCH_TOLERANCE = 0.1
 
-# stepped sweep
+# stepped sweep; the fine window reaches 2.5 dB over the estimate, because the search reads
+# the soft low-gain curve at ff_cold about 1.5 dB early, and a second sweep on the extracted
+# core costs more than the steps that avoid it
 REFERENCE_POWER = -45.0
 REFERENCE_MARGIN = 20.0
 CHECK_RISE = 5.0
 REFERENCE_LENGTH = 1.5e-9
-FINE_STEP = 0.25
+FINE_STEP = 0.5
 FINE_BELOW = 1.0
-FINE_ABOVE = 0.75
+FINE_ABOVE = 2.5
 # the jump from the check step to the first fine step moves the dissipation the most, so
-# that step gets two thermal time constants and every later one gets one
-JUMP_LENGTH = 10e-9
+# that step gets four thermal time constants and every later one gets one; at ff_cold in
+# low gain the bias still moved 0.067 dB in the second half of a 10 ns jump
+JUMP_LENGTH = 20e-9
 STEP_LENGTH = 5e-9
 SWEEP_RUNS = 2
 
