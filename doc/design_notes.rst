@@ -191,7 +191,14 @@ Drive testbench on the extracted core
 
 The drive testbench ramped the supply and let the bias settle for 120 ns before each run, at a fixed step of 0.25 or 0.5 ps. On the extracted core that settle alone would have taken longer than the whole sweep. A variable step does not help here. With the default truncation-error tolerance the low-gain input P1dB at tt read -17.85 dBm against -19.67 dBm with the fixed step, and trtol = 0.05 took as long as the fixed step. Every run now starts from the dc operating point, with 1 ns before the first step, and keeps the fixed step. On a copy of the extracted core with the mirror merged into four devices, this start gave -19.80 dBm at tt, the same as a ramped run at trtol = 0.05. The two modes also run side by side, each on one core. One corner then takes about 12 minutes on the extracted core. The function testbench still covers power-up from a supply ramp.
 
+The drive testbench also met two failures on the extracted core. At ff_cold in low gain the compression is soft, and the search placed it 1.5 dB below the sweep's answer, outside the fine steps, so a second sweep ran. The fine steps are now 0.5 dB apart and reach from 1 dB below to 2.5 dB above the search's estimate, which brackets every corner in one sweep. In the second sweep the gain still moved 0.067 dB in the second half of the 10 ns jump to the first fine step, over the 0.05 dB that the testbench accepts. The jump now lasts 20 ns. Under a full machine (sixteen ngspice runs on eight cores) one corner ran past signoff's 30-minute limit, so the drive bench is given 45 minutes.
+
 Coils retuned on the extracted core
 -----------------------------------
 
-With the coils tuned on the schematic, the extracted core read a gain step of 5.7 dB at tt and 4.8 dB at ss_hot, 13.9 dB of high-gain gain at ss_hot and S11 of -7.3 dB at ff_cold, with the high-gain peak at 54 to 56 GHz. At fast and cold at 1.14 V, |S11| reached 1.001 between 37 and 41 GHz (mu -2.5), which is the mechanism of the negative input resistance above. The extraction gives 907 fF of wiring capacitance in all. The RF nodes carry 7 to 12 fF each, close to the estimated wire loads, but the switch drain carries 12.9 fF and rfout 10.7 fF, which the estimate left out. The first lowers the share of the c3 load that the switch branch takes, and the second detunes the output section. The six coils were retuned on the extracted core against the four corners and five crossings, and Rsh was lowered from 122 to 74 ohm to restore the step. These figures and the search come from runs outside the project on a copy of the extracted netlist. The estimated wire loads have left the schematic, which LVS requires, and both configurations now simulate the extracted core.
+With the coils tuned on the schematic, the extracted core read a gain step of 5.7 dB at tt and 4.8 dB at ss_hot, 13.9 dB of high-gain gain at ss_hot and S11 of -7.3 dB at ff_cold, with the high-gain peak at 54 to 56 GHz. At fast and cold at 1.14 V, |S11| reached 1.001 between 37 and 41 GHz (mu -2.5), which is the mechanism of the negative input resistance above. The extraction gives 907 fF of wiring capacitance in all. The RF nodes carry 7 to 12 fF each, close to the estimated wire loads, but the switch drain carries 12.9 fF and rfout 10.7 fF, which the estimate left out. The first lowers the share of the c3 load that the switch branch takes, and the second detunes the output section. The six coils were retuned on the extracted core against the four corners and five crossings, and Rsh was lowered from 122 to 74 ohm to restore the step. The coils were retuned once more after the stability failure below. These figures and the search come from runs outside the project on a copy of the extracted netlist. The estimated wire loads have left the schematic, which LVS requires, and both configurations now simulate the extracted core.
+
+Stability at fast and cold on the extracted core
+------------------------------------------------
+
+A run of ``make crossings`` on the extracted core with the first retuned coils read mu of 0.89 in high gain and -1.68 in low gain at fast and cold at 1.14 V (ff_cold_1v14). |S11| rose just above 1 at 36.5 GHz, the negative input resistance described above, at Q1's lowest current. The search had sampled the S-parameters every 1 GHz and missed the peak, which the testbench's 0.5 GHz grid found. The coils were retuned once more on the testbench's grid, with mu at the crossings in the objective (Lb from 53.6 to 57.3 pH, Lout from 1181 to 1288 pH, the others within 5%). At ff_cold_1v14 a sweep from 25 to 50 GHz in 17 MHz steps, run outside the project on the extracted netlist, then reads |S11| of at most 0.99998 at 36.8 GHz and mu of at least 1.46. The input is nearly lossless at that frequency, so this crossing keeps only a thin margin. A firmer fix needs loss at the input below the band, or a stage-1 current that falls less at fast and cold, and is left open. The crossing run was stopped after seven of the nine crossings, before this retune, and has to be repeated.

@@ -50,7 +50,7 @@ The plan of VETAL was reviewed before design work by readings that worked concre
    * - R8
      - ff_cold, 10 to 40 GHz. Below its resonance Q3's input resistance turns negative, a path to mu below 1 out of band.
      - moderate
-     - Mu is taken from 1 to 120 GHz with the real bias feeds. A 150 ohm output damping resistor keeps it at 1.84 or more in both modes at every corner.
+     - Mu is taken from 1 to 120 GHz with the real bias feeds. A 150 ohm output damping resistor keeps it at 1.51 or more in both modes at every corner on the extracted core.
      - mu_hg and mu_lg at every corner
    * - R9
      - After layout. About 10 fF more at b1 moves the input resonance by about 9%.

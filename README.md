@@ -2,7 +2,7 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-The circuit is built from transistors and kit devices, with lumped coils, and has been simulated on the schematic over the four sign-off corners, mismatch and the crossings of the supply, temperature and process ranges. A KLayout script draws the core, which passed DRC and LVS in a trial sign-off, but the drawn core is not yet simulated in CI, and the behavioural model is not built (see Open items).
+The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. The behavioural model is not built yet (see Open items).
 
 ## Block diagram
 
@@ -25,44 +25,46 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads of 10 fF on the six RF nodes, and comes from one run of `signoff run signoff/vetal.toml` over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
+Every figure below is from the extracted core (layout with its wiring capacitance) and comes from one run of `signoff run signoff/vetal.toml` on commit 86e845b, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
 | figure | tt | worst | limit | testbench |
 |---|---|---|---|---|
-| gain S21 at 60 GHz, high gain | 21.2 dB | 16.0 dB (ss_hot) | at least 14 dB | sparam |
-| gain S21 at 60 GHz, low gain | 13.3 dB | | | sparam |
+| gain S21 at 60 GHz, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | sparam |
+| gain S21 at 60 GHz, low gain | 12.8 dB | | | sparam |
 | gain step | 7.9 dB | 6.6 dB (ss_hot) | 6 to 10 dB | sparam |
-| worst S11, 57 to 64 GHz, high gain | -11.4 dB | -8.9 dB (ff_cold) | at most -8 dB | sparam |
-| worst S11, 57 to 64 GHz, low gain | -11.2 dB | -8.9 dB (ff_cold) | at most -8 dB | sparam |
-| least mu, 1 to 120 GHz, high gain | 2.02 | 1.95 (ss_cold) | above 1 | sparam |
-| least mu, 1 to 120 GHz, low gain | 1.94 | 1.84 (ss_cold) | above 1 | sparam |
-| kick response after 1.5 ns, both modes | 0.10% of the first swing | 0.16% (ss_cold) | under 1% | sparam |
-| noise figure at 60 GHz, high gain | 3.92 dB | 5.76 dB (ss_hot) | at most 6 dB | noise |
-| 60 GHz tone gain from power-up, high gain | 21.1 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
-| supply power, high gain | 18.4 mW | | at most 25 mW at tt | function |
-| PMOS mirror margin over saturation | 0.16 V | 0.054 V (ss_hot) | at least 0.05 V | function |
-| input P1dB, low gain | -20.6 dBm | -22.8 dBm (ff_cold) | at least -20 dBm | drive |
-| input P1dB, high gain | -22.1 dBm | | | drive |
+| worst S11, 57 to 64 GHz, high gain | -11.8 dB | -9.7 dB (ff_cold) | at most -8 dB | sparam |
+| worst S11, 57 to 64 GHz, low gain | -11.6 dB | -9.7 dB (ff_cold) | at most -8 dB | sparam |
+| least mu, 1 to 120 GHz, high gain | 1.58 | 1.53 (ss_cold) | above 1 | sparam |
+| least mu, 1 to 120 GHz, low gain | 1.55 | 1.51 (ss_cold) | above 1 | sparam |
+| kick response after 1.5 ns, both modes | 0.12% of the first swing | 0.17% (ss_cold) | under 1% | sparam |
+| noise figure at 60 GHz, high gain | 4.04 dB | 5.81 dB (ss_hot) | at most 6 dB | noise |
+| 60 GHz tone gain from power-up, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
+| supply power, high gain | 17.0 mW | | at most 25 mW at tt | function |
+| PMOS mirror margin over saturation | 0.16 V | 0.068 V (ss_hot) | at least 0.05 V | function |
+| input P1dB, low gain | -19.9 dBm | -20.5 dBm (ff_cold) | at least -20 dBm | drive |
+| input P1dB, high gain | -22.0 dBm | | | drive |
 
-Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.2 dB, the gain step 7.6 to 8.2 dB and the noise figure 3.8 to 4.1 dB. The low-gain input P1dB meets its row only at ss_hot: it reads -20.6 dBm at tt and -20.0 dBm at ss_cold, just under -20 dBm, and -22.8 dBm at ff_cold, where high-gain gain is still 25.5 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold.
+The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) reads its gain row at 15.9 dB at ss_hot, with a core area of 18,567 um2 and 907 fF of wiring capacitance.
+
+Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.5 dB, the gain step 7.1 to 8.3 dB and the noise figure 3.8 to 4.2 dB. The low-gain input P1dB meets its row at tt (-19.9 dBm), ss_hot (-16.9 dBm) and ss_cold (-19.6 dBm), and misses it by 0.5 dB at ff_cold (-20.5 dBm), where high-gain gain is 23.9 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
-The plot is drawn by scripts/plot_sparam.py from the sparam run of `make typical`. Across 57 to 64 GHz high-gain S21 lies between 19.4 and 21.7 dB at tt.
+The plot is drawn by scripts/plot_sparam.py from the sparam run at tt of the sign-off run above (`make typical` redraws it from a run at tt alone).
 
 ## Bias
 
-Currents are from the settled function testbench at tt in the same run, with self-heating on. Each stage has its own reference diode, fed by its own PMOS mirror output. A 1.55 kohm resistor across the stage-1 reference takes about Vbe / R from its mirror current, so that Q1's current rises faster than the PTAT bench reference: 1.4 mA at ff_cold, 3.6 mA at tt and 5.8 mA at ss_hot.
+Currents are from the settled function testbench at tt in the same run, with self-heating on. The stage currents are read through the load coils, and each mirror output as its finger count times the current of one 30 um finger at that output's voltages. Each stage has its own reference diode, fed by its own PMOS mirror output. A 1.55 kohm resistor across the stage-1 reference takes about Vbe / R from its mirror current, so that Q1's current rises faster than the PTAT bench reference: 0.98 mA at ff_cold, 3.1 mA at tt and 5.1 mA at ss_hot.
 
-| device | emitters | current (mA) | per emitter (mA) |
+| device | emitters or fingers | current (mA) | per emitter (mA) |
 |---|---|---|---|
-| Q1 | 8 | 3.61 | 0.45 |
-| Q2 | 2 | 3.20 | 1.60 |
-| Q3 | 3 | 4.52 | 1.51 |
-| stage-1 reference | 1 | 0.43 | 0.43 |
-| stage-2 reference | 1 | 1.51 | 1.51 |
-| stage-3 reference | 1 | 1.41 | 1.41 |
-| bench reference | | 0.10 | |
+| Q1 | 8 | 3.11 | 0.39 |
+| Q2 | 2 | 2.97 | 1.48 |
+| Q3 | 3 | 4.32 | 1.44 |
+| mirror output to the stage-1 reference | 38 | 0.94 | |
+| mirror output to the stage-2 reference | 58 | 1.41 | |
+| mirror output to the stage-3 reference | 56 | 1.36 | |
+| bench reference, into the 4-finger diode | 4 | 0.10 | |
 
 ## Ports
 
@@ -88,6 +90,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
 | `make drive` | runs the drive testbench in both modes at the four corners and writes doc/drive.rst with its plot |
+| `make drive-page` | writes doc/drive.rst and its plot from the drive records of the last `signoff run signoff/vetal.toml` |
 | `make drive-check` | compares the stepped drive sweep with one transient per power in low gain at tt and ff_cold (doc/drive_check.json, shown in doc/drive.rst) |
 | `make gds` | draws the core with KLayout into build/gds/vetal_core.gds |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
@@ -95,13 +98,15 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain) that the gain-step row must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain, in the schematic and in the layout script) that the gain-step row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
-The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. On the schematic the S11 rows miss with fast transistors against slow passives at 27 C and at 105 C (-7.5 to -7.9 dB), and the noise figure reads 6.01 dB with slow transistors against fast passives at 105 C (doc/crossings.rst and Open items).
+The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst still holds its run on the schematic of the circuit before the layout. A run on the extracted core was stopped after seven of the nine crossings, and the coils were retuned after it, so the crossings must be run again (Open items and design notes, Stability at fast and cold on the extracted core).
 
 ## Layout
 
-scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation, the decoupling capacitors below, and the PMOS mirror at the bottom in four rows of equal 5 um fingers. The coil pins and the RF ports are on TopMetal2 at the core edge. A trial `signoff run signoff/vetal_core.toml` with the layout key set and the estimated wire loads removed from the schematic passed DRC, LVS (33 devices, 12 ports) and its gain row on the extracted core (19.0 dB at tt, 14.3 dB at ss_hot), caught a planted layout fault (the via of the switch branch's ground left out), and gave a core of 158 by 114 um (18,014 um2) with 1396 fF of wiring capacitance. Both configurations share the schematic of vetal_core, and the whole amplifier still needs its estimated wire loads, without which its input match moves to -3.9 dB at tt. Both keep the schematic until the coils are retuned on the extracted core (see Open items).
+scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation and the decoupling capacitors below. The PMOS mirror lies at the bottom in one row of 156 equal fingers of 30 um, with the largest output outermost, the diode in the middle and an ntap along each long side. The coil pins and the RF ports are on TopMetal2 at the core edge.
+
+`signoff run signoff/vetal_core.toml` on commit 86e845b passed DRC, LVS, extraction and its gain row (15.9 dB at ss_hot, the least of the four corners), and LVS caught the planted layout fault. It gives a core of 18,567 um2 (158 by 117.5 um) with 907 fF of wiring capacitance, from the extraction with capacitance only. The extracted netlist is what every row of both configurations simulates. Magic extracts no inductance, so the six coils stay outside the core as lumped models.
 
 ![Layout of vetal_core](doc/plots/layout.png)
 
