@@ -8,7 +8,7 @@ xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=4 ad=11.4p as=17.1p pd=241.5
 xrd d0 iref vss rppd w=0.5u l=3.8u
 * 38/4 x iref, 0.95 mA at 27 C, into the stage-1 reference and its slope resistor
 xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=38 ad=108.3p as=114p pd=2294u ps=2300u
-* 58/4 x iref, 1.5 mA, one emitter at Q2's density
+* 58/4 x iref, 1.45 mA, one emitter at Q2's density
 xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1740u l=0.25u ng=58 ad=165.3p as=171p pd=3502u ps=3508u
 * 56/4 x iref, 1.4 mA, one emitter at Q3's density
 xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1680u l=0.25u ng=56 ad=159.6p as=165p pd=3381u ps=3387u

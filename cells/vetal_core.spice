@@ -22,7 +22,7 @@ xstage3 c3 b3 ref3 vss vetal_stage nx=3 rbl=1.75u
 xcout c3 rfout cap_cmim w=3.888u l=3.888u
 xswitch c3 mode vss vetal_switch
 
-* 151 ohm output damping: holds S22 off the unit circle out of band, which keeps mu near 1.8
+* 151 ohm output damping: holds S22 off the unit circle out of band, which keeps mu above 1.5
 xrout rfout vss vss rppd w=2u l=0.8911u
 
 .ends vetal_core
