@@ -320,8 +320,9 @@ def write_page(records, entries, path, source):
         "",
         f"Each mode is one transient, which starts from the dc operating point. After "
         f"{drive.SETTLE * 1e9:.0f} ns without a tone the available power steps up inside the "
-        f"same run. The two modes run side by side, each on one core. The lowest step ({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression "
-        f"point if that is lower) gives the small-signal gain, and a step "
+        f"same run. The two modes run side by side, each on one core. The lowest step "
+        f"({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression point if that is "
+        f"lower) gives the small-signal gain, and a step "
         f"{drive.CHECK_RISE:g} dB higher must agree with it within "
         f"{drive.LINEAR_TOLERANCE:g} dB. Then come {drive.FINE_STEP:g} dB steps from "
         f"{drive.FINE_BELOW:g} dB below to {drive.FINE_ABOVE:g} dB above the estimated "
