@@ -198,6 +198,11 @@ Coils retuned on the extracted core
 
 With the coils tuned on the schematic, the extracted core read a gain step of 5.7 dB at tt and 4.8 dB at ss_hot, 13.9 dB of high-gain gain at ss_hot and S11 of -7.3 dB at ff_cold, with the high-gain peak at 54 to 56 GHz. At fast and cold at 1.14 V, |S11| reached 1.001 between 37 and 41 GHz (mu -2.5), which is the mechanism of the negative input resistance above. The extraction gives 907 fF of wiring capacitance in all. The RF nodes carry 7 to 12 fF each, close to the estimated wire loads, but the switch drain carries 12.9 fF and rfout 10.7 fF, which the estimate left out. The first lowers the share of the c3 load that the switch branch takes, and the second detunes the output section. The six coils were retuned on the extracted core against the four corners and five crossings, and Rsh was lowered from 122 to 74 ohm to restore the step. The coils were retuned once more after the stability failure below. These figures and the search come from runs outside the project on a copy of the extracted netlist. The estimated wire loads have left the schematic, which LVS requires, and both configurations now simulate the extracted core.
 
+Circuit fault on the extracted core
+-----------------------------------
+
+The planted circuit fault (Rsh between Cs and the switch drain) patched only cells/vetal_switch.spice. Once both configurations simulate the extracted core, that patch no longer reached the netlist under test, and a sign-off run found the gain step unchanged, so the fault was not caught. The patch now makes the same slip in the layout script as well, with ``build = "make gds"``. LVS of the patched copy matches the patched schematic, and the gain-step row catches the fault.
+
 Stability at fast and cold on the extracted core
 ------------------------------------------------
 
