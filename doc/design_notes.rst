@@ -177,7 +177,7 @@ Extracted mirror too slow to simulate
 
 The extraction lists every PMOS finger as a device of its own. With the mirror drawn from 934 fingers of 5 um, the sparam testbench at tt took 4.5 minutes on the extracted core with KLU, and past the 30-minute limit with ngspice's default sparse solver, against about 30 s on the schematic. The mirror is now drawn from 156 fingers of 30 um in one row, with an ntap along each long side, at the same total width. The output widths moved by less than 2% (1740 um for ref2, 1680 um for ref3), because each output keeps whole units of two fingers. The sparam testbench at tt now takes 34 s on the extracted core with either solver, so neither configuration sets KLU.
 
-Even so, each PSP finger costs about as much as the rest of the circuit together. A transient step on the extracted core takes about nine times as long as on the same netlist with the mirror merged into four devices.
+Even so, a transient step on the extracted core takes about nine times as long as on the same netlist with the mirror merged into four devices, so the 156 PSP fingers together cost about eight times as much as the rest of the circuit.
 
 Function testbench on the extracted core
 ----------------------------------------
@@ -192,6 +192,8 @@ Drive testbench on the extracted core
 The drive testbench ramped the supply and let the bias settle for 120 ns before each run, at a fixed step of 0.25 or 0.5 ps. On the extracted core that settle alone would have taken longer than the whole sweep. A variable step does not help here. With the default truncation-error tolerance the low-gain input P1dB at tt read -17.85 dBm against -19.67 dBm with the fixed step, and trtol = 0.05 took as long as the fixed step. Every run now starts from the dc operating point, with 1 ns before the first step, and keeps the fixed step. On a copy of the extracted core with the mirror merged into four devices, this start gave -19.80 dBm at tt, the same as a ramped run at trtol = 0.05. The two modes also run side by side, each on one core. One corner then takes about 12 minutes on the extracted core. The function testbench still covers power-up from a supply ramp.
 
 The drive testbench also met two failures on the extracted core. At ff_cold in low gain the compression is soft, and the search placed it 1.5 dB below the sweep's answer, outside the fine steps, so a second sweep ran. The fine steps are now 0.5 dB apart and reach from 1 dB below to 2.5 dB above the search's estimate, which brackets every corner in one sweep. In the second sweep the gain still moved 0.067 dB in the second half of the 10 ns jump to the first fine step, over the 0.05 dB that the testbench accepts. The jump now lasts 20 ns. Under a full machine (sixteen ngspice runs on eight cores) one corner ran past signoff's 30-minute limit, so the drive bench is given 45 minutes.
+
+A coarser step was tried for the drive time, on a copy of the extracted core at tt in low gain, outside the project, while another run shared the machine. The present gear integration at 0.25 ps read -19.93 dBm in 784 s. Gear at 0.5 ps read -19.59 dBm and a small-signal gain 0.19 dB low, in 654 s, which the 0.3 dB agreement cannot carry. Trapezoidal integration at 0.5 ps read -19.87 dBm in 496 s, 1.6 times faster. That is still far from the sixfold speed that 4 minutes on one core for both modes needs, and it was tried at one corner only, so the testbench keeps gear at 0.25 ps. The mirror fingers dominate the time (see Extracted mirror too slow to simulate), and the drive time stays open in signoff/pending.
 
 Coils retuned on the extracted core
 -----------------------------------
