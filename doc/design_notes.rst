@@ -193,6 +193,8 @@ The drive testbench ramped the supply and let the bias settle for 120 ns before 
 
 The drive testbench also met two failures on the extracted core. At ff_cold in low gain the compression is soft, and the search placed it 1.5 dB below the sweep's answer, outside the fine steps, so a second sweep ran. The fine steps are now 0.5 dB apart and reach from 1 dB below to 2.5 dB above the search's estimate, which brackets every corner in one sweep. In the second sweep the gain still moved 0.067 dB in the second half of the 10 ns jump to the first fine step, over the 0.05 dB that the testbench accepts. The jump now lasts 20 ns. Under a full machine (sixteen ngspice runs on eight cores) one corner ran past signoff's 30-minute limit, so the drive bench is given 45 minutes.
 
+The jump of 20 ns failed in turn at the crossing of fast and cold at 1.14 V (ff_cold_1v14), the crossing where the low-gain drive sweep matters most. There ``make crossings`` printed no low-gain figure, because the gain still moved 0.051 dB in the second half of the jump. On the same header and netlist, outside the project, a 30 ns jump left 0.029 dB and a 40 ns jump 0.015 dB, and both read -18.54 dBm, within 0.01 dB of each other. The jump now lasts 30 ns, which adds about 10 ns to each 70 ns sweep.
+
 A coarser step was tried for the drive time, on a copy of the extracted core at tt in low gain, outside the project, while another run shared the machine. The present gear integration at 0.25 ps read -19.93 dBm in 784 s. Gear at 0.5 ps read -19.59 dBm and a small-signal gain 0.19 dB low, in 654 s, which the 0.3 dB agreement cannot carry. Trapezoidal integration at 0.5 ps read -19.87 dBm in 496 s, 1.6 times faster. That is still far from the sixfold speed that 4 minutes on one core for both modes needs, and it was tried at one corner only, so the testbench keeps gear at 0.25 ps. The mirror fingers dominate the time (see Extracted mirror too slow to simulate), and the drive time stays open in signoff/pending.
 
 Coils retuned on the extracted core

@@ -267,14 +267,20 @@ def check_section(entries, digest):
         f"shows how far the stepped sweep is from a fully settled one.",
         "",
     ]
+    missed = [entry["corner"] for entry in entries if abs(entry["difference"]) > AGREEMENT]
+    verdict = (f"The agreement within {AGREEMENT:g} dB holds at every corner checked."
+               if not missed else
+               f"The agreement within {AGREEMENT:g} dB is missed at {', '.join(missed)}, and "
+               f"the miss is listed in signoff/pending.")
     lines += rst_table(header, rows)
     lines += [
         "",
         f"The largest difference from one run per power is {abs(worst['difference']):.2f} dB, "
         f"at {worst['corner']}, and the stepped sweep lies within {settled:.2f} dB of the long "
-        f"steps. Most of the difference is the thermal shift that the single runs leave out. "
-        f"Their tone lasts only {drive.SINGLE_LENGTH * 1e9:.1f} ns, and their gain still moves "
-        f"by up to {drift:.3f} dB from one window of 30 periods to the next.",
+        f"steps. {verdict} Most of the difference is the slow shift of the bias under drive, "
+        f"which the single runs leave out. Their tone lasts only "
+        f"{drive.SINGLE_LENGTH * 1e9:.1f} ns, and their gain still moves by up to {drift:.3f} "
+        f"dB from one window of 30 periods to the next.",
         "",
         f"These figures were made by ``make drive-check`` (scripts/drive_sweep.py --check), "
         f"which runs the drive testbench at each corner and then the single-power runs and the "
