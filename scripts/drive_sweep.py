@@ -392,7 +392,8 @@ def write_page(records, entries, path, source):
         "The limit is the specification's low-gain compression requirement, input-referred, "
         "and high gain has no such row. From the middle to the end of a step, the gain moves "
         f"by at most {drift:.3f} dB. One corner takes {min(seconds) / 60:.1f} to "
-        f"{max(seconds) / 60:.1f} minutes on one core, both modes together.",
+        f"{max(seconds) / 60:.1f} minutes of processor time, both modes together; processor "
+        f"time grows when other runs share the machine.",
         "",
         "Clip record",
         "-----------",

@@ -100,7 +100,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain, in the schematic and in the layout script) that the gain-step row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
-The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst still holds its run on the schematic of the circuit before the layout. A run on the extracted core was stopped after seven of the nine crossings, and the coils were retuned after it, so the crossings must be run again (Open items and design notes, Stability at fast and cold on the extracted core).
+The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core, at commit 7e617cd. Every row that gates holds at the nine crossings except two: the low-gain input P1dB misses -20 dBm at five crossings, from -20.18 dBm at ss_cold_1v26 to -23.60 dBm at ff_rcwcs_cold, and the noise figure reads 6.20 dB at ss_rcbcs_hot. Both are listed in signoff/pending. The least mu there is 1.50, the worst S11 -8.2 dB (ff_rcwcs) and the least high-gain gain 14.08 dB (ss_rcbcs_cold).
 
 ## Layout
 
