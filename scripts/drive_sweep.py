@@ -245,6 +245,11 @@ def first_to_clip(records):
             + ", ".join(rows[:-1]) + " and " + rows[-1] + ".")
 
 
+def agrees(entry):
+    """Whether the stepped sweep and one run per power agree at this check entry."""
+    return abs(entry["difference"]) <= AGREEMENT
+
+
 def check_section(entries, digest):
     if not entries:
         return ["``make drive-check`` has not been run, so the stepped sweep has no recorded "
@@ -267,7 +272,7 @@ def check_section(entries, digest):
         f"shows how far the stepped sweep is from a fully settled one.",
         "",
     ]
-    missed = [entry["corner"] for entry in entries if abs(entry["difference"]) > AGREEMENT]
+    missed = [entry["corner"] for entry in entries if not agrees(entry)]
     verdict = (f"The agreement within {AGREEMENT:g} dB holds at every corner checked."
                if not missed else
                f"The agreement within {AGREEMENT:g} dB is missed at {', '.join(missed)}, and "
@@ -457,7 +462,7 @@ def check(arguments):
     path.write_text(json.dumps(entries, indent=1) + "\n")
     failed = False
     for entry in entries:
-        verdict = "agree" if abs(entry["difference"]) <= AGREEMENT else "DISAGREE"
+        verdict = "agree" if agrees(entry) else "DISAGREE"
         failed |= verdict != "agree"
         print(f"{entry['corner']} {drive.MODES[entry['mode']]}: stepped {entry['stepped']:.2f} "
               f"dBm, one run per power {entry['single']:.2f} dBm, difference "
