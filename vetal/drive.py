@@ -60,9 +60,9 @@ FINE_STEP = 0.5
 FINE_BELOW = 1.0
 FINE_ABOVE = 2.5
 # the jump from the check step to the first fine step moves the dissipation the most, so
-# that step gets six thermal time constants and every later one gets one; in low gain the
-# bias still moved 0.067 dB in the second half of a 10 ns jump at ff_cold, and 0.051 dB in
-# the second half of a 20 ns jump at fast and cold at 1.14 V, against 0.029 dB after 30 ns
+# that step is six times as long as every later one; in low gain the bias still moved
+# 0.067 dB in the second half of a 10 ns jump at ff_cold, and 0.051 dB in the second half
+# of a 20 ns jump at fast and cold at 1.14 V, against 0.029 dB after 30 ns
 JUMP_LENGTH = 30e-9
 STEP_LENGTH = 5e-9
 SWEEP_RUNS = 2
