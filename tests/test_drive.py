@@ -324,7 +324,7 @@ def test_clip_record_interpolates_between_steps():
 
 def fake_ladder(knee, drift=0.0, calls=None):
     def run(folder, name, header, netlist, mode, settle, steps, time_step=drive.TIME_STEP,
-            environment=None):
+            environment=None, method="gear"):
         if calls is not None:
             calls.append(name)
         records = [synthetic_record(step.power, float(soft_gain([step.power], knee)[0]),

@@ -84,6 +84,20 @@ class Step:
     length: float
 
 
+@dataclass(frozen=True)
+class Sweep:
+    """Time step, integration and fine steps of the stepped sweep."""
+    time_step: float = TIME_STEP
+    method: str = "gear"
+    fine_below: float = FINE_BELOW
+    fine_above: float = FINE_ABOVE
+    jump_length: float = JUMP_LENGTH
+    step_length: float = STEP_LENGTH
+
+
+FULL = Sweep()
+
+
 def source_amplitude(power):
     """Peak source voltage behind IMPEDANCE that makes power (dBm) available."""
     return math.sqrt(8 * IMPEDANCE * 1e-3 * 10 ** (power / 10))
@@ -97,13 +111,13 @@ def search_ladder():
     return [Step(float(power), SEARCH_LENGTH) for power in SEARCH_POWERS]
 
 
-def sweep_ladder(estimate):
+def sweep_ladder(estimate, sweep=FULL):
     reference = min(REFERENCE_POWER, math.floor(estimate - REFERENCE_MARGIN))
-    first = math.floor((estimate - FINE_BELOW) / FINE_STEP) * FINE_STEP
-    count = round((FINE_BELOW + FINE_ABOVE) / FINE_STEP) + 1
+    first = math.floor((estimate - sweep.fine_below) / FINE_STEP) * FINE_STEP
+    count = round((sweep.fine_below + sweep.fine_above) / FINE_STEP) + 1
     fine = [first + index * FINE_STEP for index in range(count)]
     steps = [Step(reference, REFERENCE_LENGTH), Step(reference + CHECK_RISE, REFERENCE_LENGTH)]
-    steps += [Step(power, JUMP_LENGTH if index == 0 else STEP_LENGTH)
+    steps += [Step(power, sweep.jump_length if index == 0 else sweep.step_length)
               for index, power in enumerate(fine)]
     return steps
 
@@ -156,21 +170,24 @@ def collector_probes(netlist):
             for device, names in transistors.items()}
 
 
-def measure_names(steps, settle):
+def measure_names(steps, settle, clip=True):
     names = ["end_time"]
     for index, (start, end) in enumerate(schedule(settle, steps)):
         prefix = f"s{index:02d}"
         names += [f"{prefix}_cos", f"{prefix}_sin"]
         if middle_window(start, end):
             names += [f"{prefix}_mcos", f"{prefix}_msin"]
+        if not clip:
+            continue
         for device in COLLECTORS:
             names += [f"{prefix}_{device}_avg", f"{prefix}_{device}_min", f"{prefix}_{device}_max"]
         names += [f"{prefix}_c3_min", f"{prefix}_c3_max"]
     return names
 
 
-def measure_lines(steps, settle, probes=None):
-    probes = probes or COLLECTORS
+def measure_lines(steps, settle, probes=None, clip=True):
+    """Fourier measures of every step, with the clip record's measures unless clip is False."""
+    probes = (probes or COLLECTORS) if clip else {}
     lines = [
         f"let phase = 2*pi*{FREQUENCY:g}*time",
         f"let fund_cos = {OUTPUT}*cos(phase)",
@@ -187,12 +204,14 @@ def measure_lines(steps, settle, probes=None):
             early = f"from={middle[0]:.9e} to={middle[1]:.9e}"
             lines += [f"meas tran {prefix}_mcos avg fund_cos {early}",
                       f"meas tran {prefix}_msin avg fund_sin {early}"]
+        if not clip:
+            continue
         for device, probe in probes.items():
             lines += [f"meas tran {prefix}_{device}_{kind} {kind} {probe} {window}"
                       for kind in ("avg", "min", "max")]
         lines += [f"meas tran {prefix}_c3_{kind} {kind} {SWING_NODE} {window}"
                   for kind in ("min", "max")]
-    lines += [f'echo "drive {name} $&{name}"' for name in measure_names(steps, settle)]
+    lines += [f'echo "drive {name} $&{name}"' for name in measure_names(steps, settle, clip)]
     return lines
 
 
@@ -204,7 +223,7 @@ def amplitude_points(settle, steps):
     return points
 
 
-def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP):
+def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP, method="gear"):
     if mode not in MODES:
         raise MeasurementError(f"mode {mode!r} is not one of {', '.join(MODES)}")
     stop = schedule(settle, steps)[-1][1]
@@ -230,7 +249,7 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP):
         f"rsource source rfin {IMPEDANCE:g}",
         f"rload rfout 0 {IMPEDANCE:g}",
         "",
-        ".options method=gear reltol=1e-4",
+        f".options method={method} reltol=1e-4",
         ".control",
         "set num_threads=1",
         f"save {probes}",
@@ -307,7 +326,7 @@ def swing(average, low, device="device"):
     return (average - low) / average
 
 
-def step_records(values, steps, settle, source):
+def step_records(values, steps, settle, source, clip=True):
     stop = schedule(settle, steps)[-1][1]
     if values["end_time"] < stop * (1 - 1e-9):
         raise MeasurementError(f"{source}: transient stopped at {values['end_time']:.4g} s "
@@ -322,6 +341,9 @@ def step_records(values, steps, settle, source):
             early = fundamental_gain(values[f"{prefix}_mcos"], values[f"{prefix}_msin"],
                                      step.power)
             record["drift"] = gain - early
+        if not clip:
+            records.append(record)
+            continue
         for device in COLLECTORS:
             average = values[f"{prefix}_{device}_avg"]
             low = values[f"{prefix}_{device}_min"]
@@ -334,9 +356,9 @@ def step_records(values, steps, settle, source):
 
 
 def run_ladder(folder, name, header, netlist, mode, settle, steps, time_step=TIME_STEP,
-               environment=None):
+               environment=None, method="gear"):
     title = f"vetal drive at {FREQUENCY / 1e9:g} GHz, {MODES.get(mode, mode)}, {len(steps)} steps"
-    deck = tone_deck(header, netlist, mode, settle, steps, title, time_step)
+    deck = tone_deck(header, netlist, mode, settle, steps, title, time_step, method)
     log, seconds = simulate(folder, name, deck, environment)
     values = read_measures(log, measure_names(steps, settle))
     return step_records(values, steps, settle, log), seconds
@@ -416,7 +438,7 @@ def clip_record(records, power):
     return record
 
 
-def sweep_mode(folder, header, netlist, mode, report=print):
+def sweep_mode(folder, header, netlist, mode, report=print, sweep=FULL):
     """Search, then the stepped sweep, for one mode at the corner that header sets."""
     seconds = 0.0
     search, spent = run_ladder(folder, f"search_{mode}", header, netlist, mode, SETTLE,
@@ -427,9 +449,10 @@ def sweep_mode(folder, header, netlist, mode, report=print):
     report(f"{mode}: search puts the compression point near {estimate:.2f} dBm ({spent:.0f} s)")
 
     for run in range(1, SWEEP_RUNS + 1):
-        steps = sweep_ladder(estimate)
+        steps = sweep_ladder(estimate, sweep)
         name = f"sweep_{mode}" if run == 1 else f"sweep_{mode}_{run}"
-        records, spent = run_ladder(folder, name, header, netlist, mode, SETTLE, steps)
+        records, spent = run_ladder(folder, name, header, netlist, mode, SETTLE, steps,
+                                    sweep.time_step, method=sweep.method)
         seconds += spent
         check_small_signal(records, LINEAR_TOLERANCE, f"{MODES[mode]} sweep")
         powers, gains = curve(records)
