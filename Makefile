@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive drive-page drive-check crossings gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check crossings gds layout-plot clean
 
 all: venv
 
@@ -15,14 +15,34 @@ venv: .venv/.done
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-typical: venv
-	@mkdir -p build; rm -f build/typical.rows; \
-	for bench in sparam noise function; do \
-	  signoff sim signoff/vetal.toml $$bench --corner tt >/dev/null || exit 1; \
-	  tail -n +3 build/signoff/vetal.sim.$$bench/spec/table.md | grep -v 'not measured' >> build/typical.rows; \
+# the benches run side by side, each into its own folder; the model bench sets the time
+TYPICAL_BENCHES = sparam noise function model
+
+typical: venv gds model
+	@rm -rf build/typical; mkdir -p build/typical; \
+	for bench in $(TYPICAL_BENCHES); do \
+	  ( signoff sim signoff/vetal.toml $$bench --corner tt --out build/typical/$$bench \
+	    > build/typical/$$bench.log 2>&1; echo $$? > build/typical/$$bench.code ) & \
 	done; \
-	head -n 2 build/signoff/vetal.sim.sparam/spec/table.md; sort -u build/typical.rows; rm -f build/typical.rows
-	$(PYTHON) scripts/plot_sparam.py --run build/signoff/vetal.sim.sparam/spec/sparam/tt --out doc/plots/sparam.png
+	wait; failed=0; \
+	for bench in $(TYPICAL_BENCHES); do \
+	  table=build/typical/$$bench/spec/table.md; \
+	  if [ "$$(cat build/typical/$$bench.code)" != 0 ] || [ ! -f $$table ] \
+	     || grep -q 'FAIL\|not measured' $$table; then \
+	    echo "typical: bench $$bench failed at tt, from build/typical/$$bench.log:" >&2; \
+	    tail -n 30 build/typical/$$bench.log >&2; failed=1; \
+	  fi; \
+	done; \
+	[ $$failed -eq 0 ] || exit 1; \
+	head -n 2 build/typical/sparam/spec/table.md; \
+	for bench in $(TYPICAL_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done | sort -u
+	$(PYTHON) scripts/plot_sparam.py --run build/typical/sparam/spec/sparam/tt --out doc/plots/sparam.png
+
+model: build/model/vetal.osdi
+
+build/model/vetal.osdi: model/vetal.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 ft: venv
 	$(PYTHON) scripts/ft_sweep.py --build build/ft --out doc

@@ -93,6 +93,7 @@ class Sweep:
     fine_above: float = FINE_ABOVE
     jump_length: float = JUMP_LENGTH
     step_length: float = STEP_LENGTH
+    search_start: float = SEARCH_POWERS[0]
 
 
 FULL = Sweep()
@@ -107,8 +108,9 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def search_ladder():
-    return [Step(float(power), SEARCH_LENGTH) for power in SEARCH_POWERS]
+def search_ladder(sweep=FULL):
+    return [Step(float(power), SEARCH_LENGTH) for power in SEARCH_POWERS
+            if power >= sweep.search_start]
 
 
 def sweep_ladder(estimate, sweep=FULL):
@@ -442,7 +444,7 @@ def sweep_mode(folder, header, netlist, mode, report=print, sweep=FULL):
     """Search, then the stepped sweep, for one mode at the corner that header sets."""
     seconds = 0.0
     search, spent = run_ladder(folder, f"search_{mode}", header, netlist, mode, SETTLE,
-                               search_ladder(), SEARCH_TIME_STEP)
+                               search_ladder(sweep), SEARCH_TIME_STEP)
     seconds += spent
     check_small_signal(search, SEARCH_TOLERANCE, f"{MODES[mode]} search")
     estimate = compression_point(*curve(search))

@@ -1,0 +1,268 @@
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetal import MeasurementError  # noqa: E402
+from vetal import drive, model, noise, rf  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "vetal.osdi"
+RECORD = "model.json"
+DRIVE_RECORD = "drive.json"
+
+# transistor sweep for the fit: trapezoidal steps of 0.5 ps, within a few hundredths of a dB
+# of the full gear sweep of make drive and 1.6 times faster
+SWEEP = drive.Sweep(time_step=0.5e-12, method="trap")
+
+MODE_LEVEL = {"hg": "0", "lg": "{vdd}"}
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
+    path = Path(value)
+    if not path.exists():
+        raise MeasurementError(f"{name}={value} does not exist")
+    return path
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+# transistor decks
+
+def transistor_lines(header, netlist, mode):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {drive.AMPLIFIER}",
+        "xlna rfin rfout vdd 0 iref mode vetal_lna",
+        "vdd vdd 0 dc {vdd}",
+        "iref iref 0 dc {iref}",
+        f"vmode modein 0 dc {MODE_LEVEL[mode]}",
+        "rmode modein mode 1k",
+    ]
+
+
+def model_lines(card, mode, vdd):
+    return [
+        f".param vdd={vdd}",
+        card,
+        "nlna rfin rfout mode 0 vetal",
+        f"vmode modein 0 dc {MODE_LEVEL[mode]}",
+        "rmode modein mode 1k",
+    ]
+
+
+def sparameter_deck(title, circuit, output, osdi=None):
+    return "\n".join([
+        title,
+        *circuit,
+        "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+        "v2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
+        ".control",
+        "set num_threads=1",
+        *([f"pre_osdi {osdi}"] if osdi else []),
+        "set wr_singlescale",
+        "sp lin 239 1e9 120e9",
+        "let Rbase = 50",
+        f"wrs2p {output}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def noise_deck(title, circuit, output, osdi=None):
+    # source and load are noiseless, so the source term is 290 K at every corner; klu
+    # breaks .noise
+    return "\n".join([
+        title,
+        *circuit,
+        "vin src 0 dc 0 ac 1",
+        "rsource src rfin 50 noisy=0",
+        "rload rfout 0 50 noisy=0",
+        ".options sparse",
+        ".control",
+        "set num_threads=1",
+        *([f"pre_osdi {osdi}"] if osdi else []),
+        "noise v(rfout) vin lin 21 50e9 70e9",
+        "setplot noise1",
+        f"wrdata {output} inoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def small_signal(folder, prefix, circuit_of, osdi=None):
+    """.sp and .noise in both modes."""
+    seconds = 0.0
+    for mode in drive.MODES:
+        deck = sparameter_deck(f"vetal {prefix} s-parameters, {mode}", circuit_of(mode),
+                               f"{prefix}_{mode}.s2p", osdi)
+        seconds += drive.simulate(folder, f"{prefix}_sp_{mode}", deck)[1]
+        deck = noise_deck(f"vetal {prefix} noise, {mode}", circuit_of(mode),
+                          f"{prefix}_noise_{mode}.txt", osdi)
+        seconds += drive.simulate(folder, f"{prefix}_noise_{mode}", deck)[1]
+    return read_small_signal(folder, prefix), seconds
+
+
+def read_small_signal(folder, prefix):
+    """S21 at the test frequency, the S21 curve and the noise figure of each mode."""
+    results = {}
+    for mode in drive.MODES:
+        network = rf.read_s2p(Path(folder) / f"{prefix}_{mode}.s2p")
+        rf.check_port_order(network, model.FREQUENCY)
+        spectrum = noise.read_inoise(Path(folder) / f"{prefix}_noise_{mode}.txt")
+        results[mode] = {
+            "gain": rf.gain_db(network, model.FREQUENCY),
+            "frequency": network.f,
+            "s21_db": 20 * np.log10(np.abs(network.s[:, 1, 0])),
+            "nf": noise.noise_figure_db(spectrum, model.FREQUENCY),
+        }
+    return results
+
+
+# model's own sweep
+
+def model_sweep(folder, card, mode, vdd, transistor):
+    steps = model.sweep_steps(transistor["p1db"], transistor["powers"][0])
+    settle = 0.1e-9
+    stop = drive.schedule(settle, steps)[-1][1]
+    ladder = " ".join(f"{at:.9e} {value:.6e}"
+                      for at, value in drive.amplitude_points(settle, steps))
+    deck = "\n".join([
+        f"vetal model drive at {drive.FREQUENCY / 1e9:g} GHz, {drive.MODES[mode]}",
+        *model_lines(card, mode, vdd),
+        f"vamplitude amplitude 0 pwl({ladder})",
+        f"btone source 0 v=v(amplitude)*sin(2*pi*{drive.FREQUENCY:g}*time)",
+        f"rsource source rfin {drive.IMPEDANCE:g}",
+        f"rload rfout 0 {drive.IMPEDANCE:g}",
+        ".options method=trap reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {OSDI}",
+        f"save {drive.OUTPUT}",
+        f"tran 0.1p {stop:.9e} 0 0.1p",
+        *drive.measure_lines(steps, settle, clip=False),
+        ".endc",
+        ".end",
+        "",
+    ])
+    log, seconds = drive.simulate(folder, f"model_drive_{mode}", deck)
+    values = drive.read_measures(log, drive.measure_names(steps, settle, clip=False))
+    records = drive.step_records(values, steps, settle, log, clip=False)
+    drive.check_small_signal(records, drive.LINEAR_TOLERANCE, f"model {drive.MODES[mode]}")
+    powers, gains = drive.curve(records)
+    return {"powers": powers.tolist(), "gains": gains.tolist(),
+            "p1db": drive.compression_point(powers, gains), "small_signal": float(gains[0])}, \
+        seconds
+
+
+def curve_record(result):
+    powers, gains = drive.curve(result["steps"])
+    return {"powers": powers.tolist(), "gains": gains.tolist(), "p1db": result["p1db"],
+            "small_signal": result["small_signal"]}
+
+
+def transistor_work(folder, header, netlist):
+    """Drive sweep in low gain on one core; small-signal runs and the high-gain sweep on the
+    other."""
+    def circuit(mode):
+        return transistor_lines(header, netlist, mode)
+
+    def low():
+        return drive.sweep_mode(folder / "lg", header, netlist, "lg", report=progress,
+                                sweep=SWEEP)
+
+    def rest():
+        small, seconds = small_signal(folder, "transistor", circuit)
+        progress(f"transistor s-parameters and noise ({seconds:.0f} s)")
+        high = drive.sweep_mode(folder / "hg", header, netlist, "hg", report=progress,
+                                sweep=SWEEP)
+        return small, seconds, high
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low_future, rest_future = pool.submit(low), pool.submit(rest)
+    small, seconds, high = rest_future.result()
+    sweeps = {"lg": low_future.result(), "hg": high}
+    return small, sweeps, seconds + sum(result["seconds"] for result in sweeps.values())
+
+
+def main():
+    try:
+        folder = environment_path("SIGNOFF_DIR")
+        header = environment_path("SIGNOFF_HEADER")
+        netlist = environment_path("SIGNOFF_NETLIST")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not vdd:
+            raise MeasurementError("SIGNOFF_VDD is not set; this bench runs under signoff")
+        if not OSDI.is_file():
+            raise MeasurementError(f"{OSDI}: no compiled model, run make model")
+
+        small, sweeps, seconds = transistor_work(folder, header, netlist)
+        transistor = {mode: curve_record(sweeps[mode]) for mode in drive.MODES}
+
+        fits = {mode: model.fit_mode(small[mode]["frequency"], small[mode]["s21_db"],
+                                     small[mode]["nf"], transistor[mode]["powers"],
+                                     transistor[mode]["gains"], transistor[mode]["p1db"])
+                for mode in drive.MODES}
+        parameters = model.parameters(fits)
+        card = model.model_card(parameters)
+        (folder / "vetal_model.spice").write_text(card + "\n")
+
+        model_small, spent = small_signal(folder, "model", lambda mode: model_lines(card, mode, vdd),
+                                          OSDI)
+        model_seconds = spent
+        behaviour = {}
+        for mode in drive.MODES:
+            behaviour[mode], spent = model_sweep(folder, card, mode, vdd, transistor[mode])
+            model_seconds += spent
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")
+
+    figures = {
+        "p1db_lg_dbm": behaviour["lg"]["p1db"],
+        "model_p1db_hg_dbm": behaviour["hg"]["p1db"],
+        "transistor_p1db_lg_dbm": transistor["lg"]["p1db"],
+        "transistor_p1db_hg_dbm": transistor["hg"]["p1db"],
+    }
+    for mode in drive.MODES:
+        figures[f"gain_error_{mode}_db"] = model.gain_error_db(model_small[mode]["gain"],
+                                                               small[mode]["gain"])
+        figures[f"p1db_error_{mode}_db"] = abs(behaviour[mode]["p1db"] - transistor[mode]["p1db"])
+    for mode in drive.MODES:
+        figures[f"transistor_gain_{mode}_db"] = small[mode]["gain"]
+        figures[f"model_gain_{mode}_db"] = model_small[mode]["gain"]
+        figures[f"transistor_nf_{mode}_db"] = small[mode]["nf"]
+        figures[f"model_nf_{mode}_db"] = model_small[mode]["nf"]
+        figures[f"transistor_drift_{mode}_db"] = sweeps[mode]["drift"]
+        figures[f"fit_residual_{mode}_db"] = fits[mode].saturation_residual
+    figures["transistor_minutes"] = seconds / 60
+    figures["model_minutes"] = model_seconds / 60
+
+    digest = drive.netlist_digest(netlist, *sorted(drive.AMPLIFIER.parent.glob("*.spice")))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    (folder / DRIVE_RECORD).write_text(json.dumps({
+        "corner": corner, "netlist": digest, "time_step": SWEEP.time_step,
+        "sweep": asdict(SWEEP), "seconds": sum(result["seconds"] for result in sweeps.values()),
+        "modes": sweeps}, indent=1) + "\n")
+    (folder / RECORD).write_text(json.dumps({
+        "corner": corner, "netlist": digest, "parameters": parameters, "figures": figures,
+        "transistor": transistor, "model": behaviour}, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
