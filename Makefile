@@ -1,7 +1,9 @@
 PYTHON ?= .venv/bin/python
+RUN ?= build/signoff/vetal
+CORE_RUN ?= build/signoff/vetal_core
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive drive-page drive-check crossings gds layout-plot clean
+.PHONY: all venv test typical ft drive drive-page drive-check crossings datasheet gds layout-plot clean
 
 all: venv
 
@@ -38,6 +40,9 @@ drive-page: venv
 
 drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) --out doc
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py

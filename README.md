@@ -2,7 +2,9 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. The behavioural model is not built yet (see Open items).
+The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. The Verilog-A behavioural model (model/vetal.va) is now carried by the model testbench, which fits it to the transistors at each corner and judges it against them. Its figures will come from the final sign-off run.
+
+The datasheet, doc/datasheet.rst, describes VETAL for a receiver designer: ports, operating conditions, modes, the electrical characteristics over the corners, bias, core and model. `make datasheet` generates it with its plots from a sign-off run.
 
 ## Block diagram
 
@@ -92,6 +94,9 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make drive` | runs the drive testbench in both modes at the four corners and writes doc/drive.rst with its plot |
 | `make drive-page` | writes doc/drive.rst and its plot from the drive records of the last `signoff run signoff/vetal.toml` |
 | `make drive-check` | compares the stepped drive sweep with one transient per power in low gain at tt and ff_cold (doc/drive_check.json, shown in doc/drive.rst) |
+| `make model` | compiles model/vetal.va with OpenVAF into build/model/vetal.osdi |
+| `make records` | writes doc/records.rst, the long records on the model, outside CI |
+| `make datasheet` | writes doc/datasheet.rst and its plots (doc/plots/datasheet_*.png) from build/signoff/vetal and build/signoff/vetal_core, the folders of the last `signoff run` on each configuration (`RUN=` and `CORE_RUN=` point elsewhere) |
 | `make gds` | draws the core with KLayout into build/gds/vetal_core.gds |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
@@ -99,6 +104,8 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 ## Sign-off
 
 The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain, in the schematic and in the layout script) that the gain-step row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+
+VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
 The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core, at commit 7e617cd. Every row that gates holds at the nine crossings except two: the low-gain input P1dB misses -20 dBm at five crossings, from -20.18 dBm at ss_cold_1v26 to -23.60 dBm at ff_rcwcs_cold, and the noise figure reads 6.20 dB at ss_rcbcs_hot. Both are listed in signoff/pending. The least mu there is 1.50, the worst S11 -8.2 dB (ff_rcwcs) and the least high-gain gain 14.08 dB (ss_rcbcs_cold).
 
