@@ -1024,7 +1024,7 @@ def page(context, plots):
         "third stage's tuned load at c3 to ground through the DC block Cs and the rppd resistor "
         "Rsh. In high gain the switch is off, and its drain capacitance is a lossless shunt that "
         "Lc3 absorbs. The switch gate is held at AC ground through an RC filter, so the mode "
-        "pin draws no current and moves no bias current.",
+        "pin draws no DC current and moves no bias current.",
         "",
         "VETAL has no logic, because the mode pin is a static level. There is therefore no "
         "logic testbench, flow or logic fault.",
