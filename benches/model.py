@@ -17,9 +17,11 @@ OSDI = ROOT / "build" / "model" / "vetal.osdi"
 RECORD = "model.json"
 DRIVE_RECORD = "drive.json"
 
-# transistor sweep for the fit: trapezoidal steps of 0.5 ps, within a few hundredths of a dB
-# of the full gear sweep of make drive and 1.6 times faster
-SWEEP = drive.Sweep(time_step=0.5e-12, method="trap")
+# a shorter transistor sweep than make drive's: trapezoidal steps of 0.5 ps, a search from
+# -34 dBm, fine steps from 0.5 dB below to 2 dB above its estimate, a 25 ns jump and 4 ns steps;
+# it read within 0.06 dB of make drive's low-gain sweep at the four corners in half the time
+SWEEP = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above=2.0,
+                    jump_length=25e-9, step_length=4e-9, search_start=-34.0)
 
 MODE_LEVEL = {"hg": "0", "lg": "{vdd}"}
 
@@ -104,16 +106,28 @@ def noise_deck(title, circuit, output, osdi=None):
     ])
 
 
-def small_signal(folder, prefix, circuit_of, osdi=None):
-    """.sp and .noise in both modes."""
+def sparameters(folder, prefix, circuit_of, osdi=None):
     seconds = 0.0
     for mode in drive.MODES:
         deck = sparameter_deck(f"vetal {prefix} s-parameters, {mode}", circuit_of(mode),
                                f"{prefix}_{mode}.s2p", osdi)
         seconds += drive.simulate(folder, f"{prefix}_sp_{mode}", deck)[1]
+    return seconds
+
+
+def noise_runs(folder, prefix, circuit_of, osdi=None):
+    seconds = 0.0
+    for mode in drive.MODES:
         deck = noise_deck(f"vetal {prefix} noise, {mode}", circuit_of(mode),
                           f"{prefix}_noise_{mode}.txt", osdi)
         seconds += drive.simulate(folder, f"{prefix}_noise_{mode}", deck)[1]
+    return seconds
+
+
+def small_signal(folder, prefix, circuit_of, osdi=None):
+    """.sp and .noise in both modes."""
+    seconds = sparameters(folder, prefix, circuit_of, osdi)
+    seconds += noise_runs(folder, prefix, circuit_of, osdi)
     return read_small_signal(folder, prefix), seconds
 
 
@@ -176,27 +190,29 @@ def curve_record(result):
 
 
 def transistor_work(folder, header, netlist):
-    """Drive sweep in low gain on one core; small-signal runs and the high-gain sweep on the
-    other."""
+    """The low-gain sweep and the noise runs on one core, the s-parameters and the high-gain
+    sweep on the other."""
     def circuit(mode):
         return transistor_lines(header, netlist, mode)
 
-    def low():
-        return drive.sweep_mode(folder / "lg", header, netlist, "lg", report=progress,
-                                sweep=SWEEP)
+    def first():
+        sweep = drive.sweep_mode(folder / "lg", header, netlist, "lg", report=progress,
+                                 sweep=SWEEP)
+        return sweep, noise_runs(folder, "transistor", circuit)
 
-    def rest():
-        small, seconds = small_signal(folder, "transistor", circuit)
-        progress(f"transistor s-parameters and noise ({seconds:.0f} s)")
-        high = drive.sweep_mode(folder / "hg", header, netlist, "hg", report=progress,
-                                sweep=SWEEP)
-        return small, seconds, high
+    def second():
+        seconds = sparameters(folder, "transistor", circuit)
+        sweep = drive.sweep_mode(folder / "hg", header, netlist, "hg", report=progress,
+                                 sweep=SWEEP)
+        return sweep, seconds
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        low_future, rest_future = pool.submit(low), pool.submit(rest)
-    small, seconds, high = rest_future.result()
-    sweeps = {"lg": low_future.result(), "hg": high}
-    return small, sweeps, seconds + sum(result["seconds"] for result in sweeps.values())
+        futures = [pool.submit(first), pool.submit(second)]
+    (low, low_seconds), (high, high_seconds) = (future.result() for future in futures)
+    sweeps = {"lg": low, "hg": high}
+    small = read_small_signal(folder, "transistor")
+    seconds = low_seconds + high_seconds + low["seconds"] + high["seconds"]
+    return small, sweeps, seconds
 
 
 def main():
