@@ -183,6 +183,14 @@ def model_sweep(folder, card, mode, vdd, transistor):
         seconds
 
 
+def band_error(transistors, behaviour, band=(57e9, 64e9)):
+    """Largest S21 difference, model against transistors, over the band of the match rows."""
+    inside = (transistors["frequency"] >= band[0]) & (transistors["frequency"] <= band[1])
+    if not np.array_equal(transistors["frequency"], behaviour["frequency"]) or not inside.any():
+        raise MeasurementError("the model and transistor s-parameters lie on different grids")
+    return float(np.max(np.abs(behaviour["s21_db"][inside] - transistors["s21_db"][inside])))
+
+
 def curve_record(result):
     powers, gains = drive.curve(result["steps"])
     return {"powers": powers.tolist(), "gains": gains.tolist(), "p1db": result["p1db"],
@@ -257,6 +265,7 @@ def main():
         figures[f"gain_error_{mode}_db"] = model.gain_error_db(model_small[mode]["gain"],
                                                                small[mode]["gain"])
         figures[f"p1db_error_{mode}_db"] = abs(behaviour[mode]["p1db"] - transistor[mode]["p1db"])
+        figures[f"band_error_{mode}_db"] = band_error(small[mode], model_small[mode])
     for mode in drive.MODES:
         figures[f"transistor_gain_{mode}_db"] = small[mode]["gain"]
         figures[f"model_gain_{mode}_db"] = model_small[mode]["gain"]

@@ -213,3 +213,29 @@ Stability at fast and cold on the extracted core
 ------------------------------------------------
 
 A run of ``make crossings`` on the extracted core with the first retuned coils read mu of 0.89 in high gain and -1.68 in low gain at fast and cold at 1.14 V (ff_cold_1v14). |S11| rose just above 1 at 36.5 GHz, the negative input resistance described above, at Q1's lowest current. The search had sampled the S-parameters every 1 GHz and missed the peak, which the testbench's 0.5 GHz grid found. The coils were retuned once more on the testbench's grid, with mu at the crossings in the objective (Lb from 53.6 to 57.3 pH, Lout from 1181 to 1288 pH, the others within 5%). At ff_cold_1v14 a sweep from 25 to 50 GHz in 17 MHz steps, run outside the project on the extracted netlist, then reads |S11| of at most 0.99998 at 36.8 GHz and mu of at least 1.46. The input is nearly lossless at that frequency, so this crossing keeps only a thin margin. A firmer fix needs loss at the input below the band, or a stage-1 current that falls less at fast and cold, and is left open. The crossing run was stopped after seven of the nine crossings, before this retune, and has to be repeated.
+
+Fit of the model's compression
+------------------------------
+
+The first fit compared the Rapp curve with its own small-signal gain, while the drive sweep reads compression against the gain at its lowest step (-45 dBm). A soft curve (smoothness under 1) is already a few hundredths of a dB down there, so on a synthetic soft curve the model's own sweep missed the P1dB that it was fitted to by 0.18 dB. The fit now reads the Rapp curve against the same reference power as the sweep, holds the measured P1dB exactly and fits only the smoothness to the other steps. On synthetic curves the model's sweep then meets the fitted P1dB within 0.01 dB, and at tt on the extracted core within 0.006 dB (``signoff sim signoff/vetal.toml model --corner tt``).
+
+Transistor sweep of the model testbench
+---------------------------------------
+
+Once the model testbench carries the transistor drive sweep, every corner runs it twice in CI, because the second circuit fault reruns the model row. The full sweep of ``make drive`` (gear at 0.25 ps, fine steps from 1 dB below to 2.5 dB above the estimate, a 30 ns jump and 5 ns steps) took about 20 minutes of processor time for each mode at tt, which would take CI past 30 minutes. The model testbench runs a shorter setting of the same routine: trapezoidal integration at 0.5 ps, a search from -34 dBm, fine steps from 0.5 dB below to 2 dB above the estimate, a 25 ns jump and 4 ns steps. In low gain, on copies of the extracted netlist run outside the project, it read -19.87, -20.55, -19.59 and -16.93 dBm at tt, ff_cold, ss_cold and ss_hot, against -19.93, -20.52, -19.64 and -16.93 dBm from the full sweep (tt from a run of the drive testbench on the same netlist, the others from doc/drive.rst), so it agrees within 0.06 dB. The gain moved at most 0.035 dB in the second half of the jump (ff_cold) against the 0.05 dB that the routine accepts. Each mode took 520 to 630 s of processor time on a loaded machine, about half of the full sweep. KLU in place of the default sparse solver made the search slower, and was dropped.
+
+Second circuit fault
+--------------------
+
+The planted fault for the model row must move the low-gain input P1dB well past its limit, and that figure turned out to be insensitive to most slips near Q2 and Q3. At tt on copies of the extracted core, in low gain (the shorter sweep above, nominal -19.87 dBm):
+
+========================================================== ====================== ================
+slip, drawn in the schematic and the layout                 small-signal gain (dB) input P1dB (dBm)
+========================================================== ====================== ================
+none                                                        12.81                  -19.87
+stage-1 slope resistor at twice its length                  13.28                  -20.35
+mirror output to the stage-2 reference with twice its fingers 13.95                -19.99
+Rsh at twice its length                                     13.71                  -19.99
+========================================================== ====================== ================
+
+More current in Q2 raises the gain ahead of Q3 but also lets Q2 swing further, and a larger Rsh raises the low-gain gain after the compressing stage, so neither moves the compression point much. A larger stage-1 current raises the gain ahead of Q2 alone, which moves it about dB for dB.
