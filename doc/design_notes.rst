@@ -227,15 +227,18 @@ Once the model testbench carries the transistor drive sweep, every corner runs i
 Second circuit fault
 --------------------
 
-The planted fault for the model row must move the low-gain input P1dB well past its limit, and that figure turned out to be insensitive to most slips near Q2 and Q3. At tt on copies of the extracted core, in low gain (the shorter sweep above, nominal -19.87 dBm):
+The planted fault for the model row must move the low-gain input P1dB well past its limit, and that figure turned out to be insensitive to most slips near Q2 and Q3. Each slip below was drawn in the schematic and the layout script, extracted, and swept in low gain with the shorter sweep above, on copies outside the project. LVS matched each patched copy.
 
-========================================================== ====================== ================
-slip, drawn in the schematic and the layout                 small-signal gain (dB) input P1dB (dBm)
-========================================================== ====================== ================
-none                                                        12.81                  -19.87
-stage-1 slope resistor at twice its length                  13.28                  -20.35
-mirror output to the stage-2 reference with twice its fingers 13.95                -19.99
-Rsh at twice its length                                     13.71                  -19.99
-========================================================== ====================== ================
+========================================================= ======= ====================== ================
+slip                                                      corner  small-signal gain (dB) input P1dB (dBm)
+========================================================= ======= ====================== ================
+none                                                      tt      12.81                  -19.87
+none                                                      ss_cold 8.72                   -19.59
+stage-1 slope resistor at twice its length                tt      13.28                  -20.35
+mirror output to the stage-2 reference, twice its fingers tt      13.95                  -19.99
+Rsh at twice its length                                   tt      13.71                  -19.99
+mirror output to the stage-1 reference, twice its fingers tt      13.61                  -20.75
+mirror output to the stage-1 reference, twice its fingers ss_cold 10.47                  -21.25
+========================================================= ======= ====================== ================
 
-More current in Q2 raises the gain ahead of Q3 but also lets Q2 swing further, and a larger Rsh raises the low-gain gain after the compressing stage, so neither moves the compression point much. A larger stage-1 current raises the gain ahead of Q2 alone, which moves it about dB for dB.
+More current in Q2 raises the gain ahead of Q3 but also lets Q2 swing further, and a larger Rsh raises the low-gain gain after the compressing stage, so neither moves the compression point much. A larger stage-1 current raises the gain ahead of Q2 alone, which moves it about dB for dB. The stage-1 mirror output with twice its fingers is the strongest of these, because the slope resistor still takes its Vbe / R from the doubled mirror current, and it is the planted fault (stage1_mirror_doubled). The first choice, the stage-2 mirror output, would have been caught only by the 0.01 dB that its compression point fell past the limit at tt.
