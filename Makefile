@@ -30,7 +30,7 @@ typical: venv gds model
 	for bench in $(TYPICAL_BENCHES); do \
 	  table=build/typical/$$bench/spec/table.md; \
 	  if [ "$$(cat build/typical/$$bench.code)" != 0 ] || [ ! -f $$table ] \
-	     || grep -q 'FAIL\|not measured' $$table; then \
+	     || grep -v stretch $$table | grep -q 'not met\|not measured\|FAIL'; then \
 	    echo "typical: bench $$bench failed at tt, from build/typical/$$bench.log:" >&2; \
 	    tail -n 30 build/typical/$$bench.log >&2; failed=1; \
 	  fi; \
