@@ -2,7 +2,7 @@
 
 VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
 
-The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. The Verilog-A behavioural model (model/vetal.va) is now carried by the model testbench, which fits it to the transistors at each corner and judges it against them. Its figures will come from the final sign-off run.
+The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. A Verilog-A behavioural model (model/vetal.va) carries gain, noise and input compression. The model testbench fits it to the transistors at each corner and judges it against them.
 
 The datasheet, doc/datasheet.rst, describes VETAL for a receiver designer: ports, operating conditions, modes, the electrical characteristics over the corners, bias, core and model. `make datasheet` generates it with its plots from a sign-off run.
 
@@ -27,7 +27,7 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-Every figure below is from the extracted core (layout with its wiring capacitance) and comes from one run of `signoff run signoff/vetal.toml` on commit 86e845b, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
+Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml --release` on commit 8932522, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
 | figure | tt | worst | limit | testbench |
 |---|---|---|---|---|
@@ -43,16 +43,25 @@ Every figure below is from the extracted core (layout with its wiring capacitanc
 | 60 GHz tone gain from power-up, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
 | supply power, high gain | 17.0 mW | | at most 25 mW at tt | function |
 | PMOS mirror margin over saturation | 0.16 V | 0.068 V (ss_hot) | at least 0.05 V | function |
-| input P1dB, low gain | -19.9 dBm | -20.5 dBm (ff_cold) | at least -20 dBm | drive |
-| input P1dB, high gain | -22.0 dBm | | | drive |
+| input P1dB, low gain, transistors | -19.87 dBm | -20.55 dBm (ff_cold), not met | at least -20 dBm | model |
+| input P1dB, high gain, transistors | -22.01 dBm | -24.48 dBm (ff_cold) | | model |
+| input P1dB, low gain, model | -19.86 dBm | -20.55 dBm (ff_cold), not met | at least -20 dBm | model |
+| model against transistors, P1dB, both modes | 0.006 dB | 0.006 dB | at most 0.2 dB | model |
+| model against transistors, gain at 60 GHz, both modes | 0.000 dB | 0.000 dB | at most 1 dB | model |
 
-The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) reads its gain row at 15.9 dB at ss_hot, with a core area of 18,567 um2 and 907 fF of wiring capacitance.
+The drawn core alone (`signoff run signoff/vetal_core.toml --release`, same commit) passes DRC, LVS, extraction, its gain row (15.9 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 907 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF FAIL with `--release`, because the low-gain compression rows are open at ff_cold (Open items), and that run also found two stale pending rows and the model fault unplanted, which the commits after it mend.
 
-Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.5 dB, the gain step 7.1 to 8.3 dB and the noise figure 3.8 to 4.2 dB. The low-gain input P1dB meets its row at tt (-19.9 dBm), ss_hot (-16.9 dBm) and ss_cold (-19.6 dBm), and misses it by 0.5 dB at ff_cold (-20.5 dBm), where high-gain gain is 23.9 dB (Open items and doc/drive.rst). The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
+Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.5 dB, the gain step 7.1 to 8.3 dB and the noise figure 3.8 to 4.2 dB. The low-gain input P1dB of the transistors meets its row at tt (-19.87 dBm), ss_hot (-16.93 dBm) and ss_cold (-19.59 dBm), and misses it by 0.55 dB at ff_cold (-20.55 dBm), where high-gain gain is 23.9 dB. The model follows the transistors within 0.006 dB, so its row is missed at ff_cold too (Open items). The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
 The plot is drawn by scripts/plot_sparam.py from the sparam run at tt of the sign-off run above (`make typical` redraws it from a run at tt alone).
+
+## Behavioural model
+
+model/vetal.va is a two-port with a mode input, compiled by OpenVAF (`make model`). Its input is 50 ohm with a noise current that refers the amplifier's noise figure to a 50 ohm source at 290 K. A transconductance with Rapp saturation, x / (1 + (x / vsat)^(2p))^(1 / 2p), drives a parallel tank at the centre frequency with its 3 dB bandwidth, and the output is a Norton source behind 50 ohm. Each mode has its own gain, centre, bandwidth, noise figure, vsat and p.
+
+The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank to S21 from 50 to 70 GHz with the centre gain set so that the model meets the transistors at 60 GHz, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. In the run above the model's S21 departs from the transistors' over 57 to 64 GHz by at most 0.17 to 0.35 dB in low gain and 0.44 to 0.94 dB in high gain, depending on the corner, which is the error of one tank against three tuned stages. Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
 
 ## Bias
 
@@ -87,7 +96,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the testbenches at tt, prints the table of results and redraws doc/plots/sparam.png |
+| `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about 10 minutes, most of it the model testbench's transistor sweep), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
@@ -103,7 +112,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin and the low-gain input P1dB of the drive testbench, and a planted fault (Rsh moved between Cs and the switch drain, in the schematic and in the layout script) that the gain-step row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-20.75 dBm at tt and -21.25 dBm at ss_cold in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
