@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical ft drive drive-page drive-check crossings gds layout-plot clean
+.PHONY: all venv test typical ft drive drive-page drive-check crossings gds layout-plot model records records-transistors clean
 
 all: venv
 
@@ -38,6 +38,20 @@ drive-page: venv
 
 drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
+
+model: build/model/vetal.osdi
+
+build/model/vetal.osdi: model/vetal.va
+	mkdir -p build/model
+	openvaf model/vetal.va -o build/model/vetal.osdi
+
+# records reads the committed transistor two-tone; records-transistors reruns it, which takes
+# about an hour of processor time for each of its powers
+records: venv model
+	$(PYTHON) scripts/records.py --skip-transistors --build build/records --out doc
+
+records-transistors: venv
+	$(PYTHON) scripts/records.py --transistors-only --build build/records --out doc
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py

@@ -36,7 +36,7 @@ TRANSISTOR_RECORD = "records_transistor.json"
 LOW_GAIN_PIN = 1.2
 
 # stepped drive on the model
-MODEL_POWERS = [drive.REFERENCE_POWER] + list(np.arange(-40.0, 0.01, 0.25))
+MODEL_POWERS = [-50.0] + list(np.arange(-45.0, 0.01, 0.25))
 MODEL_STEP = 300 * drive.PERIOD
 
 # two-tone on the model, tone powers below the model's own P1dB in that mode
@@ -56,6 +56,8 @@ SPARAM_POINTS = 81
 NOISE_POINTS = 21
 BAND = (50e9, 70e9)
 TABLE_FREQUENCIES = (55e9, 60e9, 65e9)
+# the model's ports are exactly 50 ohm, so its S11 is shown at this floor
+S11_FLOOR = -40.0
 
 
 def model_folder(run, corner):
@@ -410,11 +412,14 @@ def read_transistor_record(path):
         for key in ("corner", "mode", "netlist", "commit"):
             if not isinstance(record[key], str):
                 raise TypeError(key)
+        if not (number(record["time_step"]) and number(record["settle"])):
+            raise ValueError("time step or settle time")
         points = record["points"]
         if len(points) < 2:
             raise ValueError("fewer than two powers")
         for point in points:
-            if not number(point["power"]) or len(point["windows"]) != WINDOWS:
+            if (not number(point["power"]) or not number(point["seconds"])
+                    or len(point["windows"]) != WINDOWS):
                 raise ValueError("a point is garbled")
             for levels in point["windows"]:
                 if not all(number(levels[line]) for line in twotone.LINES):
@@ -429,7 +434,7 @@ def read_transistor_record(path):
 
 # plots
 
-def plot_drive(sweeps, path, commit):
+def plot_drive(models, sweeps, path, commit):
     figure, axes = plt.subplots(2, 2, figsize=(9.6, 6.4), sharex=True)
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for column, mode in enumerate(("lg", "hg")):
@@ -442,6 +447,10 @@ def plot_drive(sweeps, path, commit):
                                  markerfacecolor="none")
             axes[1, column].plot(sweep["p1db"], sweep["small_signal"] - drive.COMPRESSION, "o",
                                  color=colour, markerfacecolor="none")
+            circuit = (models[corner].get("transistor") or {}).get(mode)
+            if circuit:
+                axes[1, column].plot(circuit["powers"], circuit["gains"], ".", color=colour,
+                                     markersize=4)
         axes[0, column].set_title(drive.MODES[mode], fontsize=10)
         axes[0, column].set_ylabel("output power (dBm)")
         axes[1, column].set_ylabel("gain (dB)")
@@ -487,9 +496,14 @@ def plot_twotone(twotones, transistor, path, commit):
     save(figure, path)
 
 
-def decibels(values):
+def decibels(values, floor=None):
     with np.errstate(divide="ignore"):
-        return 20 * np.log10(np.abs(values))
+        levels = 20 * np.log10(np.abs(values))
+    return levels if floor is None else np.maximum(levels, floor)
+
+
+def floor_of(row, column):
+    return S11_FLOOR if (row, column) == (0, 0) else None
 
 
 def plot_sparam(small, transistors, path, commit):
@@ -500,10 +514,11 @@ def plot_sparam(small, transistors, path, commit):
         circuit = transistors["sparam"][mode]
         inside = (circuit.f >= BAND[0]) & (circuit.f <= BAND[1])
         for axis, (row, column) in zip(axes[:2], ((1, 0), (0, 0))):
-            axis.plot(model.f / 1e9, decibels(model.s[:, row, column]), "--", color=colour,
-                      label=f"model, {drive.MODES[mode]}")
-            axis.plot(circuit.f[inside] / 1e9, decibels(circuit.s[inside, row, column]), "-",
-                      color=colour, label=f"transistors, {drive.MODES[mode]}")
+            floor = floor_of(row, column)
+            axis.plot(model.f / 1e9, decibels(model.s[:, row, column], floor), "--",
+                      color=colour, label=f"model, {drive.MODES[mode]}")
+            axis.plot(circuit.f[inside] / 1e9, decibels(circuit.s[inside, row, column], floor),
+                      "-", color=colour, label=f"transistors, {drive.MODES[mode]}")
     for spectrum, style, label in ((small["noise"], "--", "model"),
                                    (transistors["noise"], "-", "transistors")):
         axes[2].plot(spectrum.frequency / 1e9,
@@ -546,8 +561,10 @@ def small_signal_rows(small, transistors):
                 values = [decibels(np.interp(frequency, network.f,
                                              np.abs(network.s[:, row, column])))
                           for frequency in TABLE_FREQUENCIES]
+                floor = floor_of(row, column)
                 rows.append([f"{name}, {drive.MODES[mode]} (dB)", source]
-                            + [f"{value:.2f}" for value in values])
+                            + [f"below {floor:g}" if floor is not None and value < floor
+                               else f"{value:.2f}" for value in values])
     for source, spectrum in (("model", small["noise"]), ("transistors", transistors["noise"])):
         rows.append(["noise figure, high gain (dB)", source]
                     + [f"{noise.noise_figure_db(spectrum, frequency):.2f}"
@@ -575,6 +592,11 @@ def parameter_rows(models):
         rows.append([label] + [format_parameter(name, models[corner]["parameters"][name])
                                for corner in models])
     return rows
+
+
+def spread(records, mode):
+    network = records["sparam"][mode]
+    return rf.gain_db(network, drive.FREQUENCY) - records["sweeps"][TYPICAL][mode]["small_signal"]
 
 
 def compression_rows(models, sweeps):
@@ -624,11 +646,12 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         "testbench (bench ``model`` of signoff/vetal.toml) fits the parameters at each corner "
         "to the extracted core and writes them to model.json in its run folder.",
         "",
-        f"Every figure on this page comes from the sign-off run in {display(run)}, which was "
-        f"made at commit {commit} (read from git when the records were run). Figures marked "
-        "model come from ngspice runs of the compiled model with the fitted parameters of the "
-        "corner named. Figures marked transistors come from the extracted core of vetal_core "
-        "with the lumped coils of cells/vetal_lna.spice.",
+        f"The figures come from the sign-off run in {display(run)}, made at commit {commit} "
+        "(read from git when this page was generated), except for the transistor two-tone, "
+        f"which has its own record in doc/{TRANSISTOR_RECORD}. Figures marked model come from "
+        "ngspice runs of the compiled model with the fitted parameters of the corner named. "
+        "Figures marked transistors come from the extracted core of vetal_core with the lumped "
+        "coils of cells/vetal_lna.spice.",
         "",
         "Fitted parameters",
         "-----------------",
@@ -654,10 +677,15 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         "",
         f"   Output power and gain of the model against available input power at "
         f"{drive.FREQUENCY / 1e9:g} GHz, with the fitted parameters of each corner of the "
-        f"sign-off run at {commit}. Circles mark the 1 dB compression points.",
+        f"sign-off run at {commit}. Circles mark the 1 dB compression points. "
+        + ("Dots are the drive sweep of the transistors of the extracted core that the model "
+           "testbench recorded at the same corner of that run."
+           if any(record.get("transistor") for record in models.values()) else
+           "The model testbench recorded no drive sweep of the transistors."),
         "",
         *rst_table(["corner", "mode", "small-signal gain (dB)", "input P1dB (dBm)",
-                    "output P1dB (dBm)", "model testbench (dBm)", "transistors (dBm)"],
+                    "output P1dB (dBm)", "testbench, model (dBm)",
+                    "testbench, transistors (dBm)"],
                    compression_rows(models, sweeps)),
         "",
         "The last two columns are the input P1dB that the model testbench recorded in "
@@ -665,7 +693,11 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         f"drive sweep of the transistors. From the middle to the end of a step the model's "
         f"gain moves by at most "
         f"{max(sweep['drift'] for modes in sweeps.values() for sweep in modes.values()):.4f} "
-        f"dB. One sweep takes {min(seconds):.0f} to {max(seconds):.0f} s of processor time.",
+        f"dB. At {TYPICAL} the small-signal gain of the transient lies "
+        f"{spread(records, 'hg'):.2f} dB (high gain) and {spread(records, 'lg'):.2f} dB (low "
+        f"gain) below the model's S21 at {drive.FREQUENCY / 1e9:g} GHz from .sp, which is the "
+        f"error of Gear integration at {drive.TIME_STEP * 1e12:g} ps. One sweep takes "
+        f"{min(seconds):.0f} to {max(seconds):.0f} s of processor time.",
         "",
         "Third-order intercept",
         "---------------------",
@@ -686,9 +718,10 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         "",
         f"On the model, at {TYPICAL} in both modes, the tones start after "
         f"{MODEL_TONE_START * 1e9:g} ns and the first window {MODEL_TONE_SETTLE * 1e9:g} ns "
-        "later. The powers lie 18, 15, 12, 9 and 6 dB below the model's own input P1dB in "
-        "that mode, rounded to 0.5 dB. Note that at 6 dB below, the peak envelope power of the "
-        "two tones reaches the single-tone P1dB.",
+        f"later. The tone powers lie {spoken(MODEL_TWOTONE_BELOW)} dB below the model's own "
+        "input P1dB in that mode, rounded to 0.5 dB. Note that two equal tones have a peak "
+        "envelope power 6 dB above the power of one tone, so at the highest powers the "
+        "envelope peaks near the single-tone P1dB.",
         "",
     ]
     if transistor:
@@ -696,15 +729,18 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         same = transistor["netlist"] == typical["netlist"]
         lines += [
             f"On the transistors there is one run in {drive.MODES[transistor['mode']]} at "
-            f"{transistor['corner']}, from the header and extracted core of a sign-off run at "
-            f"commit {transistor['commit']} (netlist {transistor['netlist']}), with the deck "
-            "of the drive testbench: the mode pin driven through 1 kohm, Gear integration "
+            f"{transistor['corner']}, made by scripts/records.py at commit "
+            f"{transistor['commit']} on the header and extracted core that signoff handed to a "
+            f"sign-off run (netlist {transistor['netlist']}). It uses the deck of the drive "
+            "testbench, with the mode pin driven through 1 kohm, Gear integration "
             f"with reltol = 1e-4 and a time step of {transistor['time_step'] * 1e12:g} ps, "
             "starting from the dc operating point. The tones start after "
             f"{drive.SETTLE * 1e9:g} ns and the bias settles for "
             f"{transistor['settle'] * 1e9:.0f} ns under them before the first window. "
-            "This run takes tens of minutes of processor time for each power, so it is "
-            f"recorded in doc/{TRANSISTOR_RECORD} and run only on request. "
+            f"{compression_note(transistor, typical)}Each power takes "
+            f"{minutes(transistor, min):.0f} to {minutes(transistor, max):.0f} minutes of "
+            f"processor time, so the result is recorded in doc/{TRANSISTOR_RECORD} and run "
+            "only on request. "
             + (f"Its netlist is the one of the sign-off run above (netlist {typical['netlist']})."
                if same else
                f"Its netlist differs from the one of the sign-off run above (netlist "
@@ -761,7 +797,7 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         "",
         f"   S21, S11 and high-gain noise figure at {TYPICAL}, model (dashed) with the fitted "
         f"parameters and transistors of the extracted core (solid), both from the sign-off run "
-        f"at {commit}.",
+        f"at {commit}. The model's S11 is drawn at {S11_FLOOR:g} dB where it lies lower.",
         "",
         *rst_table(["figure", "source"] + [f"{frequency / 1e9:g} GHz"
                                            for frequency in TABLE_FREQUENCIES],
@@ -774,6 +810,25 @@ def write_page(path, run, commit, models, records, transistor, transistors):
     ]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def spoken(values):
+    words = [f"{value:g}" for value in values]
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def minutes(record, pick):
+    return pick(point["seconds"] for point in record["points"]) / 60
+
+
+def compression_note(record, typical):
+    circuit = (typical.get("transistor") or {}).get(record["mode"])
+    if not circuit:
+        return ""
+    powers = [point["power"] for point in record["points"]]
+    return (f"The tone powers lie {circuit['p1db'] - max(powers):.1f} to "
+            f"{circuit['p1db'] - min(powers):.1f} dB below the transistors' input P1dB in that "
+            f"mode that the model testbench recorded ({circuit['p1db']:.2f} dBm). ")
 
 
 def display(path):
@@ -797,7 +852,7 @@ def model_page(arguments):
             print(f"note: the transistor two-tone ran on netlist {transistor['netlist']}, the "
                   f"sign-off run on {models[TYPICAL]['netlist']}")
     plots = arguments.out / "plots"
-    plot_drive(records["sweeps"], plots / "records_drive.png", commit)
+    plot_drive(models, records["sweeps"], plots / "records_drive.png", commit)
     plot_twotone(records["twotone"], transistor, plots / "records_twotone.png", commit)
     plot_sparam(records, transistors, plots / "records_sparam.png", commit)
     write_page(arguments.out / PAGE, arguments.run, commit, models, records, transistor,
