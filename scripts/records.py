@@ -757,8 +757,9 @@ def write_page(path, run, commit, models, records, transistor, transistors):
         "(squares) against available input power a tone. Solid and dashed lines have slopes 1 "
         f"and 3 through the input IP3 (cross). The model runs at {TYPICAL} with the fitted "
         f"parameters of the sign-off run at {commit}"
-        + (f", the transistors at {transistor['corner']} on the extracted core of the run at "
-           f"{transistor['commit']}." if transistor else "."),
+        + (f", the transistors at {transistor['corner']} on the extracted core (netlist "
+           f"{transistor['netlist']}), run at commit {transistor['commit']}."
+           if transistor else "."),
         "",
     ]
     point_rows = []
