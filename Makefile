@@ -3,7 +3,7 @@ RUN ?= build/signoff/vetal
 CORE_RUN ?= build/signoff/vetal_core
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check crossings datasheet gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check crossings datasheet records records-transistors gds layout-plot clean
 
 all: venv
 
@@ -63,6 +63,14 @@ drive-check: venv
 
 datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) --out doc
+
+# records reads the committed transistor two-tone; records-transistors reruns it, which takes
+# about an hour of processor time for each of its powers
+records: venv model
+	$(PYTHON) scripts/records.py --skip-transistors --run $(RUN) --build build/records --out doc
+
+records-transistors: venv
+	$(PYTHON) scripts/records.py --transistors-only --build build/records --out doc
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py
