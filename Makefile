@@ -33,11 +33,14 @@ drive: venv
 crossings: venv
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
 
+# a folder of drive records, one folder per corner (make drive-page RECORDS=...)
+RECORDS ?= build/signoff/vetal/spec/drive
+
 drive-page: venv
-	$(PYTHON) scripts/drive_sweep.py --records build/signoff/vetal/spec/drive --build build/drive --out doc
+	$(PYTHON) scripts/drive_sweep.py --records $(RECORDS) --build build/drive --out doc
 
 drive-check: venv
-	$(PYTHON) scripts/drive_sweep.py --check --build build/drive-check --out doc
+	$(PYTHON) scripts/drive_sweep.py --check --jobs 3 --build build/drive-check --out doc
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py

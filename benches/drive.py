@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import sys
@@ -57,6 +58,7 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "netlist": drive.netlist_digest(netlist, *sorted(drive.AMPLIFIER.parent.glob("*.spice"))),
         "time_step": drive.TIME_STEP,
+        "sweep": dataclasses.asdict(drive.FULL),
         "seconds": sum(result["seconds"] for result in results.values()),
         "modes": results,
     }

@@ -1,9 +1,9 @@
 import argparse
+import dataclasses
 import json
 import math
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
@@ -19,12 +19,20 @@ for folder in (SCRIPTS, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+from crossings import CrossingError, load_config  # noqa: E402
 from ft_sweep import rst_table  # noqa: E402
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, netlist_kind  # noqa: E402
 from vetal import drive  # noqa: E402
 
-CONFIG = "signoff/vetal.toml"
+CONFIG = Path("signoff") / "vetal.toml"
 BENCH = "drive"
+# the drive bench is not part of signoff/vetal.toml: scripts/drive_sweep.py writes a
+# configuration of its own into its build folder, which includes signoff/vetal.toml and adds
+# this bench; one corner takes about 12 minutes on two cores with the extracted core, and a
+# loaded machine doubles that
+DRIVE_BENCH = {"name": BENCH, "command": ".venv/bin/python benches/drive.py",
+               "cell": "vetal_core", "minutes": 45}
+DRIVE_CONFIG = "drive.toml"
 RECORD = "drive.json"
 CHECK_RECORD = "drive_check.json"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
@@ -35,20 +43,77 @@ DEVICES = {"q1": "Q1", "q2": "Q2", "q3": "Q3"}
 # the specification asks for at least -20 dBm input-referred compression in low-gain mode
 P1DB_LIMIT = -20.0
 AGREEMENT = 0.3
+METHODS = {"gear": "Gear", "trap": "trapezoidal", "trapezoidal": "trapezoidal"}
 
 
 def run_folder(build, corner):
     return build / corner / "spec" / BENCH / corner
 
 
-def run_bench(build, corner):
+def project_path(path):
+    """path as a configuration or a page names it: from the project's root where it lies inside."""
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def config_text(benches):
+    """The drive bench's configuration: signoff/vetal.toml, and the drive bench unless that file
+    (or one that it includes) carries the same bench already, since signoff takes a bench
+    name once."""
+    standing = [bench for bench in benches if bench.get("name") == BENCH]
+    lines = [f"# written by scripts/drive_sweep.py for make drive and make drive-check, "
+             f"do not edit",
+             f'include = "{CONFIG.as_posix()}"',
+             'name = "vetal-drive"',
+             ""]
+    if not standing:
+        return "\n".join(lines + ["[[bench]]"] + [f"{key} = {toml_value(value)}"
+                                                 for key, value in DRIVE_BENCH.items()]) + "\n"
+    if standing != [DRIVE_BENCH]:
+        raise MeasurementError(f"{CONFIG} carries a drive bench other than the one that "
+                               f"scripts/drive_sweep.py adds ({standing}); keep one of them")
+    return "\n".join(lines + [f"# {CONFIG.as_posix()} still carries the drive bench, so it is "
+                              f"not added a second time"]) + "\n"
+
+
+def write_config(build):
+    """Write BUILD/drive.toml, check it with signoff validate, and return its path as signoff
+    takes it, from the project's root."""
+    try:
+        benches = load_config(CONFIG)["benches"]
+    except CrossingError as error:
+        raise MeasurementError(str(error)) from None
+    path = build / DRIVE_CONFIG
+    build.mkdir(parents=True, exist_ok=True)
+    path.write_text(config_text(benches))
+    name = project_path(path)
+    try:
+        check = subprocess.run(["signoff", "validate", name], cwd=ROOT, capture_output=True,
+                               text=True)
+    except FileNotFoundError:
+        raise MeasurementError("signoff is not on PATH") from None
+    if check.returncode != 0:
+        raise MeasurementError(f"signoff validate {name} failed:\n{check.stdout}{check.stderr}")
+    return name
+
+
+def run_bench(build, config, corner):
     """One signoff sim of the drive bench at one corner, in its own output folder."""
     out = build / corner
     log = build / f"{corner}.log"
     build.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", corner,
+            result = subprocess.run(["signoff", "sim", config, BENCH, "--corner", corner,
                                      "-j", "1", "--out", str(out)],
                                     cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
         except FileNotFoundError:
@@ -95,15 +160,59 @@ def read_run(folder, corner):
                 raise MeasurementError(f"{path}: {mode} has fewer than two steps")
         float(record["seconds"])
         str(record["netlist"])
+        record_sweep(record)
     except (KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"{path}: not a drive record, {error!r} is missing or "
                                f"malformed") from None
     return record
 
 
+SWEEP_FIELDS = [field.name for field in dataclasses.fields(drive.Sweep)]
+
+
+def record_sweep(record):
+    """The settings of the stepped sweep that made a record: its "sweep" entry where it has one,
+    else the module's constants (drive.FULL), which the records before that entry ran with."""
+    if "sweep" not in record:
+        return drive.FULL
+    settings = record["sweep"]
+    if not isinstance(settings, dict) or sorted(settings) != sorted(SWEEP_FIELDS):
+        raise ValueError(f"sweep must hold {', '.join(SWEEP_FIELDS)}")
+    if settings["method"] not in METHODS:
+        raise ValueError(f"sweep method {settings['method']!r} is not one of "
+                         f"{', '.join(METHODS)}")
+    numbers = [settings[name] for name in SWEEP_FIELDS if name != "method"]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               and math.isfinite(value) and value > 0 for value in numbers):
+        raise ValueError("sweep holds a setting that is not a positive number")
+    return drive.Sweep(**settings)
+
+
+def read_records(folder):
+    """The drive records of a folder, one per corner, in DIR/CORNER/drive.json (as signoff run
+    leaves them) or in DIR/CORNER/spec/drive/CORNER/drive.json (as make drive and make
+    drive-check leave them); the corners that have no record are returned apart."""
+    records, folders, missing = {}, {}, []
+    for corner in CORNERS:
+        for place in (folder / corner, run_folder(folder, corner)):
+            if (place / RECORD).is_file():
+                records[corner] = read_run(place, corner)
+                folders[corner] = place
+                break
+        else:
+            missing.append(corner)
+    if not records:
+        raise MeasurementError(f"{folder}: no drive record for any of {', '.join(CORNERS)}")
+    return records, folders, missing
+
+
 def run_corners(build, corners, jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner: pool.submit(run_bench, build, corner) for corner in corners}
+    """The drive bench at each corner through BUILD/drive.toml, as many corners at once as
+    jobs ngspice processes allow, since the bench runs its modes side by side."""
+    config = write_config(build)
+    at_once = max(1, jobs // len(drive.MODES))
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
+        futures = {corner: pool.submit(run_bench, build, config, corner) for corner in corners}
     failures = []
     records = {}
     for corner, future in futures.items():
@@ -117,7 +226,7 @@ def run_corners(build, corners, jobs):
     if len(digests) > 1:
         raise MeasurementError("the corners ran on different netlists, the cells changed during "
                                "the sweep")
-    return records
+    return records, config
 
 
 def check_runs(build, records, jobs):
@@ -137,6 +246,8 @@ def check_runs(build, records, jobs):
         work += [(corner, "single", partial(drive.single_power, folder / "single", *files,
                                             step["power"], environment=environment))
                  for step in steps]
+    # the long sweeps take the longest, so they start first
+    work.sort(key=lambda item: item[1] != "long")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(corner, kind, pool.submit(job)) for corner, kind, job in work]
@@ -163,6 +274,8 @@ def agreement(corner, record, runs):
         "corner": corner,
         "mode": CHECK_MODE,
         "netlist": record["netlist"],
+        "single_length": drive.SINGLE_LENGTH,
+        "long_factor": drive.LONG_FACTOR,
         "stepped": stepped["p1db"],
         "single": single_p1db,
         "long": long_p1db,
@@ -184,15 +297,31 @@ def read_check(path):
         entries = json.loads(path.read_text())
         for entry in entries:
             for key in ("stepped", "single", "long", "difference", "settled_difference",
-                        "single_drift"):
+                        "single_drift", "seconds"):
                 float(entry[key])
+            if "single_length" in entry:
+                float(entry["single_length"])
             str(entry["corner"]), str(entry["netlist"])
+            for point in entry["single_points"] + entry["long_points"]:
+                float(point["power"]), float(point["gain"])
     except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"{path}: not an agreement record ({error!r})") from None
     return entries
 
 
-def plot(records, path):
+def run_kind(folders):
+    """The netlist that the runs were given, from the cells.spice that signoff wrote beside each
+    record, or None where no run folder holds one."""
+    kinds = set()
+    for folder in folders.values():
+        cells = Path(folder) / "cells.spice"
+        if not cells.is_file():
+            return None
+        kinds.add(netlist_kind(cells))
+    return " and ".join(sorted(kinds))
+
+
+def plot(records, path, kind):
     figure, axes = plt.subplots(1, 2, figsize=(9.6, 4.0), sharey=False)
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for axis, mode in zip(axes, ("lg", "hg")):
@@ -218,7 +347,8 @@ def plot(records, path):
         axis.set_ylim(min(levels) - 5, max(levels) + 1.5)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle("VETAL at 60 GHz, schematic (scripts/drive_sweep.py)", fontsize=10)
+    figure.suptitle(f"VETAL at 60 GHz, {kind or 'netlist not recorded'} "
+                    f"(scripts/drive_sweep.py)", fontsize=10)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
@@ -229,20 +359,27 @@ def percent(value):
     return f"{100 * value:.0f}"
 
 
+def listing(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def first_to_clip(records):
     firsts = {record["modes"][mode]["clip"]["first"]
               for record in records.values() for mode in drive.MODES}
+    every = "at every corner" if set(records) == set(CORNERS) else f"at {listing(records)}"
     if len(firsts) == 1:
         device = DEVICES[firsts.pop()]
         return (f"{device} swings furthest at every compression point, so {device} "
-                f"compresses first in both modes at every corner.")
+                f"compresses first in both modes {every}.")
     rows = []
     for corner, record in records.items():
         for mode in drive.MODES:
             rows.append(f"{DEVICES[record['modes'][mode]['clip']['first']]} in "
                         f"{drive.MODES[mode]} at {corner}")
-    return ("The transistor that swings furthest, and so compresses first, is "
-            + ", ".join(rows[:-1]) + " and " + rows[-1] + ".")
+    return "The transistor that swings furthest, and so compresses first, is " + listing(rows) + "."
 
 
 def agrees(entry):
@@ -250,42 +387,64 @@ def agrees(entry):
     return abs(entry["difference"]) <= AGREEMENT
 
 
+def single_offset(entry):
+    """Most by which one run per power reads the gain away from the long steps, over the powers
+    past the two small-signal steps."""
+    long = {round(point["power"], 6): point["gain"] for point in entry["long_points"]}
+    powers = sorted(long)[2:]
+    return max(abs(long[round(point["power"], 6)] - point["gain"])
+               for point in entry["single_points"] if round(point["power"], 6) in powers)
+
+
+def tone_length(entries):
+    lengths = {entry.get("single_length") for entry in entries}
+    if None in lengths or len(lengths) > 1:
+        return None
+    return lengths.pop()
+
+
 def check_section(entries, digest):
     if not entries:
         return ["``make drive-check`` has not been run, so the stepped sweep has no recorded "
                 "agreement with one run per power."]
+    factor = entries[0].get("long_factor", drive.LONG_FACTOR)
     header = ["corner", "mode", "stepped (dBm)", "one run per power (dBm)", "difference (dB)",
-              f"steps x{drive.LONG_FACTOR} (dBm)", "difference (dB)"]
+              f"steps x{factor} (dBm)", "difference (dB)"]
     rows = [[entry["corner"], drive.MODES[entry["mode"]], f"{entry['stepped']:.2f}",
              f"{entry['single']:.2f}", f"{entry['difference']:+.2f}", f"{entry['long']:.2f}",
              f"{entry['settled_difference']:+.2f}"] for entry in entries]
     worst = max(entries, key=lambda entry: abs(entry["difference"]))
     settled = max(abs(entry["settled_difference"]) for entry in entries)
-    drift = max(entry["single_drift"] for entry in entries)
     same = all(entry["netlist"] == digest for entry in entries)
+    length = tone_length(entries)
+    tone = (f"{length * 1e9:g} ns of tone" if length is not None else
+            "a length of tone that the check record does not hold")
     lines = [
         f"The stepped sweep is checked against the earlier method, in which every power has its "
-        f"own transient from its own operating point, with "
-        f"{drive.SINGLE_LENGTH * 1e9:.1f} ns of tone, measured over the last 30 periods. Both "
-        f"use the same deck, measures and powers, and their input P1dB must agree within "
-        f"{AGREEMENT:g} dB. The same sweep with every fine step {drive.LONG_FACTOR} times longer "
+        f"own transient from its own operating point, with {tone}, measured over the last 30 "
+        f"periods. Both use the same deck, measures and powers, and their input P1dB must agree "
+        f"within {AGREEMENT:g} dB. The same sweep with every fine step {factor} times longer "
         f"shows how far the stepped sweep is from a fully settled one.",
         "",
     ]
     missed = [entry["corner"] for entry in entries if not agrees(entry)]
     verdict = (f"The agreement within {AGREEMENT:g} dB holds at every corner checked."
                if not missed else
-               f"The agreement within {AGREEMENT:g} dB is missed at {', '.join(missed)}, and "
+               f"The agreement within {AGREEMENT:g} dB is missed at {listing(missed)}, and "
                f"the miss is listed in signoff/pending.")
     lines += rst_table(header, rows)
+    readings = [f"{single_offset(entry):.3f} dB at {entry['corner']}" for entry in entries]
+    drift = max(entry["single_drift"] for entry in entries)
+    seconds = listing(f"{entry['seconds'] / 60:.0f} minutes at {entry['corner']}"
+                      for entry in entries)
     lines += [
         "",
         f"The largest difference from one run per power is {abs(worst['difference']):.2f} dB, "
         f"at {worst['corner']}, and the stepped sweep lies within {settled:.2f} dB of the long "
-        f"steps. {verdict} Most of the difference is the slow shift of the bias under drive, "
-        f"which the single runs leave out. Their tone lasts only "
-        f"{drive.SINGLE_LENGTH * 1e9:.1f} ns, and their gain still moves by up to {drift:.3f} "
-        f"dB from one window of 30 periods to the next.",
+        f"steps. {verdict} Past the two small-signal steps, the single runs read the gain "
+        f"within {listing(readings)} of the long steps at the same power, and their gain moves "
+        f"by up to {drift:.3f} dB from the middle of their tone to its end. The single runs and the "
+        f"long steps took {seconds} of processor time, beside the drive testbench's own run.",
         "",
         f"These figures were made by ``make drive-check`` (scripts/drive_sweep.py --check), "
         f"which runs the drive testbench at each corner and then the single-power runs and the "
@@ -308,26 +467,61 @@ def search_offset(records):
     return max(offsets)
 
 
-def netlist_kind():
-    library = tomllib.loads((ROOT / CONFIG).read_text()).get("library", {})
-    if library.get("layout"):
-        return "the extracted core, with the wiring capacitance of its layout"
-    return "the schematic, with no layout parasitics"
+def netlist_phrase(kind):
+    if kind is None:
+        return ("a netlist that the records do not name, since their run folders hold no "
+                "cells.spice")
+    if kind == "extracted core":
+        return "the extracted core, as the cells.spice of each run names it"
+    return f"the {kind}, as the cells.spice of each run names it"
 
 
-def write_page(records, entries, path, source):
+def sweep_text(sweep):
+    """The fine steps and the integration of a stepped sweep with these settings."""
+    later = f"every later one {sweep.step_length * 1e9:g} ns"
+    if sweep.step_length == drive.STEP_LENGTH:
+        later += (", about one thermal time constant, which is enough because each step moves "
+                  "the dissipation little")
+    fine = (f"{drive.FINE_STEP:g} dB steps from {sweep.fine_below:g} dB below to "
+            f"{sweep.fine_above:g} dB above the estimated compression point. The first fine "
+            f"step lasts {sweep.jump_length * 1e9:g} ns and {later}.")
+    timing = (f"{sweep.time_step * 1e12:g} ps with {METHODS[sweep.method]} integration and "
+              f"reltol = 1e-4")
+    return fine, timing
+
+
+def sweep_groups(records):
+    """Corners grouped by the settings of the stepped sweep that made their records."""
+    groups = {}
+    for corner, record in records.items():
+        groups.setdefault(record_sweep(record), []).append(corner)
+    return groups
+
+
+def write_page(records, entries, path, source, kind, missing=()):
     first = next(iter(records.values()))
+    groups = sweep_groups(records)
+    if len(groups) == 1:
+        fine, timing = sweep_text(next(iter(groups)))
+        fine_lines = f"Then come {fine}"
+        timing_lines = f"The sweep runs at {timing}."
+    else:
+        parts = [(listing(corners), sweep_text(settings)) for settings, corners in groups.items()]
+        fine_lines = " ".join(f"At {corners}, the sweep has {fine}" for corners, (fine, _) in parts)
+        timing_lines = " ".join(f"At {corners} it runs at {timing}."
+                                for corners, (_, timing) in parts)
     modes_lines = [
         ".. generated by scripts/drive_sweep.py, do not edit",
         "",
         "Drive sweep at 60 GHz",
         "=====================",
         "",
-        f"The drive testbench (bench ``drive`` of signoff/vetal.toml, benches/drive.py with "
-        f"vetal/drive.py) drives vetal_lna with a {drive.FREQUENCY / 1e9:.0f} GHz tone from a "
-        f"{drive.IMPEDANCE:g} ohm source into a {drive.IMPEDANCE:g} ohm load. The core comes "
-        f"from the netlist that signoff hands the bench and the corner from its header. The mode "
-        f"pin is driven through 1 kohm, from 0 for high gain and from vdd for low gain.",
+        f"The drive testbench (bench ``drive``, benches/drive.py with vetal/drive.py, which "
+        f"scripts/drive_sweep.py runs through a configuration of its own that includes "
+        f"{CONFIG.as_posix()}) drives vetal_lna with a {drive.FREQUENCY / 1e9:.0f} GHz tone "
+        f"from a {drive.IMPEDANCE:g} ohm source into a {drive.IMPEDANCE:g} ohm load. The core "
+        f"comes from the netlist that signoff hands the bench and the corner from its header. "
+        f"The mode pin is driven through 1 kohm, from 0 for high gain and from vdd for low gain.",
         "",
         f"Each mode is one transient, which starts from the dc operating point. After "
         f"{drive.SETTLE * 1e9:.0f} ns without a tone the available power steps up inside the "
@@ -335,11 +529,7 @@ def write_page(records, entries, path, source):
         f"({drive.REFERENCE_POWER:g} dBm, or 20 dB below the compression point if that is "
         f"lower) gives the small-signal gain, and a step "
         f"{drive.CHECK_RISE:g} dB higher must agree with it within "
-        f"{drive.LINEAR_TOLERANCE:g} dB. Then come {drive.FINE_STEP:g} dB steps from "
-        f"{drive.FINE_BELOW:g} dB below to {drive.FINE_ABOVE:g} dB above the estimated "
-        f"compression point. The first fine step lasts {drive.JUMP_LENGTH * 1e9:.0f} ns and "
-        f"every later one {drive.STEP_LENGTH * 1e9:.0f} ns, about one thermal time constant, "
-        f"which is enough because each step moves the dissipation little. The output "
+        f"{drive.LINEAR_TOLERANCE:g} dB. {fine_lines} The output "
         f"fundamental is taken by Fourier over the last 30 periods of each step, and the gain "
         f"is its power over the available input power. The input 1 dB compression point is "
         f"where the gain first falls {drive.COMPRESSION:g} dB below the small-signal gain, "
@@ -349,8 +539,7 @@ def write_page(records, entries, path, source):
         f"{drive.SEARCH_POWERS[1] - drive.SEARCH_POWERS[0]:g} dB steps of "
         f"{drive.SEARCH_LENGTH * 1e9:g} ns from {drive.SEARCH_POWERS[0]:g} to "
         f"{drive.SEARCH_POWERS[-1]:g} dBm and a time step of "
-        f"{drive.SEARCH_TIME_STEP * 1e12:g} ps. The sweep runs at "
-        f"{drive.TIME_STEP * 1e12:g} ps with Gear integration and reltol = 1e-4. When the "
+        f"{drive.SEARCH_TIME_STEP * 1e12:g} ps. {timing_lines} When the "
         f"compression point falls outside the fine steps, the sweep is run once more around "
         f"an estimate from its own steps.",
         "",
@@ -377,6 +566,12 @@ def write_page(records, entries, path, source):
         "-----------",
         "",
     ]
+    if missing:
+        modes_lines += [
+            f"The run that made this page covered {listing(records)} only, so it has no figures "
+            f"for {listing(missing)}.",
+            "",
+        ]
     header = ["corner", "mode", "small-signal gain (dB)", "input P1dB (dBm)",
               f"at least {P1DB_LIMIT:g} dBm"]
     rows = []
@@ -392,12 +587,13 @@ def write_page(records, entries, path, source):
     drift = max(record["modes"][mode]["drift"] for record in records.values()
                 for mode in drive.MODES)
     seconds = [record["seconds"] for record in records.values()]
+    spent = (f"One corner takes {min(seconds) / 60:.1f} to {max(seconds) / 60:.1f} minutes"
+             if len(seconds) > 1 else f"The corner took {seconds[0] / 60:.1f} minutes")
     lines += [
         "",
         "The limit is the specification's low-gain compression requirement, input-referred, "
         "and high gain has no such row. From the middle to the end of a step, the gain moves "
-        f"by at most {drift:.3f} dB. One corner takes {min(seconds) / 60:.1f} to "
-        f"{max(seconds) / 60:.1f} minutes of processor time, both modes together; processor "
+        f"by at most {drift:.3f} dB. {spent} of processor time, both modes together; processor "
         f"time grows when other runs share the machine.",
         "",
         "Clip record",
@@ -426,40 +622,92 @@ def write_page(records, entries, path, source):
               "--------------------------------",
               ""]
     lines += check_section(entries, first["netlist"])
-    lines += ["", f"The figures come from {netlist_kind()}. {source}"]
+    lines += ["", f"The figures come from {netlist_phrase(kind)}. {source}"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
 
 
-def sweep(arguments):
-    if arguments.records:
-        records = {corner: read_run(arguments.records / corner, corner) for corner in CORNERS}
-        source = (f"``signoff run {CONFIG}`` made them, and ``make drive-page`` generated this "
-                  f"page from the records of that run.")
-    else:
-        records = run_corners(arguments.build, CORNERS, arguments.jobs)
-        source = (f"``make drive`` made them with ``signoff sim {CONFIG} drive --corner C`` at "
-                  f"each corner, and scripts/drive_sweep.py generated this page from the runs' "
-                  f"records.")
-    entries = read_check(arguments.out / CHECK_RECORD)
-    plot(records, arguments.out / "plots" / "drive.png")
-    write_page(records, entries, arguments.out / "drive.rst", source)
+def report(records):
     for corner, record in records.items():
         for mode in drive.MODES:
             result = record["modes"][mode]
             print(f"{corner} {drive.MODES[mode]}: small-signal gain {result['small_signal']:.2f} "
                   f"dB, input P1dB {result['p1db']:.2f} dBm, "
                   f"{DEVICES[result['clip']['first']]} clips first")
-        print(f"{corner}: {record['seconds']:.0f} s on one core")
+        print(f"{corner}: {record['seconds']:.0f} s of processor time")
+
+
+def publish(records, folders, missing, out, source):
+    """drive.png and drive.rst from these records, with the agreement record beside them."""
+    kind = run_kind(folders)
+    entries = read_check(out / CHECK_RECORD)
+    plot(records, out / "plots" / "drive.png", kind)
+    write_page(records, entries, out / "drive.rst", source, kind, missing)
+
+
+def sweep(arguments):
+    if arguments.records:
+        records, folders, missing = read_records(arguments.records)
+        where = project_path(arguments.records)
+        source = (f"``make drive-page`` (scripts/drive_sweep.py --records {where}) generated "
+                  f"this page from the drive records that the runs left in {where}.")
+    else:
+        records, config = run_corners(arguments.build, CORNERS, arguments.jobs)
+        folders = {corner: run_folder(arguments.build, corner) for corner in records}
+        missing = []
+        source = (f"``make drive`` made them with ``signoff sim {config} drive --corner C`` at "
+                  f"each corner, and scripts/drive_sweep.py generated this page from the runs' "
+                  f"records.")
+    publish(records, folders, missing, arguments.out, source)
+    report(records)
+
+
+def check_source(config, corners, generated):
+    return (f"``make drive-check`` made them with ``signoff sim {config} drive --corner C`` "
+            f"at {listing(corners)}, the runs whose header and netlist the agreement check "
+            f"used, and {generated} generated this page from their records.")
+
+
+def check_page(arguments):
+    """The page again from the records of an earlier make drive-check in --records, beside the
+    agreement record that the same check wrote; nothing is run."""
+    folder = arguments.records
+    records = {corner: read_run(run_folder(folder, corner), corner) for corner in CHECK_CORNERS}
+    entries = read_check(arguments.out / CHECK_RECORD)
+    if not entries or sorted(entry["corner"] for entry in entries) != sorted(CHECK_CORNERS):
+        raise MeasurementError(f"{arguments.out / CHECK_RECORD} holds no check of "
+                               f"{listing(CHECK_CORNERS)}")
+    for entry in entries:
+        record = records[entry["corner"]]
+        if (entry["netlist"] != record["netlist"]
+                or entry["stepped"] != record["modes"][entry["mode"]]["p1db"]):
+            raise MeasurementError(f"{entry['corner']}: {CHECK_RECORD} was not made from the "
+                                   f"records in {folder}")
+    folders = {corner: run_folder(folder, corner) for corner in records}
+    missing = [corner for corner in CORNERS if corner not in records]
+    config = project_path(folder / DRIVE_CONFIG)
+    source = check_source(config, records, f"scripts/drive_sweep.py --check --records "
+                                           f"{project_path(folder)}")
+    publish(records, folders, missing, arguments.out, source)
+    report(records)
 
 
 def check(arguments):
-    records = run_corners(arguments.build, CHECK_CORNERS, arguments.jobs)
+    if arguments.records:
+        check_page(arguments)
+        return
+    records, config = run_corners(arguments.build, CHECK_CORNERS, arguments.jobs)
     runs = check_runs(arguments.build, records, arguments.jobs)
     entries = [agreement(corner, record, runs[corner]) for corner, record in records.items()]
     path = arguments.out / CHECK_RECORD
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(entries, indent=1) + "\n")
+    # the page and its plot from the same runs, so that no figure on it stands without its run
+    folders = {corner: run_folder(arguments.build, corner) for corner in records}
+    missing = [corner for corner in CORNERS if corner not in records]
+    publish(records, folders, missing, arguments.out,
+            check_source(config, records, "scripts/drive_sweep.py --check"))
+    report(records)
     failed = False
     for entry in entries:
         verdict = "agree" if agrees(entry) else "DISAGREE"
@@ -476,13 +724,20 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--jobs", type=int, default=2)
+    # the bench runs its two modes side by side, so four lets two corners run at once
+    parser.add_argument("--jobs", type=int, default=4,
+                        help="ngspice processes at most at any time")
     parser.add_argument("--check", action="store_true",
                         help="compare the stepped sweep with one run per power")
     parser.add_argument("--records", type=Path,
                         help="read the drive records of an earlier run, such as "
-                             "build/signoff/vetal/spec/drive, instead of running the bench")
+                             "build/signoff/vetal/spec/drive, instead of running the bench; "
+                             "with --check, the build folder of an earlier make drive-check, "
+                             "whose page is written again from its records and doc/"
+                             + CHECK_RECORD)
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
     arguments.build = arguments.build.resolve()
     arguments.out = arguments.out.resolve()
     if arguments.records:

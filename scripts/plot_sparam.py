@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from vetal import MeasurementError, rf  # noqa: E402
+from vetal import MeasurementError, netlist_kind, rf  # noqa: E402
 
 MODES = [("hg", "high gain", "-"), ("lg", "low gain", "--")]
 
@@ -22,7 +22,14 @@ def decibels(values):
     return 20 * np.log10(np.abs(values))
 
 
+def title(folder):
+    """The run's corner, which names its folder, and the netlist that signoff handed it."""
+    return (f"VETAL at {Path(folder).name}, {netlist_kind(Path(folder) / 'cells.spice')} "
+            f"(scripts/plot_sparam.py)")
+
+
 def plot(folder, path):
+    heading = title(folder)
     figure, (gain, match) = plt.subplots(1, 2, figsize=(8, 3.2), sharex=True)
     for mode, label, style in MODES:
         network = rf.read_s2p(folder / f"{mode}.s2p")
@@ -39,7 +46,7 @@ def plot(folder, path):
         axis.set_ylabel("dB")
         axis.grid(True, color="0.85")
         axis.legend(fontsize=7)
-    figure.suptitle("VETAL at tt, schematic (scripts/plot_sparam.py)", fontsize=9)
+    figure.suptitle(heading, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)

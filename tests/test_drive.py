@@ -1,6 +1,9 @@
+import dataclasses
+import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -183,11 +186,10 @@ def test_probes_refuse_a_core_they_cannot_read(cases, name):
 
 # run output
 
-SINGLE = [drive.Step(-40.0, drive.SINGLE_LENGTH)]
-
-
-# the logs in tests/cases were written for a 60 ns settle, whatever the bench uses now
+# the logs in tests/cases were written for a 60 ns settle and one step of 1.5 ns, whatever the
+# bench uses now
 CASE_SETTLE = 60e-9
+SINGLE = [drive.Step(-40.0, 1.5e-9)]
 
 
 def read_case(cases, name):
@@ -406,3 +408,246 @@ def test_soft_estimate_from_either_side(fine):
     records = [{"power": power, "gain": float(soft_gain([power], knee)[0])} for power in powers]
     records[0]["gain"] = SMALL_SIGNAL
     assert drive.soft_estimate(records) == pytest.approx(knee + EXACT_P1DB - KNEE, abs=1e-6)
+
+
+# one run per power
+
+def test_single_run_holds_the_tone_as_long_as_the_first_fine_step(monkeypatch, tmp_path):
+    seen = []
+
+    def run(folder, name, header, netlist, mode, settle, steps, time_step=drive.TIME_STEP,
+            environment=None, method="gear"):
+        seen.append((name, settle, steps, time_step, method))
+        return [synthetic_record(steps[0].power, 14.0)], 2.0
+
+    monkeypatch.setattr(drive, "run_ladder", run)
+    record, seconds = drive.single_power(tmp_path, "h", "n", "lg", -21.5)
+    assert seconds == 2.0 and record["power"] == -21.5
+    (name, settle, steps, time_step, method), = seen
+    assert name == "single_lg_-21.50"
+    assert steps == [drive.Step(-21.5, drive.SINGLE_LENGTH)]
+    assert drive.SINGLE_LENGTH == pytest.approx(30e-9)
+    assert drive.SINGLE_LENGTH >= drive.JUMP_LENGTH
+    assert (settle, time_step, method) == (drive.SETTLE, drive.TIME_STEP, "gear")
+
+
+def test_single_run_is_measured_over_its_last_30_periods():
+    steps = [drive.Step(-21.5, drive.SINGLE_LENGTH)]
+    lines = drive.measure_lines(steps, drive.SETTLE)
+    end = drive.SETTLE + drive.SINGLE_LENGTH
+    assert (f"meas tran s00_cos avg fund_cos from={end - drive.WINDOW:.9e} to={end:.9e}"
+            in lines)
+    assert drive.WINDOW == pytest.approx(30 / drive.FREQUENCY)
+    # the middle window, for the drift, ends halfway through the tone
+    start, stop = drive.middle_window(drive.SETTLE, end)
+    assert stop == pytest.approx(drive.SETTLE + drive.SINGLE_LENGTH / 2)
+
+
+# the drive bench's own configuration
+
+def test_config_adds_the_drive_bench_to_vetal_toml():
+    text = drive_sweep.config_text([{"name": "sparam", "deck": "benches/sparam.sp"}])
+    data = tomllib.loads(text)
+    assert data["include"] == "signoff/vetal.toml"
+    assert data["bench"] == [drive_sweep.DRIVE_BENCH]
+
+
+def test_config_bench_is_the_one_that_left_vetal_toml():
+    assert drive_sweep.DRIVE_BENCH == {"name": "drive",
+                                       "command": ".venv/bin/python benches/drive.py",
+                                       "cell": "vetal_core", "minutes": 45}
+
+
+def test_config_does_not_add_a_bench_that_vetal_toml_still_carries():
+    text = drive_sweep.config_text([dict(drive_sweep.DRIVE_BENCH)])
+    data = tomllib.loads(text)
+    assert "bench" not in data and data["include"] == "signoff/vetal.toml"
+
+
+def test_config_refuses_another_drive_bench():
+    other = dict(drive_sweep.DRIVE_BENCH, minutes=20)
+    with pytest.raises(MeasurementError, match="keep one of them"):
+        drive_sweep.config_text([other])
+
+
+def test_config_of_this_project_includes_vetal_toml(root):
+    benches = drive_sweep.load_config(drive_sweep.CONFIG, root)["benches"]
+    text = drive_sweep.config_text(benches)
+    drive_benches = [bench for bench in benches if bench["name"] == "drive"]
+    added = tomllib.loads(text).get("bench", [])
+    assert drive_benches + added == [drive_sweep.DRIVE_BENCH]
+
+
+# records, their sweep settings and the page
+
+def fake_record(monkeypatch, tmp_path, corner, sweep=None):
+    monkeypatch.setattr(drive, "run_ladder", fake_ladder(-17.0))
+    modes = {mode: drive.sweep_mode(tmp_path / corner / mode, "h", "n", mode,
+                                    report=lambda message: None)
+             for mode in drive.MODES}
+    record = {"corner": corner, "netlist": "abc", "time_step": drive.TIME_STEP,
+              "seconds": 120.0, "modes": modes}
+    if sweep is not None:
+        record["sweep"] = dataclasses.asdict(sweep)
+    return record
+
+
+def write_record(folder, record, cells=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / drive_sweep.RECORD).write_text(json.dumps(record))
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+
+
+EXTRACTED = "* The cells of bench drive\n* vetal_core, extracted by Magic\n.subckt vetal_core a\n"
+SCHEMATIC = "* The cells of bench drive\n.subckt vetal_core a\n"
+
+
+def test_record_without_sweep_ran_with_the_constants(monkeypatch, tmp_path):
+    record = fake_record(monkeypatch, tmp_path, "tt")
+    assert drive_sweep.record_sweep(record) == drive.FULL
+
+
+def test_record_sweep_is_read(monkeypatch, tmp_path):
+    short = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above=2.0,
+                        jump_length=10e-9, step_length=3e-9)
+    record = fake_record(monkeypatch, tmp_path, "tt", short)
+    write_record(tmp_path / "run", record)
+    assert drive_sweep.record_sweep(drive_sweep.read_run(tmp_path / "run", "tt")) == short
+
+
+@pytest.mark.parametrize("change", [{"method": "euler"}, {"jump_length": "10n"},
+                                    {"step_length": -1.0}, {"time_step": None}])
+def test_malformed_record_sweep_fails(monkeypatch, tmp_path, change):
+    record = fake_record(monkeypatch, tmp_path, "tt", drive.FULL)
+    record["sweep"].update(change)
+    write_record(tmp_path / "run", record)
+    with pytest.raises(MeasurementError, match="not a drive record"):
+        drive_sweep.read_run(tmp_path / "run", "tt")
+
+
+def test_records_of_either_layout_and_the_corners_they_lack(monkeypatch, tmp_path):
+    write_record(tmp_path / "tt", fake_record(monkeypatch, tmp_path, "tt"))
+    write_record(drive_sweep.run_folder(tmp_path, "ff_cold"),
+                 fake_record(monkeypatch, tmp_path, "ff_cold"))
+    records, folders, missing = drive_sweep.read_records(tmp_path)
+    assert list(records) == ["tt", "ff_cold"]
+    assert folders["ff_cold"] == drive_sweep.run_folder(tmp_path, "ff_cold")
+    assert missing == ["ss_hot", "ss_cold"]
+    with pytest.raises(MeasurementError, match="no drive record"):
+        drive_sweep.read_records(tmp_path / "empty")
+
+
+def page(monkeypatch, tmp_path, sweeps, cells=EXTRACTED, entries=None):
+    folder = tmp_path / "records"
+    for corner, sweep in sweeps.items():
+        write_record(folder / corner, fake_record(monkeypatch, tmp_path, corner, sweep), cells)
+    out = tmp_path / "doc"
+    out.mkdir()
+    if entries is not None:
+        (out / drive_sweep.CHECK_RECORD).write_text(json.dumps(entries))
+    records, folders, missing = drive_sweep.read_records(folder)
+    drive_sweep.publish(records, folders, missing, out, "Made by a test.")
+    return (out / "drive.rst").read_text(), out
+
+
+def test_page_describes_the_constants_without_a_sweep_entry(monkeypatch, tmp_path):
+    text, out = page(monkeypatch, tmp_path, {corner: None for corner in drive_sweep.CORNERS})
+    assert (f"The first fine step lasts {drive.JUMP_LENGTH * 1e9:g} ns and every later one "
+            f"{drive.STEP_LENGTH * 1e9:g} ns, about one thermal time constant") in text
+    assert f"The sweep runs at {drive.TIME_STEP * 1e12:g} ps with Gear integration" in text
+    assert "has no figures for" not in text
+    assert (out / "plots" / "drive.png").is_file()
+
+
+def test_page_describes_the_sweep_of_the_records(monkeypatch, tmp_path):
+    short = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above=2.0,
+                        jump_length=10e-9, step_length=3e-9)
+    text, _ = page(monkeypatch, tmp_path, {corner: short for corner in drive_sweep.CORNERS})
+    assert ("0.5 dB steps from 0.5 dB below to 2 dB above the estimated compression point. "
+            "The first fine step lasts 10 ns and every later one 3 ns.") in text
+    assert "The sweep runs at 0.5 ps with trapezoidal integration" in text
+    assert "thermal time constant" not in text
+    assert f"{drive.JUMP_LENGTH * 1e9:g} ns and" not in text
+
+
+def test_page_names_the_settings_of_each_corner(monkeypatch, tmp_path):
+    short = drive.Sweep(jump_length=10e-9)
+    text, _ = page(monkeypatch, tmp_path, {"tt": None, "ff_cold": short})
+    assert "At tt, the sweep has 0.5 dB steps" in text
+    assert "At ff_cold, the sweep has 0.5 dB steps" in text
+    assert "The first fine step lasts 10 ns" in text
+
+
+def test_page_says_which_corners_it_lacks(monkeypatch, tmp_path):
+    text, _ = page(monkeypatch, tmp_path, {"tt": None, "ff_cold": None})
+    assert ("The run that made this page covered tt and ff_cold only, so it has no figures "
+            "for ss_hot and ss_cold.") in text
+    assert "\nss_hot " not in text
+
+
+def test_page_names_the_netlist_of_the_runs(monkeypatch, tmp_path):
+    text, _ = page(monkeypatch, tmp_path, {"tt": None}, cells=EXTRACTED)
+    assert "The figures come from the extracted core" in text
+    other = tmp_path / "schematic"
+    other.mkdir()
+    text, _ = page(monkeypatch, other, {"tt": None}, cells=SCHEMATIC)
+    assert "The figures come from the schematic" in text
+
+
+def test_plot_title_names_the_netlist(monkeypatch, tmp_path):
+    titles = []
+    monkeypatch.setattr(drive_sweep.plt.Figure, "suptitle",
+                        lambda self, text, **keywords: titles.append(text))
+    page(monkeypatch, tmp_path, {"tt": None}, cells=EXTRACTED)
+    assert titles == ["VETAL at 60 GHz, extracted core (scripts/drive_sweep.py)"]
+
+
+def check_entry(corner, difference, length=drive.SINGLE_LENGTH):
+    powers = [-45.0, -40.0, -21.0, -20.5]
+    return {"corner": corner, "mode": "lg", "netlist": "abc", "single_length": length,
+            "long_factor": drive.LONG_FACTOR, "stepped": -20.5, "single": -20.5 - difference,
+            "long": -20.4, "difference": difference, "settled_difference": -0.1,
+            "single_drift": 0.004, "seconds": 600.0,
+            "single_points": [{"power": power, "gain": 12.0 - 0.1 * index, "drift": 0.0}
+                              for index, power in enumerate(powers)],
+            "long_points": [{"power": power, "gain": 12.0 - 0.05 * index, "drift": 0.0}
+                            for index, power in enumerate(powers)]}
+
+
+def test_agreement_section_states_the_single_runs_tone(monkeypatch, tmp_path):
+    entries = [check_entry("tt", 0.12), check_entry("ff_cold", 0.2)]
+    text, _ = page(monkeypatch, tmp_path, {"tt": None, "ff_cold": None}, entries=entries)
+    assert f"with {drive.SINGLE_LENGTH * 1e9:g} ns of tone" in text
+    assert "The agreement within 0.3 dB holds at every corner checked." in text
+    assert "within 0.150 dB at tt and 0.150 dB at ff_cold of the long steps" in text
+
+
+def test_agreement_section_lists_a_miss(monkeypatch, tmp_path):
+    entries = [check_entry("tt", 0.12), check_entry("ff_cold", 1.74, 1.5e-9)]
+    text, _ = page(monkeypatch, tmp_path, {"tt": None, "ff_cold": None}, entries=entries)
+    assert "is missed at ff_cold" in text
+    assert "a length of tone that the check record does not hold" in text
+
+
+def test_check_page_is_written_again_from_the_checks_own_records(monkeypatch, tmp_path):
+    build = tmp_path / "drive-check"
+    out = tmp_path / "doc"
+    out.mkdir()
+    entries = []
+    for corner in drive_sweep.CHECK_CORNERS:
+        record = fake_record(monkeypatch, tmp_path, corner, drive.FULL)
+        write_record(drive_sweep.run_folder(build, corner), record, EXTRACTED)
+        entry = check_entry(corner, 0.1)
+        entry["stepped"] = record["modes"]["lg"]["p1db"]
+        entries.append(entry)
+    (out / drive_sweep.CHECK_RECORD).write_text(json.dumps(entries))
+    arguments = type("Arguments", (), {"records": build, "out": out})
+    drive_sweep.check_page(arguments)
+    text = (out / "drive.rst").read_text()
+    assert "``make drive-check`` made them with ``signoff sim" in text
+    assert "has no figures for ss_hot and ss_cold" in text
+    entries[1]["stepped"] += 0.5
+    (out / drive_sweep.CHECK_RECORD).write_text(json.dumps(entries))
+    with pytest.raises(MeasurementError, match="was not made from the records"):
+        drive_sweep.check_page(arguments)

@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -423,3 +424,30 @@ def test_node_admittance_garbled_file_fails(tmp_path):
 def test_node_admittance_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         rf.node_admittance(tmp_path / "none.txt")
+
+
+# the netlist that a run was given, from the cells.spice that signoff wrote for it
+
+def test_netlist_kind_reads_the_opening_comment(tmp_path):
+    from vetal import netlist_kind
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench sparam\n* vetal_core, extracted by Magic\n"
+                     ".subckt vetal_core a\n")
+    assert netlist_kind(cells) == "extracted core"
+    cells.write_text("* The cells of bench sparam\n.subckt vetal_core a\n"
+                     "* extracted by Magic, in a comment past the opening\n")
+    assert netlist_kind(cells) == "schematic"
+    with pytest.raises(DataFileError, match="no such file"):
+        netlist_kind(tmp_path / "missing.spice")
+
+
+def test_sparam_plot_title_names_the_run(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import plot_sparam
+    run = tmp_path / "tt"
+    run.mkdir()
+    (run / "cells.spice").write_text("* The cells of bench sparam\n"
+                                     "* vetal_core, extracted by Magic\n")
+    assert plot_sparam.title(run) == "VETAL at tt, extracted core (scripts/plot_sparam.py)"
+    (run / "cells.spice").write_text("* The cells of bench sparam\n.subckt vetal_core a\n")
+    assert plot_sparam.title(run) == "VETAL at tt, schematic (scripts/plot_sparam.py)"

@@ -32,3 +32,15 @@ def run_folder():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is set but empty")
     return Path(folder)
+
+
+def netlist_kind(cells):
+    """'extracted core' when the cells.spice that signoff wrote for a run opens with a comment
+    saying that Magic extracted it, else 'schematic'."""
+    text = read_text_file(cells)
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            break
+        if "extracted by magic" in line.lower():
+            return "extracted core"
+    return "schematic"

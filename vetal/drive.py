@@ -73,8 +73,10 @@ LINEAR_TOLERANCE = 0.05
 DRIFT_LIMIT = 0.05
 
 # agreement check: one run per power, the earlier method, and the sweep with steps of three
-# thermal time constants
-SINGLE_LENGTH = 3 * WINDOW
+# thermal time constants; each single run holds its tone as long as the sweep's first fine
+# step, since 1.5 ns of tone left the gain at ff_cold 0.19 to 0.26 dB under the settled
+# sweep and the low-gain P1dB 1.74 dB early, where 30 ns read it within 0.12 dB
+SINGLE_LENGTH = 30e-9
 LONG_FACTOR = 3
 
 

@@ -89,9 +89,9 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
-| `make drive` | runs the drive testbench in both modes at the four corners and writes doc/drive.rst with its plot |
-| `make drive-page` | writes doc/drive.rst and its plot from the drive records of the last `signoff run signoff/vetal.toml` |
-| `make drive-check` | compares the stepped drive sweep with one transient per power in low gain at tt and ff_cold (doc/drive_check.json, shown in doc/drive.rst) |
+| `make drive` | runs the drive testbench in both modes at the four corners, through build/drive/drive.toml (signoff/vetal.toml and the drive bench), and writes doc/drive.rst with its plot |
+| `make drive-page` | writes doc/drive.rst and its plot from a folder of drive records, one folder per corner (`RECORDS=DIR`, by default those of the last `signoff run signoff/vetal.toml`) |
+| `make drive-check` | compares the stepped drive sweep with one transient per power (30 ns of tone each) in low gain at tt and ff_cold, at most three ngspice processes at once (doc/drive_check.json), and writes doc/drive.rst and its plot from those two corners |
 | `make gds` | draws the core with KLayout into build/gds/vetal_core.gds |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
