@@ -195,9 +195,14 @@ The drive testbench also met two failures on the extracted core. At ff_cold in l
 
 The jump of 20 ns failed in turn at the crossing of fast and cold at 1.14 V (ff_cold_1v14), the crossing where the low-gain drive sweep matters most. There ``make crossings`` printed no low-gain figure, because the gain still moved 0.051 dB in the second half of the jump. On the same header and netlist, outside the project, a 30 ns jump left 0.029 dB and a 40 ns jump 0.015 dB, and both read -18.54 dBm, within 0.01 dB of each other. The jump now lasts 30 ns, which adds about 10 ns to each 70 ns sweep.
 
-``make drive-check`` on the extracted core, at commit 7e617cd, then missed its agreement at ff_cold. The stepped sweep read -20.52 dBm and one run per power -22.26 dBm, 1.74 dB apart, while at tt the two read -19.93 and -20.08 dBm. The same sweep with steps three times longer read -20.39 dBm, 0.13 dB from the stepped sweep, so the stepped sweep is close to settled. The single runs are not. Each starts from the operating point without a tone and has only 1.5 ns of tone, so at ff_cold it reads the gain 0.19 to 0.26 dB under the long steps, and that gain still rises by up to 0.039 dB from one window to the next. The low-gain curve at ff_cold is soft, so that error moves its compression point by 1.7 dB. On the first cut, with the former supply ramp and 120 ns of settling, the two methods had agreed within 0.22 dB. A settled single-power reference needs about 30 ns of tone at each power, as the first fine step does. Outside the project, the ten single runs at ff_cold were repeated that way on the header and netlist of the same check, and read -20.40 dBm, 0.12 dB from the stepped sweep and 0.02 dB from the long steps, with the gain still moving by up to 0.034 dB from one window to the next. ``make drive-check`` itself still takes 1.5 ns single runs and has not been repeated with 30 ns ones, which would more than double its time. Its miss at ff_cold is listed in signoff/pending.
+``make drive-check`` on the extracted core, at commit 7e617cd, then missed its agreement at ff_cold. The stepped sweep read -20.52 dBm and one run per power -22.26 dBm, 1.74 dB apart, while at tt the two read -19.93 and -20.08 dBm. The same sweep with steps three times longer read -20.39 dBm, 0.13 dB from the stepped sweep, so the stepped sweep is close to settled. The single runs are not. Each starts from the operating point without a tone and has only 1.5 ns of tone, so at ff_cold it reads the gain 0.19 to 0.26 dB under the long steps, and that gain still rises by up to 0.039 dB from one window to the next. The low-gain curve at ff_cold is soft, so that error moves its compression point by 1.7 dB. On the first cut, with the former supply ramp and 120 ns of settling, the two methods had agreed within 0.22 dB. A settled single-power reference needs about 30 ns of tone at each power, as the first fine step does. Outside the project, the ten single runs at ff_cold were repeated that way on the header and netlist of the same check, and read -20.40 dBm, 0.12 dB from the stepped sweep and 0.02 dB from the long steps, with the gain still moving by up to 0.034 dB from one window to the next. ``make drive-check`` itself still took 1.5 ns single runs then (see Drive check with 30 ns single runs below).
 
 A coarser step was tried for the drive time, on a copy of the extracted core at tt in low gain, outside the project, while another run shared the machine. The present gear integration at 0.25 ps read -19.93 dBm in 784 s. Gear at 0.5 ps read -19.59 dBm and a small-signal gain 0.19 dB low, in 654 s, which the 0.3 dB agreement cannot carry. Trapezoidal integration at 0.5 ps read -19.87 dBm in 496 s, 1.6 times faster. That is still far from the sixfold speed that 4 minutes on one core for both modes needs, and it was tried at one corner only, so the testbench keeps gear at 0.25 ps. The mirror fingers dominate the time (see Extracted mirror too slow to simulate), and the drive time stays open in signoff/pending.
+
+Drive check with 30 ns single runs
+----------------------------------
+
+``make drive-check`` now gives each single run 30 ns of tone, as long as the sweep's first fine step, and runs at most three ngspice processes at once. On the extracted core the stepped sweep read -19.93 dBm at tt and -20.52 dBm at ff_cold, one run per power -19.91 and -20.40 dBm, and the sweep with three times longer steps -19.91 and -20.39 dBm. The two methods now agree within 0.01 dB at tt and 0.12 dB at ff_cold, where the 1.5 ns single runs had missed the 0.3 dB by 1.74 dB. Past the small-signal steps the single runs read the gain within 0.004 dB of the long steps at every power, so both are settled references, and their gain still moves by up to 0.034 dB from the middle of the tone to its end at ff_cold (0.007 dB at tt). The 0.12 dB left at ff_cold belongs to the stepped sweep, which reads the compression point 0.13 dB below both settled references, on the pessimistic side; the settled -20.39 dBm still misses the -20 dBm row there. The single runs and the long steps took 136 minutes of processor time at tt and 165 at ff_cold, against 49 and 51 with 1.5 ns single runs.
 
 Coils retuned on the extracted core
 -----------------------------------
