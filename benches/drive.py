@@ -7,20 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, environment_path  # noqa: E402
 from vetal import drive  # noqa: E402
 
 RECORD = "drive.json"
-
-
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
-    path = Path(value)
-    if not path.exists():
-        raise MeasurementError(f"{name}={value} does not exist")
-    return path
 
 
 def progress(message):

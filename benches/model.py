@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, environment_path  # noqa: E402
 from vetal import drive, model, noise, rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,16 +24,6 @@ SWEEP = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above
                     jump_length=25e-9, step_length=4e-9, search_start=-34.0)
 
 MODE_LEVEL = {"hg": "0", "lg": "{vdd}"}
-
-
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
-    path = Path(value)
-    if not path.exists():
-        raise MeasurementError(f"{name}={value} does not exist")
-    return path
 
 
 def progress(message):

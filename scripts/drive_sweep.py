@@ -183,7 +183,11 @@ def record_sweep(record):
                          f"{', '.join(METHODS)}")
     numbers = [settings[name] for name in SWEEP_FIELDS if name != "method"]
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-               and math.isfinite(value) and value > 0 for value in numbers):
+               and math.isfinite(value) for value in numbers):
+        raise ValueError("sweep holds a setting that is not a number")
+    # every setting is a length or a span, except the search's first power in dBm
+    if not all(settings[name] > 0 for name in SWEEP_FIELDS
+               if name not in ("method", "search_start")):
         raise ValueError("sweep holds a setting that is not a positive number")
     return drive.Sweep(**settings)
 

@@ -34,6 +34,17 @@ def run_folder():
     return Path(folder)
 
 
+def environment_path(name):
+    """A path that signoff hands a command bench, which must exist."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
+    path = Path(value)
+    if not path.exists():
+        raise MeasurementError(f"{name}={value} does not exist")
+    return path
+
+
 def netlist_kind(cells):
     """'extracted core' when the cells.spice that signoff wrote for a run opens with a comment
     saying that Magic extracted it, else 'schematic'."""
