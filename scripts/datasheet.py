@@ -730,6 +730,8 @@ class Limitations:
                                             "testbench catches a change in the design."),
             # this page is the item
             "datasheet": lambda: None,
+            # the time of the project's own CI, not a property of the part
+            "ci-time": lambda: None,
         }
         if key not in wording:
             raise MeasurementError(f"{PENDING}: row {key} has no wording on the datasheet; add "
