@@ -33,16 +33,7 @@ def progress(message):
 # transistor decks
 
 def transistor_lines(header, netlist, mode):
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {drive.AMPLIFIER}",
-        "xlna rfin rfout vdd 0 iref mode vetal_lna",
-        "vdd vdd 0 dc {vdd}",
-        "iref iref 0 dc {iref}",
-        f"vmode modein 0 dc {MODE_LEVEL[mode]}",
-        "rmode modein mode 1k",
-    ]
+    return drive.amplifier_lines(header, netlist, mode)
 
 
 def model_lines(card, mode, vdd):

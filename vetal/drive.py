@@ -227,16 +227,11 @@ def amplitude_points(settle, steps):
     return points
 
 
-def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP, method="gear"):
-    if mode not in MODES:
-        raise MeasurementError(f"mode {mode!r} is not one of {', '.join(MODES)}")
-    stop = schedule(settle, steps)[-1][1]
+def amplifier_lines(header, netlist, mode):
+    """vetal_lna on the corner's header and core, fed from vdd and iref, its mode pin driven
+    through 1 kohm from 0 (high gain) or vdd (low gain)."""
     mode_source = "dc {vdd}" if mode == "lg" else "dc 0"
-    ladder = " ".join(f"{at:.9e} {value:.6e}" for at, value in amplitude_points(settle, steps))
-    collectors = collector_probes(netlist)
-    probes = " ".join([OUTPUT, SWING_NODE] + list(collectors.values()))
-    return "\n".join([
-        title,
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {AMPLIFIER}",
@@ -246,6 +241,19 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP, 
         "iref iref 0 dc {iref}",
         f"vmode modein 0 {mode_source}",
         "rmode modein mode 1k",
+    ]
+
+
+def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP, method="gear"):
+    if mode not in MODES:
+        raise MeasurementError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    stop = schedule(settle, steps)[-1][1]
+    ladder = " ".join(f"{at:.9e} {value:.6e}" for at, value in amplitude_points(settle, steps))
+    collectors = collector_probes(netlist)
+    probes = " ".join([OUTPUT, SWING_NODE] + list(collectors.values()))
+    return "\n".join([
+        title,
+        *amplifier_lines(header, netlist, mode),
         "",
         "* the tone's phase counts from time zero, which the fourier measures rely on",
         f"vamplitude amplitude 0 pwl({ladder})",

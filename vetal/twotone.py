@@ -120,18 +120,9 @@ def transistor_deck(header, netlist, mode, power, start, settle, count, title,
         raise MeasurementError(f"mode {mode!r} is not one of {', '.join(drive.MODES)}")
     first = start + settle
     stop = windows(first, count)[-1][1]
-    mode_source = "dc {vdd}" if mode == "lg" else "dc 0"
     return "\n".join([
         title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {drive.AMPLIFIER}",
-        "",
-        "xlna rfin rfout vdd 0 iref mode vetal_lna",
-        "vdd vdd 0 dc {vdd}",
-        "iref iref 0 dc {iref}",
-        f"vmode modein 0 {mode_source}",
-        "rmode modein mode 1k",
+        *drive.amplifier_lines(header, netlist, mode),
         "",
         *source_lines(power, start),
         "",
