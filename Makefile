@@ -1,7 +1,9 @@
 PYTHON ?= .venv/bin/python
 RUN ?= build/signoff/vetal
 CORE_RUN ?= build/signoff/vetal_core
-KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCells write a shared file under /tmp while they build, so KLayout runs of other
+# clones (the README check of CI, signoff's fault copies) wait for each other
+KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
 .PHONY: all venv test typical model ft drive drive-page drive-check crossings datasheet records records-transistors gds layout-plot clean
 

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetal import MeasurementError, environment_path  # noqa: E402
 from vetal import drive  # noqa: E402
+from vetal.netlist import joined_netlist  # noqa: E402
 
 RECORD = "drive.json"
 
@@ -34,7 +35,9 @@ def main():
     try:
         folder = environment_path("SIGNOFF_DIR")
         header = environment_path("SIGNOFF_HEADER")
-        netlist = environment_path("SIGNOFF_NETLIST")
+        extracted = environment_path("SIGNOFF_NETLIST")
+        netlist, instances, joined = joined_netlist(header, extracted, folder)
+        progress(f"{instances} MOS instances of the netlist run as {joined}")
         # one folder and one core for each mode
         with ThreadPoolExecutor(max_workers=len(drive.MODES)) as pool:
             futures = {mode: pool.submit(drive.sweep_mode, folder / mode, header, netlist, mode,
@@ -46,7 +49,7 @@ def main():
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "netlist": drive.netlist_digest(netlist, *sorted(drive.AMPLIFIER.parent.glob("*.spice"))),
+        "netlist": drive.netlist_digest(extracted, *sorted(drive.AMPLIFIER.parent.glob("*.spice"))),
         "time_step": drive.TIME_STEP,
         "sweep": dataclasses.asdict(drive.FULL),
         "seconds": sum(result["seconds"] for result in results.values()),

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetal import MeasurementError, environment_path  # noqa: E402
 from vetal import drive, model, noise, rf  # noqa: E402
+from vetal.netlist import joined_netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "vetal.osdi"
@@ -215,6 +216,9 @@ def main():
         if not OSDI.is_file():
             raise MeasurementError(f"{OSDI}: no compiled model, run make model")
 
+        extracted = netlist
+        netlist, instances, joined = joined_netlist(header, extracted, folder)
+        progress(f"{instances} MOS instances of the netlist run as {joined}")
         small, sweeps, seconds = transistor_work(folder, header, netlist)
         transistor = {mode: curve_record(sweeps[mode]) for mode in drive.MODES}
 
@@ -255,9 +259,11 @@ def main():
         figures[f"transistor_drift_{mode}_db"] = sweeps[mode]["drift"]
         figures[f"fit_residual_{mode}_db"] = fits[mode].saturation_residual
     figures["transistor_minutes"] = seconds / 60
+    figures["mos_instances_extracted"] = instances
+    figures["mos_instances_simulated"] = joined
     figures["model_minutes"] = model_seconds / 60
 
-    digest = drive.netlist_digest(netlist, *sorted(drive.AMPLIFIER.parent.glob("*.spice")))
+    digest = drive.netlist_digest(extracted, *sorted(drive.AMPLIFIER.parent.glob("*.spice")))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     (folder / DRIVE_RECORD).write_text(json.dumps({
         "corner": corner, "netlist": digest, "time_step": SWEEP.time_step,

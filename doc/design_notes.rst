@@ -197,7 +197,7 @@ The jump of 20 ns failed in turn at the crossing of fast and cold at 1.14 V (ff_
 
 ``make drive-check`` on the extracted core, at commit 7e617cd, then missed its agreement at ff_cold. The stepped sweep read -20.52 dBm and one run per power -22.26 dBm, 1.74 dB apart, while at tt the two read -19.93 and -20.08 dBm. The same sweep with steps three times longer read -20.39 dBm, 0.13 dB from the stepped sweep, so the stepped sweep is close to settled. The single runs are not. Each starts from the operating point without a tone and has only 1.5 ns of tone, so at ff_cold it reads the gain 0.19 to 0.26 dB under the long steps, and that gain still rises by up to 0.039 dB from one window to the next. The low-gain curve at ff_cold is soft, so that error moves its compression point by 1.7 dB. On the first cut, with the former supply ramp and 120 ns of settling, the two methods had agreed within 0.22 dB. A settled single-power reference needs about 30 ns of tone at each power, as the first fine step does. Outside the project, the ten single runs at ff_cold were repeated that way on the header and netlist of the same check, and read -20.40 dBm, 0.12 dB from the stepped sweep and 0.02 dB from the long steps, with the gain still moving by up to 0.034 dB from one window to the next. ``make drive-check`` itself still took 1.5 ns single runs then (see Drive check with 30 ns single runs below).
 
-A coarser step was tried for the drive time, on a copy of the extracted core at tt in low gain, outside the project, while another run shared the machine. The present gear integration at 0.25 ps read -19.93 dBm in 784 s. Gear at 0.5 ps read -19.59 dBm and a small-signal gain 0.19 dB low, in 654 s, which the 0.3 dB agreement cannot carry. Trapezoidal integration at 0.5 ps read -19.87 dBm in 496 s, 1.6 times faster. That is still far from the sixfold speed that 4 minutes on one core for both modes needs, and it was tried at one corner only, so the testbench keeps gear at 0.25 ps. The mirror fingers dominate the time (see Extracted mirror too slow to simulate), and the drive time stays open in signoff/pending.
+A coarser step was tried for the drive time, on a copy of the extracted core at tt in low gain, outside the project, while another run shared the machine. The present gear integration at 0.25 ps read -19.93 dBm in 784 s. Gear at 0.5 ps read -19.59 dBm and a small-signal gain 0.19 dB low, in 654 s, which the 0.3 dB agreement cannot carry. Trapezoidal integration at 0.5 ps read -19.87 dBm in 496 s, 1.6 times faster. That is still far from the sixfold speed that 4 minutes on one core for both modes needs, and it was tried at one corner only, so the testbench keeps gear at 0.25 ps. The mirror fingers dominate the time (see Extracted mirror too slow to simulate), and the drive time stayed open in signoff/pending until they were joined (see Mirror fingers joined for the transient runs).
 
 Drive check with 30 ns single runs
 ----------------------------------
@@ -247,3 +247,10 @@ mirror output to the stage-1 reference, twice its fingers ss_cold 10.47         
 ========================================================= ======= ====================== ================
 
 More current in Q2 raises the gain ahead of Q3 but also lets Q2 swing further, and a larger Rsh raises the low-gain gain after the compressing stage, so neither moves the compression point much. A larger stage-1 current raises the gain ahead of Q2 alone, which moves it about dB for dB. The stage-1 mirror output with twice its fingers is the strongest of these, because the slope resistor still takes its Vbe / R from the doubled mirror current, and it is the planted fault (stage1_mirror_doubled). The first choice, the stage-2 mirror output, would have been caught only by the 0.01 dB that its compression point fell past the limit at tt.
+
+Mirror fingers joined for the transient runs
+--------------------------------------------
+
+The transistor drive sweep of the model testbench still took 20 to 25 minutes of processor time a corner in the sign-off run, against the 4 minutes on one core aimed for, and it took CI to 69 minutes, because the second circuit fault runs it again at three corners. The cause is the one of Extracted mirror too slow to simulate: the extracted core holds 160 MOS instances, 156 of them mirror fingers, and each is a PSP device of its own. Fingers with the same gate, bulk, drain and source nets, the same width and length and the same junction areas and perimeters carry the same current, and the kit's sg13_lv_pmos and sg13_lv_nmos pass their m to PSP as its multiplier. The corner libraries set no per-device threshold shift, so at a corner one instance with m equal to the finger count is the same circuit. The transient runs of the model and drive testbenches, ``make drive-check`` and the transistor two-tone of ``make records`` now join those fingers (vetal/netlist.py). The joining is exact only at corners: with the kit's mismatch library every finger draws its own threshold, so a header that loads a mismatch library keeps every finger. PSP is symmetric in drain and source, so a finger drawn the other way round joins its group with its areas swapped. The 160 instances of the extracted core join into 7. tests/test_netlist.py checks which fingers join and that a joined mirror draws the same DC and 10 GHz currents in ngspice with the kit's models.
+
+On the extracted core, ``signoff sim signoff/vetal.toml model`` read a transistor low-gain input P1dB of -19.866 dBm at tt with every finger and -19.865 dBm joined, and -20.554 dBm at ff_cold joined against -20.55 dBm before; the model and transistor small-signal gains and noise figures are the same to the last printed digit. The transistor work took 11.4 minutes of processor time at tt with every finger and 1.4 minutes joined (1.5 at ff_cold), and the whole testbench 690 s against 92 s. The measures of the low-gain search deck at tt agree within 0.04% on the tone's fundamental between the two netlists.

@@ -683,20 +683,6 @@ class Limitations:
                 f"outputs keep at least {headroom:.3f} V over their saturation voltage there "
                 f"(function testbench, {NETLISTS[context.kind]}).")
 
-    def drive_time(self):
-        seconds = []
-        for corner in CORNERS:
-            record = read_json(self.context.run.bench_folder("model", corner) / "drive.json",
-                               "the drive record of the model testbench")
-            if "seconds" not in record:
-                raise MeasurementError(f"{self.context.run.bench_folder('model', corner)}: "
-                                       f"drive.json records no processor time")
-            seconds.append(finite(record["seconds"], "drive.json, seconds"))
-        return (f"The transistor drive sweep takes {min(seconds) / 60:.0f} to "
-                f"{max(seconds) / 60:.0f} minutes of processor time a corner in the run, most "
-                f"of it in the extracted PMOS mirror fingers (design notes, Extracted mirror too "
-                f"slow to simulate).")
-
     def drive_agreement(self):
         entries = read_json(ROOT / "doc" / "drive_check.json", "the drive agreement record")
         try:
@@ -722,7 +708,6 @@ class Limitations:
             "crossings-nf": self.crossings_nf,
             "crossings-input-loss": self.crossings_input_loss,
             "mirror-ratio": self.mirror_ratio,
-            "drive-time": self.drive_time,
             "drive-agreement": self.drive_agreement,
             "model": lambda: ("The behavioural model is listed as not complete, so its "
                               "figures here are preliminary."),

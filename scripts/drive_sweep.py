@@ -23,6 +23,7 @@ from crossings import CrossingError, load_config  # noqa: E402
 from ft_sweep import rst_table  # noqa: E402
 from vetal import MeasurementError, netlist_kind  # noqa: E402
 from vetal import drive  # noqa: E402
+from vetal.netlist import joined_netlist  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
 BENCH = "drive"
@@ -241,7 +242,9 @@ def check_runs(build, records, jobs):
         init = build / corner / "spice"
         if not (init / ".spiceinit").is_file():
             raise MeasurementError(f"{init}: no .spiceinit from signoff")
-        files = (folder / "header.spice", folder / "cells.spice", CHECK_MODE)
+        netlist, _, _ = joined_netlist(folder / "header.spice", folder / "cells.spice",
+                                       build / corner / "joined")
+        files = (folder / "header.spice", netlist, CHECK_MODE)
         environment = {"SPICE_USERINIT_DIR": str(init)}
         steps = record["modes"][CHECK_MODE]["steps"]
         work.append((corner, "long", partial(

@@ -21,6 +21,7 @@ for folder in (SCRIPTS, ROOT):
 from ft_sweep import rst_table  # noqa: E402
 from vetal import MeasurementError  # noqa: E402
 from vetal import drive, noise, rf, twotone  # noqa: E402
+from vetal.netlist import joined_netlist  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "vetal"
 OSDI = ROOT / "build" / "model" / "vetal.osdi"
@@ -376,7 +377,8 @@ def transistor_twotone(arguments):
     commit = git_commit()
     environment = {"SPICE_USERINIT_DIR": str(init)}
     folder = Path(arguments.build) / "transistor"
-    work = [((power,), transistor_point, (folder, header, cells, environment, power))
+    netlist, _, _ = joined_netlist(header, cells, folder)
+    work = [((power,), transistor_point, (folder, header, netlist, environment, power))
             for power in TRANSISTOR_POWERS]
     points = sorted(run_jobs(arguments.jobs, work).values(), key=lambda point: point["power"])
     result = {"points": points, "intercept": twotone.intercept(points),
