@@ -70,7 +70,7 @@ datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) --out doc
 
 # records reads the committed transistor two-tone; records-transistors reruns it, which takes
-# about an hour of processor time for each of its powers
+# about four minutes of processor time for each of its powers (the mirror fingers joined)
 records: venv model
 	$(PYTHON) scripts/records.py --skip-transistors --run $(RUN) --build build/records --out doc
 

@@ -365,6 +365,13 @@ def transistor_point(folder, header, cells, environment, power):
     return {"power": power, "windows": levels, "levels": levels[-1], "seconds": seconds}
 
 
+def span(low, high):
+    """'4 to 6', or 'about 4' when both round alike."""
+    if round(low) == round(high):
+        return f"about {low:.0f}"
+    return f"{low:.0f} to {high:.0f}"
+
+
 def transistor_twotone(arguments):
     header = arguments.header or model_folder(arguments.run, TYPICAL) / "header.spice"
     cells = arguments.cells or model_folder(arguments.run, TYPICAL) / "cells.spice"
@@ -739,10 +746,12 @@ def write_page(path, run, commit, models, records, transistor, transistors):
             "starting from the dc operating point. The tones start after "
             f"{drive.SETTLE * 1e9:g} ns and the bias settles for "
             f"{transistor['settle'] * 1e9:.0f} ns under them before the first window. "
-            f"{compression_note(transistor, typical)}Each power takes "
-            f"{minutes(transistor, min):.0f} to {minutes(transistor, max):.0f} minutes of "
-            f"processor time, so the result is recorded in doc/{TRANSISTOR_RECORD} and run "
-            "only on request. "
+            f"{compression_note(transistor, typical)}The mirror's parallel fingers run "
+            "joined, as in the model testbench (design notes, Mirror fingers joined for the "
+            "transient runs). Each power takes "
+            f"{span(minutes(transistor, min), minutes(transistor, max))} minutes of processor "
+            "time. The result is recorded in doc/{TRANSISTOR_RECORD} and "
+            "run only on request. "
             + (f"Its netlist is the one of the sign-off run above (netlist {typical['netlist']})."
                if same else
                f"Its netlist differs from the one of the sign-off run above (netlist "

@@ -96,7 +96,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about 10 minutes, most of it the model testbench's transistor sweep), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
+| `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about a minute and a half on eight cores), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
 | `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
