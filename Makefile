@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check crossings datasheet records records-transistors gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings datasheet records records-transistors gds layout-plot clean
 
 all: venv
 
@@ -62,6 +62,11 @@ RECORDS ?= build/signoff/vetal/spec/model
 
 drive-page: venv
 	$(PYTHON) scripts/drive_sweep.py --records $(RECORDS) --build build/drive --out doc
+
+# the drive sweep at ff_cold with the switch as a linear resistor and with Q2's current halved,
+# on the extracted core of the model testbench's run in $(RUN)
+substitutions: venv
+	$(PYTHON) scripts/substitutions.py --run $(RUN) --build build/substitutions --out doc/substitutions.json
 
 drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --jobs 3 --build build/drive-check --out doc

@@ -1,16 +1,20 @@
-vetal function from power-up, high gain
+vetal function from power-up, high gain, then low gain and back
 .include cells/vetal_lna.spice
 
 .param tsettle=120n
 .param vtone={sqrt(8*50*1e-7)}
+* mode edges after the tone, each followed by 80 ns in the new mode
+.param tlow=122n
+.param thigh=202n
 
 xlna rfin rfout vdd 0 iref mode vetal_lna
 vdd vdd 0 pwl(0 0 1n {vdd})
 iref iref 0 pwl(0 0 1n {iref})
-rmode mode 0 1k
+vmode modein 0 pwl(0 0 {tlow} 0 {tlow+100p} {vdd} {thigh} {vdd} {thigh+100p} 0)
+rmode modein mode 1k
 
-* -40 dBm available from 50 ohm for the last 1 ns
-vrf src 0 dc 0 sin(0 {vtone} 60e9 {tsettle})
+* -40 dBm available from 50 ohm for 1 ns, sixty whole periods, in high gain only
+brf src 0 v=(time >= tsettle && time < tsettle+1n) ? vtone*sin(2*pi*60e9*(time-tsettle)) : 0
 rsource src rfin 50
 rload rfout 0 50
 
@@ -32,7 +36,9 @@ set num_threads=1
 save v(rfout) i(vdd) v(vdd) v(xlna.xcore.ref1) v(xlna.xcore.ref2) v(xlna.xcore.ref3)
 save i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil)
 save i(edrain1) i(edrain2) i(edrain3)
-tran 0.2p 121n 0 10p
+save @n.xreplica1.nsg13_lv_pmos[vdss] @n.xreplica2.nsg13_lv_pmos[vdss] @n.xreplica3.nsg13_lv_pmos[vdss]
+tran 0.2p 282n 0 10p
+wrdata function_bias.txt i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil) v(vdd) v(xlna.xcore.ref1) v(xlna.xcore.ref2) v(xlna.xcore.ref3) @n.xreplica1.nsg13_lv_pmos[vdss] @n.xreplica2.nsg13_lv_pmos[vdss] @n.xreplica3.nsg13_lv_pmos[vdss]
 
 * tone over the last 0.5 ns, 30 periods
 meas tran vout_rms rms v(rfout) from=120.5n to=121n
@@ -54,9 +60,13 @@ end
 let vsd1 = vdd_end - v(xlna.xcore.ref1)[length(time)-1]
 let vsd2 = vdd_end - v(xlna.xcore.ref2)[length(time)-1]
 let vsd3 = vdd_end - v(xlna.xcore.ref3)[length(time)-1]
-let sat1 = @n.xreplica1.nsg13_lv_pmos[vdss]
-let sat2 = @n.xreplica2.nsg13_lv_pmos[vdss]
-let sat3 = @n.xreplica3.nsg13_lv_pmos[vdss]
+* saved vdss vectors over the run; high gain again at its end
+let satv1 = @n.xreplica1.nsg13_lv_pmos[vdss]
+let satv2 = @n.xreplica2.nsg13_lv_pmos[vdss]
+let satv3 = @n.xreplica3.nsg13_lv_pmos[vdss]
+let sat1 = satv1[length(time)-1]
+let sat2 = satv2[length(time)-1]
+let sat3 = satv3[length(time)-1]
 let headroom = min(min(vsd1-sat1, vsd2-sat2), vsd3-sat3)
 echo pmos_headroom_v = $&headroom
 

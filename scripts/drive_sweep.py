@@ -29,13 +29,14 @@ CONFIG = Path("signoff") / "vetal.toml"
 BENCH = "drive"
 # the drive bench is not part of signoff/vetal.toml: scripts/drive_sweep.py writes a
 # configuration of its own into its build folder, which includes signoff/vetal.toml and adds
-# this bench; one corner takes about 12 minutes on two cores with the extracted core, and a
-# loaded machine doubles that
+# this bench; one corner takes a few minutes on two cores with the extracted core's mirror
+# fingers joined
 DRIVE_BENCH = {"name": BENCH, "command": ".venv/bin/python benches/drive.py",
                "cell": "vetal_core", "minutes": 45}
 DRIVE_CONFIG = "drive.toml"
 RECORD = "drive.json"
 CHECK_RECORD = "drive_check.json"
+SUBSTITUTIONS = ROOT / "doc" / "substitutions.json"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CHECK_CORNERS = ["tt", "ff_cold"]
 CHECK_MODE = "lg"
@@ -505,6 +506,59 @@ def sweep_groups(records):
     return groups
 
 
+def substitution_section(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no substitution record; run make substitutions")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MeasurementError(f"{path}: not a substitution record ({error!r})") from None
+    try:
+        corner = record["corner"]
+        variants = record["variants"]
+        drawn = variants["drawn"]["modes"]["lg"]
+        linear = variants["linear_switch"]["modes"]["lg"]
+        halved = variants["q2_halved"]["modes"]["lg"]
+        lines = [
+            "Substitutions",
+            "-------------",
+            "",
+            f"Two changes to the extracted core at {corner} show what sets the low-gain "
+            "compression. scripts/substitutions.py (``make substitutions``) runs the sweep above "
+            f"on copies of the extracted core of a model testbench run at {corner} (netlist "
+            f"{record['netlist']}, commit {record['commit']}), with the mirror fingers joined: "
+            "as drawn, with Msw's fingers replaced by a linear "
+            f"{record['linear_switch_ohms']:g} ohm resistor, and with "
+            f"{record['stage2_fingers_halved']} of the {record['stage2_fingers']} mirror fingers "
+            "of the stage-2 reference, which halves Q2's current.",
+            "",
+        ]
+        header = ["change", "mode", "gain (dB)", "P1dB (dBm)", "Q2 swing (%)", "Q3 swing (%)",
+                  "first to clip"]
+        rows = []
+        for variant in variants.values():
+            for mode, result in variant["modes"].items():
+                clip = result["clip"]
+                rows.append([variant["about"], drive.MODES[mode],
+                             f"{result['small_signal']:.2f}", f"{result['p1db']:.2f}",
+                             percent(clip["q2"]), percent(clip["q3"]), DEVICES[clip["first"]]])
+    except (KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: {error!r} is missing") from None
+    lines += rst_table(header, rows)
+    shift = drawn["p1db"] - linear["p1db"]
+    lines += [
+        "",
+        f"With a linear switch the low-gain input P1dB reads {linear['p1db']:.2f} dBm, "
+        f"{abs(shift):.2f} dB {'below' if shift > 0 else 'above'} the core as drawn"
+        + (", so the figure as drawn rests on the on-resistance of Msw, which rises with the c3 "
+           "swing and expands the low-gain gain." if shift > 0.5 else ".")
+        + f" With Q2's current halved it reads {halved['p1db']:.2f} dBm at "
+        f"{halved['small_signal']:.2f} dB of gain, against {drawn['p1db']:.2f} dBm at "
+        f"{drawn['small_signal']:.2f} dB as drawn.",
+    ]
+    return lines
+
+
 def write_page(records, entries, path, source, kind, missing=()):
     first = next(iter(records.values()))
     groups = sweep_groups(records)
@@ -624,8 +678,9 @@ def write_page(records, entries, path, source, kind, missing=()):
                          f"{clip['c3_low']:.2f}", f"{clip['c3_high']:.2f}",
                          DEVICES[clip["first"]]])
     lines += rst_table(header, rows)
-    lines += ["", first_to_clip(records), "",
-              "Agreement with one run per power",
+    lines += ["", first_to_clip(records), ""]
+    lines += substitution_section(SUBSTITUTIONS)
+    lines += ["", "Agreement with one run per power",
               "--------------------------------",
               ""]
     lines += check_section(entries, first["netlist"])
