@@ -528,9 +528,9 @@ def substitution_section(path):
             f"on copies of the extracted core of a model testbench run at {corner} (netlist "
             f"{record['netlist']}, commit {record['commit']}), with the mirror fingers joined: "
             "as drawn, with Msw's fingers replaced by a linear "
-            f"{record['linear_switch_ohms']:g} ohm resistor, and with "
+            f"{record['linear_switch_ohms']:g} ohm resistor, and with only "
             f"{record['stage2_fingers_halved']} of the {record['stage2_fingers']} mirror fingers "
-            "of the stage-2 reference, which halves Q2's current.",
+            "that feed the stage-2 reference, which halves Q2's current.",
             "",
         ]
         header = ["change", "mode", "gain (dB)", "P1dB (dBm)", "Q2 swing (%)", "Q3 swing (%)",

@@ -30,8 +30,7 @@ VARIANTS = {
     "drawn": {"about": "as drawn", "modes": ("lg", "hg")},
     "linear_switch": {"about": f"Msw replaced by a linear {LINEAR_SWITCH_OHMS:g} ohm resistor",
                       "modes": ("lg",)},
-    "q2_halved": {"about": "half of the stage-2 reference's mirror fingers removed, "
-                           "so Q2 runs at half its current", "modes": ("lg", "hg")},
+    "q2_halved": {"about": "Q2's current halved", "modes": ("lg", "hg")},
 }
 
 
