@@ -254,3 +254,8 @@ Mirror fingers joined for the transient runs
 The transistor drive sweep of the model testbench still took 20 to 25 minutes of processor time a corner in the sign-off run, against the 4 minutes on one core aimed for, and it took CI to 69 minutes, because the second circuit fault runs it again at three corners. The cause is the one of Extracted mirror too slow to simulate: the extracted core holds 160 MOS instances, 156 of them mirror fingers, and each is a PSP device of its own. Fingers with the same gate, bulk, drain and source nets, the same width and length and the same junction areas and perimeters carry the same current, and the kit's sg13_lv_pmos and sg13_lv_nmos pass their m to PSP as its multiplier. The corner libraries set no per-device threshold shift, so at a corner one instance with m equal to the finger count is the same circuit. The transient runs of the model and drive testbenches, ``make drive-check`` and the transistor two-tone of ``make records`` now join those fingers (vetal/netlist.py). The joining is exact only at corners: with the kit's mismatch library every finger draws its own threshold, so a header that loads a mismatch library keeps every finger. PSP is symmetric in drain and source, so a finger drawn the other way round joins its group with its areas swapped. The 160 instances of the extracted core join into 7. tests/test_netlist.py checks which fingers join and that a joined mirror draws the same DC and 10 GHz currents in ngspice with the kit's models.
 
 On the extracted core, ``signoff sim signoff/vetal.toml model`` read a transistor low-gain input P1dB of -19.866 dBm at tt with every finger and -19.865 dBm joined, and -20.554 dBm at ff_cold joined against -20.55 dBm before; the model and transistor small-signal gains and noise figures are the same to the last printed digit. The transistor work took 11.4 minutes of processor time at tt with every finger and 1.4 minutes joined (1.5 at ff_cold), and the whole testbench 690 s against 92 s. The measures of the low-gain search deck at tt agree within 0.04% on the tone's fundamental between the two netlists. ``.ci/run`` on a clean clone of 70bacb6 with an empty HOME then took 6.4 minutes, against 69 minutes before, and was green (vetal SIGNOFF OPEN, vetal_core SIGNOFF PASS).
+
+Function testbench in both modes
+--------------------------------
+
+The function testbench ran in high gain only, so nothing printed the bias in low gain or how long the bias takes to follow the mode pin. Once the mode pin also sets a stage current, a slow mode change or a mirror pushed out of saturation in low gain would pass unseen. The testbench now drives the mode pin through its 1 kohm from a source that steps to vdd 1 ns after the high-gain tone and back to 0 V 80 ns later, with 80 ns more in high gain. The tone lasts sixty whole periods in high gain, so the steps after it stay long. A post script (benches/function_post.py) reads the stage currents through the load coils, the reference voltages and the replica fingers' saturation voltages, and prints each stage's current at the end of the low-gain interval, Q2's low-gain share of its high-gain current, the PMOS headroom in low gain and the settle time after each mode edge. A stage has settled when its current stays within 1% of its value at the end of the interval, and that value must hold within 0.2% over the last 10 ns, or the post script fails. The high-gain figures keep their windows before the first edge, and pmos_headroom_v is read at the end of the run, in high gain again. With ``signoff sim signoff/vetal.toml function --corner tt`` on the extracted core at d7eeee0, Q2 keeps 0.9998 of its current in low gain, the headroom is 0.161 V in both modes and every stage settles within 1% at once, because the mode pin moves only the switch. The testbench takes 95 s at tt against 48 s before.
