@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check crossings datasheet records records-transistors gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check crossings retune datasheet records records-transistors gds layout-plot clean
 
 all: venv
 
@@ -56,6 +56,14 @@ drive: venv
 
 crossings: venv
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
+
+# the coil search on the extracted core, about 6 s an evaluation on two processes; it writes the
+# coil values into cells/vetal_lna.spice and its record into doc/
+RETUNE_EVALUATIONS ?= 300
+
+retune: venv gds
+	$(PYTHON) scripts/retune.py --build build/retune --evaluations $(RETUNE_EVALUATIONS) \
+	  --record doc/retune.json --page doc/retune.rst
 
 # a folder of drive records, one folder per corner (make drive-page RECORDS=...)
 RECORDS ?= build/signoff/vetal/spec/model

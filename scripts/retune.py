@@ -1,0 +1,555 @@
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+SCRIPTS = Path(__file__).resolve().parent
+ROOT = SCRIPTS.parent
+for folder in (ROOT, SCRIPTS, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import noise_post  # noqa: E402
+import sparam_post  # noqa: E402
+from crossings import CROSSINGS, CrossingError, crossing_config, load_config, parse_output  # noqa: E402
+from vetal import MeasurementError, noise, rf  # noqa: E402
+
+CONFIG = Path("signoff") / "vetal.toml"
+CELL = ROOT / "cells" / "vetal_lna.spice"
+COIL_MODEL = ROOT / "cells" / "vetal_coil.spice"
+BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" / "noise.sp"}
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
+CHECK_CROSSINGS = ["ff_cold_1v14"]
+PROCESSES = 2
+
+# values tuned on the schematic before extraction, cells/vetal_lna.spice at 522e895
+START_COMMIT = "522e895"
+START = {"lb": 70.7, "le": 66.47, "lc1": 169.0, "lc2": 61.35, "lc3": 123.4, "lout": 704.7}
+COILS = list(START)
+
+# nelder-mead on the natural log of each coil over its start value
+INITIAL_STEP = 0.2
+
+BELOW_BAND = (25e9, 50e9)
+BELOW_BAND_POINTS = 501
+
+ALL = CORNERS + CHECK_CROSSINGS
+
+# figure, points, target min, target max, scale (penalty dB per unit of the figure)
+TARGETS = [
+    ("s11_hg_db", ALL, None, -10.0, 1.0),
+    ("s11_lg_db", ALL, None, -10.0, 1.0),
+    ("gain_step_db", ALL, 7.0, 9.0, 1.0),
+    ("gain_hg_db", ["ss_hot"], 15.5, None, 1.0),
+    ("nf_hg_db", ["ss_hot"], None, 5.6, 1.0),
+    ("mu_hg", ALL, 1.2, None, 10.0),
+    ("mu_lg", ALL, 1.2, None, 10.0),
+    ("s11_below_hg", ALL, None, 0.98, 100.0),
+    ("s11_below_lg", ALL, None, 0.98, 100.0),
+]
+# locked rows whose figure only the final signoff runs print
+FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg"}
+LOCKED_WEIGHT = 10.0
+MARGIN_DB = 0.5
+MARGIN_WEIGHT = 0.1
+SCALES = {figure: scale for figure, _, _, _, scale in TARGETS}
+
+COIL_LINE = re.compile(r"^(?P<head>x(?P<name>lb|le|lc1|lc2|lc3|lout)\s+\S+\s+\S+\s+vetal_coil\s+l=)"
+                       r"(?P<value>[0-9.eE+-]+)p(?P<tail>.*)$")
+RUN_NOTE = re.compile(r"^\* coil values .*(?:\n\* .*)*?(?=\nxcore)", re.MULTILINE)
+
+
+class RetuneError(RuntimeError):
+    pass
+
+
+# cell file
+
+def read_coils(text):
+    values = {}
+    for line in text.splitlines():
+        match = COIL_LINE.match(line)
+        if match:
+            if match["name"] in values:
+                raise RetuneError(f"coil {match['name']} appears twice in the cell")
+            values[match["name"]] = float(match["value"])
+    missing = [name for name in COILS if name not in values]
+    if missing:
+        raise RetuneError(f"the cell has no value for {', '.join(missing)}")
+    return values
+
+
+def write_coils(text, values, note):
+    """The cell text with each coil set to values (pH) and the note above xcore."""
+    read_coils(text)
+    lines = []
+    for line in text.splitlines():
+        match = COIL_LINE.match(line)
+        if match:
+            line = f"{match['head']}{values[match['name']]:.4g}p{match['tail']}"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    comment = "\n".join("* " + line for line in note)
+    text, count = RUN_NOTE.subn(comment, text)
+    if count != 1:
+        raise RetuneError("the cell has no comment on its coil values above xcore")
+    return text
+
+
+# objective
+
+def locked_limits(rows):
+    """Min and max of the locked rows on each figure that the search computes, by figure."""
+    limits = {}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in BENCHES or row.get("stretch") or "samples" in row:
+            continue
+        limits.setdefault(figure, []).append((row.get("corners"), row.get("min"),
+                                              row.get("max")))
+    return limits
+
+
+def misses(figures, point, limits):
+    """Signed misses in penalty dB of every target and locked row at one point."""
+    found = []
+    for figure, points, low, high, scale in TARGETS:
+        if point in points:
+            found += bound_misses(figures, figure, low, high, scale, "target")
+    for figure, entries in limits.items():
+        if figure in FINAL_ONLY and figure not in figures:
+            continue
+        for corners, low, high in entries:
+            if corners is None or point in corners:
+                found += bound_misses(figures, figure, low, high, SCALES.get(figure, 1.0),
+                                      "row")
+    return found
+
+
+def bound_misses(figures, figure, low, high, scale, kind):
+    value = figures.get(figure)
+    if value is None or not math.isfinite(value):
+        raise RetuneError(f"no figure {figure}")
+    found = []
+    if low is not None:
+        found.append((kind, figure, scale * (low - value)))
+    if high is not None:
+        found.append((kind, figure, scale * (value - high)))
+    return found
+
+
+def penalty(results, limits):
+    total = 0.0
+    for point, figures in results.items():
+        for kind, _, miss in misses(figures, point, limits):
+            if kind == "row":
+                total += LOCKED_WEIGHT * max(0.0, miss)
+            else:
+                total += max(0.0, miss) + MARGIN_WEIGHT * max(0.0, miss + MARGIN_DB)
+    return total
+
+
+# signoff runs
+
+def signoff_sim(config, bench, point, out):
+    command = ["signoff", "sim", str(config), bench, "--corner", point, "--samples", "0",
+               "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = ROOT / out / f"{bench}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+
+    # signoff sim exits with 1 when a row is missed
+    if result.returncode not in (0, 1):
+        raise RetuneError(f"{' '.join(command)} failed with exit code {result.returncode}, "
+                          f"see {log.relative_to(ROOT)}")
+    try:
+        figures, netlist, folder = parse_output(result.stdout, bench, point)
+    except CrossingError as error:
+        raise RetuneError(f"{error}, see {log.relative_to(ROOT)}") from None
+    if netlist == "schematic":
+        raise RetuneError(f"{bench} at {point} ran on the schematic, not the extracted core")
+    return {name: value for name, (_, value) in figures.items()}, ROOT / folder, command
+
+
+def point_config(build, point):
+    if point in CORNERS:
+        return CONFIG
+    crossing = next((item for item in CROSSINGS if item["name"] == point), None)
+    if crossing is None:
+        raise RetuneError(f"{point} is neither a corner nor a crossing of scripts/crossings.py")
+    path = build / f"{point}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = crossing_config(crossing).replace("scripts/crossings.py for make crossings",
+                                             "scripts/retune.py for make retune")
+    path.write_text(text)
+    relative = path.relative_to(ROOT)
+    check = subprocess.run(["signoff", "validate", str(relative)], cwd=ROOT,
+                           capture_output=True, text=True)
+    if check.returncode != 0:
+        raise RetuneError(f"signoff validate {relative} failed:\n{check.stdout}{check.stderr}")
+    return relative
+
+
+def point_settings(point, corners):
+    for item in corners + CROSSINGS:
+        if item["name"] == point:
+            return item["vdd"], item["temp"]
+    raise RetuneError(f"{point} is neither a corner nor a crossing of scripts/crossings.py")
+
+
+def split_run(folder, vdd, temp):
+    """Header and extracted core from a sparam run folder of signoff."""
+    deck = folder / "run.sp"
+    cells = folder / "cells.spice"
+    init = folder.parent.parent.parent / "spice" / ".spiceinit"
+    for path in (deck, cells, init):
+        if not path.is_file():
+            raise RetuneError(f"{path}: not written by signoff")
+    lines = deck.read_text().splitlines()
+    if not lines or not lines[0].startswith("* run at "):
+        raise RetuneError(f"{deck}: the first line names no corner")
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise RetuneError(f"{deck}: no '.include cells.spice' line") from None
+    header = lines[:end]
+    for needed in (f".temp {temp:g}", f".param vdd={vdd:g}", ".param iref="):
+        if not any(line.startswith(needed) for line in header):
+            raise RetuneError(f"{deck}: the header has no '{needed}' line")
+    if "extracted by magic" not in cells.read_text().lower()[:400]:
+        raise RetuneError(f"{cells}: not the extracted core")
+    return "\n".join(header) + "\n", cells.read_text(), init.parent
+
+
+def prepare(build, points, corners):
+    """One signoff sparam run a point, for its header, its extracted core and its .spiceinit."""
+    bases = {}
+
+    def one(point):
+        config = point_config(build / "configs", point)
+        out = (build / "base" / point).relative_to(ROOT)
+        figures, folder, command = signoff_sim(config, "sparam", point, out)
+        header, cells, init = split_run(folder, *point_settings(point, corners))
+        base = build / "base" / point
+        (base / "header.spice").write_text(header)
+        (base / "cells.spice").write_text(cells)
+        return point, {"header": base / "header.spice", "cells": base / "cells.spice",
+                       "init": init, "config": str(config), "command": " ".join(command),
+                       "figures": figures}
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        for point, base in pool.map(one, points):
+            bases[point] = base
+    return bases
+
+
+# search decks
+
+def bench_deck(bench, header, cells, cell, search=True):
+    """The project's bench on signoff's header and extracted core, with a candidate cell."""
+    lines = BENCHES[bench].read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    include = ".include cells/vetal_lna.spice"
+    if include not in body:
+        raise RetuneError(f"{BENCHES[bench]} no longer includes cells/vetal_lna.spice")
+    out = [title, f".include {header}", f".include {cells}", f".include {cell}"]
+    for line in body:
+        if line == include:
+            continue
+        if bench == "sparam" and search:
+            # the kick transient is left to the final signoff runs, and a fine sweep below the
+            # band follows each mode's own sweep
+            if line.startswith("tran ") or line.startswith("wrdata kick"):
+                continue
+            match = re.match(r"^wrs2p (\w+)\.s2p$", line)
+            if match:
+                out += [line, f"sp lin {BELOW_BAND_POINTS} {BELOW_BAND[0]:g} {BELOW_BAND[1]:g}",
+                        "let Rbase = 50", f"wrs2p {match[1]}_below.s2p"]
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_deck(folder, name, text, init):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=environment).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise RetuneError(f"ngspice failed on {folder / name}.sp, see {folder / name}.log")
+
+
+def search_figures(folder):
+    figures = {}
+    for mode in ("hg", "lg"):
+        gain, s11, mu, _ = sparam_post.mode_figures(folder / f"{mode}.s2p")
+        below = rf.read_s2p(folder / f"{mode}_below.s2p")
+        figures.update({f"gain_{mode}_db": gain, f"s11_{mode}_db": s11, f"mu_{mode}": mu,
+                        f"s11_below_{mode}": 10 ** (rf.worst_s11_db(below, *BELOW_BAND) / 20)})
+    figures["gain_step_db"] = figures["gain_hg_db"] - figures["gain_lg_db"]
+    spectrum = noise.read_inoise(folder / "noise.txt")
+    figures["nf_hg_db"] = noise.noise_figure_db(spectrum, noise_post.TEST_FREQUENCY)
+    return figures
+
+
+def write_candidate(folder, values):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = write_coils(CELL.read_text(), values, ["coil values of a retune candidate"])
+    shutil.copy(COIL_MODEL, folder / COIL_MODEL.name)
+    (folder / CELL.name).write_text(text)
+    return folder / CELL.name
+
+
+def evaluate(folder, values, bases):
+    cell = write_candidate(folder, values)
+    jobs = [(point, bench) for point in bases for bench in BENCHES]
+
+    def one(job):
+        point, bench = job
+        base = bases[point]
+        deck = bench_deck(bench, base["header"], base["cells"], cell)
+        run_deck(folder / point, bench, deck, base["init"])
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        list(pool.map(one, jobs))
+    try:
+        return {point: search_figures(folder / point) for point in bases}
+    except (MeasurementError, OSError) as error:
+        raise RetuneError(f"{folder}: {error}") from None
+
+
+# record
+
+def rounded(figures):
+    return {name: float(f"{value:.5g}") for name, value in figures.items()}
+
+
+def commit_of(path="HEAD"):
+    result = subprocess.run(["git", "log", "-1", "--format=%h", path], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise RetuneError(f"cannot read the commit of {path}")
+    return result.stdout.strip()
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()  # noqa: E731
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def write_page(path, record):
+    lines = [
+        ".. generated by scripts/retune.py (make retune), do not edit",
+        "",
+        "Coil retune",
+        "===========",
+        "",
+        "The six coils of vetal_lna are set by ``make retune`` on the extracted core. The script "
+        "runs the sparam bench once with ``signoff sim`` at each corner and at the crossings it "
+        "names, and keeps the header and the extracted core that signoff wrote for that run. A "
+        "Nelder-Mead search over the natural logarithm of each coil then runs the project's "
+        "sparam and noise decks on those files, with a candidate copy of vetal_lna in the "
+        "folder of each evaluation. The search decks leave out the kick transient and add a "
+        "sweep from 25 to 50 GHz in 50 MHz steps in each mode. The figures are read with the "
+        "routines of the benches' own post scripts.",
+        "",
+        f"The search starts from the values tuned on the schematic before extraction (cells at "
+        f"{record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
+        f"each coil, and stops after {record['max_evaluations']} evaluations. The objective is "
+        f"the sum, over every point, of each miss of a design target in dB, ten times each "
+        f"miss of a row of the specification, and a tenth of each miss of a target by less than "
+        f"{MARGIN_DB:g} dB of margin. Mu counts 10 dB a unit and the largest |S11| below the "
+        f"band 1 dB each 0.01.",
+        "",
+    ]
+    target_rows = []
+    for figure, points, low, high, _ in TARGETS:
+        bound = " to ".join(f"{value:g}" for value in (low, high) if value is not None)
+        if low is not None and high is None:
+            bound = f"at least {low:g}"
+        if high is not None and low is None:
+            bound = f"at most {high:g}"
+        target_rows.append([figure, bound, "all" if points == ALL else ", ".join(points)])
+    lines += rst_table(["figure", "target", "points"], target_rows) + [""]
+
+    lines += ["Last run", "--------", ""]
+    lines += [
+        f"The run began from the cells of commit {record['commit']} on the extracted core, and "
+        f"took {record['evaluations']} evaluations in {record['search_seconds'] / 60:.1f} "
+        f"minutes on {PROCESSES} processes. The objective fell from "
+        f"{record['start']['penalty']:.3f} at the start point to "
+        f"{record['best']['penalty']:.3f}. The cell's values before the run scored "
+        f"{record['present']['penalty']:.3f}.",
+        "",
+    ]
+    coil_rows = [[name, f"{record['start']['values'][name]:.4g}",
+                  f"{record['present']['values'][name]:.4g}",
+                  f"{record['best']['values'][name]:.4g}"] for name in COILS]
+    lines += rst_table(["coil", "start (pH)", "before the run (pH)", "found (pH)"],
+                       coil_rows) + [""]
+
+    lines += [
+        "The figures below come from ``signoff sim`` of the sparam and noise benches with the "
+        "values found, on the extracted core, except the largest |S11| below the band, which "
+        "comes from the search deck with the same values.",
+        "",
+    ]
+    names = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg", "mu_lg",
+             "ring_decay_hg", "ring_decay_lg"]
+    rows = []
+    for point, figures in record["final"].items():
+        below = record["best"]["figures"][point]
+        rows.append([point] + [f"{figures.get(name, float('nan')):.4g}" for name in names]
+                    + [f"{max(below['s11_below_hg'], below['s11_below_lg']):.5f}"])
+    lines += rst_table(["point"] + names + ["s11_below"], rows) + [""]
+
+    if record["missed"]:
+        lines += ["These rows and design targets are missed with the values found:", ""]
+        lines += [f"- {item}" for item in record["missed"]] + [""]
+    else:
+        lines += ["Every row and design target is met with the values found.", ""]
+    lines += [f"The record of the run, with every evaluation, is {record['record']}. Command: "
+              f"``{record['command']}``.", ""]
+    path.write_text("\n".join(lines))
+
+
+def final_misses(final, best, limits):
+    missed = []
+    for point, figures in final.items():
+        figures = dict(figures, s11_below_hg=best[point]["s11_below_hg"],
+                       s11_below_lg=best[point]["s11_below_lg"])
+        for kind, figure, miss in misses(figures, point, limits):
+            if miss > 0:
+                missed.append(f"{kind} {figure} at {point}: {figures[figure]:.4g}")
+    return missed
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", type=Path, required=True)
+    parser.add_argument("--record", type=Path, required=True)
+    parser.add_argument("--page", type=Path, required=True)
+    parser.add_argument("--evaluations", type=int, required=True)
+    arguments = parser.parse_args()
+    build = arguments.build.resolve()
+    if build.exists():
+        shutil.rmtree(build)
+    build.mkdir(parents=True)
+    started = time.monotonic()
+    log = open(build / "evaluations.log", "w")
+
+    def report(text):
+        print(text, flush=True)
+        log.write(text + "\n")
+        log.flush()
+
+    try:
+        config = load_config(CONFIG, root=ROOT)
+        limits = locked_limits(config["rows"])
+        present = read_coils(CELL.read_text())
+        commit = commit_of()
+        bases = prepare(build, ALL, config["corners"])
+        report(f"bases ready in {time.monotonic() - started:.0f} s")
+
+        history = []
+
+        def score(values, label):
+            folder = build / "eval" / label
+            begun = time.monotonic()
+            figures = evaluate(folder, values, bases)
+            value = penalty(figures, limits)
+            entry = {"label": label, "values": {name: round(values[name], 4) for name in COILS},
+                     "penalty": round(value, 5), "seconds": round(time.monotonic() - begun, 1),
+                     "figures": {point: rounded(item) for point, item in figures.items()}}
+            report(f"{label}: penalty {value:.4f} in {entry['seconds']:.0f} s, " + ", ".join(
+                f"{name} {values[name]:.4g}" for name in COILS))
+            return entry
+
+        present_entry = score(present, "present")
+
+        def objective(x):
+            values = {name: START[name] * math.exp(step) for name, step in zip(COILS, x)}
+            entry = score(values, f"{len(history):04d}")
+            history.append(entry)
+            return entry["penalty"]
+
+        searched = time.monotonic()
+        simplex = np.vstack([np.zeros(len(COILS)), INITIAL_STEP * np.eye(len(COILS))])
+        minimize(objective, np.zeros(len(COILS)), method="Nelder-Mead",
+                 options={"maxfev": arguments.evaluations, "initial_simplex": simplex,
+                          "xatol": 1e-3, "fatol": 1e-3})
+        search_seconds = time.monotonic() - searched
+        best = min(history, key=lambda entry: entry["penalty"])
+        report(f"best {best['label']}: penalty {best['penalty']:.4f}")
+
+        note = [f"coil values written by scripts/retune.py (make retune) from the cells of "
+                f"commit {commit},",
+                f"evaluation {best['label']} of the run recorded in {arguments.record}"]
+        CELL.write_text(write_coils(CELL.read_text(), best["values"], note))
+
+        final, commands = {}, []
+        jobs = [(point, bench) for point in ALL for bench in BENCHES]
+
+        def check(job):
+            point, bench = job
+            config = bases[point]["config"]
+            out = (build / "final" / point / bench).relative_to(ROOT)
+            figures, _, command = signoff_sim(config, bench, point, out)
+            return point, figures, " ".join(command)
+
+        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            for point, figures, command in pool.map(check, jobs):
+                final.setdefault(point, {}).update(figures)
+                commands.append(command)
+        missed = final_misses(final, best["figures"], limits)
+    except (RetuneError, CrossingError, MeasurementError, OSError) as error:
+        sys.exit(f"retune: {error}")
+
+    record = {
+        "generator": "scripts/retune.py (make retune)",
+        "commit": commit,
+        "start_commit": START_COMMIT,
+        "netlist": "extracted core",
+        "points": ALL,
+        "max_evaluations": arguments.evaluations,
+        "evaluations": len(history),
+        "search_seconds": round(search_seconds, 1),
+        "base_commands": {point: base["command"] for point, base in bases.items()},
+        "final_commands": commands,
+        "build": str(build.relative_to(ROOT)),
+        "record": str(arguments.record),
+        "command": " ".join([Path(sys.executable).name] + sys.argv),
+        "present": present_entry,
+        "start": history[0],
+        "best": best,
+        "final": {point: rounded(figures) for point, figures in final.items()},
+        "missed": missed,
+        "history": history,
+    }
+    arguments.record.write_text(json.dumps(record, indent=1) + "\n")
+    write_page(arguments.page, record)
+    report(f"{len(history)} evaluations, penalty {history[0]['penalty']:.4f} at the start, "
+           f"{best['penalty']:.4f} found, {present_entry['penalty']:.4f} before the run")
+    for item in missed:
+        report(f"missed: {item}")
+
+
+if __name__ == "__main__":
+    main()

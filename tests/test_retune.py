@@ -1,0 +1,195 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import retune  # noqa: E402
+
+# the locked rows that the search sees, as in the specification's limits file
+ROWS = [
+    {"name": "gain_hg", "figure": "sparam.gain_hg_db", "min": 14},
+    {"name": "nf_hg", "figure": "noise.nf_hg_db", "max": 6},
+    {"name": "s11_hg", "figure": "sparam.s11_hg_db", "max": -8},
+    {"name": "s11_lg", "figure": "sparam.s11_lg_db", "max": -8},
+    {"name": "gain_step", "figure": "sparam.gain_step_db", "min": 6, "max": 10},
+    {"name": "mu_hg", "figure": "sparam.mu_hg", "min": 1.001},
+    {"name": "mu_lg", "figure": "sparam.mu_lg", "min": 1.001},
+    {"name": "kick_hg", "figure": "sparam.ring_decay_hg", "max": 0.01},
+    {"name": "power_hg", "figure": "function.power_hg_mw", "max": 25, "corners": ["tt"]},
+    {"name": "s11_hg_stretch", "figure": "sparam.s11_hg_db", "max": -10, "stretch": True},
+    {"name": "gain_step_mismatch", "figure": "sparam.gain_step_db", "min": 6, "samples": 10},
+]
+
+
+@pytest.fixture(scope="module")
+def figures(cases):
+    return json.loads((cases / "retune_figures.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return retune.locked_limits(ROWS)
+
+
+# objective
+
+def test_locked_limits_leave_out_other_benches_stretch_and_samples(limits):
+    assert "power_hg_mw" not in limits
+    assert limits["s11_hg_db"] == [(None, None, -8)]
+    assert limits["gain_step_db"] == [(None, 6, 10)]
+
+
+def test_every_target_met_with_margin_costs_nothing(figures, limits):
+    assert retune.penalty({"ss_hot": figures["met"]}, limits) == 0.0
+
+
+def test_target_miss_counts_in_db_with_the_margin_pull(figures, limits):
+    value = retune.penalty({"ss_hot": figures["target_missed"]}, limits)
+    assert value == pytest.approx(1.0 + 0.1 * 1.5)
+
+
+def test_locked_miss_counts_ten_times(figures, limits):
+    value = retune.penalty({"ss_hot": figures["locked_missed"]}, limits)
+    assert value == pytest.approx(3.0 + 0.1 * 3.5 + 10 * 1.0)
+
+
+def test_below_band_loss_counts_one_db_for_each_hundredth(figures, limits):
+    value = retune.penalty({"tt": figures["lossless_below"]}, limits)
+    assert value == pytest.approx(1.0 + 0.1 * 1.5)
+
+
+def test_gain_and_noise_targets_hold_at_ss_hot_alone(figures, limits):
+    weak = dict(figures["met"], gain_hg_db=15.0, gain_step_db=8.0, nf_hg_db=5.8)
+    assert retune.penalty({"tt": weak}, limits) == 0.0
+    at_ss_hot = retune.penalty({"ss_hot": weak}, limits)
+    assert at_ss_hot == pytest.approx(0.5 + 0.1 * 1.0 + 0.2 + 0.1 * 0.7)
+
+
+def test_points_add_up(figures, limits):
+    both = {"tt": figures["target_missed"], "ff_cold_1v14": figures["lossless_below"]}
+    assert retune.penalty(both, limits) == pytest.approx(2 * 1.15)
+
+
+def test_missing_figure_fails(figures, limits):
+    broken = {name: value for name, value in figures["met"].items() if name != "mu_lg"}
+    with pytest.raises(retune.RetuneError, match="mu_lg"):
+        retune.penalty({"tt": broken}, limits)
+
+
+def test_nan_figure_fails(figures, limits):
+    broken = dict(figures["met"], nf_hg_db=math.nan)
+    with pytest.raises(retune.RetuneError, match="nf_hg_db"):
+        retune.penalty({"tt": broken}, limits)
+
+
+def test_kick_rows_count_once_signoff_prints_them(figures, limits):
+    ringing = dict(figures["met"], ring_decay_hg=0.02)
+    assert retune.penalty({"tt": ringing}, limits) == pytest.approx(10 * 0.01)
+
+
+# cell file
+
+def test_coils_written_read_back(cases):
+    text = (cases / "retune_cell.spice").read_text()
+    values = {"lb": 61.23, "le": 70.04, "lc1": 180.9, "lc2": 59.87, "lc3": 101.2, "lout": 1105}
+    written = retune.write_coils(text, values, ["coil values written by a test run"])
+    assert retune.read_coils(written) == values
+    assert "* coil values written by a test run\nxcore " in written
+    assert "tuned on the whole amplifier" not in written
+
+    # every other line stays as it was
+    kept = [line for line in text.splitlines() if not retune.COIL_LINE.match(line)]
+    assert [line for line in kept if line not in written.splitlines()] == [
+        line for line in kept if line.startswith("* coil values") or line.startswith("* mu and")]
+
+
+def test_start_point_is_not_the_present_cell(root):
+    present = retune.read_coils((root / "cells" / "vetal_lna.spice").read_text())
+    assert set(present) == set(retune.START)
+    assert present != retune.START
+
+
+def test_cell_without_a_coil_fails(cases):
+    text = (cases / "retune_cell.spice").read_text()
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("xlc2 "))
+    with pytest.raises(retune.RetuneError, match="lc2"):
+        retune.read_coils(broken)
+
+
+def test_cell_with_a_coil_twice_fails(cases):
+    text = (cases / "retune_cell.spice").read_text()
+    twice = text.replace("xle e1 vss", "xle e1 vss vetal_coil l=1p\nxle e1 vss", 1)
+    with pytest.raises(retune.RetuneError, match="twice"):
+        retune.read_coils(twice)
+
+
+def test_cell_without_the_values_comment_fails(cases):
+    text = (cases / "retune_cell.spice").read_text()
+    bare = "\n".join(line for line in text.splitlines()
+                     if not line.startswith("* coil values") and not line.startswith("* mu and"))
+    with pytest.raises(retune.RetuneError, match="comment"):
+        retune.write_coils(bare, retune.START, ["note"])
+
+
+# signoff run folders
+
+def run_folder(cases, name):
+    return cases / name / "spec" / "sparam" / "tt"
+
+
+def test_header_and_core_from_a_run(cases):
+    header, cells, init = retune.split_run(run_folder(cases, "retune_run"), 1.2, 27)
+    assert header.startswith("* run at tt")
+    assert ".include" not in header
+    assert header.rstrip().endswith(".param iref=0.0001")
+    assert "extracted by Magic" in cells
+    assert (init / ".spiceinit").is_file()
+
+
+def test_missing_run_fails(cases, tmp_path):
+    with pytest.raises(retune.RetuneError, match="not written by signoff"):
+        retune.split_run(tmp_path / "spec" / "sparam" / "tt", 1.2, 27)
+
+
+def test_garbled_run_fails(cases):
+    with pytest.raises(retune.RetuneError, match="cells.spice"):
+        retune.split_run(run_folder(cases, "retune_garbled"), 1.2, 27)
+
+
+def test_run_at_another_corner_fails(cases):
+    with pytest.raises(retune.RetuneError, match="-40"):
+        retune.split_run(run_folder(cases, "retune_run"), 1.26, -40)
+
+
+def test_corner_and_crossing_settings():
+    corners = [{"name": "tt", "vdd": 1.2, "temp": 27}]
+    assert retune.point_settings("tt", corners) == (1.2, 27)
+    assert retune.point_settings("ff_cold_1v14", corners) == (1.14, -40)
+    with pytest.raises(retune.RetuneError, match="nokit_corner"):
+        retune.point_settings("nokit_corner", corners)
+
+
+# search decks
+
+def test_search_deck_drops_the_kick_and_adds_the_sweep_below_the_band(tmp_path):
+    deck = retune.bench_deck("sparam", tmp_path / "header.spice", tmp_path / "cells.spice",
+                             tmp_path / "vetal_lna.spice")
+    lines = deck.splitlines()
+    assert lines[0] == "vetal s-parameters and kick response, both modes"
+    assert lines[1:4] == [f".include {tmp_path / name}"
+                          for name in ("header.spice", "cells.spice", "vetal_lna.spice")]
+    assert not any(line.startswith("tran ") or "kick_" in line for line in lines)
+    assert lines.count("sp lin 501 2.5e+10 5e+10") == 2
+    assert "wrs2p hg_below.s2p" in lines and "wrs2p lg_below.s2p" in lines
+    assert ".include cells/vetal_lna.spice" not in lines
+
+
+def test_noise_deck_keeps_its_body(root, tmp_path):
+    deck = retune.bench_deck("noise", tmp_path / "h", tmp_path / "c", tmp_path / "l")
+    body = (root / "benches" / "noise.sp").read_text().splitlines()
+    assert deck.splitlines()[4:] == [line for line in body[1:]
+                                     if line != ".include cells/vetal_lna.spice"]
