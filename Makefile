@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check crossings retune datasheet records records-transistors gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check crossings retune retune-page datasheet records records-transistors gds layout-plot clean
 
 all: venv
 
@@ -64,6 +64,9 @@ RETUNE_EVALUATIONS ?= 300
 retune: venv gds
 	$(PYTHON) scripts/retune.py --build build/retune --evaluations $(RETUNE_EVALUATIONS) \
 	  --record doc/retune.json --page doc/retune.rst
+
+retune-page: venv
+	$(PYTHON) scripts/retune.py --page-only --record doc/retune.json --page doc/retune.rst
 
 # a folder of drive records, one folder per corner (make drive-page RECORDS=...)
 RECORDS ?= build/signoff/vetal/spec/model

@@ -209,6 +209,13 @@ Coils retuned on the extracted core
 
 With the coils tuned on the schematic, the extracted core read a gain step of 5.7 dB at tt and 4.8 dB at ss_hot, 13.9 dB of high-gain gain at ss_hot and S11 of -7.3 dB at ff_cold, with the high-gain peak at 54 to 56 GHz. At fast and cold at 1.14 V, |S11| reached 1.001 between 37 and 41 GHz (mu -2.5), which is the mechanism of the negative input resistance above. The extraction gives 907 fF of wiring capacitance in all. The RF nodes carry 7 to 12 fF each, close to the estimated wire loads, but the switch drain carries 12.9 fF and rfout 10.7 fF, which the estimate left out. The first lowers the share of the c3 load that the switch branch takes, and the second detunes the output section. The six coils were retuned on the extracted core against the four corners and five crossings, and Rsh was lowered from 122 to 74 ohm to restore the step. The coils were retuned once more after the stability failure below. These figures and the search come from runs outside the project on a copy of the extracted netlist. The estimated wire loads have left the schematic, which LVS requires, and both configurations now simulate the extracted core.
 
+Coil search as a make target
+----------------------------
+
+The coil search is now ``make retune`` (scripts/retune.py, page Coil retune). It starts from the values tuned on the schematic before extraction, so that its answer does not depend on an earlier search, and runs the sparam and noise testbenches at the four corners and at fast and cold at 1.14 V on the header and extracted core of a ``signoff sim`` run at each point. The search decks leave out the kick transient, which takes most of the testbench's time, and one evaluation of all five points then takes 5 to 9 s on two processes. The kick runs once, in the final ``signoff sim`` runs of the values found.
+
+The first run, on the extracted core at commit a07e87c, lowered the objective from 831 at the start point to 3.10 in 236 evaluations (23.7 minutes), where the simplex closed. The values in the cells scored 9.11 on the same decks. The values found hold every row of the specification at the four corners and at fast and cold at 1.14 V, and lower the largest |S11| from 25 to 50 GHz there from 1.000 to 0.984. They lose margin on three targets: S11 at tt -9.8 dB against -11.8 dB, the gain step at ss_hot 6.40 dB against 6.60 dB, and the noise figure at ss_hot 5.89 dB against 5.81 dB. The objective counts 0.01 of |S11| below the band as 1 dB, and the search did not bring it below 0.98 at ff_cold or at fast and cold at 1.14 V, so most of its gain came from trading in-band margin for loss below the band. The cells keep the values of the earlier search until a run improves on them at every target, and the page of that run says which values the cell holds.
+
 Circuit fault on the extracted core
 -----------------------------------
 

@@ -21,7 +21,8 @@ for folder in (ROOT, SCRIPTS, ROOT / "benches"):
 
 import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
-from crossings import CROSSINGS, CrossingError, crossing_config, load_config, parse_output  # noqa: E402
+from crossings import (CROSSINGS, CrossingError, crossing_config, load_config,  # noqa: E402
+                       parse_output, stop_session)
 from vetal import MeasurementError, noise, rf  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
@@ -31,6 +32,8 @@ BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" /
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CHECK_CROSSINGS = ["ff_cold_1v14"]
 PROCESSES = 2
+DECK_SECONDS = 600
+SIGNOFF_SECONDS = 35 * 60
 
 # values tuned on the schematic before extraction, cells/vetal_lna.spice at 522e895
 START_COMMIT = "522e895"
@@ -39,6 +42,7 @@ COILS = list(START)
 
 # nelder-mead on the natural log of each coil over its start value
 INITIAL_STEP = 0.2
+TOLERANCE = 1e-3
 
 BELOW_BAND = (25e9, 50e9)
 BELOW_BAND_POINTS = 501
@@ -164,18 +168,25 @@ def penalty(results, limits):
 def signoff_sim(config, bench, point, out):
     command = ["signoff", "sim", str(config), bench, "--corner", point, "--samples", "0",
                "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          start_new_session=True) as process:
+        try:
+            output, errors = process.communicate(timeout=SIGNOFF_SECONDS)
+            code = process.returncode
+        except subprocess.TimeoutExpired:
+            stop_session(process)
+            output, errors = process.communicate()
+            code = f"a time-out after {SIGNOFF_SECONDS} s"
     log = ROOT / out / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    log.write_text(" ".join(command) + "\n" + output + errors)
 
     # signoff sim exits with 1 when a row is missed
-    if result.returncode not in (0, 1):
-        raise RetuneError(f"{' '.join(command)} failed with exit code {result.returncode}, "
-                          f"see {log.relative_to(ROOT)}")
+    if code not in (0, 1):
+        raise RetuneError(f"{' '.join(command)} failed ({code}), see {log.relative_to(ROOT)}")
     try:
-        figures, netlist, folder = parse_output(result.stdout, bench, point)
+        figures, netlist, folder = parse_output(output, bench, point)
     except CrossingError as error:
         raise RetuneError(f"{error}, see {log.relative_to(ROOT)}") from None
     if netlist == "schematic":
@@ -287,8 +298,12 @@ def run_deck(folder, name, text, init):
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
     with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=environment).returncode
+        try:
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=environment,
+                                  timeout=DECK_SECONDS).returncode
+        except subprocess.TimeoutExpired:
+            raise RetuneError(f"ngspice timed out after {DECK_SECONDS} s on {folder / name}.sp")
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise RetuneError(f"ngspice failed on {folder / name}.sp, see {folder / name}.log")
@@ -361,8 +376,8 @@ def write_page(path, record):
         "Coil retune",
         "===========",
         "",
-        "The six coils of vetal_lna are set by ``make retune`` on the extracted core. The script "
-        "runs the sparam bench once with ``signoff sim`` at each corner and at the crossings it "
+        "``make retune`` sets the six coils of vetal_lna on the extracted core and writes them "
+        "into cells/vetal_lna.spice. The script runs the sparam bench once with ``signoff sim`` at each corner and at the crossings it "
         "names, and keeps the header and the extracted core that signoff wrote for that run. A "
         "Nelder-Mead search over the natural logarithm of each coil then runs the project's "
         "sparam and noise decks on those files, with a candidate copy of vetal_lna in the "
@@ -372,7 +387,9 @@ def write_page(path, record):
         "",
         f"The search starts from the values tuned on the schematic before extraction (cells at "
         f"{record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
-        f"each coil, and stops after {record['max_evaluations']} evaluations. The objective is "
+        f"each coil. It stops when the simplex spans less than {TOLERANCE:g} in every "
+        f"logarithm and in the objective, or after {record['max_evaluations']} evaluations "
+        f"(``make retune RETUNE_EVALUATIONS=N``). The objective is "
         f"the sum, over every point, of each miss of a design target in dB, ten times each "
         f"miss of a row of the specification, and a tenth of each miss of a target by less than "
         f"{MARGIN_DB:g} dB of margin. Mu counts 10 dB a unit and the largest |S11| below the "
@@ -406,6 +423,20 @@ def write_page(path, record):
                        coil_rows) + [""]
 
     lines += [
+        "The search decks read these figures with the values before the run and with the "
+        "values found.",
+        "",
+    ]
+    compared = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg",
+                "mu_lg", "s11_below_lg"]
+    rows = []
+    for point in record["points"]:
+        for label, entry in (("before", record["present"]), ("found", record["best"])):
+            figures = entry["figures"][point]
+            rows.append([point, label] + [f"{figures[name]:.4g}" for name in compared])
+    lines += rst_table(["point", "values"] + compared, rows) + [""]
+
+    lines += [
         "The figures below come from ``signoff sim`` of the sparam and noise benches with the "
         "values found, on the extracted core, except the largest |S11| below the band, which "
         "comes from the search deck with the same values.",
@@ -426,7 +457,14 @@ def write_page(path, record):
     else:
         lines += ["Every row and design target is met with the values found.", ""]
     lines += [f"The record of the run, with every evaluation, is {record['record']}. Command: "
-              f"``{record['command']}``.", ""]
+              f"``{record['command']}``. ``make retune-page`` writes this page again from the "
+              f"record.", ""]
+
+    # the cell can be put back after a run whose values miss a target that it met before
+    if read_coils(CELL.read_text()) == record["best"]["values"]:
+        lines += ["cells/vetal_lna.spice holds the values found.", ""]
+    else:
+        lines += ["cells/vetal_lna.spice does not hold the values found.", ""]
     path.write_text("\n".join(lines))
 
 
@@ -441,13 +479,40 @@ def final_misses(final, best, limits):
     return missed
 
 
+RECORD_KEYS = ["commit", "start_commit", "points", "max_evaluations", "evaluations",
+               "search_seconds", "present", "start", "best", "final", "missed", "record",
+               "command"]
+
+
+def read_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise RetuneError(f"{path}: no readable record ({error})") from None
+    missing = [key for key in RECORD_KEYS if key not in record] if isinstance(record, dict) \
+        else RECORD_KEYS
+    if missing:
+        raise RetuneError(f"{path}: the record has no {', '.join(missing)}")
+    return record
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--build", type=Path, required=True)
+    parser.add_argument("--build", type=Path)
     parser.add_argument("--record", type=Path, required=True)
     parser.add_argument("--page", type=Path, required=True)
-    parser.add_argument("--evaluations", type=int, required=True)
+    parser.add_argument("--evaluations", type=int)
+    parser.add_argument("--page-only", action="store_true",
+                        help="write the page from the record, and run nothing")
     arguments = parser.parse_args()
+    if arguments.page_only:
+        try:
+            write_page(arguments.page, read_record(arguments.record))
+        except (RetuneError, KeyError) as error:
+            sys.exit(f"retune: {arguments.record}: {error}")
+        return
+    if arguments.build is None or arguments.evaluations is None:
+        parser.error("--build and --evaluations are needed for a run")
     build = arguments.build.resolve()
     if build.exists():
         shutil.rmtree(build)
@@ -494,7 +559,7 @@ def main():
         simplex = np.vstack([np.zeros(len(COILS)), INITIAL_STEP * np.eye(len(COILS))])
         minimize(objective, np.zeros(len(COILS)), method="Nelder-Mead",
                  options={"maxfev": arguments.evaluations, "initial_simplex": simplex,
-                          "xatol": 1e-3, "fatol": 1e-3})
+                          "xatol": TOLERANCE, "fatol": TOLERANCE})
         search_seconds = time.monotonic() - searched
         best = min(history, key=lambda entry: entry["penalty"])
         report(f"best {best['label']}: penalty {best['penalty']:.4f}")
@@ -549,6 +614,10 @@ def main():
            f"{best['penalty']:.4f} found, {present_entry['penalty']:.4f} before the run")
     for item in missed:
         report(f"missed: {item}")
+
+    # the values are written either way, and the record says what they miss
+    if any(item.startswith("row ") for item in missed):
+        sys.exit("retune: the values found miss rows of the specification")
 
 
 if __name__ == "__main__":

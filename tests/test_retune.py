@@ -102,9 +102,11 @@ def test_coils_written_read_back(cases):
     assert "tuned on the whole amplifier" not in written
 
     # every other line stays as it was
-    kept = [line for line in text.splitlines() if not retune.COIL_LINE.match(line)]
-    assert [line for line in kept if line not in written.splitlines()] == [
-        line for line in kept if line.startswith("* coil values") or line.startswith("* mu and")]
+    def others(cell):
+        return [line for line in cell.splitlines()
+                if not retune.COIL_LINE.match(line) and not line.startswith("* coil values")
+                and not line.startswith("* mu and")]
+    assert others(written) == others(text)
 
 
 def test_start_point_is_not_the_present_cell(root):
@@ -193,3 +195,20 @@ def test_noise_deck_keeps_its_body(root, tmp_path):
     body = (root / "benches" / "noise.sp").read_text().splitlines()
     assert deck.splitlines()[4:] == [line for line in body[1:]
                                      if line != ".include cells/vetal_lna.spice"]
+
+
+# record
+
+def test_garbled_record_fails(cases):
+    with pytest.raises(retune.RetuneError, match="no readable record"):
+        retune.read_record(cases / "retune_record_garbled.json")
+
+
+def test_record_without_its_final_figures_fails(cases):
+    with pytest.raises(retune.RetuneError, match="final"):
+        retune.read_record(cases / "retune_record_missing.json")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(retune.RetuneError, match="no readable record"):
+        retune.read_record(tmp_path / "retune.json")
