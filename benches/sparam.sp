@@ -23,6 +23,10 @@ set wr_singlescale
 sp lin 239 1e9 120e9
 let Rbase = 50
 wrs2p hg.s2p
+* below-band input on a 50 MHz grid
+sp lin 501 25e9 50e9
+let Rbase = 50
+wrs2p below_hg.s2p
 tran 0.2p 2n 0 0.2p
 wrdata kick_hg.txt v(xlna.c1) v(xlna.c2) v(xlna.c3) v(rfout)
 
@@ -31,6 +35,9 @@ reset
 sp lin 239 1e9 120e9
 let Rbase = 50
 wrs2p lg.s2p
+sp lin 501 25e9 50e9
+let Rbase = 50
+wrs2p below_lg.s2p
 tran 0.2p 2n 0 0.2p
 wrdata kick_lg.txt v(xlna.c1) v(xlna.c2) v(xlna.c3) v(rfout)
 .endc

@@ -9,6 +9,8 @@ from vetal import rf, ringing  # noqa: E402
 TEST_FREQUENCY = 60e9
 MATCH_BAND = (57e9, 64e9)
 STABILITY_BAND = (1e9, 120e9)
+BELOW_BAND = (25e9, 50e9)
+BELOW_STEP = 50e6
 
 # kick at 50 ps; first swing, then the last 0.5 ns of the 2 ns run
 EARLY_WINDOW = (50e-12, 600e-12)
@@ -24,6 +26,11 @@ def mode_figures(path):
         rf.least_mu(network, *STABILITY_BAND),
         rf.gain_range_db(network, *MATCH_BAND),
     )
+
+
+def below_band_s11(path):
+    network = rf.read_s2p(path)
+    return rf.largest_s11(network, *BELOW_BAND, BELOW_STEP)
 
 
 def kick_decay(path):
@@ -42,6 +49,8 @@ def figures(folder):
         "gain_step_db": gain_hg - gain_lg,
         "s11_hg_db": s11_hg,
         "s11_lg_db": s11_lg,
+        "s11_max_below_hg": below_band_s11(folder / "below_hg.s2p"),
+        "s11_max_below_lg": below_band_s11(folder / "below_lg.s2p"),
         "band_gain_min_hg_db": band_hg[0],
         "band_gain_max_hg_db": band_hg[1],
         "ring_decay_hg": decay_hg,

@@ -144,6 +144,27 @@ def test_worst_s11_interpolates_band_edge():
     assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
 
 
+def test_largest_s11_on_fine_grid():
+    grid = np.linspace(20, 55, 701) * GHZ
+    magnitudes = np.where(np.isclose(grid, 36.8 * GHZ), 0.999, 0.5)
+    magnitudes[0] = 1.2
+    network = two_port(grid, s11=magnitudes * np.exp(0.3j), s21=0.5)
+    assert rf.largest_s11(network, 25 * GHZ, 50 * GHZ, 50e6) == pytest.approx(0.999, abs=1e-12)
+
+
+def test_largest_s11_refuses_coarse_grid():
+    # a 0.5 GHz grid steps over a peak a few tens of MHz wide
+    network = two_port(np.linspace(25, 50, 51) * GHZ, s11=0.5, s21=0.5)
+    with pytest.raises(MeasurementError, match="coarser than 50 MHz"):
+        rf.largest_s11(network, 25 * GHZ, 50 * GHZ, 50e6)
+
+
+def test_largest_s11_needs_whole_band():
+    network = two_port(np.linspace(30, 50, 401) * GHZ, s11=0.5, s21=0.5)
+    with pytest.raises(FrequencyRangeError):
+        rf.largest_s11(network, 25 * GHZ, 50 * GHZ, 50e6)
+
+
 @pytest.mark.parametrize(
     "magnitudes",
     [
@@ -298,10 +319,22 @@ def write_kick(path, rate):
     return path
 
 
+def write_below_band(write_s2p, path, peak):
+    # 50 MHz grid from 25 to 50 GHz, |s11| rising to its peak at 36.8 GHz
+    grid = np.linspace(25, 50, 501) * GHZ
+    s = np.zeros((len(grid), 2, 2), dtype=complex)
+    s[:, 0, 0] = peak * np.exp(-(((grid - 36.8 * GHZ) / (3 * GHZ)) ** 2)) * np.exp(-1.2j)
+    s[:, 1, 0] = 0.5
+    s[:, 0, 1] = 0.01
+    return write_s2p(path, grid, s)
+
+
 @pytest.fixture
 def mode_files(tmp_path, write_s2p):
     write_amplifier(write_s2p, tmp_path / "hg.s2p", 0.2j, 6.0 * np.exp(-1j), 0.01)
     write_amplifier(write_s2p, tmp_path / "lg.s2p", -0.25, 2.0 * np.exp(2j), 0.02)
+    write_below_band(write_s2p, tmp_path / "below_hg.s2p", 0.95)
+    write_below_band(write_s2p, tmp_path / "below_lg.s2p", 0.99)
     write_kick(tmp_path / "kick_hg.txt", -1 / 100e-12)
     write_kick(tmp_path / "kick_lg.txt", -1 / 100e-12)
     return tmp_path
@@ -313,7 +346,7 @@ def test_sparam_post(mode_files, run_post, read_figures):
     figures = read_figures(result.stdout)
     assert list(figures) == [
         "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db",
-        "band_gain_min_hg_db", "band_gain_max_hg_db",
+        "s11_max_below_hg", "s11_max_below_lg", "band_gain_min_hg_db", "band_gain_max_hg_db",
         "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
     ]
 
@@ -324,6 +357,8 @@ def test_sparam_post(mode_files, run_post, read_figures):
         "gain_step_db": 20 * math.log10(3.0),
         "s11_hg_db": 20 * math.log10(0.2),
         "s11_lg_db": 20 * math.log10(0.25),
+        "s11_max_below_hg": 0.95,
+        "s11_max_below_lg": 0.99,
         "band_gain_min_hg_db": 20 * math.log10(6.0),
         "band_gain_max_hg_db": 20 * math.log10(6.0),
         "mu_hg": 0.8 / 0.06,

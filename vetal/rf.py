@@ -176,6 +176,20 @@ def worst_s11_db(network, start, stop):
     return _decibels(magnitudes.max())
 
 
+def largest_s11(network, start, stop, step):
+    """Largest |S11| over a band, from a grid no coarser than step."""
+    _check_two_port(network)
+    _check_covered(network, start, stop)
+    inside = network.f[(network.f >= start) & (network.f <= stop)]
+    spacing = np.diff(inside)
+    if len(inside) < MINIMUM_POINTS or spacing.max() > step * (1 + 1e-9):
+        raise MeasurementError(
+            f"{_label(network)}: grid from {start / 1e9:g} to {stop / 1e9:g} GHz is coarser "
+            f"than {step / 1e6:g} MHz"
+        )
+    return float(_band_values(network, np.abs(network.s[:, 0, 0]), start, stop).max())
+
+
 def gain_range_db(network, start, stop):
     _check_two_port(network)
     magnitudes = _band_values(network, np.abs(network.s[:, 1, 0]), start, stop)
