@@ -254,3 +254,213 @@ Mirror fingers joined for the transient runs
 The transistor drive sweep of the model testbench still took 20 to 25 minutes of processor time a corner in the sign-off run, against the 4 minutes on one core aimed for, and it took CI to 69 minutes, because the second circuit fault runs it again at three corners. The cause is the one of Extracted mirror too slow to simulate: the extracted core holds 160 MOS instances, 156 of them mirror fingers, and each is a PSP device of its own. Fingers with the same gate, bulk, drain and source nets, the same width and length and the same junction areas and perimeters carry the same current, and the kit's sg13_lv_pmos and sg13_lv_nmos pass their m to PSP as its multiplier. The corner libraries set no per-device threshold shift, so at a corner one instance with m equal to the finger count is the same circuit. The transient runs of the model and drive testbenches, ``make drive-check`` and the transistor two-tone of ``make records`` now join those fingers (vetal/netlist.py). The joining is exact only at corners: with the kit's mismatch library every finger draws its own threshold, so a header that loads a mismatch library keeps every finger. PSP is symmetric in drain and source, so a finger drawn the other way round joins its group with its areas swapped. The 160 instances of the extracted core join into 7. tests/test_netlist.py checks which fingers join and that a joined mirror draws the same DC and 10 GHz currents in ngspice with the kit's models.
 
 On the extracted core, ``signoff sim signoff/vetal.toml model`` read a transistor low-gain input P1dB of -19.866 dBm at tt with every finger and -19.865 dBm joined, and -20.554 dBm at ff_cold joined against -20.55 dBm before; the model and transistor small-signal gains and noise figures are the same to the last printed digit. The transistor work took 11.4 minutes of processor time at tt with every finger and 1.4 minutes joined (1.5 at ff_cold), and the whole testbench 690 s against 92 s. The measures of the low-gain search deck at tt agree within 0.04% on the tone's fundamental between the two netlists. ``.ci/run`` on a clean clone of 70bacb6 with an empty HOME then took 6.4 minutes, against 69 minutes before, and was green (vetal SIGNOFF OPEN, vetal_core SIGNOFF PASS).
+
+Input loss below the band
+-------------------------
+
+Below the band the c1 tank is inductive, and Q1's base-collector capacitance reflects a negative resistance into the input (see Negative input resistance at 35 GHz). The sparam testbench sweeps the input from 25 to 50 GHz on a 50 MHz grid in both modes and prints the largest linear |S11| there (``s11_max_below_hg``, ``s11_max_below_lg``), and the rows s11_below_hg and s11_below_lg hold it to at most 0.98. Below 25 GHz the input is reflective through Cin by design. The post script refuses a grid coarser than 50 MHz, because the peak at fast and cold is only tens of MHz wide. On the extracted core (cells of commit 9f5a4cb, ``signoff sim signoff/vetal.toml sparam --corner CORNER``, and the configuration that ``make crossings`` writes for ff_cold_1v14) the two modes read the same figure to four digits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest |S11|, 25 to 50 GHz, high gain
+     - low gain
+     - at (GHz)
+   * - tt
+     - 0.9658
+     - 0.9658
+     - 25 (band edge)
+   * - ss_hot
+     - 0.9421
+     - 0.9421
+     - 25 (band edge)
+   * - ff_cold
+     - 0.9929
+     - 0.9929
+     - 33.2
+   * - ss_cold
+     - 0.9777
+     - 0.9777
+     - 25 (band edge)
+   * - ff_cold_1v14
+     - 0.99994
+     - 0.99998
+     - 36.75
+
+At tt, ss_hot and ss_cold the largest value lies at 25 GHz, where Cin makes the input reflective, and the rows are met. At ff_cold and ff_cold_1v14 the peak is the negative input resistance, and the rows are missed.
+
+A loss element was searched for with scripts/input_loss.py, which adds an rppd of 0.5 um width and a MIM capacitor in series from b1 to a chosen node of copies of the run decks that signoff wrote for the extracted core, and runs the S-parameters and the noise figure on them. The table gives the low-gain figure at ff_cold_1v14 and the noise figure at ss_hot, where the noise figure is 5.81 dB without a branch. The series resistor was an ideal resistor between Lb and b1, put in by hand on the same decks. The capacitor was 300 fF for the branches to ground and to e1 and 50 fF for the branch to c1, where 100 fF moved |S11| by 0.0003 and the noise figure by less than 0.001 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - largest |S11|, ff_cold_1v14, low gain
+     - noise figure at ss_hot (dB)
+   * - none
+     - 0.99998
+     - 5.81
+   * - series resistor, 4 ohm
+     - 0.9850
+     - 6.18
+   * - b1 to ground, rppd 2 um long
+     - 0.9793
+     - 6.00
+   * - b1 to e1, rppd 1.6 um long
+     - 0.9794
+     - 5.97
+   * - b1 to c1, rppd 6 um long (3.3 kohm)
+     - 0.9750
+     - 5.92
+
+The branch from c1 costs the least noise of the four. On the copies it also lowered the in-band S11 at ff_cold from -9.7 to -10.6 dB. It was drawn in commit 379f467, with a 50 fF MIM capacitor over c12. On the extracted core of that commit |S11| below the band read 0.976 at ff_cold_1v14, but the noise figure at ss_hot read 6.02 dB against at most 6 dB and the high-gain gain there 15.39 dB against 15.9 dB without the branch (``signoff sim signoff/vetal.toml noise --corner ss_hot``). The drawn node between the rppd and the capacitor carried 2.6 fF to ground, which makes part of the branch a noisy shunt at b1 (a 3.2 fF capacitor from that node to ground on the copies adds 0.09 dB), and c1 gained 1.4 fF and b1 1.6 fF. A first drawing, with the capacitor above the coil pins and the pins 11 um longer, read 14.99 dB of gain at ss_hot. The branch was removed again in the next commit, so the below-band rows stay open at ff_cold. The branch needs its middle node drawn with well under 1 fF to ground, and it has to be sized again with the coils, which the cut of Q2's bias retunes.
+
+Mismatch at ss_hot and ff_cold
+------------------------------
+
+The kit draws one area factor with a 10% sigma for each npn13G2 instance, whatever its emitter count, so a stage current, set by the ratio of the stage transistor to its one-emitter reference, spreads by about 14%. The project's ten-sample rows at ss_hot and ff_cold hold the gain step to 6 to 10 dB, S11 in both modes to at most -8 dB and the noise figure to at most 6 dB. The table gives every sample on the extracted core (cells of commit 9f5a4cb, ``signoff sim signoff/vetal.toml sparam --corner CORNER`` and ``signoff sim signoff/vetal.toml noise --corner CORNER``, which run the samples with the nominal run). Figures in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, sample
+     - gain, high gain
+     - gain step
+     - S11, high gain
+     - S11, low gain
+     - noise figure
+   * - ss_hot, nominal
+     - 15.90
+     - 6.60
+     - -12.46
+     - -12.20
+     - 5.81
+   * - ss_hot, 1
+     - 15.86
+     - 6.55
+     - -11.63
+     - -11.32
+     - 5.77
+   * - ss_hot, 2
+     - 17.31
+     - 6.47
+     - -9.69
+     - -9.51
+     - 5.44
+   * - ss_hot, 3
+     - 15.45
+     - 6.82
+     - -11.85
+     - -11.60
+     - 5.86
+   * - ss_hot, 4
+     - 16.88
+     - 5.97
+     - -11.07
+     - -10.71
+     - 5.49
+   * - ss_hot, 5
+     - 16.16
+     - 6.99
+     - -10.51
+     - -10.38
+     - 5.66
+   * - ss_hot, 6
+     - 16.59
+     - 6.29
+     - -11.82
+     - -11.53
+     - 5.65
+   * - ss_hot, 7
+     - 16.17
+     - 6.26
+     - -12.53
+     - -12.17
+     - 5.75
+   * - ss_hot, 8
+     - 16.27
+     - 6.90
+     - -10.78
+     - -10.64
+     - 5.65
+   * - ss_hot, 9
+     - 15.90
+     - 6.95
+     - -13.26
+     - -13.22
+     - 5.93
+   * - ss_hot, 10
+     - 15.88
+     - 6.35
+     - -12.86
+     - -12.51
+     - 5.85
+   * - ff_cold, nominal
+     - 23.87
+     - 8.71
+     - -9.68
+     - -9.70
+     - 3.22
+   * - ff_cold, 1
+     - 24.07
+     - 8.64
+     - -10.64
+     - -10.89
+     - 3.07
+   * - ff_cold, 2
+     - 25.91
+     - 8.45
+     - -8.86
+     - -9.57
+     - 3.06
+   * - ff_cold, 3
+     - 23.29
+     - 8.92
+     - -10.55
+     - -10.69
+     - 3.17
+   * - ff_cold, 4
+     - 25.13
+     - 7.88
+     - -11.24
+     - -12.10
+     - 3.03
+   * - ff_cold, 5
+     - 24.51
+     - 9.07
+     - -10.64
+     - -11.53
+     - 3.10
+   * - ff_cold, 6
+     - 24.69
+     - 8.27
+     - -12.45
+     - -12.32
+     - 3.19
+   * - ff_cold, 7
+     - 23.74
+     - 8.26
+     - -10.96
+     - -10.59
+     - 3.32
+   * - ff_cold, 8
+     - 24.34
+     - 8.98
+     - -11.16
+     - -12.19
+     - 3.18
+   * - ff_cold, 9
+     - 23.70
+     - 9.07
+     - -7.97
+     - -7.95
+     - 3.49
+   * - ff_cold, 10
+     - 24.02
+     - 8.42
+     - -9.07
+     - -9.14
+     - 3.17
+
+Sample 4 at ss_hot misses the step row (5.966 dB), and sample 9 at ff_cold misses both S11 rows (-7.966 and -7.947 dB). The noise figure row is met, at 5.934 dB in sample 9 at ss_hot. Every device keeps its drawn size, and the three missed rows are in signoff/pending. The below-band |S11| moves little over the samples (0.941 to 0.944 at ss_hot, 0.991 to 0.997 at ff_cold in low gain).

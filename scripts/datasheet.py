@@ -639,7 +639,8 @@ class Limitations:
             label = row.about
         digits = item.digits if item else 2
         verdict = context.run.row_verdict(row)
-        return (f"{label[0].upper()}{label[1:]} reads {number(value, digits)} {row.unit} at "
+        unit = f" {row.unit}" if row.unit else ""
+        return (f"{label[0].upper()}{label[1:]} reads {number(value, digits)}{unit} at "
                 f"{where} against {limit_text(row)}, so the row is {verdict}.")
 
     def crossings_p1db(self):
@@ -660,14 +661,6 @@ class Limitations:
         text = " and ".join(f"{value:.2f} dB at {crossing}" for crossing, value in misses)
         return (f"The high-gain noise figure reads {text}, above {limit:g} dB (page Crossing "
                 f"corners, extracted core, cells of commit {commit}).")
-
-    def crossings_input_loss(self):
-        tables, commit = self.crossings()
-        mu = {mode: crossing_figure(tables, "ff_cold_1v14", f"mu_{mode}") for mode in MODES}
-        return (f"Below the band the input is nearly lossless at fast transistors, -40 C and "
-                f"1.14 V (crossing ff_cold_1v14), and only the coils hold it inside the unit "
-                f"circle. Mu there reads {mu['hg']:.3f} in high gain and {mu['lg']:.3f} in low "
-                f"gain (page Crossing corners, extracted core, cells of commit {commit}).")
 
     def mirror_ratio(self):
         context = self.context
@@ -706,7 +699,6 @@ class Limitations:
         wording = {
             "crossings-p1db": self.crossings_p1db,
             "crossings-nf": self.crossings_nf,
-            "crossings-input-loss": self.crossings_input_loss,
             "mirror-ratio": self.mirror_ratio,
             "drive-agreement": self.drive_agreement,
             "model": lambda: ("The behavioural model is listed as not complete, so its "

@@ -7,8 +7,6 @@ DEVICES = {
     "cin": ("cmim", {"w": "6.45u", "l": "6.45u"}),
     "q1": ("npn13G2", {"Nx": 8}),
     "rb1": ("rppd", {"w": "0.5u", "l": "5.5u"}),
-    "rf": ("rppd", {"w": "0.5u", "l": "6u"}),
-    "cf": ("cmim", {"w": "5.75u", "l": "5.75u"}),
     "c12": ("cmim", {"w": "10.11u", "l": "10.11u"}),
     "q2": ("npn13G2", {"Nx": 2}),
     "rb2": ("rppd", {"w": "0.5u", "l": "2.62u"}),
@@ -267,10 +265,7 @@ stack(b1_box, "M1", "TM2")
 e1_box = box(b1_box.right + 2.0, q1.coll_stack.top + 2.0, b1_box.right + 5.0, q1.coll_stack.top + 5.0)
 rect("M2", q1.emitter.left, q1.emitter.bottom, q1.emitter.right, e1_box.top)
 stack(e1_box, "M2", "TM2")
-# a narrow band over the rf row carries the stage-1 feedback resistor under the coil pins; a
-# wider one added 3 fF to b1 and to c1 through the longer pins, which detuned the input and c1
-ROW_TOP = max(e1_box.top, q1.outline.top)
-TOP = ROW_TOP + 2.6
+TOP = max(e1_box.top, q1.outline.top)
 
 pin("rfin", "TM2", 0, y_center - 1.5, PIN_W, y_center + 1.5)
 onto_plate(cin.plate, 0, y_center - 1.5, cin.plate.right - 1.0, y_center + 1.5)
@@ -287,26 +282,6 @@ c23, q3 = coupling("c23", q2, "q3")
 pin("c1", "TM2", c12.plate.left + 0.5, c12.plate.top - 2.0, c12.plate.left + 2.5, TOP)
 pin("c2", "TM2", q2.coll_stack.left, q2.coll_stack.bottom, q2.coll_stack.left + 2.0, TOP)
 pin("c3", "TM2", q3.coll_stack.left, q3.coll_stack.bottom, q3.coll_stack.left + 2.0, TOP)
-
-# stage-1 feedback: cf over c12 right of the c1 pin, its bottom plate on c1 and its top plate
-# on the node between it and rf, which runs back to b1 along the band; capacitance from that
-# node to ground turns the branch into a noisy shunt at b1, so it is kept under 1 fF
-cf = cap("cf", c12.plate.left + 3.3, c12.outline.top + 0.5 + microns("cf") / 2 + 0.6)
-cf_c1 = box(c12.plate.left + 0.5, cf.bottom.bottom + 0.6, c12.plate.left + 2.5, cf.bottom.bottom + 2.6)
-stack(cf_c1, "M5", "TM2")
-rect("M5", cf_c1.left, cf_c1.bottom, cf.bottom.left + 1.0, cf_c1.top)
-cf_top = box(cf.plate.center().x - 1.1, ROW_TOP + 0.2, cf.plate.center().x + 1.1, TOP - 0.2)
-stack(cf_top, "M1", "TM2")
-onto_plate(cf.plate, cf_top.left, cf.plate.bottom + 0.01, cf_top.right, cf_top.top)
-rf_cell = pcell(*DEVICES["rf"])
-rf_box = rf_cell.dbbox().transformed(pya.DCplxTrans(1, 270, False, 0, 0))
-rf_y = ROW_TOP + 0.85
-rf = Placed(rf_cell, cf_top.left - 0.3 - rf_box.right, rf_y - rf_box.bottom, 270)
-rf_head1, rf_head2 = rf.parts("M1", key=lambda b: b.center().x)
-rect("M1", rf_head2.left, rf_head2.bottom, cf_top.left + 0.5, rf_head2.top)
-rect("M1", b1_box.left, rf_head1.bottom, rf_head1.right, rf_head1.top)
-rect("M1", b1_box.left, b1_box.top - 0.5, b1_box.left + 0.5, rf_head1.top)
-
 for q in (q2, q3):
     e = q.emitter
     neck = q.collector.bottom - 0.5

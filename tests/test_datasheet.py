@@ -60,7 +60,7 @@ def row_values(corner, gains):
         "mu_hg": 1.6, "mu_lg": 1.55, "nf_hg": 4.5, "pmos_headroom": 0.1, "function": gains["hg"],
         "kick_hg": 0.001, "kick_lg": 0.001, "s11_hg_stretch": -12.0, "s11_lg_stretch": -11.5,
         "p1db_lg": P1DB["lg"], "model_p1db_lg": P1DB["lg"] + 0.3, "model_gain_hg": 0.1,
-        "model_gain_lg": 0.1,
+        "model_gain_lg": 0.1, "s11_below_hg": 0.95, "s11_below_lg": 0.95,
     }
     if corner == "tt":
         nominal |= {"power_hg": 17.0, "function_tt": gains["hg"], "nf_hg_typ_stretch": 4.5}
@@ -132,6 +132,12 @@ def write_run(folder, root, write_s2p):
                 "nf_hg_mismatch": 4.5}[row]
         values += [[row, f"tt sample {sample}", base + scale * (sample - 5.5) / 5]
                    for sample in range(1, 11)]
+    for row, base, scale in (("gain_step_mismatch_extremes", STEP, 0.1),
+                             ("s11_hg_mismatch_extremes", -12.0, 0.5),
+                             ("s11_lg_mismatch_extremes", -11.5, 0.5),
+                             ("nf_hg_mismatch_extremes", 4.5, 0.05)):
+        values += [[row, f"{corner} sample {sample}", base + scale * (sample - 5.5) / 5]
+                   for corner in ("ss_hot", "ff_cold") for sample in range(1, 11)]
 
     with open(spec / "values.csv", "w", newline="") as stream:
         table = csv.writer(stream)
