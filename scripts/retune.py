@@ -24,7 +24,7 @@ import sparam_post  # noqa: E402
 from crossings import (CROSSINGS, CrossingError, crossing_config, load_config,  # noqa: E402
                        parse_output, stop_session)
 from ft_sweep import rst_table  # noqa: E402
-from vetal import MeasurementError, noise, rf  # noqa: E402
+from vetal import MeasurementError, noise  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
 CELL = ROOT / "cells" / "vetal_lna.spice"
@@ -45,9 +45,6 @@ COILS = list(START)
 INITIAL_STEP = 0.2
 TOLERANCE = 1e-3
 
-BELOW_BAND = (25e9, 50e9)
-BELOW_BAND_POINTS = 501
-
 ALL = CORNERS + CHECK_CROSSINGS
 
 # figure, points, target min, target max, scale (penalty dB per unit of the figure)
@@ -59,8 +56,8 @@ TARGETS = [
     ("nf_hg_db", ["ss_hot"], None, 5.6, 1.0),
     ("mu_hg", ALL, 1.2, None, 10.0),
     ("mu_lg", ALL, 1.2, None, 10.0),
-    ("s11_below_hg", ALL, None, 0.98, 100.0),
-    ("s11_below_lg", ALL, None, 0.98, 100.0),
+    ("s11_max_below_hg", ALL, None, 0.98, 100.0),
+    ("s11_max_below_lg", ALL, None, 0.98, 100.0),
 ]
 # locked rows whose figure only the final signoff runs print
 FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg"}
@@ -280,15 +277,9 @@ def bench_deck(bench, header, cells, cell, search=True):
     for line in body:
         if line == include:
             continue
+        # the kick transient is left to the final signoff runs
         if bench == "sparam" and search:
-            # the kick transient is left to the final signoff runs, and a fine sweep below the
-            # band follows each mode's own sweep
             if line.startswith("tran ") or line.startswith("wrdata kick"):
-                continue
-            match = re.match(r"^wrs2p (\w+)\.s2p$", line)
-            if match:
-                out += [line, f"sp lin {BELOW_BAND_POINTS} {BELOW_BAND[0]:g} {BELOW_BAND[1]:g}",
-                        "let Rbase = 50", f"wrs2p {match[1]}_below.s2p"]
                 continue
         out.append(line)
     return "\n".join(out) + "\n"
@@ -314,9 +305,9 @@ def search_figures(folder):
     figures = {}
     for mode in ("hg", "lg"):
         gain, s11, mu, _ = sparam_post.mode_figures(folder / f"{mode}.s2p")
-        below = rf.read_s2p(folder / f"{mode}_below.s2p")
         figures.update({f"gain_{mode}_db": gain, f"s11_{mode}_db": s11, f"mu_{mode}": mu,
-                        f"s11_below_{mode}": 10 ** (rf.worst_s11_db(below, *BELOW_BAND) / 20)})
+                        f"s11_max_below_{mode}":
+                            sparam_post.below_band_s11(folder / f"below_{mode}.s2p")})
     figures["gain_step_db"] = figures["gain_hg_db"] - figures["gain_lg_db"]
     spectrum = noise.read_inoise(folder / "noise.txt")
     figures["nf_hg_db"] = noise.noise_figure_db(spectrum, noise_post.TEST_FREQUENCY)
@@ -422,7 +413,7 @@ def write_page(path, record):
         "",
     ]
     compared = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg",
-                "mu_lg", "s11_below_lg"]
+                "mu_lg", "s11_max_below_lg"]
     rows = []
     for point in record["points"]:
         for label, entry in (("before", record["present"]), ("found", record["best"])):
@@ -432,18 +423,15 @@ def write_page(path, record):
 
     lines += [
         "The figures below come from ``signoff sim`` of the sparam and noise benches with the "
-        "values found, on the extracted core, except the largest |S11| below the band, which "
-        "comes from the search deck with the same values.",
+        "values found, on the extracted core.",
         "",
     ]
     names = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg", "mu_lg",
-             "ring_decay_hg", "ring_decay_lg"]
+             "ring_decay_hg", "ring_decay_lg", "s11_max_below_hg", "s11_max_below_lg"]
     rows = []
     for point, figures in record["final"].items():
-        below = record["best"]["figures"][point]
-        rows.append([point] + [f"{figures.get(name, float('nan')):.4g}" for name in names]
-                    + [f"{max(below['s11_below_hg'], below['s11_below_lg']):.5f}"])
-    lines += rst_table(["point"] + names + ["s11_below"], rows) + [""]
+        rows.append([point] + [f"{figures.get(name, float('nan')):.4g}" for name in names])
+    lines += rst_table(["point"] + names, rows) + [""]
 
     if record["missed"]:
         lines += ["These rows and design targets are missed with the values found:", ""]
@@ -466,8 +454,6 @@ def write_page(path, record):
 def final_misses(final, best, limits):
     missed = []
     for point, figures in final.items():
-        figures = dict(figures, s11_below_hg=best[point]["s11_below_hg"],
-                       s11_below_lg=best[point]["s11_below_lg"])
         for kind, figure, miss in misses(figures, point, limits):
             if miss > 0:
                 missed.append(f"{kind} {figure} at {point}: {figures[figure]:.4g}")

@@ -177,7 +177,7 @@ def test_corner_and_crossing_settings():
 
 # search decks
 
-def test_search_deck_drops_the_kick_and_adds_the_sweep_below_the_band(tmp_path):
+def test_search_deck_drops_the_kick_and_keeps_the_sweep_below_the_band(tmp_path):
     deck = retune.bench_deck("sparam", tmp_path / "header.spice", tmp_path / "cells.spice",
                              tmp_path / "vetal_lna.spice")
     lines = deck.splitlines()
@@ -185,8 +185,8 @@ def test_search_deck_drops_the_kick_and_adds_the_sweep_below_the_band(tmp_path):
     assert lines[1:4] == [f".include {tmp_path / name}"
                           for name in ("header.spice", "cells.spice", "vetal_lna.spice")]
     assert not any(line.startswith("tran ") or "kick_" in line for line in lines)
-    assert lines.count("sp lin 501 2.5e+10 5e+10") == 2
-    assert "wrs2p hg_below.s2p" in lines and "wrs2p lg_below.s2p" in lines
+    assert lines.count("sp lin 501 25e9 50e9") == 2
+    assert "wrs2p below_hg.s2p" in lines and "wrs2p below_lg.s2p" in lines
     assert ".include cells/vetal_lna.spice" not in lines
 
 
