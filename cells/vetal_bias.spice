@@ -1,8 +1,8 @@
 * current-mirror bias from the bench reference into three npn reference diodes
-.subckt vetal_bias iref ref1 ref2 ref3 vdd vss
+.subckt vetal_bias iref mode ref1 ref2 ref3 vdd vss
 * pmos mirror: 30 um by 0.25 um unit fingers throughout, in units of two; the width holds
 * each output 50 mV over its saturation voltage at 1.14 V and 105 C, and the wide finger
-* keeps the extracted mirror at 156 devices
+* keeps the extracted mirror at 158 devices
 xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=4 ad=11.4p as=17.1p pd=241.5u ps=247.2u
 * 2.1 kohm in the diode's drain lowers its drain voltage toward the outputs', for the ratio
 xrd d0 iref vss rppd w=0.5u l=3.8u
@@ -12,6 +12,18 @@ xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=38 ad=108.3p as=114p pd=2
 xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1740u l=0.25u ng=58 ad=165.3p as=171p pd=3502u ps=3508u
 * 56/4 x iref, 1.4 mA, one emitter at Q3's density
 xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1680u l=0.25u ng=56 ad=159.6p as=165p pd=3381u ps=3387u
+* 2/4 x iref, 50 uA at 27 C, into the diode of the low-gain sink
+xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=2 ad=5.7p as=11.4p pd=120.8u ps=126.5u
+
+* low-gain sink: 8 x the diode current, 0.4 mA at 27 C, takes 0.28 of ref2's mirror current while
+* mode is high and follows iref at every corner; a deeper cut moves the low-gain input match past
+* -8 dB at ff_cold through Q2's input capacitance on c1
+* 8 um by 1 um fingers: about 0.2 V over threshold at 27 C, which leaves 0.3 V at ref2 at ss_hot,
+* and a length that holds the threshold spread and the ratio's drain voltage error down
+xmn0 sinkgate sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmn1 sink sinkgate vss vss sg13_lv_nmos w=64u l=1u ng=8 ad=6.08p as=10p pd=35.04u ps=59.64u
+* 10 um: under 0.1 V across it at 0.5 mA at ss_hot; gate at 0 V in high gain
+xmn2 ref2 mode sink vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
 xq1 ref1 b1 e1 vss npn13G2 Nx=1

@@ -5,7 +5,7 @@
 .include vetal_switch.spice
 
 .subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
-xbias iref ref1 ref2 ref3 vdd vss vetal_bias
+xbias iref mode ref1 ref2 ref3 vdd vss vetal_bias
 
 * input dc block, 62 fF, part of the series resonance with Lb
 xcin rfin xin cap_cmim w=6.451u l=6.451u

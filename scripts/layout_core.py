@@ -17,7 +17,7 @@ DEVICES = {
     "rout": ("rppd", {"w": "2u", "l": "0.89u"}),
     "cs": ("cmim", {"w": "14.09u", "l": "14.09u"}),
     "msw": ("nmos", {"w": "20u", "l": "0.13u", "ng": 4}),
-    "rsh": ("rppd", {"w": "4u", "l": "0.865u"}),
+    "rsh": ("rppd", {"w": "4u", "l": "1.8u"}),
     "rds": ("rppd", {"w": "0.5u", "l": "38.19u"}),
     "rg": ("rppd", {"w": "0.5u", "l": "18.96u"}),
     "cg": ("cmim", {"w": "25.77u", "l": "25.77u"}),
@@ -33,11 +33,14 @@ DEVICES = {
     "qref3": ("npn13G2", {"Nx": 1}),
     "rbref3": ("rppd", {"w": "0.5u", "l": "5.79u"}),
     "cref3": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "mn0": ("nmos", {"w": "8u", "l": "1u", "ng": 1}),
+    "mn1": ("nmos", {"w": "64u", "l": "1u", "ng": 8}),
+    "mn2": ("nmos", {"w": "10u", "l": "0.13u", "ng": 2}),
 }
 
 # pmos mirror: equal fingers in one row, fingers per drain net
 FINGER = {"w": "30u", "l": "0.25u"}
-MIRROR = [("d0", 4), ("ref1", 38), ("ref2", 58), ("ref3", 56)]
+MIRROR = [("d0", 4), ("ref1", 38), ("ref2", 58), ("ref3", 56), ("sinkgate", 2)]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0),
@@ -490,6 +493,60 @@ for net, ref in references.items():
     x = ref.trunk.left
     rect("M4", x, buses[net].bottom, x + 1.2, ref.trunk.bottom)
     stack(box(x, buses[net].bottom, x + 1.2, buses[net].top), "M2", "M4")
+
+# low-gain sink right of the pmos row: diode and output on a ptap strip, the switch over the output
+X_SINK = row.outline.right + 5.3
+Y_SINK = y_row + 3.66
+mn0 = mos(pcell(*DEVICES["mn0"]), X_SINK, Y_SINK)
+mn1 = mos(pcell(*DEVICES["mn1"]), mn0.active.right + 1.5, Y_SINK)
+mn2 = mos(pcell(*DEVICES["mn2"]), mn1.active.right - 1.32, buses["ref2"].top + 2.66)
+VSS_LINE = (WIDTH - 3.4, WIDTH - 2.4)
+MODE_LINE = (WIDTH - 5.0, WIDTH - 4.2)
+ptap(X_SINK - 1.0, mn1.active.right + 1.0, Y_SINK - 0.65, to_m2=False)
+stack(box(X_SINK - 1.0, Y_SINK - 1.9, VSS_LINE[1], Y_SINK - 0.4), "M1", "M2")
+for stripe in mn0.stripes[0::2] + mn1.stripes[0::2]:
+    rect("M1", stripe.left, Y_SINK - 0.5, stripe.right, Y_SINK + 0.1)
+
+# vss from the decoupling rail down the right edge on m3
+stack(box(VSS_LINE[0], Y_SINK - 1.9, VSS_LINE[1], Y_SINK - 0.4), "M2", "M3")
+stack(box(VSS_LINE[0], RAIL[0], VSS_LINE[1], RAIL[1]), "M2", "M3")
+rect("M3", VSS_LINE[0], Y_SINK - 1.9, VSS_LINE[1], RAIL[1])
+
+# diode drain onto the gate strap and onto its mirror bus
+gate_strap(mn0.gates + mn1.gates, mn0.active.top + 0.18, mn1.gates[-1].right)
+diode = mn0.stripes[1]
+rect("M1", diode.left, diode.top - 0.1, diode.right, mn0.active.top + 0.48)
+drain_via(diode, buses["sinkgate"].center().y, 1.75)
+rect("M2", row_end, buses["sinkgate"].bottom, diode.center().x + 0.145, buses["sinkgate"].top)
+
+# output drains on m2, up on m3 beside the output to the switch sources
+y_sink_line = Y_SINK + 1.5
+riser = box(mn1.active.right + 0.8, y_sink_line - 0.3, mn1.active.right + 1.8, mn2.active.bottom - 0.2)
+for stripe in mn1.stripes[1::2]:
+    drain_via(stripe, y_sink_line, 0.6)
+rect("M2", mn1.stripes[1].center().x - 0.145, y_sink_line - 0.3, riser.right, y_sink_line + 0.3)
+stack(box(riser.left, y_sink_line - 0.3, riser.right, y_sink_line + 0.3), "M2", "M3")
+rect("M3", riser.left, riser.bottom, riser.right, riser.top)
+source_strap = box(mn2.stripes[0].left, mn2.active.bottom - 0.5, riser.right, mn2.active.bottom - 0.2)
+rect("M1", source_strap.left, source_strap.bottom, source_strap.right, source_strap.top)
+for stripe in mn2.stripes[0::2]:
+    rect("M1", stripe.left, source_strap.bottom, stripe.right, mn2.active.bottom + 0.1)
+stack(box(riser.left, source_strap.bottom - 0.6, riser.right, source_strap.top), "M1", "M3")
+
+# switch drain down to the ref2 bus, drawn on past the row end
+switch_drain = mn2.stripes[1]
+y_drain = mn2.active.center().y
+drain_via(switch_drain, y_drain, 0.6)
+rect("M2", switch_drain.center().x - 0.145, buses["ref2"].bottom, switch_drain.center().x + 0.145, y_drain + 0.3)
+rect("M2", row_end, buses["ref2"].bottom, switch_drain.center().x + 0.145, buses["ref2"].top)
+
+# switch gate to the mode pin on m3 along the right edge
+sink_gate = box(mn2.active.right + 0.6, mn2.active.top + 0.18, mn2.active.right + 2.1, mn2.active.top + 1.7)
+gate_strap(mn2.gates, mn2.active.top + 0.18, sink_gate.right)
+stack(sink_gate, "M1", "M3")
+rect("M3", sink_gate.left, sink_gate.bottom, MODE_LINE[1], sink_gate.top)
+rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], mode_box.top)
+stack(box(MODE_LINE[0], mode_box.bottom, MODE_LINE[1], mode_box.top), "M2", "M3")
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
