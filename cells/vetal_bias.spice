@@ -15,14 +15,14 @@ xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1680u l=0.25u ng=56 ad=159.6p as=165p pd=3
 * 2/4 x iref, 50 uA at 27 C, into the diode of the low-gain sink
 xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=2 ad=5.7p as=11.4p pd=120.8u ps=126.5u
 
-* low-gain sink: 8 x the diode current, 0.4 mA at 27 C, takes 0.28 of ref2's mirror current while
-* mode is high and follows iref at every corner; a deeper cut moves the low-gain input match past
-* -8 dB at ff_cold through Q2's input capacitance on c1
-* 8 um by 1 um fingers: about 0.2 V over threshold at 27 C, which leaves 0.3 V at ref2 at ss_hot,
-* and a length that holds the threshold spread and the ratio's drain voltage error down
+* low-gain sink: 8 x the diode current, 0.45 mA at 27 C, takes about 0.3 of Q2's current while mode
+* is high and follows iref at every corner; a deeper cut moves the low-gain input match past -8 dB
+* at ff_cold through Q2's input capacitance on c1
+* 8 um by 1 um fingers: about 0.2 V over threshold, so the output stays saturated with the switch
+* in series (0.38 V at its drain at ss_hot), and a length that holds the threshold spread down
 xmn0 sinkgate sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmn1 sink sinkgate vss vss sg13_lv_nmos w=64u l=1u ng=8 ad=6.08p as=10p pd=35.04u ps=59.64u
-* 10 um: under 0.1 V across it at 0.5 mA at ss_hot; gate at 0 V in high gain
+* switch gated by mode: 10 um passes 0.53 mA at ss_hot with ref2 at 0.87 V; off in high gain
 xmn2 ref2 mode sink vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
