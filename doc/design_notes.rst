@@ -254,3 +254,66 @@ Mirror fingers joined for the transient runs
 The transistor drive sweep of the model testbench still took 20 to 25 minutes of processor time a corner in the sign-off run, against the 4 minutes on one core aimed for, and it took CI to 69 minutes, because the second circuit fault runs it again at three corners. The cause is the one of Extracted mirror too slow to simulate: the extracted core holds 160 MOS instances, 156 of them mirror fingers, and each is a PSP device of its own. Fingers with the same gate, bulk, drain and source nets, the same width and length and the same junction areas and perimeters carry the same current, and the kit's sg13_lv_pmos and sg13_lv_nmos pass their m to PSP as its multiplier. The corner libraries set no per-device threshold shift, so at a corner one instance with m equal to the finger count is the same circuit. The transient runs of the model and drive testbenches, ``make drive-check`` and the transistor two-tone of ``make records`` now join those fingers (vetal/netlist.py). The joining is exact only at corners: with the kit's mismatch library every finger draws its own threshold, so a header that loads a mismatch library keeps every finger. PSP is symmetric in drain and source, so a finger drawn the other way round joins its group with its areas swapped. The 160 instances of the extracted core join into 7. tests/test_netlist.py checks which fingers join and that a joined mirror draws the same DC and 10 GHz currents in ngspice with the kit's models.
 
 On the extracted core, ``signoff sim signoff/vetal.toml model`` read a transistor low-gain input P1dB of -19.866 dBm at tt with every finger and -19.865 dBm joined, and -20.554 dBm at ff_cold joined against -20.55 dBm before; the model and transistor small-signal gains and noise figures are the same to the last printed digit. The transistor work took 11.4 minutes of processor time at tt with every finger and 1.4 minutes joined (1.5 at ff_cold), and the whole testbench 690 s against 92 s. The measures of the low-gain search deck at tt agree within 0.04% on the tone's fundamental between the two netlists. ``.ci/run`` on a clean clone of 70bacb6 with an empty HOME then took 6.4 minutes, against 69 minutes before, and was green (vetal SIGNOFF OPEN, vetal_core SIGNOFF PASS).
+
+Low-gain cut of Q2's bias
+-------------------------
+
+In low gain the mode pin also lowers Q2's bias. One more unit of the PMOS mirror (two 30 um fingers, half of iref) feeds an sg13_lv_nmos diode, and an sg13_lv_nmos output of eight times the diode's width sinks eight times its current from ref2 through an sg13_lv_nmos switch whose gate is the mode pin. The sink scales with iref, so the share that it takes follows the PTAT reference instead of a Vbe over a resistor. In high gain the switch gate is at 0 V and the sink is disconnected from ref2.
+
+========== =================================== ============================================================
+device     size                                reason
+========== =================================== ============================================================
+xmp4       2 fingers of 30 um by 0.25 um       one unit of the mirror row, so the extracted mirror grows from 156 to 158 devices
+xmn0       1 finger of 8 um by 1 um (diode)    about 0.2 V over threshold, and a length that holds the threshold spread down
+xmn1       8 fingers of 8 um by 1 um (output)  the same fingers as the diode; eight of them set the depth of the cut
+xmn2       2 fingers of 5 um by 0.13 um        passes 0.53 mA at ss_hot with ref2 at 0.87 V and the output still at 0.38 V
+xrsh       rppd 4 um by 1.8 um, 134 ohm        with the cut, an 8 dB step at tt
+========== =================================== ============================================================
+
+The sink sits right of the mirror row, on its own ptap strip. Its ground comes down the right edge on Metal3 from the decoupling rail, and the mode pin reaches the switch gate on a second Metal3 line beside it.
+
+Depth of the cut
+~~~~~~~~~~~~~~~~
+
+Less Q2 current also removes part of Q2's input capacitance from c1 through C12, which moves the low-gain input match. With fourteen output fingers (a share near half of ref2's current) and Rsh at 74 ohm, a working state that was not committed, ``signoff sim signoff/vetal.toml sparam --corner ff_cold`` on the extracted core read a low-gain S11 of -7.11 dB and a step of 12.28 dB. Fewer output fingers were then tried by removing them from the extracted netlist of that run and running the testbench's S-parameter deck in ngspice, outside the project.
+
+============== ======================= ===================== ===============
+output fingers low-gain S11, ff_cold   gain step, ff_cold    gain step, tt
+============== ======================= ===================== ===============
+14             -7.11 dB                12.28 dB              10.38 dB
+10             -7.91 dB                10.73 dB              not run
+8              -8.29 dB                10.17 dB              8.96 dB
+============== ======================= ===================== ===============
+
+Eight fingers keep the low-gain S11 at ff_cold under -8 dB. Rsh was then raised in the same what-if runs with eight fingers. At a length of 1.3 um the step read 8.40 dB at tt and 9.46 dB at ff_cold, at 1.55 um 8.19, 9.19 and 6.84 dB at tt, ff_cold and ss_hot, and at 1.8 um 8.09, 8.97 and 6.75 dB. The step spreads over about 2.2 dB between ss_hot and ff_cold, more than the 7 to 9 dB window, so 1.8 um (134 ohm) was taken for 8 dB at tt, which leaves ss_hot under 7 dB.
+
+The same kind of what-if on the transistor drive sweep of the model testbench (the routine of vetal/drive.py on the joined netlist of a model run of an earlier, uncommitted drawing with the switch beside the output, outside the project) read the low-gain input P1dB at tt as -19.87 dBm without the cut and Rsh at 74 ohm, -19.26 dBm with eight fingers and 74 ohm, -19.36 dBm with eight fingers at 1.3 um and -19.45 dBm with fourteen fingers at 134 ohm, the same as eight fingers at 134 ohm. At ss_cold eight fingers read -19.63 dBm at 1.3 um and -19.65 dBm at 1.8 um. In the clip records at tt, Q2's collector current reaches zero at the compression point with and without the cut, so at tt and ss_cold Q2 compresses first, and a deeper cut does not move the compression point there. At ff_cold, where the chain ahead of Q3 compresses first, the cut moves it by 2.4 dB.
+
+With the cut the compression at ff_cold lies higher, and there the low-gain gain still moved 0.062 dB in the second half of the model testbench's 25 ns jump and 0.050 dB after 30 ns, against the 0.05 dB that the sweep accepts. The jump now lasts 35 ns, and it read 0.033 dB.
+
+Results
+~~~~~~~
+
+Extracted core at commit 6a016c3: ``signoff sim signoff/vetal.toml sparam`` (and ``noise``, ``function``) ``--corner C --samples 0``. The input P1dB comes from ``signoff sim signoff/vetal.toml model --corner C`` at commit 54da33a, which changes the testbench's jump and no cell. Q2's collector current is the current of its load coil at the operating point in each mode, from the S-parameter deck of the same sparam run with the testbench's own mode drive.
+
+======== ======== ====== ======== ======== ====== =========== ======= ======== ========= ========= ========
+corner   gain HG  step   S11 HG   S11 LG   NF HG  mu HG / LG  power   P1dB LG  Q2 HG     Q2 LG     share
+======== ======== ====== ======== ======== ====== =========== ======= ======== ========= ========= ========
+ff_cold  23.86 dB 8.95   -9.69    -8.39    3.22   1.62 / 1.57 12.6 mW -18.12   2.413 mA  1.560 mA  0.647
+tt       20.72 dB 8.00   -11.75   -11.31   4.04   1.57 / 1.53 17.1 mW -19.45   2.962 mA  2.042 mA  0.689
+ss_hot   15.90 dB 6.72   -12.46   -12.68   5.81   1.53 / 1.50 21.2 mW -17.69   3.565 mA  2.579 mA  0.723
+ss_cold  16.14 dB 7.64   -15.18   -13.35   4.58   1.53 / 1.49 10.0 mW -19.65   2.010 mA  1.373 mA  0.683
+======== ======== ====== ======== ======== ====== =========== ======= ======== ========= ========= ========
+
+Step and S11 are in dB, the noise figure in dB at 60 GHz, power in high gain from the function testbench, P1dB in dBm on the transistors. The share is Q2's low-gain current over its high-gain current. It runs from 0.65 to 0.72 against the 0.72 that eight fingers give at the nominal ratio, because the sink's PMOS unit works at a larger source-drain voltage than ref2's outputs and the NMOS output at a larger drain voltage than its diode. In high gain the switch carries 0.07 nA at ff_cold and 1.2 nA at ss_hot. The high-gain gain and noise figure read as in the datasheet's run at 8478feb, and the power at tt reads 17.1 mW against 17.0 mW there, since the sink's diode draws its 50 uA in both modes.
+
+========= ======================== ========================
+corner    input impedance, HG      input impedance, LG
+========= ======================== ========================
+ff_cold   44.0 + j2.2 ohm          37.3 - j4.4 ohm
+tt        45.5 + j13.3 ohm         39.5 + j8.8 ohm
+ss_hot    53.6 + j11.4 ohm         48.2 + j11.0 ohm
+ss_cold   48.5 + j3.2 ohm          44.1 + j2.1 ohm
+========= ======================== ========================
+
+Every row of the specification met at these four corners, and the low-gain input P1dB now meets -20 dBm at every corner. The design's own aims missed are the low-gain P1dB of -19 dBm at tt and ss_cold, the step of at least 7 dB at ss_hot, S11 of -10 dB at ff_cold in both modes and the noise figure of 5.6 dB at ss_hot, which stand in signoff/pending. The crossings, the mismatch samples and the stage-1 fault were not rerun with the cut.

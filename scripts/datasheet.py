@@ -717,6 +717,11 @@ class Limitations:
             "datasheet": lambda: None,
             # the time of the project's own CI, not a property of the part
             "ci-time": lambda: None,
+            # the design's own aims, tighter than the specification's limits
+            "p1db-design-aim": lambda: None,
+            "step-design-aim": lambda: None,
+            "s11-design-aim": lambda: None,
+            "nf-design-aim": lambda: None,
         }
         if key not in wording:
             raise MeasurementError(f"{PENDING}: row {key} has no wording on the datasheet; add "
