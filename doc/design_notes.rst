@@ -316,4 +316,4 @@ ss_hot    53.6 + j11.4 ohm         48.2 + j11.0 ohm
 ss_cold   48.5 + j3.2 ohm          44.1 + j2.1 ohm
 ========= ======================== ========================
 
-Every row of the specification met at these four corners, and the low-gain input P1dB now meets -20 dBm at every corner. The design's own aims missed are the low-gain P1dB of -19 dBm at tt and ss_cold, the step of at least 7 dB at ss_hot, S11 of -10 dB at ff_cold in both modes and the noise figure of 5.6 dB at ss_hot, which stand in signoff/pending. The crossings, the mismatch samples and the stage-1 fault were not rerun with the cut.
+Every row of the specification met at these four corners, and the low-gain input P1dB now meets -20 dBm at every corner. The design's own aims missed are the low-gain P1dB of -19 dBm at tt and ss_cold, the step of at least 7 dB at ss_hot, S11 of -10 dB at ff_cold in both modes and the noise figure of 5.6 dB at ss_hot, which stand in signoff/pending. The crossings and the mismatch samples were not rerun with the cut. The planted stage-1 mirror fault, applied to a copy at 36fd419 and drawn, read -21.29 dBm on the model at ss_cold (``signoff sim signoff/vetal.toml model --corner ss_cold``), so model_p1db_lg_held still catches it there, and the patches of the stage-1 and Rsh faults were brought to the new mirror row and Rsh. With Rsh at 1.8 um, the copy with Rsh at the switch drain passes LVS but shows one Metal2 spacing error next to the ground bus, which the fault's gain-step row does not see.
