@@ -32,7 +32,8 @@ COIL_MODEL = ROOT / "cells" / "vetal_coil.spice"
 BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" / "noise.sp"}
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CHECK_CROSSINGS = ["ff_cold_1v14"]
-PROCESSES = 2
+# ten decks an evaluation, in two rounds
+PROCESSES = 5
 DECK_SECONDS = 600
 SIGNOFF_SECONDS = 35 * 60
 
