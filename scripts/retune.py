@@ -48,17 +48,19 @@ TOLERANCE = 1e-3
 
 ALL = CORNERS + CHECK_CROSSINGS
 
-# figure, points, target min, target max, scale (penalty dB per unit of the figure)
+# figure, points, target min, target max, scale (penalty dB per unit of the figure); in-band
+# s11 counts three times, because mismatch samples spread it by about 2 dB around the nominal,
+# which a run that traded it for the below-band figure left at -8.2 dB at tt
 TARGETS = [
-    ("s11_hg_db", ALL, None, -10.0, 1.0),
-    ("s11_lg_db", ALL, None, -10.0, 1.0),
+    ("s11_hg_db", ALL, None, -10.0, 3.0),
+    ("s11_lg_db", ALL, None, -10.0, 3.0),
     ("gain_step_db", ALL, 7.0, 9.0, 1.0),
     ("gain_hg_db", ["ss_hot"], 15.5, None, 1.0),
     ("nf_hg_db", ["ss_hot"], None, 5.6, 1.0),
     ("mu_hg", ALL, 1.2, None, 10.0),
     ("mu_lg", ALL, 1.2, None, 10.0),
-    ("s11_max_below_hg", ALL, None, 0.98, 100.0),
-    ("s11_max_below_lg", ALL, None, 0.98, 100.0),
+    ("s11_max_below_hg", ALL, None, 0.98, 50.0),
+    ("s11_max_below_lg", ALL, None, 0.98, 50.0),
 ]
 # locked rows whose figure only the final signoff runs print
 FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg"}
