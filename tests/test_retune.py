@@ -48,18 +48,21 @@ def test_every_target_met_with_margin_costs_nothing(figures, limits):
 
 
 def test_target_miss_counts_in_db_with_the_margin_pull(figures, limits):
+    scale = retune.SCALES["s11_hg_db"]
     value = retune.penalty({"ss_hot": figures["target_missed"]}, limits)
-    assert value == pytest.approx(1.0 + 0.1 * 1.5)
+    assert value == pytest.approx(scale * 1.0 + 0.1 * (scale * 1.0 + 0.5))
 
 
 def test_locked_miss_counts_ten_times(figures, limits):
+    scale = retune.SCALES["s11_hg_db"]
     value = retune.penalty({"ss_hot": figures["locked_missed"]}, limits)
-    assert value == pytest.approx(3.0 + 0.1 * 3.5 + 10 * 1.0)
+    assert value == pytest.approx(scale * 3.0 + 0.1 * (scale * 3.0 + 0.5) + 10 * scale * 1.0)
 
 
-def test_below_band_loss_counts_one_db_for_each_hundredth(figures, limits):
+def test_below_band_loss_counts_by_its_scale(figures, limits):
+    miss = retune.SCALES["s11_max_below_lg"] * 0.01
     value = retune.penalty({"tt": figures["lossless_below"]}, limits)
-    assert value == pytest.approx(1.0 + 0.1 * 1.5)
+    assert value == pytest.approx(miss + 0.1 * (miss + 0.5))
 
 
 def test_gain_and_noise_targets_hold_at_ss_hot_alone(figures, limits):
@@ -71,7 +74,9 @@ def test_gain_and_noise_targets_hold_at_ss_hot_alone(figures, limits):
 
 def test_points_add_up(figures, limits):
     both = {"tt": figures["target_missed"], "ff_cold_1v14": figures["lossless_below"]}
-    assert retune.penalty(both, limits) == pytest.approx(2 * 1.15)
+    alone = sum(retune.penalty({point: figures[name]}, limits)
+                for point, name in (("tt", "target_missed"), ("ff_cold_1v14", "lossless_below")))
+    assert retune.penalty(both, limits) == pytest.approx(alone)
 
 
 def test_missing_figure_fails(figures, limits):
