@@ -153,6 +153,9 @@ BIAS = [
     ("Q1", "q1_ma", "emitters"),
     ("Q2", "q2_ma", "emitters"),
     ("Q3", "q3_ma", "emitters"),
+    ("Q1, low gain", "q1_lg_ma", "emitters"),
+    ("Q2, low gain", "q2_lg_ma", "emitters"),
+    ("Q3, low gain", "q3_lg_ma", "emitters"),
     ("mirror output to the stage-1 reference", "mirror1_ma", "fingers"),
     ("mirror output to the stage-2 reference", "mirror2_ma", "fingers"),
     ("mirror output to the stage-3 reference", "mirror3_ma", "fingers"),
@@ -386,7 +389,7 @@ def cell_count(path, pattern, what):
 
 
 def device_counts():
-    return {
+    counts = {
         "q1_ma": cell_count("cells/vetal_stage1.spice", r"^xq\b.*npn13G2\s+Nx=(\d+)", "Q1"),
         "q2_ma": cell_count(f"cells/{CORE}.spice", r"^xstage2\b.*\bnx=(\d+)", "Q2"),
         "q3_ma": cell_count(f"cells/{CORE}.spice", r"^xstage3\b.*\bnx=(\d+)", "Q3"),
@@ -395,6 +398,9 @@ def device_counts():
         "mirror3_ma": cell_count("cells/vetal_bias.spice", r"^xmp3\b.*\bng=(\d+)", "xmp3"),
         "diode": cell_count("cells/vetal_bias.spice", r"^xmp0\b.*\bng=(\d+)", "xmp0"),
     }
+    for stage in ("q1", "q2", "q3"):
+        counts[f"{stage}_lg_ma"] = counts[f"{stage}_ma"]
+    return counts
 
 
 def block_diagram():
@@ -931,6 +937,9 @@ def page(context, plots):
         raise MeasurementError("cells/vetal_lna.spice: its ports are not the datasheet's "
                                f"({', '.join(lna_pins)})")
     gains = {mode: context.run.figure("sparam", TYPICAL, f"gain_{mode}_db") for mode in MODES}
+    shares = [context.run.figure("function", corner, "q2_share_lg") for corner in CORNERS]
+    settle = max(context.run.figure("function", corner, f"settle_to_{mode}_ns")
+                 for corner in CORNERS for mode in MODES)
     netlist = NETLISTS[context.kind]
 
     lines = [
@@ -1004,11 +1013,16 @@ def page(context, plots):
             ["vdd", "low gain", f"{gains['lg']:.1f}"],
         ]),
         "",
-        "In low gain the mode pin turns on the switch Msw (sg13_lv_nmos), which shunts the "
-        "third stage's tuned load at c3 to ground through the DC block Cs and the rppd resistor "
-        "Rsh. In high gain the switch is off, and its drain capacitance is a lossless shunt that "
-        "Lc3 absorbs. The switch gate is held at AC ground through an RC filter, so the mode "
-        "pin draws no DC current and moves no bias current.",
+        "The mode pin sets both the shunt at c3 and the bias of the second stage. In low gain "
+        "it turns on the switch Msw (sg13_lv_nmos), which shunts the third stage's tuned load at "
+        "c3 to ground through the DC block Cs and the rppd resistor Rsh. It also turns on an "
+        "sg13_lv_nmos that lets a sink, mirrored from iref, take part of the stage-2 reference "
+        f"current, so Q2 keeps {min(shares):.2f} to {max(shares):.2f} of its high-gain current "
+        "over the corners and the stages ahead of Q3 compress later. The sink is an addition to "
+        "the topology of the specification. In high gain both switches are off, and Msw's drain "
+        "capacitance is a lossless shunt that Lc3 absorbs. Msw's gate is held at AC ground "
+        "through an RC filter, and the mode pin draws no DC current. After a change of mode "
+        f"every stage current settles within 1% in at most {settle:.0f} ns (function testbench).",
         "",
         "VETAL has no logic, because the mode pin is a static level. There is therefore no "
         "logic testbench, flow or logic fault.",

@@ -100,6 +100,9 @@ def write_run(folder, root, write_s2p):
             "gain_hg_db": gains["hg"], "power_hg_mw": 17.0, "pmos_headroom_v": 0.1,
             "q1_ma": 3.0, "q2_ma": 3.0, "q3_ma": 4.5, "mirror1_ma": 38 * iref / 4,
             "mirror2_ma": 58 * iref / 4, "mirror3_ma": 56 * iref / 4}))
+        (function / "post.log").write_text(figure_lines({
+            "q1_lg_ma": 3.0, "q2_lg_ma": 2.1, "q3_lg_ma": 4.5, "q2_share_lg": 0.7,
+            "pmos_headroom_lg_v": 0.12, "settle_to_lg_ns": 4.0, "settle_to_hg_ns": 6.0}))
 
         model = spec / "model" / corner
         model.mkdir(parents=True)

@@ -1,6 +1,6 @@
 # VETAL
 
-VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor, which lowers the gain by about 8 dB for strong reflections.
+VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench. A static mode pin turns on an sg13_lv_nmos switch that shunts the third stage's load through an rppd resistor and, through a second switch, a sink mirrored from the reference that takes part of the second stage's bias, which together lower the gain by about 8 dB for strong reflections. The sink lets the stages ahead of the third compress later in low gain, and it is an addition to the topology of the specification.
 
 The circuit is built from transistors and kit devices, with lumped coils. A KLayout script draws the core, which passes DRC and LVS, and every row of the sign-off runs on the extracted core over the four sign-off corners and mismatch. A Verilog-A behavioural model (model/vetal.va) carries gain, noise and input compression. The model testbench fits it to the transistors at each corner and judges it against them.
 
@@ -21,6 +21,7 @@ rfin -- Cin --o xin  Lb  o b1 -- Q1 --o c1  Lc1 to vdd
                                    +-- Cout --o rfout  Lout to vss, Rout to vss
 iref -- PMOS diode and mirror -- three reference diodes -- Rb1, Rb2, Rb3 -- b1, b2, b3
                                   (stage 1: less Vbe / R, faster than PTAT)
+        PMOS unit -- NMOS diode -- NMOS sink -- switch (gate: mode) -- stage-2 reference
 ```
 
 Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz.
