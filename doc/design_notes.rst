@@ -539,3 +539,8 @@ ss_cold   48.5 + j3.2 ohm          44.1 + j2.1 ohm
 ========= ======================== ========================
 
 Every row of the specification met at these four corners, and the low-gain input P1dB now meets -20 dBm at every corner. The design's own aims missed are the low-gain P1dB of -19 dBm at tt and ss_cold, the step of at least 7 dB at ss_hot, S11 of -10 dB at ff_cold in both modes and the noise figure of 5.6 dB at ss_hot, which stand in signoff/pending. The crossings and the mismatch samples were not rerun with the cut. The planted stage-1 mirror fault, applied to a copy at 36fd419 and drawn, read -21.29 dBm on the model at ss_cold (``signoff sim signoff/vetal.toml model --corner ss_cold``), so model_p1db_lg_held still catches it there, and the patches of the stage-1 and Rsh faults were brought to the new mirror row and Rsh. With Rsh at 1.8 um, the copy with Rsh at the switch drain passes LVS but shows one Metal2 spacing error next to the ground bus, which the fault's gain-step row does not see.
+
+Coils retuned with the low-gain cut
+-----------------------------------
+
+With the low-gain cut of Q2's bias the coils that were tuned before it read a low-gain S11 of -8.39 dB at ff_cold and a largest |S11| below the band of 0.993 at ff_cold and 0.99998 at ff_cold_1v14. ``make retune`` ran twice on the extracted core with the cut. The first run (commit 139596e, with a miss of in-band S11 counted 1 dB a dB and the below-band |S11| 1 dB a hundredth) closed after 222 evaluations. Its final ``signoff sim`` checks held every row, with the largest |S11| below the band at most 0.980, a noise figure of 5.65 dB and a gain of 15.51 dB at ss_hot. It bought that with in-band S11 of -8.19 dB at tt and -8.85 dB at ss_hot, which leaves the mismatch samples no room against -8 dB. The second run (commit f9ef3f0, in-band S11 counted three times and the below-band |S11| half as much) closed after 261 evaluations at a point with a noise figure of 6.00 dB and a gain of 14.61 dB at ss_hot and 0.983 below the band at ff_cold_1v14, which misses rows, and the script said so and stopped. Neither set was taken. cells/vetal_lna.spice keeps the coils tuned before the cut, and the page Coil retune records the second run. The six coils alone do not hold in-band S11 with margin at tt and ss_hot, the input loss below the band and the noise figure at ss_hot together. The depth of the cut and a loss element below the band (see Input loss below the band) have to join the search.
