@@ -28,31 +28,34 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml --release` on commit bb6ad90, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
+Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml` on commit a833d4e, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
 | figure | tt | worst | limit | testbench |
 |---|---|---|---|---|
 | gain S21 at 60 GHz, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | sparam |
-| gain S21 at 60 GHz, low gain | 12.8 dB | | | sparam |
-| gain step | 7.9 dB | 6.6 dB (ss_hot) | 6 to 10 dB | sparam |
+| gain S21 at 60 GHz, low gain | 12.7 dB | | | sparam |
+| gain step | 8.0 dB | 6.7 dB (ss_hot) | 6 to 10 dB | sparam |
 | worst S11, 57 to 64 GHz, high gain | -11.8 dB | -9.7 dB (ff_cold) | at most -8 dB | sparam |
-| worst S11, 57 to 64 GHz, low gain | -11.6 dB | -9.7 dB (ff_cold) | at most -8 dB | sparam |
-| least mu, 1 to 120 GHz, high gain | 1.58 | 1.53 (ss_cold) | above 1 | sparam |
-| least mu, 1 to 120 GHz, low gain | 1.55 | 1.51 (ss_cold) | above 1 | sparam |
+| worst S11, 57 to 64 GHz, low gain | -11.3 dB | -8.4 dB (ff_cold) | at most -8 dB | sparam |
+| least mu, 1 to 120 GHz, high gain | 1.57 | 1.53 (ss_cold) | above 1 | sparam |
+| least mu, 1 to 120 GHz, low gain | 1.53 | 1.49 (ss_cold) | above 1 | sparam |
 | kick response after 1.5 ns, both modes | 0.12% of the first swing | 0.17% (ss_cold) | under 1% | sparam |
 | noise figure at 60 GHz, high gain | 4.04 dB | 5.81 dB (ss_hot) | at most 6 dB | noise |
 | 60 GHz tone gain from power-up, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
-| supply power, high gain | 17.0 mW | | at most 25 mW at tt | function |
-| PMOS mirror margin over saturation | 0.16 V | 0.068 V (ss_hot) | at least 0.05 V | function |
-| input P1dB, low gain, transistors | -19.87 dBm | -20.55 dBm (ff_cold), not met | at least -20 dBm | model |
-| input P1dB, high gain, transistors | -22.01 dBm | -24.48 dBm (ff_cold) | | model |
-| input P1dB, low gain, model | -19.86 dBm | -20.55 dBm (ff_cold), not met | at least -20 dBm | model |
-| model against transistors, P1dB, both modes | 0.006 dB | 0.006 dB | at most 0.2 dB | model |
+| supply power, high gain | 17.1 mW | | at most 25 mW at tt | function |
+| PMOS mirror margin over saturation, high gain | 0.16 V | 0.068 V (ss_hot) | at least 0.05 V | function |
+| PMOS mirror margin over saturation, low gain | 0.16 V | 0.072 V (ss_hot) | | function |
+| Q2's low-gain share of its high-gain current | 0.69 | 0.65 (ff_cold) to 0.72 (ss_hot) | | function |
+| stage currents settled within 1% after a mode change | 12.7 ns | 17.4 ns (ss_cold) | | function |
+| input P1dB, low gain, transistors | -19.45 dBm | -19.65 dBm (ss_cold) | at least -20 dBm | model |
+| input P1dB, high gain, transistors | -22.00 dBm | -24.48 dBm (ff_cold) | | model |
+| input P1dB, low gain, model | -19.44 dBm | -19.65 dBm (ss_cold) | at least -20 dBm | model |
+| model against transistors, P1dB, both modes | 0.007 dB | 0.007 dB (tt) | at most 0.2 dB | model |
 | model against transistors, gain at 60 GHz, both modes | 0.000 dB | 0.000 dB | at most 1 dB | model |
 
-The drawn core alone (`signoff run signoff/vetal_core.toml --release`, same commit) passes DRC, LVS, extraction, its gain row (15.9 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 907 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF FAIL with `--release`, because the low-gain compression rows are open at ff_cold (Open items), and that run also found two stale pending rows and the model fault unplanted, which the commits after it mend.
+The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) passes DRC, LVS, extraction, its gain row (15.9 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 907 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF OPEN: every row of the specification is met at the four corners, and the rows still open are the project's own (Open items), the largest |S11| below the band at ff_cold, low-gain S11 in six of ten mismatch samples at ff_cold and the noise figure in one of ten samples at ss_hot.
 
-Over ten mismatch samples at tt, the high-gain gain reads 20.2 to 22.5 dB, the gain step 7.1 to 8.3 dB and the noise figure 3.8 to 4.2 dB. The low-gain input P1dB of the transistors meets its row at tt (-19.87 dBm), ss_hot (-16.93 dBm) and ss_cold (-19.59 dBm), and misses it by 0.55 dB at ff_cold (-20.55 dBm), where high-gain gain is 23.9 dB. The model follows the transistors within 0.006 dB, so its row is missed at ff_cold too (Open items). The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
+Over ten mismatch samples at tt, the high-gain gain reads 18.7 to 21.5 dB, the gain step 7.6 to 8.6 dB and the noise figure 3.95 to 4.37 dB. In low gain the mode pin also turns on a sink that takes part of the stage-2 reference current, so the low-gain input P1dB of the transistors reads -19.45 dBm at tt, -17.69 dBm at ss_hot, -18.12 dBm at ff_cold and -19.65 dBm at ss_cold, and the model follows within 0.007 dB. The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
@@ -115,7 +118,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-20.75 dBm at tt and -21.25 dBm at ss_cold in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
