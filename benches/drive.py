@@ -49,7 +49,7 @@ def main():
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "netlist": drive.netlist_digest(extracted, *sorted(drive.AMPLIFIER.parent.glob("*.spice"))),
+        "netlist": drive.core_digest(extracted),
         "time_step": drive.TIME_STEP,
         "sweep": dataclasses.asdict(drive.FULL),
         "seconds": sum(result["seconds"] for result in results.values()),

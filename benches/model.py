@@ -266,7 +266,7 @@ def main():
     figures["mos_instances_simulated"] = joined
     figures["model_minutes"] = model_seconds / 60
 
-    digest = drive.netlist_digest(extracted, *sorted(drive.AMPLIFIER.parent.glob("*.spice")))
+    digest = drive.core_digest(extracted)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     (folder / DRIVE_RECORD).write_text(json.dumps({
         "corner": corner, "netlist": digest, "time_step": SWEEP.time_step,

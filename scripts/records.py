@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +18,7 @@ for folder in (SCRIPTS, ROOT):
         sys.path.insert(0, str(folder))
 
 from ft_sweep import rst_table  # noqa: E402
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, git_commit  # noqa: E402
 from vetal import drive, noise, rf, twotone  # noqa: E402
 from vetal.netlist import joined_netlist  # noqa: E402
 
@@ -123,17 +122,6 @@ def read_models(run, corners):
     return records
 
 
-def git_commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError("git is not on PATH") from None
-    if result.returncode != 0:
-        raise MeasurementError(f"git rev-parse failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def header_corner(path):
     """Corner named on the first line of a header that signoff wrote."""
     path = Path(path)
@@ -144,10 +132,6 @@ def header_corner(path):
     if len(words) < 2 or words[0] != "*":
         raise MeasurementError(f"{path}: the first line names no corner")
     return words[1]
-
-
-def core_digest(cells):
-    return drive.netlist_digest(cells, *sorted(drive.AMPLIFIER.parent.glob("*.spice")))
 
 
 # model decks
@@ -394,7 +378,7 @@ def transistor_twotone(arguments):
     record = {
         "corner": corner,
         "mode": TRANSISTOR_MODE,
-        "netlist": core_digest(cells),
+        "netlist": drive.core_digest(cells),
         "commit": commit,
         "tones": list(twotone.TONES.values()),
         "products": list(twotone.PRODUCTS.values()),

@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from vetal import MeasurementError  # noqa: E402
+from vetal import MeasurementError, git_commit  # noqa: E402
 from vetal import drive  # noqa: E402
 from vetal.netlist import join_parallel, logical_lines, parse_instance  # noqa: E402
 
@@ -70,14 +69,6 @@ def halved_reference(text):
     return "\n".join(lines) + "\n", before, after
 
 
-def git_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"git rev-parse failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def netlists(cells, build):
     text, instances, joined = join_parallel(Path(cells).read_text())
     halved, fingers, kept = halved_reference(text)
@@ -119,7 +110,7 @@ def run(arguments):
 
     return {
         "corner": CORNER,
-        "netlist": drive.netlist_digest(cells, *sorted(drive.AMPLIFIER.parent.glob("*.spice"))),
+        "netlist": drive.core_digest(cells),
         "commit": git_commit(),
         "sweep": "full",
         "linear_switch_ohms": LINEAR_SWITCH_OHMS,

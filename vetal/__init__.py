@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 
@@ -55,3 +56,16 @@ def netlist_kind(cells):
         if "extracted by magic" in line.lower():
             return "extracted core"
     return "schematic"
+
+
+def git_commit():
+    """Short hash of the checkout's HEAD."""
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                cwd=Path(__file__).resolve().parent.parent,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasurementError("git is not on PATH") from None
+    if result.returncode != 0:
+        raise MeasurementError(f"git rev-parse failed: {result.stderr.strip()}")
+    return result.stdout.strip()

@@ -519,6 +519,11 @@ def long_steps(records):
                  else LONG_FACTOR * record["length"]) for record in records]
 
 
+def core_digest(netlist):
+    """Digest of a core netlist together with the amplifier's cells around it."""
+    return netlist_digest(netlist, *sorted(AMPLIFIER.parent.glob("*.spice")))
+
+
 def netlist_digest(*paths):
     digest = hashlib.sha256()
     for path in paths:
