@@ -45,22 +45,24 @@ COILS = list(START)
 # nelder-mead on the natural log of each coil over its start value
 INITIAL_STEP = 0.2
 TOLERANCE = 1e-3
+# a fresh simplex about the best point, while evaluations remain
+RESTART_STEP = 0.08
 
 ALL = CORNERS + CHECK_CROSSINGS
 
-# figure, points, target min, target max, scale (penalty dB per unit of the figure); in-band
-# s11 counts three times, because mismatch samples spread it by about 2 dB around the nominal,
-# which a run that traded it for the below-band figure left at -8.2 dB at tt
+# figure, points, target min, target max, scale (penalty dB per unit of the figure); each target
+# counts at its worst point, so that a summed in-band s11 over ten points cannot outvote the one
+# noise figure at ss_hot, which two earlier runs pushed to the 6 dB row
 TARGETS = [
-    ("s11_hg_db", ALL, None, -10.0, 3.0),
-    ("s11_lg_db", ALL, None, -10.0, 3.0),
+    ("s11_hg_db", ALL, None, -10.0, 1.5),
+    ("s11_lg_db", ALL, None, -10.0, 1.5),
     ("gain_step_db", ALL, 7.0, 9.0, 1.0),
-    ("gain_hg_db", ["ss_hot"], 15.5, None, 1.0),
-    ("nf_hg_db", ["ss_hot"], None, 5.6, 1.0),
+    ("gain_hg_db", ["ss_hot"], 15.5, None, 3.0),
+    ("nf_hg_db", ["ss_hot"], None, 5.6, 3.0),
     ("mu_hg", ALL, 1.2, None, 10.0),
     ("mu_lg", ALL, 1.2, None, 10.0),
-    ("s11_max_below_hg", ALL, None, 0.98, 50.0),
-    ("s11_max_below_lg", ALL, None, 0.98, 50.0),
+    ("s11_max_below_hg", ALL, None, 0.98, 5.0),
+    ("s11_max_below_lg", ALL, None, 0.98, 5.0),
 ]
 # locked rows whose figure only the final signoff runs print
 FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg"}
@@ -147,20 +149,22 @@ def bound_misses(figures, figure, low, high, scale, kind):
         raise RetuneError(f"no figure {figure}")
     found = []
     if low is not None:
-        found.append((kind, figure, scale * (low - value)))
+        found.append((kind, figure, scale * (low - value), "low"))
     if high is not None:
-        found.append((kind, figure, scale * (value - high)))
+        found.append((kind, figure, scale * (value - high), "high"))
     return found
 
 
 def penalty(results, limits):
-    total = 0.0
+    total, worst = 0.0, {}
     for point, figures in results.items():
-        for kind, _, miss in misses(figures, point, limits):
+        for kind, figure, miss, side in misses(figures, point, limits):
             if kind == "row":
                 total += LOCKED_WEIGHT * max(0.0, miss)
             else:
-                total += max(0.0, miss) + MARGIN_WEIGHT * max(0.0, miss + MARGIN_DB)
+                worst[figure, side] = max(worst.get((figure, side), miss), miss)
+    for miss in worst.values():
+        total += max(0.0, miss) + MARGIN_WEIGHT * max(0.0, miss + MARGIN_DB)
     return total
 
 
@@ -375,24 +379,27 @@ def write_page(path, record):
         "",
         f"The search starts from the values tuned on the schematic before extraction (cells at "
         f"{record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
-        f"each coil. It stops when the simplex spans less than {TOLERANCE:g} in every "
-        f"logarithm and in the objective, or after {record['max_evaluations']} evaluations "
-        f"(``make retune RETUNE_EVALUATIONS=N``). The objective is "
-        f"the sum, over every point, of each miss of a design target in dB, ten times each "
-        f"miss of a row of the specification, and a tenth of each miss of a target by less than "
-        f"{MARGIN_DB:g} dB of margin. Mu counts 10 dB a unit and the largest |S11| below the "
-        f"band 1 dB each 0.01.",
+        f"each coil. A search stops when its simplex spans less than {TOLERANCE:g} in every "
+        f"logarithm and in the objective, and a new one then starts about the best point with "
+        f"a step of {RESTART_STEP:g}, until a restart finds nothing better or "
+        f"{record['max_evaluations']} evaluations are spent "
+        f"(``make retune RETUNE_EVALUATIONS=N``). The objective adds, for each design target, "
+        f"its largest miss over the points times the target's scale, ten times each miss of a "
+        f"row of the specification at every point, and a tenth of each target's largest miss by "
+        f"less than {MARGIN_DB:g} of margin. Each target counts once, at its worst point, so "
+        f"that the in-band S11 of ten points cannot outvote the noise figure at ss_hot.",
         "",
     ]
     target_rows = []
-    for figure, points, low, high, _ in TARGETS:
+    for figure, points, low, high, scale in TARGETS:
         bound = " to ".join(f"{value:g}" for value in (low, high) if value is not None)
         if low is not None and high is None:
             bound = f"at least {low:g}"
         if high is not None and low is None:
             bound = f"at most {high:g}"
-        target_rows.append([figure, bound, "all" if points == ALL else ", ".join(points)])
-    lines += rst_table(["figure", "target", "points"], target_rows) + [""]
+        target_rows.append([figure, bound, "all" if points == ALL else ", ".join(points),
+                            f"{scale:g}"])
+    lines += rst_table(["figure", "target", "points", "scale (dB a unit)"], target_rows) + [""]
 
     lines += ["Last run", "--------", ""]
     lines += [
@@ -457,7 +464,7 @@ def write_page(path, record):
 def final_misses(final, best, limits):
     missed = []
     for point, figures in final.items():
-        for kind, figure, miss in misses(figures, point, limits):
+        for kind, figure, miss, _ in misses(figures, point, limits):
             if miss > 0:
                 missed.append(f"{kind} {figure} at {point}: {figures[figure]:.4g}")
     return missed
@@ -540,10 +547,19 @@ def main():
             return entry["penalty"]
 
         searched = time.monotonic()
-        simplex = np.vstack([np.zeros(len(COILS)), INITIAL_STEP * np.eye(len(COILS))])
-        minimize(objective, np.zeros(len(COILS)), method="Nelder-Mead",
-                 options={"maxfev": arguments.evaluations, "initial_simplex": simplex,
-                          "xatol": TOLERANCE, "fatol": TOLERANCE})
+        origin, step = np.zeros(len(COILS)), INITIAL_STEP
+        while arguments.evaluations - len(history) > 2 * (len(COILS) + 1):
+            simplex = np.vstack([origin, origin + step * np.eye(len(COILS))])
+            minimize(objective, origin, method="Nelder-Mead",
+                     options={"maxfev": arguments.evaluations - len(history),
+                              "initial_simplex": simplex, "xatol": TOLERANCE,
+                              "fatol": TOLERANCE})
+            best = min(history, key=lambda entry: entry["penalty"])
+            found = np.array([math.log(best["values"][name] / START[name]) for name in COILS])
+            if step == RESTART_STEP and np.allclose(found, origin, atol=TOLERANCE):
+                break
+            origin, step = found, RESTART_STEP
+            report(f"restart about {best['label']} with a step of {step:g}")
         search_seconds = time.monotonic() - searched
         best = min(history, key=lambda entry: entry["penalty"])
         report(f"best {best['label']}: penalty {best['penalty']:.4f}")

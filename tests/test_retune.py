@@ -69,7 +69,9 @@ def test_gain_and_noise_targets_hold_at_ss_hot_alone(figures, limits):
     weak = dict(figures["met"], gain_hg_db=15.0, gain_step_db=8.0, nf_hg_db=5.8)
     assert retune.penalty({"tt": weak}, limits) == 0.0
     at_ss_hot = retune.penalty({"ss_hot": weak}, limits)
-    assert at_ss_hot == pytest.approx(0.5 + 0.1 * 1.0 + 0.2 + 0.1 * 0.7)
+    gain = retune.SCALES["gain_hg_db"] * 0.5
+    noise = retune.SCALES["nf_hg_db"] * 0.2
+    assert at_ss_hot == pytest.approx(gain + 0.1 * (gain + 0.5) + noise + 0.1 * (noise + 0.5))
 
 
 def test_points_add_up(figures, limits):
@@ -77,6 +79,20 @@ def test_points_add_up(figures, limits):
     alone = sum(retune.penalty({point: figures[name]}, limits)
                 for point, name in (("tt", "target_missed"), ("ff_cold_1v14", "lossless_below")))
     assert retune.penalty(both, limits) == pytest.approx(alone)
+
+
+def test_a_target_counts_at_its_worst_point(figures, limits):
+    worse = dict(figures["target_missed"], s11_hg_db=-8.5)
+    alone = retune.penalty({"ff_cold": worse}, limits)
+    both = {"tt": figures["target_missed"], "ff_cold": worse}
+    assert retune.penalty(both, limits) == pytest.approx(alone)
+
+
+def test_a_locked_row_counts_at_every_point(figures, limits):
+    one = retune.penalty({"tt": figures["locked_missed"]}, limits)
+    both = {"tt": figures["locked_missed"], "ff_cold": figures["locked_missed"]}
+    row = 10 * retune.SCALES["s11_hg_db"] * 1.0
+    assert retune.penalty(both, limits) == pytest.approx(one + row)
 
 
 def test_missing_figure_fails(figures, limits):
