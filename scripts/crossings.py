@@ -229,6 +229,21 @@ def stop_session(process):
             pass
 
 
+def run_signoff(command, timeout):
+    """Output, errors and exit code of a signoff command, with None for the code after a
+    time-out."""
+    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          start_new_session=True) as process:
+        try:
+            output, errors = process.communicate(timeout=timeout)
+            return output, errors, process.returncode
+        except subprocess.TimeoutExpired:
+            stop_session(process)
+            output, errors = process.communicate()
+            return output, errors, None
+
+
 def run_bench(job):
     config, crossing, bench, logs = job
     minutes = bench.get("minutes", DEFAULT_MINUTES)
@@ -238,17 +253,9 @@ def run_bench(job):
     start = time.monotonic()
     result = {"crossing": crossing["name"], "bench": bench["name"], "log": log}
     limit = 60 * minutes + SPARE_SECONDS
-    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                          start_new_session=True) as process:
-        try:
-            output, errors = process.communicate(timeout=limit)
-            code = process.returncode
-        except subprocess.TimeoutExpired:
-            stop_session(process)
-            output, errors = process.communicate()
-            errors += f"\ntimed out after {limit} s\n"
-            code = None
+    output, errors, code = run_signoff(command, limit)
+    if code is None:
+        errors += f"\ntimed out after {limit} s\n"
     log.write_text(" ".join(command) + "\n" + output + errors)
     result["seconds"] = time.monotonic() - start
 

@@ -22,7 +22,7 @@ for folder in (ROOT, SCRIPTS, ROOT / "benches"):
 import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
 from crossings import (CROSSINGS, CrossingError, crossing_config, load_config,  # noqa: E402
-                       parse_output, stop_session)
+                       parse_output, run_signoff)
 from ft_sweep import rst_table  # noqa: E402
 from vetal import MeasurementError, noise  # noqa: E402
 
@@ -173,16 +173,9 @@ def penalty(results, limits):
 def signoff_sim(config, bench, point, out):
     command = ["signoff", "sim", str(config), bench, "--corner", point, "--samples", "0",
                "--out", str(out)]
-    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                          start_new_session=True) as process:
-        try:
-            output, errors = process.communicate(timeout=SIGNOFF_SECONDS)
-            code = process.returncode
-        except subprocess.TimeoutExpired:
-            stop_session(process)
-            output, errors = process.communicate()
-            code = f"a time-out after {SIGNOFF_SECONDS} s"
+    output, errors, code = run_signoff(command, SIGNOFF_SECONDS)
+    if code is None:
+        code = f"a time-out after {SIGNOFF_SECONDS} s"
     log = ROOT / out / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(" ".join(command) + "\n" + output + errors)
