@@ -61,7 +61,7 @@ crossings: venv
 # coil values into cells/vetal_lna.spice and its record into doc/
 RETUNE_EVALUATIONS ?= 400
 
-retune: venv gds
+retune: venv gds model
 	$(PYTHON) scripts/retune.py --build build/retune --evaluations $(RETUNE_EVALUATIONS) \
 	  --record doc/retune.json --page doc/retune.rst
 

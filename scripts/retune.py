@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -50,6 +51,20 @@ RESTART_STEP = 0.08
 
 ALL = CORNERS + CHECK_CROSSINGS
 
+# the low-gain input P1dB that the transistor sweep read on the extracted core with the coils
+# of a833d4e; a candidate's P1dB is taken as this, less the largest rise of the drive from the
+# source to Q2's base, Q2's collector or Q3's collector at 60 GHz in low gain, because the
+# chain ahead of the output stage clips first
+REFERENCE = {
+    "commit": "a833d4e",
+    "core": "ccebde02fed1",
+    "coils": {"lb": 57.33, "le": 75.62, "lc1": 187.3, "lc2": 60.7, "lc3": 99.79, "lout": 1288.0},
+    "p1db_lg_dbm": {"tt": -19.4478, "ss_hot": -17.6918, "ff_cold": -18.1186,
+                    "ss_cold": -19.6515},
+}
+DRIVE_NODES = {"drive_b2_db": "xlna.xcore.b2", "drive_c2_db": "xlna.c2",
+               "drive_c3_db": "xlna.c3"}
+
 # figure, points, target min, target max, scale (penalty dB per unit of the figure); each target
 # counts at its worst point, so that a summed in-band s11 over ten points cannot outvote the one
 # noise figure at ss_hot, which two earlier runs pushed to the 6 dB row
@@ -63,9 +78,14 @@ TARGETS = [
     ("mu_lg", ALL, 1.2, None, 10.0),
     ("s11_max_below_hg", ALL, None, 0.98, 5.0),
     ("s11_max_below_lg", ALL, None, 0.98, 5.0),
+    ("transistor_p1db_lg_dbm", list(REFERENCE["p1db_lg_dbm"]), -19.0, None, 3.0),
 ]
-# locked rows whose figure only the final signoff runs print
-FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg"}
+# rows whose figure only the final signoff runs print; the search has the transistor P1dB as its
+# estimate at the corners alone
+ROW_BENCHES = [*BENCHES, "model"]
+FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg", "p1db_lg_dbm", "gain_error_hg_db",
+              "gain_error_lg_db", "p1db_error_lg_db", "p1db_error_hg_db",
+              "transistor_p1db_lg_dbm"}
 LOCKED_WEIGHT = 10.0
 MARGIN_DB = 0.5
 MARGIN_WEIGHT = 0.1
@@ -120,7 +140,7 @@ def locked_limits(rows):
     limits = {}
     for row in rows:
         bench, _, figure = row["figure"].partition(".")
-        if bench not in BENCHES or row.get("stretch") or "samples" in row:
+        if bench not in ROW_BENCHES or row.get("stretch") or "samples" in row:
             continue
         limits.setdefault(figure, []).append((row.get("corners"), row.get("min"),
                                               row.get("max")))
@@ -285,6 +305,47 @@ def bench_deck(bench, header, cells, cell, search=True):
     return "\n".join(out) + "\n"
 
 
+def drive_deck(header, cells, cell):
+    """Low gain at 60 GHz from a 50 ohm source of 1 V, into a 50 ohm load."""
+    saves = " ".join(f"vdb({node})" for node in DRIVE_NODES.values())
+    return "\n".join([
+        "vetal drive of the stages in low gain",
+        f".include {header}", f".include {cells}", f".include {cell}",
+        "xlna rfin rfout vdd 0 iref mode vetal_lna",
+        "vdd vdd 0 dc {vdd}", "iref iref 0 dc {iref}", "vmode mode 0 dc {vdd}",
+        "vsource source 0 dc 0 ac 1", "rsource source rfin 50", "rload rfout 0 50",
+        ".control", "set num_threads=1", "set wr_singlescale", "ac lin 1 60e9 60e9",
+        f"wrdata drive.txt {saves}", ".endc", ".end", ""])
+
+
+def read_drive(path):
+    values = np.loadtxt(path, ndmin=2)
+    if values.shape != (1, len(DRIVE_NODES) + 1) or not np.all(np.isfinite(values)):
+        raise RetuneError(f"{path}: not one row of {len(DRIVE_NODES)} drive figures")
+    return dict(zip(DRIVE_NODES, map(float, values[0, 1:])))
+
+
+def core_digest(cells):
+    """Digest of the extracted core from its subcircuit line on, without signoff's title."""
+    text = Path(cells).read_text()
+    start = text.find(".subckt vetal_core")
+    if start < 0:
+        raise RetuneError(f"{cells}: no vetal_core subcircuit")
+    return hashlib.sha256(text[start:].encode()).hexdigest()[:12]
+
+
+def with_estimate(figures, reference):
+    """The figures of each point with the low-gain P1dB estimate where a reference exists."""
+    found = {}
+    for point, values in figures.items():
+        values = dict(values)
+        if point in REFERENCE["p1db_lg_dbm"]:
+            rise = max(values[name] - reference[point][name] for name in DRIVE_NODES)
+            values["transistor_p1db_lg_dbm"] = REFERENCE["p1db_lg_dbm"][point] - rise
+        found[point] = values
+    return found
+
+
 def run_deck(folder, name, text, init):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -302,7 +363,7 @@ def run_deck(folder, name, text, init):
 
 
 def search_figures(folder):
-    figures = {}
+    figures = read_drive(folder / "drive.txt")
     for mode in ("hg", "lg"):
         gain, s11, mu, _ = sparam_post.mode_figures(folder / f"{mode}.s2p")
         figures.update({f"gain_{mode}_db": gain, f"s11_{mode}_db": s11, f"mu_{mode}": mu,
@@ -324,12 +385,15 @@ def write_candidate(folder, values):
 
 def evaluate(folder, values, bases):
     cell = write_candidate(folder, values)
-    jobs = [(point, bench) for point in bases for bench in BENCHES]
+    jobs = [(point, bench) for point in bases for bench in [*BENCHES, "drive"]]
 
     def one(job):
         point, bench = job
         base = bases[point]
-        deck = bench_deck(bench, base["header"], base["cells"], cell)
+        if bench == "drive":
+            deck = drive_deck(base["header"], base["cells"], cell)
+        else:
+            deck = bench_deck(bench, base["header"], base["cells"], cell)
         run_deck(folder / point, bench, deck, base["init"])
 
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
@@ -382,6 +446,15 @@ def write_page(path, record):
         f"less than {MARGIN_DB:g} of margin. Each target counts once, at its worst point, so "
         f"that the in-band S11 of ten points cannot outvote the noise figure at ss_hot.",
         "",
+        f"The low-gain input P1dB is too slow to search on, so a third deck drives the "
+        f"amplifier in low gain at 60 GHz from a 50 ohm source and reads the voltage at Q2's "
+        f"base and collector and at Q3's collector. The search takes the P1dB that the "
+        f"transistor sweep read with the coils of {REFERENCE['commit']} at each corner, less "
+        f"the largest rise of those three voltages over their values with those coils, because "
+        f"the chain ahead of the output stage clips first. The script refuses an extracted "
+        f"core other than the one of that run. The final runs measure the P1dB with the model "
+        f"testbench's transistor sweep at the four corners.",
+        "",
     ]
     target_rows = []
     for figure, points, low, high, scale in TARGETS:
@@ -416,12 +489,13 @@ def write_page(path, record):
         "",
     ]
     compared = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg",
-                "mu_lg", "s11_max_below_lg"]
+                "mu_lg", "s11_max_below_lg", "transistor_p1db_lg_dbm"]
     rows = []
     for point in record["points"]:
         for label, entry in (("before", record["present"]), ("found", record["best"])):
             figures = entry["figures"][point]
-            rows.append([point, label] + [f"{figures[name]:.4g}" for name in compared])
+            rows.append([point, label] + [f"{figures.get(name, math.nan):.4g}"
+                                          for name in compared])
     lines += rst_table(["point", "values"] + compared, rows) + [""]
 
     lines += [
@@ -430,7 +504,8 @@ def write_page(path, record):
         "",
     ]
     names = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg", "mu_lg",
-             "ring_decay_hg", "ring_decay_lg", "s11_max_below_hg", "s11_max_below_lg"]
+             "ring_decay_hg", "ring_decay_lg", "s11_max_below_hg", "s11_max_below_lg",
+             "transistor_p1db_lg_dbm", "p1db_lg_dbm"]
     rows = []
     for point, figures in record["final"].items():
         rows.append([point] + [f"{figures.get(name, float('nan')):.4g}" for name in names])
@@ -516,13 +591,19 @@ def main():
         commit = commit_of()
         bases = prepare(build, ALL, config["corners"])
         report(f"bases ready in {time.monotonic() - started:.0f} s")
+        for point, base in bases.items():
+            if core_digest(base["cells"]) != REFERENCE["core"]:
+                raise RetuneError(f"the extracted core at {point} is not the one of "
+                                  f"{REFERENCE['commit']}, on which the low-gain P1dB of the "
+                                  f"estimate was measured")
+        reference = evaluate(build / "eval" / "reference", REFERENCE["coils"], bases)
 
         history = []
 
         def score(values, label):
             folder = build / "eval" / label
             begun = time.monotonic()
-            figures = evaluate(folder, values, bases)
+            figures = with_estimate(evaluate(folder, values, bases), reference)
             value = penalty(figures, limits)
             entry = {"label": label, "values": {name: round(values[name], 4) for name in COILS},
                      "penalty": round(value, 5), "seconds": round(time.monotonic() - begun, 1),
@@ -564,6 +645,7 @@ def main():
 
         final, commands = {}, []
         jobs = [(point, bench) for point in ALL for bench in BENCHES]
+        jobs += [(point, "model") for point in REFERENCE["p1db_lg_dbm"]]
 
         def check(job):
             point, bench = job

@@ -233,3 +233,47 @@ def test_record_without_its_final_figures_fails(cases):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(retune.RetuneError, match="no readable record"):
         retune.read_record(tmp_path / "retune.json")
+
+
+# low-gain P1dB estimate
+
+def test_estimate_falls_with_the_largest_drive_rise():
+    reference = {"tt": {"drive_b2_db": 6.0, "drive_c2_db": 9.0, "drive_c3_db": 16.0}}
+    figures = {"tt": {"drive_b2_db": 5.5, "drive_c2_db": 10.5, "drive_c3_db": 16.5},
+               "ff_cold_1v14": {"drive_b2_db": 9.0, "drive_c2_db": 9.0, "drive_c3_db": 9.0}}
+    found = retune.with_estimate(figures, reference)
+    assert found["tt"]["transistor_p1db_lg_dbm"] == pytest.approx(
+        retune.REFERENCE["p1db_lg_dbm"]["tt"] - 1.5)
+    assert "transistor_p1db_lg_dbm" not in found["ff_cold_1v14"]
+
+
+def test_estimate_is_a_target_and_a_row(figures):
+    rows = ROWS + [{"name": "p1db_lg", "figure": "model.transistor_p1db_lg_dbm", "min": -20}]
+    found = retune.misses(dict(figures["met"], transistor_p1db_lg_dbm=-20.5), "ss_hot",
+                          retune.locked_limits(rows))
+    p1db = [(kind, miss) for kind, figure, miss, _ in found
+            if figure == "transistor_p1db_lg_dbm"]
+    scale = retune.SCALES["transistor_p1db_lg_dbm"]
+    assert sorted(p1db) == [("row", pytest.approx(scale * 0.5)),
+                            ("target", pytest.approx(scale * 1.5))]
+
+
+def test_drive_file_needs_one_row_of_figures(tmp_path):
+    path = tmp_path / "drive.txt"
+    path.write_text(" 6.000000e+10  6.24  8.96  16.65\n")
+    assert retune.read_drive(path) == {"drive_b2_db": 6.24, "drive_c2_db": 8.96,
+                                       "drive_c3_db": 16.65}
+    path.write_text(" 6.000000e+10  6.24  8.96\n")
+    with pytest.raises(retune.RetuneError, match="drive figures"):
+        retune.read_drive(path)
+
+
+def test_core_digest_leaves_out_the_title(tmp_path):
+    body = ".subckt vetal_core a b\nr1 a b 1\n.ends vetal_core\n"
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text("* the cells of bench sparam\n" + body)
+    second.write_text("* vetal_core, extracted by Magic\n" + body)
+    assert retune.core_digest(first) == retune.core_digest(second)
+    (tmp_path / "none.spice").write_text("* empty\n")
+    with pytest.raises(retune.RetuneError, match="no vetal_core"):
+        retune.core_digest(tmp_path / "none.spice")
