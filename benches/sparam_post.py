@@ -28,6 +28,10 @@ def mode_figures(path):
     )
 
 
+def input_impedance(path):
+    return rf.input_impedance(rf.read_s2p(path), TEST_FREQUENCY)
+
+
 def below_band_s11(path):
     network = rf.read_s2p(path)
     return rf.largest_s11(network, *BELOW_BAND, BELOW_STEP)
@@ -41,6 +45,8 @@ def kick_decay(path):
 def figures(folder):
     gain_hg, s11_hg, mu_hg, band_hg = mode_figures(folder / "hg.s2p")
     gain_lg, s11_lg, mu_lg, _ = mode_figures(folder / "lg.s2p")
+    zin_hg = input_impedance(folder / "hg.s2p")
+    zin_lg = input_impedance(folder / "lg.s2p")
     decay_hg = kick_decay(folder / "kick_hg.txt")
     decay_lg = kick_decay(folder / "kick_lg.txt")
     results = {
@@ -53,6 +59,10 @@ def figures(folder):
         "s11_max_below_lg": below_band_s11(folder / "below_lg.s2p"),
         "band_gain_min_hg_db": band_hg[0],
         "band_gain_max_hg_db": band_hg[1],
+        "zin_real_hg_ohm": zin_hg.real,
+        "zin_imag_hg_ohm": zin_hg.imag,
+        "zin_real_lg_ohm": zin_lg.real,
+        "zin_imag_lg_ohm": zin_lg.imag,
         "ring_decay_hg": decay_hg,
         "ring_decay_lg": decay_lg,
     }

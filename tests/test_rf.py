@@ -120,6 +120,44 @@ def test_mu_asymmetric_two_port():
     assert rf.least_mu(flipped, 55 * GHZ, 65 * GHZ) == pytest.approx(expected_flipped, abs=1e-12)
 
 
+# input impedance
+
+def test_pad_input_impedance(pad):
+    impedance = rf.input_impedance(pad, 60 * GHZ)
+    assert impedance.real == pytest.approx(50.0, abs=1e-3)
+    assert impedance.imag == pytest.approx(0.0, abs=1e-3)
+
+
+def test_input_impedance_of_a_series_rl():
+    # 30 ohm in series with 150 pH at 60 GHz
+    load = 30.0 + 2j * math.pi * 60 * GHZ * 150e-12
+    s11 = (load - 50.0) / (load + 50.0)
+    network = two_port([50 * GHZ, 60 * GHZ, 70 * GHZ], s11=s11, s21=3.0)
+    impedance = rf.input_impedance(network, 60 * GHZ)
+    assert impedance.real == pytest.approx(30.0, abs=1e-9)
+    assert impedance.imag == pytest.approx(56.5487, abs=1e-4)
+    assert impedance == pytest.approx(complex(network.s11.z[1, 0, 0]), abs=1e-9)
+
+
+def test_input_impedance_interpolates_s11_off_grid():
+    network = two_port([50 * GHZ, 70 * GHZ], s11=np.array([0.2, 0.2j]), s21=3.0)
+    reflection = 0.1 + 0.1j
+    expected = 50.0 * (1 + reflection) / (1 - reflection)
+    assert rf.input_impedance(network, 60 * GHZ) == pytest.approx(expected, abs=1e-12)
+
+
+def test_input_impedance_of_an_open_input_is_an_error():
+    network = two_port([50 * GHZ, 70 * GHZ], s11=1.0, s21=3.0, name="open")
+    with pytest.raises(MeasurementError, match="open: S11 is 1 at 60 GHz"):
+        rf.input_impedance(network, 60 * GHZ)
+
+
+def test_input_impedance_outside_data():
+    network = two_port([50 * GHZ, 58 * GHZ], s11=0.1, s21=3.0, name="narrow")
+    with pytest.raises(FrequencyRangeError, match="narrow: .*does not include 60 GHz"):
+        rf.input_impedance(network, 60 * GHZ)
+
+
 # worst over a band
 
 BAND_GRID = [50 * GHZ, 57 * GHZ, 60 * GHZ, 64 * GHZ, 70 * GHZ]
@@ -347,6 +385,7 @@ def test_sparam_post(mode_files, run_post, read_figures):
     assert list(figures) == [
         "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db",
         "s11_max_below_hg", "s11_max_below_lg", "band_gain_min_hg_db", "band_gain_max_hg_db",
+        "zin_real_hg_ohm", "zin_imag_hg_ohm", "zin_real_lg_ohm", "zin_imag_lg_ohm",
         "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
     ]
 
@@ -361,6 +400,10 @@ def test_sparam_post(mode_files, run_post, read_figures):
         "s11_max_below_lg": 0.99,
         "band_gain_min_hg_db": 20 * math.log10(6.0),
         "band_gain_max_hg_db": 20 * math.log10(6.0),
+        "zin_real_hg_ohm": 50 * 0.96 / 1.04,
+        "zin_imag_hg_ohm": 50 * 0.4 / 1.04,
+        "zin_real_lg_ohm": 30.0,
+        "zin_imag_lg_ohm": 0.0,
         "mu_hg": 0.8 / 0.06,
         "mu_lg": 0.75 / 0.04,
     }

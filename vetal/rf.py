@@ -196,6 +196,20 @@ def gain_range_db(network, start, stop):
     return _decibels(magnitudes.min()), _decibels(magnitudes.max())
 
 
+def input_impedance(network, frequency):
+    """Complex input impedance in ohm at one frequency, from S11 against the 50 ohm reference."""
+    _check_two_port(network)
+    _check_covered(network, frequency, frequency)
+    s11 = network.s[:, 0, 0]
+    reflection = complex(np.interp(frequency, network.f, s11.real),
+                         np.interp(frequency, network.f, s11.imag))
+    if reflection == 1.0:
+        raise MeasurementError(
+            f"{_label(network)}: S11 is 1 at {frequency / 1e9:g} GHz, the input is open"
+        )
+    return REFERENCE_IMPEDANCE * (1.0 + reflection) / (1.0 - reflection)
+
+
 def stability_mu(network):
     s11 = network.s[:, 0, 0]
     s12 = network.s[:, 0, 1]
