@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings retune retune-page datasheet records records-transistors gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings retune retune-page datasheet records records-transistors p1db-samples gds layout-plot clean
 
 all: venv
 
@@ -92,6 +92,16 @@ records: venv model
 
 records-transistors: venv
 	$(PYTHON) scripts/records.py --transistors-only --build build/records --out doc
+
+# low-gain P1dB of the transistors over mismatch samples at tt, outside CI. The mirror fingers
+# stay apart under mismatch, so a sample takes about 8 processor-minutes and ten take about
+# 40 minutes on two processes.
+P1DB_SAMPLES ?= 10
+P1DB_JOBS ?= 2
+
+p1db-samples: venv gds
+	$(PYTHON) scripts/p1db_samples.py --samples $(P1DB_SAMPLES) --jobs $(P1DB_JOBS) \
+	  --build build/p1db-samples --out doc/p1db_samples.json
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py
