@@ -543,4 +543,6 @@ Every row of the specification met at these four corners, and the low-gain input
 Coils retuned with the low-gain cut
 -----------------------------------
 
-With the low-gain cut of Q2's bias the coils that were tuned before it read a low-gain S11 of -8.39 dB at ff_cold and a largest |S11| below the band of 0.993 at ff_cold and 0.99998 at ff_cold_1v14. ``make retune`` ran twice on the extracted core with the cut. The first run (commit 139596e, with a miss of in-band S11 counted 1 dB a dB and the below-band |S11| 1 dB a hundredth) closed after 222 evaluations. Its final ``signoff sim`` checks held every row, with the largest |S11| below the band at most 0.980, a noise figure of 5.65 dB and a gain of 15.51 dB at ss_hot. It bought that with in-band S11 of -8.19 dB at tt and -8.85 dB at ss_hot, which leaves the mismatch samples no room against -8 dB. The second run (commit f9ef3f0, in-band S11 counted three times and the below-band |S11| half as much) closed after 261 evaluations at a point with a noise figure of 6.00 dB and a gain of 14.61 dB at ss_hot and 0.983 below the band at ff_cold_1v14, which misses rows, and the script said so and stopped. Neither set was taken. cells/vetal_lna.spice keeps the coils tuned before the cut, and the page Coil retune records the second run. The six coils alone do not hold in-band S11 with margin at tt and ss_hot, the input loss below the band and the noise figure at ss_hot together. The depth of the cut and a loss element below the band (see Input loss below the band) have to join the search.
+With the low-gain cut of Q2's bias the coils that were tuned before it read a low-gain S11 of -8.39 dB at ff_cold and a largest |S11| below the band of 0.993 at ff_cold and 0.99998 at ff_cold_1v14. ``make retune`` ran twice on the extracted core with the cut. The first run (commit 139596e, with a miss of in-band S11 counted 1 dB a dB and the below-band |S11| 1 dB a hundredth) closed after 222 evaluations. Its final ``signoff sim`` checks held every row, with the largest |S11| below the band at most 0.980, a noise figure of 5.65 dB and a gain of 15.51 dB at ss_hot. It bought that with in-band S11 of -8.19 dB at tt and -8.85 dB at ss_hot, which leaves the mismatch samples no room against -8 dB. The second run (commit f9ef3f0, in-band S11 counted three times and the below-band |S11| half as much) closed after 261 evaluations at a point with a noise figure of 6.00 dB and a gain of 14.61 dB at ss_hot and 0.983 below the band at ff_cold_1v14, which misses rows, and the script said so and stopped. Neither set was taken. Both runs summed each target's miss over the five points, so that ten in-band S11 figures outvoted the one noise figure at ss_hot, and neither saw the low-gain P1dB. A third attempt, stopped after 185 evaluations, found 25 dB of high-gain gain at tt with every S11 at -10 dB and a noise figure of 5.27 dB at ss_hot, but it drove Q2 and Q3 about 5 dB harder in low gain, which would have put the low-gain P1dB near -24 dBm.
+
+The objective now counts each target once at its worst point, weighs the noise figure and the gain at ss_hot three times, and adds the low-gain P1dB as an estimate. A small deck reads the 60 GHz voltage at Q2's base and collector and at Q3's collector in low gain, and the estimate is the transistor sweep's P1dB with the coils of a833d4e less the largest rise of those voltages. The run at 36af66a (page Coil retune) closed after 400 evaluations and its coils are the ones in cells/vetal_lna.spice. Its final ``signoff sim`` runs on the extracted core read in-band S11 of at most -9.99 dB in both modes at the four corners and ff_cold_1v14 (-8.39 dB before), a low-gain P1dB of -19.19 dBm at tt and -19.51 dBm at ss_cold from the model testbench's transistor sweep (estimates -19.25 and -19.48 dBm), a noise figure of 5.85 dB and a gain of 15.58 dB at ss_hot. The largest |S11| below the band fell from 0.992 to 0.987 at ff_cold and from 0.9999 to 0.993 at ff_cold_1v14, which still misses 0.98 (see Input loss below the band). The noise figure at ss_hot is held by Q1's bias, not by the coils, and the step at ss_hot by Rsh.

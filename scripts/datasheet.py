@@ -720,8 +720,6 @@ class Limitations:
             "step-design-aim": lambda: None,
             "s11-design-aim": lambda: None,
             "nf-design-aim": lambda: None,
-            # how the coil values were found, not a property of the part
-            "retune": lambda: None,
         }
         if key not in wording:
             raise MeasurementError(f"{PENDING}: row {key} has no wording on the datasheet; add "
