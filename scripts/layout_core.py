@@ -1,3 +1,5 @@
+import hashlib
+import json
 import os
 
 import pya
@@ -72,7 +74,9 @@ def box(x1, y1, x2, y2):
 
 
 def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(box(x1, y1, x2, y2))
+    area = box(x1, y1, x2, y2)
+    top.shapes(layer[name]).insert(area)
+    return area
 
 
 def cuts(name, area, size, space):
@@ -101,6 +105,7 @@ def pin(name, metal, x1, y1, x2, y2):
     shapes = top.shapes(layout.layer(*PINS[metal]))
     shapes.insert(box(x1, y1, x2, y2))
     shapes.insert(pya.DText(name, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+    return box(x1, y1, x2, y2)
 
 
 def label(name, area):
@@ -215,9 +220,8 @@ PIN_W = 3.0
 # ground: bus under the rf row, rail over the decoupling row, joined at both edges
 rect("M2", 0, BUS[0], WIDTH, BUS[1])
 stack(box(0, RAIL[0], WIDTH, RAIL[1]), "M1", "M2")
-rect("M2", 0, RAIL[0], 2.0, BUS[1])
-rect("M2", WIDTH - 2.0, RAIL[0], WIDTH, BUS[1])
-pin("vss", "M2", 0, BUS[0], 2.0, BUS[1])
+joins = [rect("M2", 0, RAIL[0], 2.0, BUS[1]), rect("M2", WIDTH - 2.0, RAIL[0], WIDTH, BUS[1])]
+vss_pin = pin("vss", "M2", 0, BUS[0], 2.0, BUS[1])
 
 
 def to_bus(x1, x2, y_from):
@@ -288,8 +292,8 @@ pin("c3", "TM2", q3.coll_stack.left, q3.coll_stack.bottom, q3.coll_stack.left + 
 for q in (q2, q3):
     e = q.emitter
     neck = q.collector.bottom - 0.5
-    rect("M2", e.left, neck, e.right, e.bottom + 0.1)
-    rect("M2", e.left, BUS[1] - 0.1, e.right + 3.5, neck)
+    q.neck = rect("M2", e.left, neck, e.right, e.bottom + 0.1)
+    q.strap = rect("M2", e.left, BUS[1] - 0.1, e.right + 3.5, neck)
 
 # c3 node: cs, then the switch, then cout, all under one tm2 strap
 cs = cap("cs", q3.coll_stack.right + 1.2, y_center)
@@ -432,9 +436,10 @@ def decap(name, left, trunk, tabs):
         stack(landing, "M4", "TM2")
         rect("TM2", min(landing.left, x), c.top_box.bottom, max(landing.right, x + 2.5), c.top_box.top)
     onto_plate(c.plate, c.top_box.left, c.plate.top - 5.0, c.top_box.right, c.top_box.top)
+    c.tabs = []
     for fraction in tabs:
         x = c.bottom.left + fraction * c.bottom.width()
-        rect("M5", x - 2.0, c.bottom.top - 0.5, x + 2.0, RAIL[1])
+        c.tabs.append(rect("M5", x - 2.0, c.bottom.top - 0.5, x + 2.0, RAIL[1]))
         stack(box(x - 2.0, RAIL[0], x + 2.0, RAIL[1]), "M2", "M5")
     return c
 
@@ -548,7 +553,46 @@ rect("M3", sink_gate.left, sink_gate.bottom, MODE_LINE[1], sink_gate.top)
 rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], mode_box.top)
 stack(box(MODE_LINE[0], mode_box.bottom, MODE_LINE[1], mode_box.top), "M2", "M3")
 
+
+
+# ground returns for scripts/ground.py, each a chain of bars from the device to the bus, the rail
+# or the e1 pin, in the order that the current takes; a bar runs along x, y or up the stack (z)
+def bar(area, along, metals, distributed=False):
+    return {"box": [round(value, 3) for value in (area.left, area.bottom, area.right, area.top)],
+            "along": along, "metals": metals, "distributed": distributed}
+
+
+def down_to(line, head):
+    return box(head.left, line[1], head.right, head.top)
+
+
+plate = box(q1.emitter.left, q1.emitter.bottom, q1.emitter.right, e1_box.bottom)
+returns = {"q1": [{"bars": [bar(plate, "y", ["M2"], True), bar(e1_box, "z", ["M2", "TM2"])],
+                   "port": "e1"}]}
+for name, q in (("q2", q2), ("q3", q3)):
+    bars = [bar(q.emitter, "y", ["M2"], True), bar(q.neck, "y", ["M2"]), bar(q.strap, "y", ["M2"])]
+    returns[name] = [{"bars": bars, "line": "bus", "x": q.strap.center().x}]
+body = box(rsh.head1.left, rsh.head1.top, rsh.head1.right, rsh.head2.bottom)
+returns["switch"] = [{"bars": [bar(body, "y", ["GatPoly"]), bar(down_to(BUS, rsh.head1), "y", ["M1"])],
+                      "line": "bus", "x": rsh.head1.center().x}]
+returns["rout"] = [{"bars": [bar(down_to(BUS, rout.head1), "y", ["M1"])], "line": "bus",
+                    "x": rout.head1.center().x}]
+for name, c in (("cref1", cref1), ("cref2", cref2), ("cref3", cref3), ("cg", cg)):
+    returns[name] = [{"bars": [bar(tab, "y", ["M5"]), bar(box(tab.left, RAIL[0], tab.right, RAIL[1]), "z", ["M2", "M5"])],
+                      "line": "rail", "x": tab.center().x} for tab in c.tabs]
+ground = {
+    "lines": {"bus": bar(box(0, BUS[0], WIDTH, BUS[1]), "x", ["M2"]),
+              "rail": bar(box(0, RAIL[0], WIDTH, RAIL[1]), "x", ["M1", "M2"])},
+    "joins": [bar(join, "y", ["M2"]) for join in joins],
+    "pin": {"line": "bus", "x": vss_pin.center().x},
+    "returns": returns,
+}
+
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/vetal_core.gds", options)
+with open("build/gds/vetal_core.gds", "rb") as handle:
+    ground["gds"] = hashlib.sha256(handle.read()).hexdigest()
+with open("build/gds/vetal_core.ground.json", "w") as handle:
+    json.dump(ground, handle, indent=1)
