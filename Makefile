@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings retune retune-page datasheet records records-transistors gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings crossings-ground retune retune-page datasheet records records-transistors gds layout-plot clean
 
 all: venv
 
@@ -54,8 +54,17 @@ ft: venv
 drive: venv
 	$(PYTHON) scripts/drive_sweep.py --build build/drive --out doc
 
-crossings: venv
-	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst
+# the crossings and the ground coils of the core; crossings-ground reruns the coils alone and
+# replaces their section of the page
+CROSSINGS_PROCESSES ?= 2
+
+crossings: venv gds model
+	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst \
+	  --processes $(CROSSINGS_PROCESSES)
+
+crossings-ground: venv gds model
+	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst --ground-only \
+	  --processes $(CROSSINGS_PROCESSES)
 
 # the coil search on the extracted core, about 6 s an evaluation on two processes; it writes the
 # coil values into cells/vetal_lna.spice and its record into doc/

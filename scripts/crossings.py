@@ -16,6 +16,7 @@ ROOT = SCRIPTS.parent
 if str(SCRIPTS) not in sys.path:
     sys.path.insert(0, str(SCRIPTS))
 
+import ground  # noqa: E402
 from ft_sweep import rst_table  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
@@ -51,6 +52,10 @@ CROSSINGS = [
     {"name": "ss_rcbcs_hot", "about": "slow transistors, fast passives, hot at low supply",
      "process": "ss", "hbt": "wcs", "passives": "bcs", "vdd": 1.14, "temp": 105},
 ]
+
+# the ground coils run where the high-gain gain is typical and where it is lowest
+GROUND_POINTS = ("tt", "ss_hot")
+GROUND_TITLE = "Ground inductance in the core"
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<figures>.*)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
@@ -121,6 +126,19 @@ def check_corners(corners):
                                     f"{corner['name']}")
 
 
+def ground_config(netlist):
+    return "\n".join([
+        "# written by scripts/crossings.py for make crossings",
+        f'include = "{CONFIG.as_posix()}"',
+        'name = "crossings-ground"',
+        "",
+        "[[cell]]",
+        'name = "vetal_core"',
+        f'netlist = "{netlist.relative_to(ROOT).as_posix()}"',
+        "",
+    ])
+
+
 def crossing_config(crossing):
     return "\n".join([
         "# written by scripts/crossings.py for make crossings",
@@ -148,7 +166,7 @@ def applies(row, corner):
     if corners is not None and corner not in corners:
         return "only at " + ", ".join(corners)
     if "samples" in row:
-        return "mismatch samples at tt"
+        return "mismatch samples"
     return None
 
 
@@ -230,13 +248,13 @@ def stop_session(process):
 
 
 def run_bench(job):
-    config, crossing, bench, logs = job
+    config, corner, bench, logs, label, out = job
     minutes = bench.get("minutes", DEFAULT_MINUTES)
-    command = ["signoff", "sim", str(config), bench["name"], "--corner", crossing["name"],
-               "--samples", "0"]
-    log = logs / f"{crossing['name']}.{bench['name']}.log"
+    command = ["signoff", "sim", str(config), bench["name"], "--corner", corner,
+               "--samples", "0", "--out", str(out)]
+    log = logs / f"{label}.{bench['name']}.log"
     start = time.monotonic()
-    result = {"crossing": crossing["name"], "bench": bench["name"], "log": log}
+    result = {"crossing": label, "bench": bench["name"], "log": log}
     limit = 60 * minutes + SPARE_SECONDS
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                           text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
@@ -255,13 +273,13 @@ def run_bench(job):
     # signoff sim exits with 1 when a row is missed, and a failed run shows in its output
     if code not in (0, 1):
         reason = "timed out" if code is None else f"exit code {code}"
-        result["error"] = (f"signoff sim {bench['name']} at {crossing['name']} failed "
+        result["error"] = (f"signoff sim {bench['name']} at {corner} failed "
                            f"({reason}), see {log.relative_to(ROOT)}")
         return result
     try:
-        figures, netlist, folder = parse_output(output, bench["name"], crossing["name"])
+        figures, netlist, folder = parse_output(output, bench["name"], corner)
         if not (ROOT / folder).is_dir():
-            raise CrossingError(f"{bench['name']} at {crossing['name']}: no run folder {folder}")
+            raise CrossingError(f"{bench['name']} at {corner}: no run folder {folder}")
     except CrossingError as error:
         result["error"] = f"{error}, see {log.relative_to(ROOT)}"
         return result
@@ -276,16 +294,16 @@ def cells_digest():
     return digest.hexdigest()
 
 
-def cells_commit():
+def cells_commit(path="cells"):
     try:
-        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "cells"], cwd=ROOT,
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", path], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--", "cells"], cwd=ROOT,
+        changes = subprocess.run(["git", "status", "--porcelain", "--", path], cwd=ROOT,
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
-        raise CrossingError(f"cannot read the commit of cells/ ({error})") from None
+        raise CrossingError(f"cannot read the commit of {path} ({error})") from None
     if not commit:
-        raise CrossingError("cells/ has no commit")
+        raise CrossingError(f"{path} has no commit")
     return commit, bool(changes)
 
 
@@ -326,7 +344,7 @@ def value_text(entry):
     return f"{entry['printed']} {entry['unit']}".strip()
 
 
-def write_page(path, crossings, results, benches, rows, unmeasured, netlists, cells):
+def write_page(path, crossings, results, benches, rows, unmeasured, netlists, cells, tail=()):
     commit, dirty = cells
     netlist = " and ".join(NETLISTS.get(name, name) for name in sorted(netlists)) or \
         "an unknown netlist"
@@ -360,7 +378,8 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
         "includes signoff/vetal.toml and adds its own corner. ``make crossings`` writes one such "
         "configuration for each crossing under build/crossings/, checks it with ``signoff "
         "validate`` and runs ``signoff sim build/crossings/NAME.toml BENCH --corner NAME "
-        "--samples 0`` for every bench, two at a time. No locked file is changed.",
+        "--samples 0 --out build/crossings/runs/NAME/BENCH`` for every bench, two at a time. "
+        "No locked file is changed.",
         "",
         f"Every figure on this page was made by ``make crossings`` on {netlist} of "
         f"vetal_core, with the cells of commit {commit}"
@@ -369,9 +388,9 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
         "",
         "Each figure is checked against the min and max of every row of signoff/vetal.limits.toml "
         "and signoff/vetal.toml on that figure. A row with a corner list that leaves out the "
-        "crossing is not applicable there, and so is the mismatch row, which runs its samples at "
-        "tt. Stretch rows are checked and gate nothing. A row whose figure was not printed is "
-        "missed.",
+        "crossing is not applicable there, and so are the mismatch rows, which run their samples at "
+        "the sign-off corners. Stretch rows are checked and gate nothing. A row whose figure was "
+        "not printed is missed.",
         "",
     ]
     if unmeasured:
@@ -412,16 +431,182 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
                  for entry in entries_for(crossing, results, benches, rows)]
         lines += rst_table(["bench", "figure", "value", "unit", "row", "limit", "verdict"],
                            table) + [""]
+    lines += list(tail)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
     return missed, failed
 
 
+def validate(path):
+    relative = path.relative_to(ROOT)
+    check = subprocess.run(["signoff", "validate", str(relative)], cwd=ROOT,
+                           capture_output=True, text=True)
+    if check.returncode != 0:
+        raise CrossingError(f"signoff validate {relative} failed:\n{check.stdout}{check.stderr}")
+    return relative
+
+
+# ground inductance
+
+def prepare_ground(build):
+    """The extracted core, its copy with the ground coils and the configuration that names it."""
+    folder = build / "ground"
+    extracted = folder / "extracted"
+    command = ["signoff", "extract", str(CONFIG), "vetal_core", "--to",
+               str(extracted.relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    source = extracted / "vetal_core.spice"
+    if done.returncode != 0 or not source.is_file():
+        raise CrossingError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    netlist = folder / "vetal_core.spice"
+    try:
+        returns = ground.write_netlist(source, netlist)
+    except ground.GroundError as error:
+        raise CrossingError(f"ground returns: {error}") from None
+    path = build / "ground.toml"
+    path.write_text(ground_config(netlist))
+    return {"config": validate(path), "extracted": source, "netlist": netlist,
+            "returns": returns}
+
+
+def ground_label(variant, point):
+    return f"ground_{variant}_{point}"
+
+
+def check_ground(results, benches, case):
+    """Reasons to distrust the ground runs: each run must have simulated the netlist meant."""
+    problems = []
+    extracted = case["extracted"].read_text()
+    include = f'.include "{case["netlist"]}"'
+    for point in GROUND_POINTS:
+        for bench in benches:
+            drawn = results[(ground_label("drawn", point), bench)]
+            coils = results[(ground_label("coils", point), bench)]
+            if "folder" in drawn:
+                used = ROOT / drawn["folder"].parents[2] / "netlists" / "vetal_core.spice"
+                if not used.is_file() or used.read_text() != extracted:
+                    problems.append(f"{bench} at {point} did not run the core that the coils "
+                                    f"were added to ({used.relative_to(ROOT)})")
+            if "folder" in coils:
+                cells = ROOT / coils["folder"] / "cells.spice"
+                if not cells.is_file() or include not in cells.read_text().splitlines():
+                    problems.append(f"{bench} at {point} with coils did not include "
+                                    f"{case['netlist'].relative_to(ROOT)}")
+            for name, (_, value) in drawn.get("figures", {}).items():
+                if name.startswith("mos_instances") and \
+                        coils.get("figures", {}).get(name, (None, None))[1] != value:
+                    problems.append(f"{bench} at {point}: {name} differs between the runs")
+    return problems
+
+
+def ground_section(case, results, benches, rows, commits):
+    (cells, cells_dirty), (layout, layout_dirty) = commits
+    dirty = " (with uncommitted changes)"
+    lines = [
+        GROUND_TITLE,
+        "-" * len(GROUND_TITLE),
+        "",
+        "Magic extracts capacitance only, so every emitter and ground return drawn inside "
+        "vetal_core is simulated as a short to vss. scripts/ground.py estimates the inductance "
+        "of those returns from the bars that scripts/layout_core.py draws, which it writes "
+        "beside the GDS, and from the metal thicknesses of the kit's layer stack. Each bar "
+        "counts as a straight rectangular bar (Rosa and Grover), the ground bus and the rail "
+        "are cut into segments at every tap and couple to each other as parallel bars, and "
+        "the bus and the rail are joined at both edges of the core as drawn. The coils go "
+        "into a copy of the extracted core, in series with the terminal of each device that "
+        "the return closes, and a configuration that includes signoff/vetal.toml names that "
+        "copy as the netlist of vetal_core. Every bench then runs at "
+        + " and ".join(GROUND_POINTS) + " with no mismatch samples, once on the extracted core "
+        "and once on the copy with the coils.",
+        "",
+        f"The cells are those of commit {cells}{dirty if cells_dirty else ''} and the layout "
+        f"script that of commit {layout}{dirty if layout_dirty else ''}. The table gives the "
+        f"inductance of each return's own bars, from the device to the bus, the rail or the "
+        f"e1 pin (two legs where a capacitor has two tabs), and from the device to the vss pin "
+        f"through the network of coils with every other return open.",
+        "",
+    ]
+    lines += rst_table(["return", "what it carries", "own bars (pH)", "to vss (pH)"],
+                       ground.table(case["returns"])) + [""]
+
+    missed, drawn_missed = [], []
+    for point in GROUND_POINTS:
+        views = {variant: {(point, bench): results[(ground_label(variant, point), bench)]
+                           for bench in benches} for variant in ("drawn", "coils")}
+        entries = {variant: entries_for({"name": point}, views[variant], benches, rows)
+                   for variant in views}
+        missed += [(point, entry) for entry in entries["coils"]
+                   if entry["verdict"].startswith("missed")]
+        drawn_missed += [(point, entry) for entry in entries["drawn"]
+                         if entry["verdict"].startswith("missed")]
+    lines += [f"With the coils these rows are missed, against {len(drawn_missed)} on the "
+              f"extracted core alone." if missed else
+              "With the coils every applicable row is met at "
+              + " and ".join(GROUND_POINTS) + "."]
+    if missed:
+        lines += [""] + rst_table(
+            ["corner", "row", "figure", "with coils", "limit"],
+            [[point, entry["row"] + (" (stretch)" if "stretch" in entry["verdict"] else ""),
+              f"{entry['bench']}.{entry['figure']}", value_text(entry), entry["limit"]]
+             for point, entry in missed])
+    lines += [""]
+    failed = [result for (label, _), result in results.items()
+              if label.startswith("ground_") and "error" in result]
+    if failed:
+        lines += ["These runs failed, and their figures are missing:", ""]
+        lines += [f"- {result['error']}" for result in failed] + [""]
+
+    for point in GROUND_POINTS:
+        title = f"{point}, extracted core and with the ground coils"
+        lines += [title, "~" * len(title), ""]
+        runs = []
+        for bench in benches:
+            row = [bench]
+            for variant in ("drawn", "coils"):
+                result = results[(ground_label(variant, point), bench)]
+                row.append(str(result["folder"]) if "folder" in result else
+                           f"failed, see {result['log'].relative_to(ROOT)}")
+            runs.append(row)
+        lines += rst_table(["bench", "extracted core", "with coils"], runs) + [""]
+        views = {variant: {(point, bench): results[(ground_label(variant, point), bench)]
+                           for bench in benches} for variant in ("drawn", "coils")}
+        drawn = entries_for({"name": point}, views["drawn"], benches, rows)
+        coils = entries_for({"name": point}, views["coils"], benches, rows)
+        table = []
+        for before, after in zip(drawn, coils):
+            if (before["bench"], before["figure"], before["row"]) != \
+                    (after["bench"], after["figure"], after["row"]):
+                raise CrossingError(f"the runs at {point} printed different figures")
+            table.append([after["bench"], after["figure"], before["printed"], after["printed"],
+                          after["unit"], after["row"], after["limit"], before["verdict"],
+                          after["verdict"]])
+        lines += rst_table(["bench", "figure", "extracted", "with coils", "unit", "row", "limit",
+                            "verdict, extracted", "verdict, with coils"], table) + [""]
+    return lines, missed
+
+
+def splice(path, section):
+    """The page with its ground section replaced, the crossings above it kept as they are."""
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing; run make crossings once in full")
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines[:-1]):
+        if line == GROUND_TITLE and set(lines[index + 1]) == {"-"}:
+            lines = lines[:index]
+            break
+    while lines and not lines[-1]:
+        lines.pop()
+    return "\n".join(lines + [""] + section).rstrip() + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--ground-only", action="store_true",
+                        help="run the ground coils alone and replace their section of the page")
+    parser.add_argument("--processes", type=int, default=PROCESSES)
     arguments = parser.parse_args()
     build = arguments.build.resolve()
     started = time.monotonic()
@@ -438,27 +623,38 @@ def main():
                 raise CrossingError(f"row {row['name']} runs over 'at', which the crossings "
                                     f"do not sweep")
             limit_text(row)
+        corners = {corner["name"] for corner in config["corners"]}
+        if not set(GROUND_POINTS) <= corners:
+            raise CrossingError(f"the ground coils run at {', '.join(GROUND_POINTS)}, which are "
+                                f"not all corners of {CONFIG}")
         unmeasured = [row for row in rows if row["figure"].split(".", 1)[0] not in benches]
         cells = cells_commit()
+        commits = (cells, cells_commit("scripts/layout_core.py"))
         digest = cells_digest()
 
         logs = build / "logs"
         logs.mkdir(parents=True, exist_ok=True)
+        runs = build / "runs"
         jobs = []
-        for crossing in CROSSINGS:
+        crossings = [] if arguments.ground_only else CROSSINGS
+        for crossing in crossings:
             path = build / f"{crossing['name']}.toml"
             path.write_text(crossing_config(crossing))
-            relative = path.relative_to(ROOT)
-            check = subprocess.run(["signoff", "validate", str(relative)], cwd=ROOT,
-                                   capture_output=True, text=True)
-            if check.returncode != 0:
-                raise CrossingError(f"signoff validate {relative} failed:\n"
-                                    f"{check.stdout}{check.stderr}")
-            jobs += [(relative, crossing, bench, logs) for bench in config["benches"]]
+            relative = validate(path)
+            jobs += [(relative, crossing["name"], bench, logs, crossing["name"],
+                      (runs / crossing["name"] / bench["name"]).relative_to(ROOT))
+                     for bench in config["benches"]]
+        case = prepare_ground(build)
+        for point in GROUND_POINTS:
+            for variant, path in (("drawn", CONFIG), ("coils", case["config"])):
+                label = ground_label(variant, point)
+                jobs += [(path, point, bench, logs, label,
+                          (runs / label / bench["name"]).relative_to(ROOT))
+                         for bench in config["benches"]]
     except CrossingError as error:
         sys.exit(f"crossings: {error}")
 
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.processes) as pool:
         results = {}
         for result in pool.map(run_bench, jobs):
             results[(result["crossing"], result["bench"])] = result
@@ -469,22 +665,40 @@ def main():
     errors = [result["error"] for result in results.values() if "error" in result]
     if cells_digest() != digest:
         errors.append("cells/ changed while the crossings ran")
-    netlists = {result["netlist"] for result in results.values() if "netlist" in result}
-    missed, failed = write_page(arguments.out, CROSSINGS, results, benches, rows, unmeasured,
-                                netlists, cells)
+    errors += check_ground(results, benches, case)
+    try:
+        section, ground_missed = ground_section(case, results, benches, rows, commits)
+        if arguments.ground_only:
+            missed = []
+            failed = [result for result in results.values() if "error" in result]
+            arguments.out.write_text(splice(arguments.out, section))
+        else:
+            crossing_results = {key: result for key, result in results.items()
+                                if not key[0].startswith("ground_")}
+            netlists = {result["netlist"] for result in crossing_results.values()
+                        if "netlist" in result}
+            missed, failed = write_page(arguments.out, CROSSINGS, crossing_results, benches,
+                                        rows, unmeasured, netlists, cells, section)
+            failed += [result for key, result in results.items()
+                       if key[0].startswith("ground_") and "error" in result]
+    except CrossingError as error:
+        sys.exit(f"crossings: {error}")
 
     # a row that printed no figure is missed, and its run could not be read
     failed_runs = {(result["crossing"], result["bench"]) for result in failed}
-    for name, entry in missed:
-        if entry["printed"] == "none printed" and (name, entry["bench"]) not in failed_runs:
+    labelled = [(name, name, entry) for name, entry in missed]
+    labelled += [(f"{point} with ground coils", ground_label("coils", point), entry)
+                 for point, entry in ground_missed]
+    for name, label, entry in labelled:
+        if entry["printed"] == "none printed" and (label, entry["bench"]) not in failed_runs:
             errors.append(f"{entry['bench']} at {name} printed no {entry['figure']}")
 
     print(f"\n{len(jobs)} runs in {time.monotonic() - started:.0f} s, page {arguments.out}")
     if unmeasured:
         print("not measured (no bench): " + ", ".join(row["name"] for row in unmeasured))
-    if missed:
+    if labelled:
         print("missed rows:")
-        for name, entry in missed:
+        for name, _, entry in labelled:
             stretch = " (stretch)" if "stretch" in entry["verdict"] else ""
             print(f"  {name}: {entry['row']}{stretch} {entry['bench']}.{entry['figure']} = "
                   f"{value_text(entry)}, limit {entry['limit']}")

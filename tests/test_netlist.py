@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from vetal import MeasurementError
-from vetal.netlist import join_parallel, joined_netlist
+from vetal.netlist import inlined, join_parallel, joined_netlist
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -49,6 +49,23 @@ def test_a_mismatch_header_keeps_every_finger(tmp_path, cases):
     assert path == cases / "mirror_fingers.spice"
     assert before == after == 7
     assert not (tmp_path / "j").exists()
+
+
+def test_fingers_join_through_an_included_netlist(tmp_path, cases):
+    # signoff hands a command bench a netlist that the configuration names as an include
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {KIT}/models/cornerMOSlv.lib mos_tt\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* The cells of bench model\n.include "{cases / "mirror_fingers.spice"}"\n')
+    path, before, after = joined_netlist(header, cells, tmp_path / "j")
+    assert (before, after) == (7, 4)
+    assert ".include" not in path.read_text()
+
+
+def test_an_include_that_does_not_resolve_stays(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".include vetal_stage.spice\nX0 a b c d sg13_lv_nmos w=1u l=1u\n")
+    assert inlined(cells) == cells.read_text()
 
 
 def mirror_deck(netlist):

@@ -31,6 +31,16 @@ def logical_lines(text):
     return lines
 
 
+def parse_parameters(tokens, line):
+    params = {}
+    for token in tokens:
+        if "=" not in token:
+            raise MeasurementError(f"unexpected token {token!r} after the parameters in: {line}")
+        key, value = token.split("=", 1)
+        params[key.lower()] = value
+    return params
+
+
 def parse_instance(line):
     """(name, nets, model, params) of an X line of a MERGEABLE model, else None."""
     if not line[:1] in ("X", "x"):
@@ -41,13 +51,21 @@ def parse_instance(line):
         return None
     if models != [5]:
         raise MeasurementError(f"not an instance with four nets and a model: {line}")
-    params = {}
-    for token in tokens[6:]:
-        if "=" not in token:
-            raise MeasurementError(f"unexpected token {token!r} after the parameters in: {line}")
-        key, value = token.split("=", 1)
-        params[key.lower()] = value
-    return tokens[0], tokens[1:5], tokens[5].lower(), params
+    return tokens[0], tokens[1:5], tokens[5].lower(), parse_parameters(tokens[6:], line)
+
+
+def parse_device(line, models):
+    """(name, nets, model, params) of an X line of one of models, with any number of nets,
+    else None."""
+    if not line[:1] in ("X", "x"):
+        return None
+    tokens = line.split()
+    found = [index for index, token in enumerate(tokens[1:], 1) if token.lower() in models]
+    if not found:
+        return None
+    index = found[0]
+    return (tokens[0], tokens[1:index], tokens[index].lower(),
+            parse_parameters(tokens[index + 1:], line))
 
 
 def instance_key(nets, model, params):
@@ -89,6 +107,24 @@ def join_parallel(text):
     return "\n".join(out) + "\n", before, len(groups)
 
 
+def inlined(path):
+    """The text of a netlist with its .include files written in. signoff hands a command bench
+    a netlist that the configuration names as an .include line, and the fingers inside it must
+    still be joined. An include that does not resolve from the netlist's folder stays as it is,
+    for ngspice to find on its source path."""
+    path = Path(path)
+    lines = []
+    for line in Path(path).read_text().splitlines(keepends=True):
+        match = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", line.strip(), re.IGNORECASE)
+        target = path.parent / match[1] if match else None
+        if target is not None and target.is_file():
+            text = inlined(target)
+            lines.append(text if text.endswith("\n") else text + "\n")
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
 def uses_mismatch(header):
     """True when the corner's header loads one of the kit's mismatch libraries."""
     return "mismatch" in Path(header).read_text().lower()
@@ -98,10 +134,9 @@ def joined_netlist(header, netlist, folder):
     """Path of netlist with its parallel fingers joined, written into folder, and the counts;
     the netlist itself when header samples mismatch."""
     if uses_mismatch(header):
-        count = sum(parse_instance(line) is not None
-                    for line in logical_lines(Path(netlist).read_text()))
+        count = sum(parse_instance(line) is not None for line in logical_lines(inlined(netlist)))
         return Path(netlist), count, count
-    text, before, after = join_parallel(Path(netlist).read_text())
+    text, before, after = join_parallel(inlined(netlist))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "joined_netlist.spice"
