@@ -25,8 +25,10 @@ LAYERS = {"GatPoly": "GatPoly", "M1": "Metal1", "M2": "Metal2", "M3": "Metal3", 
           "M5": "Metal5", "TM1": "TopMetal1", "TM2": "TopMetal2"}
 
 # a bar fed evenly along its length, as an emitter plate is by its fingers, stores a third of
-# the magnetic energy of the same current through its whole length
+# the magnetic energy of the same current through its whole length, and loses a third of the power
 DISTRIBUTED = 1 / 3
+# poly bars are resistor bodies, whose resistance the kit's model already carries
+BODIES = {"GatPoly"}
 
 # the element of the extracted core that closes each return: model, nets (None for any) and
 # the terminal that the return leaves from
@@ -62,16 +64,21 @@ class GroundError(MeasurementError):
 # geometry
 
 def layer_stack(text):
-    """{conductor: (bottom, thickness)} in um. In an ITF file each conductor sits at the bottom
-    of the dielectric listed just above it, so the heights add up the dielectrics alone."""
-    entries = re.findall(r"^\s*(CONDUCTOR|DIELECTRIC)\s+(\w+)\s*\{[^}]*?\bTHICKNESS\s*=\s*"
-                         r"([0-9.]+)", text, re.MULTILINE)
+    """{conductor: {bottom, thickness (um), sheet (ohm)}}. In an ITF file each conductor sits at
+    the bottom of the dielectric listed just above it, so the heights add up the dielectrics."""
+    entries = re.findall(r"^\s*(CONDUCTOR|DIELECTRIC)\s+(\w+)\s*\{([^}]*)\}", text, re.MULTILINE)
     stack, height = {}, 0.0
-    for kind, name, thickness in reversed(entries):
+    for kind, name, fields in reversed(entries):
+        values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", fields))
+        if "THICKNESS" not in values:
+            raise GroundError(f"the layer stack gives {name} no thickness")
         if kind == "CONDUCTOR":
-            stack[name] = (height, float(thickness))
+            if "RPSQ" not in values:
+                raise GroundError(f"the layer stack gives {name} no sheet resistance")
+            stack[name] = {"bottom": height, "thickness": float(values["THICKNESS"]),
+                           "sheet": float(values["RPSQ"])}
         else:
-            height += float(thickness)
+            height += float(values["THICKNESS"])
     return stack
 
 
@@ -108,10 +115,10 @@ def span(bar, stack):
     left, bottom, right, top = bar["box"]
     metals = [LAYERS[name] for name in bar["metals"]]
     if bar["along"] == "z":
-        low, high = (stack[name][0] + stack[name][1] / 2 for name in metals)
+        low, high = (stack[name]["bottom"] + stack[name]["thickness"] / 2 for name in metals)
         return high - low, right - left, top - bottom
-    floor = min(stack[name][0] for name in metals)
-    ceiling = max(sum(stack[name]) for name in metals)
+    floor = min(stack[name]["bottom"] for name in metals)
+    ceiling = max(stack[name]["bottom"] + stack[name]["thickness"] for name in metals)
     length, width = (right - left, top - bottom) if bar["along"] == "x" else (top - bottom,
                                                                                right - left)
     return length, width, ceiling - floor
@@ -138,12 +145,22 @@ def parallel_mutual(first, second, distance):
                                   - term(other_start - start) + term(other_start - end))
 
 
-def leg_inductance(leg, stack):
-    total = 0.0
+def bar_resistance(bar, stack):
+    """Resistance in ohm of a bar's metals side by side; via stacks count as none."""
+    if bar["along"] == "z" or set(bar["metals"]) & BODIES:
+        return 0.0
+    length, width, _ = span(bar, stack)
+    return 1 / sum(width / (stack[LAYERS[name]]["sheet"] * length) for name in bar["metals"])
+
+
+def leg_values(leg, stack):
+    """(inductance in H, resistance in ohm) of a leg's bars in series."""
+    inductance = resistance = 0.0
     for bar in leg["bars"]:
-        value = bar_inductance(*span(bar, stack))
-        total += value * DISTRIBUTED if bar["distributed"] else value
-    return total
+        share = DISTRIBUTED if bar["distributed"] else 1.0
+        inductance += share * bar_inductance(*span(bar, stack))
+        resistance += share * bar_resistance(bar, stack)
+    return inductance, resistance
 
 
 # network
@@ -185,10 +202,11 @@ def network(record, stack):
         for index, leg in enumerate(found):
             far = leg["port"] if "port" in leg else points[leg["line"], round(leg["x"], 3)]
             label = f"L{PREFIX}{name}" + (f"_{index + 1}" if len(found) > 1 else "")
-            coils.append((label, node, far, leg_inductance(leg, stack)))
+            coils.append((label, node, far, *leg_values(leg, stack)))
     for index, (low, high, x, between) in enumerate(joins):
         coils.append((f"L{PREFIX}join_{index + 1}", points[low, round(x, 3)],
-                      points[high, round(x, 3)], bar_inductance(*span(between, stack))))
+                      points[high, round(x, 3)], bar_inductance(*span(between, stack)),
+                      bar_resistance(between, stack)))
 
     segments = []
     for line, bar in lines.items():
@@ -198,25 +216,29 @@ def network(record, stack):
         for start, end in zip(found, found[1:]):
             label = f"L{PREFIX}{line}_{found.index(start) + 1}"
             segments.append((label, centre, 0.2235 * (width + thickness), (start, end)))
+            piece = dict(bar, box=[start, bar["box"][1], end, bar["box"][3]])
             coils.append((label, points[line, start], points[line, end],
-                          bar_inductance(end - start, width, thickness)))
+                          bar_inductance(end - start, width, thickness),
+                          bar_resistance(piece, stack)))
     for one, other in itertools.combinations(segments, 2):
         distance = one[2] if one[1] == other[1] else abs(one[1] - other[1])
         couplings.append((one[0], other[0], parallel_mutual(one[3], other[3], distance)))
     return coils, couplings, nodes
 
 
-def effective_inductance(coils, couplings, node, grounded=("vss", "e1")):
-    """Inductance in H seen from node to the grounded nodes, the other returns open."""
+def effective_inductance(coils, couplings, node, grounded=("vss", "e1"), resistance=False):
+    """Inductance in H, or resistance in ohm, seen from node to the grounded nodes, the other
+    returns open."""
     names = [coil[0] for coil in coils]
     inner = sorted({end for coil in coils for end in coil[1:3]} - set(grounded))
     place = {name: index for index, name in enumerate(inner)}
-    matrix = np.diag([coil[3] for coil in coils])
-    for one, other, mutual in couplings:
+    # a branch with no resistance of its own still conducts
+    matrix = np.diag([max(coil[4], 1e-6) if resistance else coil[3] for coil in coils])
+    for one, other, mutual in [] if resistance else couplings:
         first, second = names.index(one), names.index(other)
         matrix[first, second] = matrix[second, first] = mutual
     incidence = np.zeros((len(inner), len(coils)))
-    for column, (_, start, end, _) in enumerate(coils):
+    for column, (_, start, end, *_) in enumerate(coils):
         if start in place:
             incidence[place[start], column] = 1.0
         if end in place:
@@ -237,7 +259,9 @@ def estimate(record=None, stack=None):
         legs = [coil[3] for coil in coils if coil[1] == node]
         own = 1 / sum(1 / value for value in legs)
         returns[name] = {"legs": legs, "own": own,
-                         "total": effective_inductance(coils, couplings, node)}
+                         "total": effective_inductance(coils, couplings, node),
+                         "resistance": effective_inductance(coils, couplings, node,
+                                                            resistance=True)}
     return coils, couplings, returns
 
 
@@ -279,7 +303,12 @@ def with_ground(text, coils, couplings, nodes):
     if len(ends) != 1:
         raise GroundError("the netlist has no single '.ends vetal_core'")
     added = ["* ground returns in the core, estimated from the drawing by scripts/ground.py"]
-    added += [f"{name} {start} {end} {value * 1e12:.4g}p" for name, start, end, value in coils]
+    for name, start, end, inductance, resistance in coils:
+        if resistance > 0:
+            middle = f"{name[1:]}_r"
+            added.append(f"R{name[1:]} {start} {middle} {resistance:.4g}")
+            start = middle
+        added.append(f"{name} {start} {end} {inductance * 1e12:.4g}p")
     values = {coil[0]: coil[3] for coil in coils}
     added += [f"K{PREFIX}{index + 1} {one} {other} "
               f"{mutual / math.sqrt(values[one] * values[other]):.4f}"
@@ -304,7 +333,8 @@ def table(returns):
     rows = []
     for name, values in returns.items():
         legs = " + ".join(f"{value * 1e12:.2f}" for value in values["legs"])
-        rows.append([name, ABOUT[name], legs, f"{values['total'] * 1e12:.1f}"])
+        rows.append([name, ABOUT[name], legs, f"{values['total'] * 1e12:.1f}",
+                     f"{values['resistance']:.2f}"])
     return rows
 
 
@@ -322,9 +352,9 @@ def main():
             returns = estimate()[2]
     except (GroundError, OSError, KeyError, ValueError) as error:
         sys.exit(f"ground: {error}")
-    print("return  path                            legs (pH)               to ground (pH)")
+    print("return  path                            legs (pH)     to ground (pH)  (ohm)")
     for row in table(returns):
-        print(f"{row[0]:7} {row[1]:31} {row[2]:23} {row[3]}")
+        print(f"{row[0]:7} {row[1]:31} {row[2]:13} {row[3]:15} {row[4]}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import ground  # noqa: E402
 
-FREQUENCY = 1e9
+# far above every corner of the coils' R / L, so that the currents divide by inductance, and far
+# below it, so that they divide by resistance
+HIGH = 1e12
+LOW = 1e6
 
 
 @pytest.fixture(scope="module")
@@ -63,11 +66,19 @@ def test_a_bar_of_no_length_is_refused():
         ground.bar_inductance(0, 4, 0.49)
 
 
-def test_the_kit_stack_gives_thickness_and_height(stack):
-    assert stack["Metal2"][1] == pytest.approx(0.49)
-    assert stack["TopMetal2"][1] == pytest.approx(3.0)
+def test_the_kit_stack_gives_thickness_height_and_sheet_resistance(stack):
+    assert stack["Metal2"]["thickness"] == pytest.approx(0.49)
+    assert stack["TopMetal2"]["thickness"] == pytest.approx(3.0)
+    assert stack["Metal1"]["sheet"] == pytest.approx(0.110)
     # four via levels and TopVia1 and TopVia2 between the bottoms of Metal2 and TopMetal2
-    assert stack["TopMetal2"][0] - stack["Metal2"][0] == pytest.approx(9.23)
+    assert stack["TopMetal2"]["bottom"] - stack["Metal2"]["bottom"] == pytest.approx(9.23)
+
+
+def test_a_bar_takes_the_resistance_of_its_metals_side_by_side(stack):
+    bar = {"box": [0, 0, 40, 2], "along": "x", "metals": ["M1", "M2"], "distributed": False}
+    assert ground.bar_resistance(bar, stack) == pytest.approx(20 / (1 / 0.110 + 1 / 0.088))
+    assert ground.bar_resistance(dict(bar, along="z", metals=["M2", "M5"]), stack) == 0
+    assert ground.bar_resistance(dict(bar, metals=["GatPoly"]), stack) == 0
 
 
 def test_a_record_of_another_gds_is_refused(tmp_path, cases):
@@ -139,7 +150,7 @@ def test_a_core_that_already_has_the_coils_is_refused(cases, estimate):
 def test_the_coils_in_ngspice_give_the_estimate(tmp_path, cases, estimate, run_ngspice):
     coils, couplings, nodes = estimate
     text = edited(cases, estimate)
-    lines = [line for line in text.splitlines() if re.match(r"^[LK]ground_", line)]
+    lines = [line for line in text.splitlines() if re.match(r"^[LKR]ground_", line)]
     deck = ["coils of the ground returns", *lines, "vvss vss 0 0", "ve1 e1 0 0"]
     probes = ["q2", "q3", "switch", "cref2"]
     for name in probes:
@@ -147,12 +158,17 @@ def test_the_coils_in_ngspice_give_the_estimate(tmp_path, cases, estimate, run_n
     controls = []
     for name in probes:
         controls += [f"alter i{other} ac = {int(other == name)}" for other in probes]
-        controls += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                     f"print imag(v({nodes[name]})) > {name}.txt"]
+        for label, frequency, part in (("low", LOW, "real"), ("high", HIGH, "imag")):
+            controls += [f"ac lin 1 {frequency:g} {frequency:g}",
+                         f"print {part}(v({nodes[name]})) > {name}_{label}.txt"]
     deck += [".control", "set num_threads=1", *controls, ".endc", ".end"]
     run_ngspice("\n".join(deck) + "\n", tmp_path)
+
+    def printed(name, label):
+        return float((tmp_path / f"{name}_{label}.txt").read_text().split("=")[1])
+
     for name in probes:
-        printed = (tmp_path / f"{name}.txt").read_text()
-        value = float(printed.split("=")[1])
-        expected = ground.effective_inductance(coils, couplings, nodes[name])
-        assert value / (2 * math.pi * FREQUENCY) == pytest.approx(expected, rel=1e-3)
+        inductance = ground.effective_inductance(coils, couplings, nodes[name])
+        resistance = ground.effective_inductance(coils, couplings, nodes[name], resistance=True)
+        assert printed(name, "high") / (2 * math.pi * HIGH) == pytest.approx(inductance, rel=2e-3)
+        assert printed(name, "low") == pytest.approx(resistance, rel=1e-3)
