@@ -508,48 +508,53 @@ def ground_section(case, results, benches, rows, commits):
         "-" * len(GROUND_TITLE),
         "",
         "Magic extracts capacitance only, so every emitter and ground return drawn inside "
-        "vetal_core is simulated as a short to vss. scripts/ground.py estimates the inductance "
-        "of those returns from the bars that scripts/layout_core.py draws, which it writes "
-        "beside the GDS, and from the metal thicknesses of the kit's layer stack. Each bar "
-        "counts as a straight rectangular bar (Rosa and Grover), the ground bus and the rail "
-        "are cut into segments at every tap and couple to each other as parallel bars, and "
-        "the bus and the rail are joined at both edges of the core as drawn. The coils go "
-        "into a copy of the extracted core, in series with the terminal of each device that "
-        "the return closes, and a configuration that includes signoff/vetal.toml names that "
-        "copy as the netlist of vetal_core. Every bench then runs at "
-        + " and ".join(GROUND_POINTS) + " with no mismatch samples, once on the extracted core "
-        "and once on the copy with the coils.",
+        "vetal_core is simulated as a short to vss. scripts/ground.py estimates these returns "
+        "from the bars that scripts/layout_core.py draws, which it records beside the GDS, and "
+        "from the kit's layer stack. Each bar counts as a straight rectangular bar, with the "
+        "inductance of Rosa and Grover and the sheet resistance of its metal. The ground bus and "
+        "the rail are cut into segments at every tap and couple as parallel bars, and they are "
+        "joined at both edges of the core as drawn. The coils go into a copy of the extracted "
+        "core, in series with the terminal of each device that closes a return, and a "
+        "configuration that includes signoff/vetal.toml names that copy as the netlist of "
+        "vetal_core. Every bench then runs at " + " and ".join(GROUND_POINTS) + " with no "
+        "mismatch samples, once on the extracted core and once on the copy with the coils.",
         "",
         f"The cells are those of commit {cells}{dirty if cells_dirty else ''} and the layout "
         f"script that of commit {layout}{dirty if layout_dirty else ''}. The table gives the "
         f"inductance of each return's own bars, from the device to the bus, the rail or the "
-        f"e1 pin (two legs where a capacitor has two tabs), and from the device to the vss pin "
-        f"through the network of coils with every other return open.",
+        f"e1 pin (two legs where a capacitor has two tabs), and the inductance and resistance "
+        f"from the device to the vss pin through the whole network, with every other return "
+        f"open.",
         "",
     ]
-    lines += rst_table(["return", "what it carries", "own bars (pH)", "to vss (pH)"],
+    lines += rst_table(["return", "what it carries", "own bars (pH)", "to vss (pH)",
+                        "to vss (ohm)"],
                        ground.table(case["returns"])) + [""]
 
-    missed, drawn_missed = [], []
+    missed, paired = [], []
     for point in GROUND_POINTS:
         views = {variant: {(point, bench): results[(ground_label(variant, point), bench)]
                            for bench in benches} for variant in ("drawn", "coils")}
-        entries = {variant: entries_for({"name": point}, views[variant], benches, rows)
-                   for variant in views}
-        missed += [(point, entry) for entry in entries["coils"]
-                   if entry["verdict"].startswith("missed")]
-        drawn_missed += [(point, entry) for entry in entries["drawn"]
-                         if entry["verdict"].startswith("missed")]
-    lines += [f"With the coils these rows are missed, against {len(drawn_missed)} on the "
-              f"extracted core alone." if missed else
-              "With the coils every applicable row is met at "
-              + " and ".join(GROUND_POINTS) + "."]
+        drawn = entries_for({"name": point}, views["drawn"], benches, rows)
+        coils = entries_for({"name": point}, views["coils"], benches, rows)
+        for before, after in zip(drawn, coils):
+            if (before["bench"], before["figure"], before["row"]) != \
+                    (after["bench"], after["figure"], after["row"]):
+                raise CrossingError(f"the runs at {point} printed different figures")
+            paired.append((point, before, after))
+            if after["verdict"].startswith("missed"):
+                missed.append((point, after))
     if missed:
-        lines += [""] + rst_table(
-            ["corner", "row", "figure", "with coils", "limit"],
-            [[point, entry["row"] + (" (stretch)" if "stretch" in entry["verdict"] else ""),
-              f"{entry['bench']}.{entry['figure']}", value_text(entry), entry["limit"]]
-             for point, entry in missed])
+        lines += ["With the coils these rows are missed.", ""]
+        lines += rst_table(
+            ["corner", "row", "figure", "extracted", "with coils", "limit"],
+            [[point, after["row"] + (" (stretch)" if "stretch" in after["verdict"] else ""),
+              f"{after['bench']}.{after['figure']}", value_text(before), value_text(after),
+              after["limit"]]
+             for point, before, after in paired if after["verdict"].startswith("missed")])
+    else:
+        lines += ["With the coils every applicable row is met at "
+                  + " and ".join(GROUND_POINTS) + "."]
     lines += [""]
     failed = [result for (label, _), result in results.items()
               if label.startswith("ground_") and "error" in result]
@@ -569,18 +574,9 @@ def ground_section(case, results, benches, rows, commits):
                            f"failed, see {result['log'].relative_to(ROOT)}")
             runs.append(row)
         lines += rst_table(["bench", "extracted core", "with coils"], runs) + [""]
-        views = {variant: {(point, bench): results[(ground_label(variant, point), bench)]
-                           for bench in benches} for variant in ("drawn", "coils")}
-        drawn = entries_for({"name": point}, views["drawn"], benches, rows)
-        coils = entries_for({"name": point}, views["coils"], benches, rows)
-        table = []
-        for before, after in zip(drawn, coils):
-            if (before["bench"], before["figure"], before["row"]) != \
-                    (after["bench"], after["figure"], after["row"]):
-                raise CrossingError(f"the runs at {point} printed different figures")
-            table.append([after["bench"], after["figure"], before["printed"], after["printed"],
-                          after["unit"], after["row"], after["limit"], before["verdict"],
-                          after["verdict"]])
+        table = [[after["bench"], after["figure"], before["printed"], after["printed"],
+                  after["unit"], after["row"], after["limit"], before["verdict"],
+                  after["verdict"]] for at, before, after in paired if at == point]
         lines += rst_table(["bench", "figure", "extracted", "with coils", "unit", "row", "limit",
                             "verdict, extracted", "verdict, with coils"], table) + [""]
     return lines, missed

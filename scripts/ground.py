@@ -44,10 +44,10 @@ ELEMENTS = {
     "cg": ("cap_cmim", ("xswitch_g", "vss"), 1),
 }
 ABOUT = {
-    "q1": "Q1's emitter to the e1 pin",
+    "q1": "Q1's emitter, to the e1 pin",
     "q2": "Q2's emitter",
     "q3": "Q3's emitter",
-    "switch": "switch branch, from Rsh",
+    "switch": "low-gain switch branch, at Rsh",
     "rout": "output damping resistor",
     "cref1": "stage-1 reference decoupling",
     "cref2": "stage-2 reference decoupling",
