@@ -577,6 +577,15 @@ returns["switch"] = [{"bars": [bar(body, "y", ["GatPoly"]), bar(down_to(BUS, rsh
                       "line": "bus", "x": rsh.head1.center().x}]
 returns["rout"] = [{"bars": [bar(down_to(BUS, rout.head1), "y", ["M1"])], "line": "bus",
                     "x": rout.head1.center().x}]
+for name, ref in (("qref2", references["ref2"]), ("qref3", references["ref3"])):
+    e = ref.emitter
+    bars = [bar(e, "y", ["M2"], True), bar(box(e.left, e.top, e.right, BUS[0]), "y", ["M2"])]
+    returns[name] = [{"bars": bars, "line": "bus", "x": e.center().x}]
+head = reref1.head2
+returns["qref1"] = [{"bars": [bar(box(head.left, head.top, head.right, BUS[0]), "y", ["M1"])],
+                     "line": "bus", "x": head.center().x}]
+returns["rsref1"] = [{"bars": [bar(down_to(RAIL, rsref1.head1), "y", ["M1"])], "line": "rail",
+                      "x": rsref1.head1.center().x}]
 for name, c in (("cref1", cref1), ("cref2", cref2), ("cref3", cref3), ("cg", cg)):
     returns[name] = [{"bars": [bar(tab, "y", ["M5"]), bar(box(tab.left, RAIL[0], tab.right, RAIL[1]), "z", ["M2", "M5"])],
                       "line": "rail", "x": tab.center().x} for tab in c.tabs]

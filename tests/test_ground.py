@@ -100,11 +100,20 @@ def test_each_return_moves_onto_its_own_node(cases, estimate):
     assert element(text, "X129")[1:3] == ["xswitch_g", "ground_cg"]
 
 
+def test_the_references_return_beside_their_stages(cases, estimate):
+    text = edited(cases, estimate)
+    assert element(text, "Xbias_xq2")[1:5] == ["ref2", "xbias_b2", "ground_qref2", "vss"]
+    assert element(text, "Xbias_xq3")[1:5] == ["ref3", "xbias_b3", "ground_qref3", "vss"]
+    assert element(text, "Xbias_xq1")[1:5] == ["ref1", "xbias_b1", "xbias_e1", "vss"]
+    assert element(text, "X99")[1:4] == ["ground_qref1", "xbias_e1", "vss"]
+    assert element(text, "X44")[1:4] == ["ref1", "ground_rsref1", "vss"]
+
+
 def test_other_elements_on_vss_stay(cases, estimate):
     text = edited(cases, estimate)
-    assert element(text, "Xbias_xq3")[1:5] == ["ref3", "xbias_b3", "vss", "vss"]
-    assert element(text, "X44")[1:4] == ["ref1", "vss", "vss"]
+    assert element(text, "X13")[1:5] == ["vss", "xbias_sinkgate", "xbias_sink", "vss"]
     assert element(text, "X68")[1:4] == ["xswitch_s", "xswitch_d", "vss"]
+    assert element(text, "X137")[1:4] == ["b2", "ref2", "vss"]
     assert element(text, "Cw6")[1:3] == ["b1", "vss"]
 
 

@@ -11,7 +11,12 @@ X110 ref1 vss cap_cmim l=36.46u w=36.46u
 X129 xswitch_g vss cap_cmim l=25.77u w=25.77u
 X134 ref2 vss cap_cmim l=36.46u w=36.46u
 X139 rfout vss vss rppd l=0.89u w=2u b=0
+X13 vss xbias_sinkgate xbias_sink vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=8u l=1u pre_layout=0
+X99 vss xbias_e1 vss rppd l=0.88u w=20u b=0
+X137 b2 ref2 vss rppd l=2.62u w=0.5u b=0
 Xstage1_xq c1 b1 e1 vss npn13g2 nx=8
+Xbias_xq1 ref1 xbias_b1 xbias_e1 vss npn13g2 nx=1
+Xbias_xq2 ref2 xbias_b2 vss vss npn13g2 nx=1
 Xbias_xq3 ref3 xbias_b3 vss vss npn13g2 nx=1
 Xstage3_xq c3 b3 vss vss npn13g2 nx=3
 Xstage2_xq c2 b2 vss vss npn13g2 nx=2
