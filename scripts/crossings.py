@@ -388,9 +388,9 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
         "",
         "Each figure is checked against the min and max of every row of signoff/vetal.limits.toml "
         "and signoff/vetal.toml on that figure. A row with a corner list that leaves out the "
-        "crossing is not applicable there, and so are the mismatch rows, which run their samples at "
-        "the sign-off corners. Stretch rows are checked and gate nothing. A row whose figure was "
-        "not printed is missed.",
+        "crossing is not applicable there, and so are the mismatch rows, which run their "
+        "samples at the sign-off corners. Stretch rows are checked and gate nothing. A row whose "
+        "figure was not printed is missed.",
         "",
     ]
     if unmeasured:

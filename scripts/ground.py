@@ -100,7 +100,7 @@ def kit_stack():
     stack = layer_stack(path.read_text())
     missing = [name for name in LAYERS.values() if name not in stack]
     if missing:
-        raise GroundError(f"{path} gives no thickness for {', '.join(missing)}")
+        raise GroundError(f"{path} has no conductor {', '.join(missing)}")
     return stack, path
 
 
@@ -258,15 +258,14 @@ def effective_inductance(coils, couplings, node, grounded=("vss", "e1"), resista
 
 
 def estimate(record=None, stack=None):
-    """Coils, couplings, each return's own legs and its inductance to ground, in H."""
+    """Coils, couplings, and each return's own legs and its inductance and resistance to
+    ground."""
     record = read_record() if record is None else record
     stack = kit_stack()[0] if stack is None else stack
     coils, couplings, nodes = network(record, stack)
     returns = {}
     for name, node in nodes.items():
-        legs = [coil[3] for coil in coils if coil[1] == node]
-        own = 1 / sum(1 / value for value in legs)
-        returns[name] = {"legs": legs, "own": own,
+        returns[name] = {"legs": [coil[3] for coil in coils if coil[1] == node],
                          "total": effective_inductance(coils, couplings, node),
                          "resistance": effective_inductance(coils, couplings, node,
                                                             resistance=True)}
@@ -307,7 +306,8 @@ def with_ground(text, coils, couplings, nodes):
         tokens = lines[index].split()
         tokens[1 + terminal] = node
         lines[index] = " ".join(tokens)
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends vetal_core")]
+    ends = [index for index, line in enumerate(lines)
+            if line.lower().startswith(".ends vetal_core")]
     if len(ends) != 1:
         raise GroundError("the netlist has no single '.ends vetal_core'")
     added = ["* ground returns in the core, estimated from the drawing by scripts/ground.py"]

@@ -554,7 +554,6 @@ rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], mode_box.top)
 stack(box(MODE_LINE[0], mode_box.bottom, MODE_LINE[1], mode_box.top), "M2", "M3")
 
 
-
 # ground returns for scripts/ground.py, each a chain of bars from the device to the bus, the rail
 # or the e1 pin, in the order that the current takes; a bar runs along x, y or up the stack (z)
 def bar(area, along, metals, distributed=False):
@@ -587,8 +586,9 @@ returns["qref1"] = [{"bars": [bar(box(head.left, head.top, head.right, BUS[0]), 
 returns["rsref1"] = [{"bars": [bar(down_to(RAIL, rsref1.head1), "y", ["M1"])], "line": "rail",
                       "x": rsref1.head1.center().x}]
 for name, c in (("cref1", cref1), ("cref2", cref2), ("cref3", cref3), ("cg", cg)):
-    returns[name] = [{"bars": [bar(tab, "y", ["M5"]), bar(box(tab.left, RAIL[0], tab.right, RAIL[1]), "z", ["M2", "M5"])],
-                      "line": "rail", "x": tab.center().x} for tab in c.tabs]
+    drop = [box(tab.left, RAIL[0], tab.right, RAIL[1]) for tab in c.tabs]
+    returns[name] = [{"bars": [bar(tab, "y", ["M5"]), bar(via, "z", ["M2", "M5"])], "line": "rail",
+                      "x": tab.center().x} for tab, via in zip(c.tabs, drop)]
 ground = {
     "lines": {"bus": bar(box(0, BUS[0], WIDTH, BUS[1]), "x", ["M2"]),
               "rail": bar(box(0, RAIL[0], WIDTH, RAIL[1]), "x", ["M1", "M2"])},

@@ -108,13 +108,12 @@ def join_parallel(text):
 
 
 def inlined(path):
-    """The text of a netlist with its .include files written in. signoff hands a command bench
-    a netlist that the configuration names as an .include line, and the fingers inside it must
-    still be joined. An include that does not resolve from the netlist's folder stays as it is,
-    for ngspice to find on its source path."""
+    """The text of a netlist with its .include files written in, since signoff hands a command
+    bench a netlist that a configuration names as one. An include that does not resolve from
+    the netlist's folder stays, for ngspice to find on its source path."""
     path = Path(path)
     lines = []
-    for line in Path(path).read_text().splitlines(keepends=True):
+    for line in path.read_text().splitlines(keepends=True):
         match = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", line.strip(), re.IGNORECASE)
         target = path.parent / match[1] if match else None
         if target is not None and target.is_file():
