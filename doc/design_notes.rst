@@ -544,3 +544,67 @@ Coils retuned with the low-gain cut
 -----------------------------------
 
 With the low-gain cut of Q2's bias the coils that were tuned before it read a low-gain S11 of -8.39 dB at ff_cold and a largest |S11| below the band of 0.993 at ff_cold and 0.99998 at ff_cold_1v14. ``make retune`` ran twice on the extracted core with the cut. The first run (commit 139596e, with a miss of in-band S11 counted 1 dB a dB and the below-band |S11| 1 dB a hundredth) closed after 222 evaluations. Its final ``signoff sim`` checks held every row, with the largest |S11| below the band at most 0.980, a noise figure of 5.65 dB and a gain of 15.51 dB at ss_hot. It bought that with in-band S11 of -8.19 dB at tt and -8.85 dB at ss_hot, which leaves the mismatch samples no room against -8 dB. The second run (commit f9ef3f0, in-band S11 counted three times and the below-band |S11| half as much) closed after 261 evaluations at a point with a noise figure of 6.00 dB and a gain of 14.61 dB at ss_hot and 0.983 below the band at ff_cold_1v14, which misses rows, and the script said so and stopped. Neither set was taken. cells/vetal_lna.spice keeps the coils tuned before the cut, and the page Coil retune records the second run. The six coils alone do not hold in-band S11 with margin at tt and ss_hot, the input loss below the band and the noise figure at ss_hot together. The depth of the cut and a loss element below the band (see Input loss below the band) have to join the search.
+
+Ground inductance in the core
+-----------------------------
+
+Magic extracts capacitance only, so the extracted core simulates every return drawn inside vetal_core, from an emitter, a resistor or a capacitor to the vss pin, as a short. The ground bus is a 4 um Metal2 bar along the RF row with the vss pin at its left end, and it is joined at both edges of the core to the 1.5 um rail of Metal1 and Metal2 over the decoupling row. Q2 and Q3 drop into the bus 40 and 59 um from the pin, Rsh 81 um and the output damping resistor 150 um from it. Each stage's reference emitter lands on the bus beside its stage, and the decoupling capacitors reach the rail through two Metal5 tabs each. Q1's emitter leaves the core at the e1 pin, where Le begins, but its emitter plate and the via stack up to the pin on TopMetal2 lie inside the core.
+
+scripts/ground.py estimates these returns. ``make gds`` writes beside the GDS the bars that the layout script draws for each return, in the order that the current takes, and the script takes each as a straight rectangular bar with the inductance of Rosa and Grover,
+
+``L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l]``,
+
+where l runs along the current, w across it and t is the metal thickness, and with the sheet resistance of its metal. Both come from the kit's typical interconnect stack: 0.42 um and 0.110 ohm for Metal1, 0.49 um and 0.088 ohm for Metal2 to Metal5, 3.0 um for TopMetal2. A via stack counts as a bar as long as the height between the centres of its end metals (10.5 um from Metal2 to TopMetal2), with no resistance. The rail counts as one bar from the bottom of Metal1 to the top of Metal2 (1.41 um), and an emitter plate fed along its length by its fingers as a third of its bar. The bus and the rail are cut at each tap, at the pin and at the joins, and their segments couple as parallel filaments (Grover), at the geometric mean distance 0.2235 (w + t) within a line and 16.75 um apart between the two lines. Straps, tabs and joins carry no mutual inductance. The closest parallel pair among them, the straps of Q2 and Q3, are 6 um long and 18 um apart.
+
+The coils carry their resistance because lossless ones rang. The decoupling capacitors (1 to 2 pF) and their returns (14 to 63 pH) make series tanks between 16 and 30 GHz, and in a first run without resistance nothing damped them. The model testbench's drive sweep then stopped at tt with the low-gain gain still moving by 0.152 dB in the second half of its first step. The same step with the sheet resistance, run alone outside the project, moved by 0.005 dB. The reference emitters and the stage-1 slope resistor are in the network for the DC drop. With the bus resistance in the stage returns alone, Q2 and Q3 lost 7 and 10% of their current against their references at tt.
+
+The table gives each return's own bars, from the device to the bus, the rail or the e1 pin (two legs for a capacitor with two tabs), and the inductance and resistance from the device to the vss pin through the whole network, with every other return open (``.venv/bin/python scripts/ground.py``, layout of commit 11b941f).
+
+====== ================================== ============= =========== ============
+return what it carries                    own bars (pH) to vss (pH) to vss (ohm)
+====== ================================== ============= =========== ============
+q1     Q1's emitter, to the e1 pin        6.45          6.4         0.23
+q2     Q2's emitter                       2.34          24.8        1.00
+q3     Q3's emitter                       2.71          36.0        1.33
+switch low-gain switch branch, at Rsh     0.49          45.3        1.41
+rout   output damping resistor            0.14          71.1        2.02
+qref1  stage-1 reference emitter resistor 0.55          12.4        0.49
+qref2  stage-2 reference emitter          2.88          24.2        1.13
+qref3  stage-3 reference emitter          2.88          35.1        1.43
+rsref1 stage-1 slope resistor             2.88          19.1        2.20
+cref1  stage-1 reference decoupling       1.69 + 1.69   14.2        0.91
+cref2  stage-2 reference decoupling       1.69 + 1.69   30.8        1.48
+cref3  stage-3 reference decoupling       1.69 + 1.69   47.4        1.85
+cg     switch gate decoupling             1.69 + 1.69   63.0        2.05
+====== ================================== ============= =========== ============
+
+Q1's lead is 2.5 pH of emitter plate and 3.9 pH of via stack. The straps of Q2 and Q3 are 2.3 and 2.7 pH, and the rest of their returns is the bus. All of them share it on their way to the one vss pin, so the coils go into a copy of the extracted core as one network, with a coil on each device's own bars, on each segment of the bus and the rail and on each join, and the mutual couplings along and between the two lines.
+
+``make crossings-ground`` runs every testbench with that copy and on the extracted core alone, at tt and ss_hot, on the cells of commit 54da33a and the layout of commit 11b941f (page Crossing corners, section Ground inductance in the core). Every gating row holds with the coils at both corners.
+
+======== ============ ====================== ====== ======== ======== ====== =========== ===========
+corner   netlist      gain HG                step   S11 HG   S11 LG   NF HG  mu HG / LG  P1dB LG
+======== ============ ====================== ====== ======== ======== ====== =========== ===========
+tt       extracted    20.72 dB               8.00   -11.75   -11.31   4.04   1.57 / 1.53 -19.45 dBm
+tt       with coils   19.76 dB               7.15   -12.51   -10.98   4.00   1.59 / 1.63 -18.65 dBm
+ss_hot   extracted    15.90 dB               6.72   -12.46   -12.68   5.81   1.53 / 1.50 -17.69 dBm
+ss_hot   with coils   15.36 dB               6.09   -12.62   -12.61   5.71   1.59 / 1.60 -16.48 dBm
+======== ============ ====================== ====== ======== ======== ====== =========== ===========
+
+Step and S11 are in dB, the noise figure in dB at 60 GHz, P1dB on the transistors from the model testbench. The step at ss_hot keeps 0.09 dB to its 6 dB limit. The mismatch samples at ss_hot spread the step by up to 0.6 dB below its nominal value (see Mismatch at ss_hot and ff_cold), and they were not run with the coils. At tt the coils raise Q1's current from 3.11 to 3.30 mA, because the stage-1 reference sits on the bus 23 um from the pin while Le returns outside the core, and lower Q2's and Q3's by 1 and 1.5%.
+
+What-if runs at tt split the loss up. They run the sparam deck that signoff wrote for the extracted core, without the kick transient, on copies of the core with part of the network, outside the project.
+
+================================================================ ======= ====== =====
+coils                                                            gain HG step   mu HG
+================================================================ ======= ====== =====
+none                                                             20.72   8.00   1.573
+own bars only, the bus and the rail ideal                        20.23   7.93   1.576
+emitters, references and slope resistor on the network           19.12   7.97   1.335
+Rsh alone on the network                                         20.71   7.68   1.573
+every return but the output damping resistor                     19.49   7.38   1.509
+every return                                                     19.76   7.15   1.585
+10 pH in each of Q2's and Q3's emitters, lossless, no bus        19.57   7.73   1.585
+================================================================ ======= ====== =====
+
+Most of the loss is the bus between the stages and the pin, not the straps. The emitter returns on the shared bus cost 1.6 dB and pull mu down to 1.34, and Rsh's 45 pH to the pin takes 0.3 dB off the step. With every return in place mu reads 1.59, against 1.51 without the return of the output damping resistor, which crosses the same bus. The drawing has one vss pin. Ground contacts on the bus next to Q2, Q3 and Rsh, or a ground plane in the top metals strapped to the bus at each stage, would leave each return near its own bars, 0.5 dB of gain and 0.07 dB of step at tt. The estimate leaves out the substrate's return path, the ground of the level above and the skin effect, and the coils were not retuned with the network in place.

@@ -103,7 +103,8 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about a minute and a half on eight cores), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
-| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst) |
+| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, and at tt and ss_hot with the ground coils of the core, checked against the rows (doc/crossings.rst) |
+| `make crossings-ground` | the ground coils alone, replacing their section of doc/crossings.rst (`CROSSINGS_PROCESSES=N` sets the runs at a time for both) |
 | `make drive` | runs the drive testbench in both modes at the four corners, through build/drive/drive.toml (signoff/vetal.toml and the drive bench), and writes doc/drive.rst with its plot |
 | `make drive-page` | writes doc/drive.rst and its plot from a folder of drive records, one folder per corner (`RECORDS=DIR`, by default those that the model testbench left in the last `signoff run signoff/vetal.toml`) |
 | `make drive-check` | compares the stepped drive sweep with one transient per power (30 ns of tone each) in low gain at tt and ff_cold, at most three ngspice processes at once (doc/drive_check.json), and writes doc/drive.rst and its plot from those two corners |
@@ -112,7 +113,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make model` | compiles model/vetal.va with OpenVAF into build/model/vetal.osdi |
 | `make records` | writes doc/records.rst, the long records on the model, outside CI |
 | `make datasheet` | writes doc/datasheet.rst and its plots (doc/plots/datasheet_*.png) from build/signoff/vetal and build/signoff/vetal_core, the folders of the last `signoff run` on each configuration (`RUN=` and `CORE_RUN=` point elsewhere) |
-| `make gds` | draws the core with KLayout into build/gds/vetal_core.gds |
+| `make gds` | draws the core with KLayout into build/gds/vetal_core.gds, with the bars of its ground returns beside it (vetal_core.ground.json) |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
 
@@ -123,6 +124,8 @@ The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifie
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
 The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core, at commit 7e617cd. Every row that gates holds at the nine crossings except two: the low-gain input P1dB misses -20 dBm at five crossings, from -20.18 dBm at ss_cold_1v26 to -23.60 dBm at ff_rcwcs_cold, and the noise figure reads 6.20 dB at ss_rcbcs_hot. Both are listed in signoff/pending. The least mu there is 1.50, the worst S11 -8.2 dB (ff_rcwcs) and the least high-gain gain 14.08 dB (ss_rcbcs_cold).
+
+The same page holds the ground returns inside the core, which the extraction leaves out. `make crossings-ground` adds coils estimated from the drawing (scripts/ground.py) to a copy of the extracted core and runs every testbench at tt and ss_hot with and without them. Every row holds with the coils, at a cost of 1.0 dB of high-gain gain at tt, and the gain step at ss_hot falls to 6.09 dB against its 6 dB limit. The design notes give the estimate and its causes under Ground inductance in the core.
 
 ## Layout
 
