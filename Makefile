@@ -68,7 +68,7 @@ crossings-ground: venv gds model
 
 # the coil search on the extracted core, about 6 s an evaluation on two processes; it writes the
 # coil values into cells/vetal_lna.spice and its record into doc/
-RETUNE_EVALUATIONS ?= 300
+RETUNE_EVALUATIONS ?= 400
 
 retune: venv gds model
 	$(PYTHON) scripts/retune.py --build build/retune --evaluations $(RETUNE_EVALUATIONS) \

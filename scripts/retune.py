@@ -32,11 +32,9 @@ CELL = ROOT / "cells" / "vetal_lna.spice"
 COIL_MODEL = ROOT / "cells" / "vetal_coil.spice"
 BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" / "noise.sp"}
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
-# the crossings where the first retune left the least margin: below-band |S11|, in-band S11 and
-# the high-gain gain
-CHECK_CROSSINGS = ["ff_cold_1v14", "ff_rcwcs", "ff_rcwcs_hot", "ss_rcbcs_cold"]
-# 24 decks an evaluation, in four rounds
-PROCESSES = 7
+CHECK_CROSSINGS = ["ff_cold_1v14"]
+# ten decks an evaluation, in two rounds
+PROCESSES = 5
 DECK_SECONDS = 600
 SIGNOFF_SECONDS = 35 * 60
 
@@ -70,15 +68,11 @@ DRIVE_NODES = {"drive_b2_db": "xlna.xcore.b2", "drive_c2_db": "xlna.c2",
 # figure, points, target min, target max, scale (penalty dB per unit of the figure); each target
 # counts at its worst point, so that a summed in-band s11 over ten points cannot outvote the one
 # noise figure at ss_hot, which two earlier runs pushed to the 6 dB row
-IN_BAND = CORNERS + ["ff_cold_1v14"]
 TARGETS = [
-    ("s11_hg_db", IN_BAND, None, -10.0, 1.5),
-    ("s11_lg_db", IN_BAND, None, -10.0, 1.5),
-    ("s11_hg_db", ["ff_rcwcs", "ff_rcwcs_hot"], None, -8.5, 1.5),
-    ("s11_lg_db", ["ff_rcwcs", "ff_rcwcs_hot"], None, -8.5, 1.5),
+    ("s11_hg_db", ALL, None, -10.0, 1.5),
+    ("s11_lg_db", ALL, None, -10.0, 1.5),
     ("gain_step_db", ALL, 7.0, 9.0, 1.0),
     ("gain_hg_db", ["ss_hot"], 15.5, None, 3.0),
-    ("gain_hg_db", ["ss_rcbcs_cold"], 14.5, None, 3.0),
     ("nf_hg_db", ["ss_hot"], None, 5.6, 3.0),
     ("mu_hg", ALL, 1.2, None, 10.0),
     ("mu_lg", ALL, 1.2, None, 10.0),
@@ -175,9 +169,9 @@ def bound_misses(figures, figure, low, high, scale, kind):
         raise RetuneError(f"no figure {figure}")
     found = []
     if low is not None:
-        found.append((kind, figure, scale * (low - value), ("low", low)))
+        found.append((kind, figure, scale * (low - value), "low"))
     if high is not None:
-        found.append((kind, figure, scale * (value - high), ("high", high)))
+        found.append((kind, figure, scale * (value - high), "high"))
     return found
 
 
@@ -450,7 +444,7 @@ def write_page(path, record):
         f"its largest miss over the points times the target's scale, ten times each miss of a "
         f"row of the specification at every point, and a tenth of each target's largest miss by "
         f"less than {MARGIN_DB:g} of margin. Each target counts once, at its worst point, so "
-        f"that the in-band S11 of many points cannot outvote the noise figure at ss_hot.",
+        f"that the in-band S11 of ten points cannot outvote the noise figure at ss_hot.",
         "",
         f"The low-gain input P1dB is too slow to search on, so a third deck drives the "
         f"amplifier in low gain at 60 GHz from a 50 ohm source and reads the voltage at Q2's "
