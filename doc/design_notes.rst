@@ -547,6 +547,8 @@ With the low-gain cut of Q2's bias the coils that were tuned before it read a lo
 
 The objective now counts each target once at its worst point, weighs the noise figure and the gain at ss_hot three times, and adds the low-gain P1dB as an estimate. A small deck reads the 60 GHz voltage at Q2's base and collector and at Q3's collector in low gain, and the estimate is the transistor sweep's P1dB with the coils of a833d4e less the largest rise of those voltages. The run at 36af66a (page Coil retune) closed after 400 evaluations and its coils are the ones in cells/vetal_lna.spice. Its final ``signoff sim`` runs on the extracted core read in-band S11 of at most -9.99 dB in both modes at the four corners and ff_cold_1v14 (-8.39 dB before), a low-gain P1dB of -19.19 dBm at tt and -19.51 dBm at ss_cold from the model testbench's transistor sweep (estimates -19.25 and -19.48 dBm), a noise figure of 5.85 dB and a gain of 15.58 dB at ss_hot. The largest |S11| below the band fell from 0.992 to 0.987 at ff_cold and from 0.9999 to 0.993 at ff_cold_1v14, which still misses 0.98 (see Input loss below the band). The noise figure at ss_hot is held by Q1's bias, not by the coils, and the step at ss_hot by Rsh.
 
+``make crossings`` with these coils then read in-band S11 of -7.34 dB at ff_rcwcs and -7.33 dB at ff_rcwcs_hot in high gain, and a gain of 13.95 dB at ss_rcbcs_cold, against -8.44 dB and 14.14 dB with the coils before the run (on the core before the low-gain cut). A fifth attempt (commit 9cdcce5) added those three crossings to the search, with in-band S11 at most -8.5 dB at the two fast ones and the gain at least 14.5 dB at the slow one. After 253 evaluations its best set (lb 52.03, le 79.47, lc1 191.3, lc2 61.59, lc3 97.5 and lout 624.2 pH) read -8.01 and -8.00 dB at the fast crossings and 14.32 dB at ss_rcbcs_cold in its search decks, but low-gain S11 of -8.97 dB at ff_cold, with no room for the mismatch samples there, and a low-gain P1dB estimate of -19.62 dBm at tt and -19.79 dBm at ss_cold. The run was stopped and its set not taken. The input match moves by about 3 dB between fast transistors with slow passives and the sign-off corners, and one set of coils cannot hold both, so the crossings stay listed in signoff/pending.
+
 Ground inductance in the core
 -----------------------------
 
@@ -582,20 +584,20 @@ cg     switch gate decoupling             1.69 + 1.69   63.0        2.05
 
 Q1's lead is 2.5 pH of emitter plate and 3.9 pH of via stack. The straps of Q2 and Q3 are 2.3 and 2.7 pH, and the rest of their returns is the bus. All of them share it on their way to the one vss pin, so the coils go into a copy of the extracted core as one network, with a coil on each device's own bars, on each segment of the bus and the rail and on each join, and the mutual couplings along and between the two lines.
 
-``make crossings-ground`` runs every testbench with that copy and on the extracted core alone, at tt and ss_hot, on the cells of commit 54da33a and the layout of commit 11b941f (page Crossing corners, section Ground inductance in the core). Every gating row holds with the coils at both corners.
+``make crossings-ground`` runs every testbench with that copy and on the extracted core alone, at tt and ss_hot, on the cells of commit b0391d9 with the coils of ``make retune`` (page Crossing corners, section Ground inductance in the core). Every gating row holds with the coils at both corners.
 
 ======== ============ ====================== ====== ======== ======== ====== =========== ===========
 corner   netlist      gain HG                step   S11 HG   S11 LG   NF HG  mu HG / LG  P1dB LG
 ======== ============ ====================== ====== ======== ======== ====== =========== ===========
-tt       extracted    20.72 dB               8.00   -11.75   -11.31   4.04   1.57 / 1.53 -19.45 dBm
-tt       with coils   19.76 dB               7.15   -12.51   -10.98   4.00   1.59 / 1.63 -18.65 dBm
-ss_hot   extracted    15.90 dB               6.72   -12.46   -12.68   5.81   1.53 / 1.50 -17.69 dBm
-ss_hot   with coils   15.36 dB               6.09   -12.62   -12.61   5.71   1.59 / 1.60 -16.48 dBm
+tt       extracted    20.41 dB               7.91   -9.99    -10.76   4.04   1.58 / 1.53 -19.19 dBm
+tt       with coils   19.48 dB               7.07   -10.83   -11.52   4.00   1.59 / 1.63 -18.37 dBm
+ss_hot   extracted    15.58 dB               6.65   -10.66   -10.92   5.85   1.53 / 1.50 -17.42 dBm
+ss_hot   with coils   15.06 dB               6.02   -10.91   -11.03   5.74   1.60 / 1.60 -16.20 dBm
 ======== ============ ====================== ====== ======== ======== ====== =========== ===========
 
-Step and S11 are in dB, the noise figure in dB at 60 GHz, P1dB on the transistors from the model testbench. The step at ss_hot keeps 0.09 dB to its 6 dB limit. The mismatch samples at ss_hot spread the step by up to 0.6 dB below its nominal value (see Mismatch at ss_hot and ff_cold), and they were not run with the coils. At tt the coils raise Q1's current from 3.11 to 3.30 mA, because the stage-1 reference sits on the bus 23 um from the pin while Le returns outside the core, and lower Q2's and Q3's by 1 and 1.5%.
+Step and S11 are in dB, the noise figure in dB at 60 GHz, P1dB on the transistors from the model testbench. The step at ss_hot keeps 0.02 dB to its 6 dB limit (0.09 dB with the coils before the retune). The mismatch samples at ss_hot spread the step by up to 0.6 dB below its nominal value (see Mismatch at ss_hot and ff_cold), and they were not run with the coils. At tt the coils raise Q1's current from 3.11 to 3.30 mA, because the stage-1 reference sits on the bus 23 um from the pin while Le returns outside the core, and lower Q2's and Q3's by 1 and 1.5%.
 
-What-if runs at tt split the loss up. They run the sparam deck that signoff wrote for the extracted core, without the kick transient, on copies of the core with part of the network, outside the project.
+What-if runs at tt, with the coils before the retune, split the loss up. They run the sparam deck that signoff wrote for the extracted core, without the kick transient, on copies of the core with part of the network, outside the project.
 
 ================================================================ ======= ====== =====
 coils                                                            gain HG step   mu HG
@@ -610,3 +612,5 @@ every return                                                     19.76   7.15   
 ================================================================ ======= ====== =====
 
 Most of the loss is the bus between the stages and the pin, not the straps. The emitter returns on the shared bus cost 1.6 dB and pull mu down to 1.34, and Rsh's 45 pH to the pin takes 0.3 dB off the step. With every return in place mu reads 1.59, against 1.51 without the return of the output damping resistor, which crosses the same bus. The drawing has one vss pin. Ground contacts on the bus next to Q2, Q3 and Rsh, or a ground plane in the top metals strapped to the bus at each stage, would leave each return near its own bars, 0.5 dB of gain and 0.07 dB of step at tt. The estimate leaves out the substrate's return path, the ground of the level above and the skin effect, and the coils were not retuned with the network in place.
+
+A drawing with five vss pins was tried: the left pin as before, TopMetal2 pins at the top edge over Q2 and Q3 with a via stack to each emitter plate, one over the switch reached by a 5 um TopMetal1 column between Cs and Cout, and one at the right edge beside the output damping resistor. It passed DRC and LVS, and the estimate fell to 3.0 pH for Q2, 3.2 pH for Q3, 4.9 pH at Rsh and 3.8 pH for the output damping resistor. With the coils in place the high-gain gain at tt read 19.46 dB and the step 7.69 dB, against 19.90 dB and 7.71 dB on that extracted core alone. The switch column runs under the c3 strap and added 1.6 fF to c3 (1.3 fF of it from the column), which detuned the third load and cost 0.5 dB of gain at tt and 15.07 dB at ss_hot on the extracted core without coils. The drawing was not taken, because it needs the coils retuned on it and the switch column moved off the c3 strap. It is the next layout step, since the single pin leaves 0.02 dB of step margin at ss_hot with the ground coils.

@@ -668,6 +668,24 @@ class Limitations:
         return (f"The high-gain noise figure reads {text}, above {limit:g} dB (page Crossing "
                 f"corners, extracted core, cells of commit {commit}).")
 
+    def crossings_s11(self):
+        tables, commit = self.crossings()
+        limit = self.context.rows["s11_hg"].maximum
+        misses = crossing_misses(tables, "s11_hg") + crossing_misses(tables, "s11_lg")
+        worst = max(misses, key=lambda entry: entry[1])
+        places = sorted({crossing for crossing, _ in misses})
+        return (f"The in-band S11 rises above {limit:g} dB at {' and '.join(places)}, fast "
+                f"transistors against slow passives, up to {worst[1]:.2f} dB at {worst[0]} "
+                f"(page Crossing corners, extracted core, cells of commit {commit}).")
+
+    def crossings_gain(self):
+        tables, commit = self.crossings()
+        limit = self.context.rows["gain_hg"].minimum
+        misses = crossing_misses(tables, "gain_hg")
+        text = " and ".join(f"{value:.2f} dB at {crossing}" for crossing, value in misses)
+        return (f"The high-gain gain reads {text}, below {limit:g} dB (page Crossing corners, "
+                f"extracted core, cells of commit {commit}).")
+
     def mirror_ratio(self):
         context = self.context
         shortfalls = []
@@ -705,6 +723,8 @@ class Limitations:
         wording = {
             "crossings-p1db": self.crossings_p1db,
             "crossings-nf": self.crossings_nf,
+            "crossings-s11": self.crossings_s11,
+            "crossings-gain": self.crossings_gain,
             "mirror-ratio": self.mirror_ratio,
             "drive-agreement": self.drive_agreement,
             "model": lambda: ("The behavioural model is listed as not complete, so its "
