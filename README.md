@@ -28,34 +28,36 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml` on commit a833d4e, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
+Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml` on commit b593610, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
 | figure | tt | worst | limit | testbench |
 |---|---|---|---|---|
-| gain S21 at 60 GHz, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | sparam |
-| gain S21 at 60 GHz, low gain | 12.7 dB | | | sparam |
-| gain step | 8.0 dB | 6.7 dB (ss_hot) | 6 to 10 dB | sparam |
-| worst S11, 57 to 64 GHz, high gain | -11.8 dB | -9.7 dB (ff_cold) | at most -8 dB | sparam |
-| worst S11, 57 to 64 GHz, low gain | -11.3 dB | -8.4 dB (ff_cold) | at most -8 dB | sparam |
-| least mu, 1 to 120 GHz, high gain | 1.57 | 1.53 (ss_cold) | above 1 | sparam |
+| gain S21 at 60 GHz, high gain | 20.4 dB | 15.6 dB (ss_hot) | at least 14 dB | sparam |
+| gain S21 at 60 GHz, low gain | 12.5 dB | | | sparam |
+| gain step | 7.9 dB | 6.6 dB (ss_hot) | 6 to 10 dB | sparam |
+| worst S11, 57 to 64 GHz, high gain | -10.0 dB | -10.0 dB (tt) | at most -8 dB | sparam |
+| worst S11, 57 to 64 GHz, low gain | -10.8 dB | -10.0 dB (ff_cold) | at most -8 dB | sparam |
+| least mu, 1 to 120 GHz, high gain | 1.58 | 1.53 (ss_cold) | above 1 | sparam |
 | least mu, 1 to 120 GHz, low gain | 1.53 | 1.49 (ss_cold) | above 1 | sparam |
-| kick response after 1.5 ns, both modes | 0.12% of the first swing | 0.17% (ss_cold) | under 1% | sparam |
-| noise figure at 60 GHz, high gain | 4.04 dB | 5.81 dB (ss_hot) | at most 6 dB | noise |
-| 60 GHz tone gain from power-up, high gain | 20.7 dB | 15.9 dB (ss_hot) | at least 14 dB | function |
+| kick response after 1.5 ns, both modes | 0.12% of the first swing | 0.18% (ss_cold) | under 1% | sparam |
+| input impedance at 60 GHz, high gain | 52.7 + j17.9 ohm | 61.4 + j14.2 ohm (ss_hot) | | sparam |
+| input impedance at 60 GHz, low gain | 45.3 + j13.1 ohm | 42.2 - j1.2 ohm (ff_cold) | | sparam |
+| noise figure at 60 GHz, high gain | 4.04 dB | 5.85 dB (ss_hot) | at most 6 dB | noise |
+| 60 GHz tone gain from power-up, high gain | 20.4 dB | 15.5 dB (ss_hot) | at least 14 dB | function |
 | supply power, high gain | 17.1 mW | | at most 25 mW at tt | function |
 | PMOS mirror margin over saturation, high gain | 0.16 V | 0.068 V (ss_hot) | at least 0.05 V | function |
 | PMOS mirror margin over saturation, low gain | 0.16 V | 0.072 V (ss_hot) | | function |
 | Q2's low-gain share of its high-gain current | 0.69 | 0.65 (ff_cold) to 0.72 (ss_hot) | | function |
-| stage currents settled within 1% after a mode change | 12.7 ns | 17.4 ns (ss_cold) | | function |
-| input P1dB, low gain, transistors | -19.45 dBm | -19.65 dBm (ss_cold) | at least -20 dBm | model |
-| input P1dB, high gain, transistors | -22.00 dBm | -24.48 dBm (ff_cold) | | model |
-| input P1dB, low gain, model | -19.44 dBm | -19.65 dBm (ss_cold) | at least -20 dBm | model |
-| model against transistors, P1dB, both modes | 0.007 dB | 0.007 dB (tt) | at most 0.2 dB | model |
+| stage currents settled within 1% after a mode change | 12.7 ns | 17.3 ns (ss_cold) | | function |
+| input P1dB, low gain, transistors | -19.19 dBm | -19.51 dBm (ss_cold) | at least -20 dBm | model |
+| input P1dB, high gain, transistors | -21.66 dBm | -24.20 dBm (ff_cold) | | model |
+| input P1dB, low gain, model | -19.18 dBm | -19.51 dBm (ss_cold) | at least -20 dBm | model |
+| model against transistors, P1dB, both modes | 0.006 dB | 0.006 dB (tt) | at most 0.2 dB | model |
 | model against transistors, gain at 60 GHz, both modes | 0.000 dB | 0.000 dB | at most 1 dB | model |
 
-The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) passes DRC, LVS, extraction, its gain row (15.9 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 907 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF OPEN: every row of the specification is met at the four corners, and the rows still open are the project's own (Open items), the largest |S11| below the band at ff_cold, low-gain S11 in six of ten mismatch samples at ff_cold and the noise figure in one of ten samples at ss_hot.
+The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) passes DRC, LVS, extraction, its gain row (15.6 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 907 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF OPEN: every row of the specification is met at the four corners, and the rows still open are the project's own (Open items), the largest |S11| below the band at ff_cold and the noise figure in one of ten samples at ss_hot.
 
-Over ten mismatch samples at tt, the high-gain gain reads 18.7 to 21.5 dB, the gain step 7.6 to 8.6 dB and the noise figure 3.95 to 4.37 dB. In low gain the mode pin also turns on a sink that takes part of the stage-2 reference current, so the low-gain input P1dB of the transistors reads -19.45 dBm at tt, -17.69 dBm at ss_hot, -18.12 dBm at ff_cold and -19.65 dBm at ss_cold, and the model follows within 0.007 dB. The stretch S11 of -10 dB is missed at ff_cold. Across 57 to 64 GHz high-gain S21 lies between 18.7 and 20.9 dB at tt, with its peak at 58.5 GHz.
+Over ten mismatch samples at tt, the high-gain gain reads 18.5 to 21.2 dB, the gain step 7.5 to 8.5 dB and the noise figure 3.96 to 4.38 dB. In low gain the mode pin also turns on a sink that takes part of the stage-2 reference current, so the low-gain input P1dB of the transistors reads -19.19 dBm at tt, -17.42 dBm at ss_hot, -17.98 dBm at ff_cold and -19.51 dBm at ss_cold, and the model follows within 0.007 dB. The stretch S11 of -10 dB is missed by 0.01 dB in high gain at tt. Across 57 to 64 GHz high-gain S21 lies between 18.3 and 20.7 dB at tt, with its peak at 58.5 GHz. The coils are the ones that `make retune` wrote (doc/retune.rst).
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
@@ -65,7 +67,7 @@ The plot is drawn by scripts/plot_sparam.py from the sparam run at tt of the sig
 
 model/vetal.va is a two-port with a mode input, compiled by OpenVAF (`make model`). Its input is 50 ohm with a noise current that refers the amplifier's noise figure to a 50 ohm source at 290 K. A transconductance with Rapp saturation, x / (1 + (x / vsat)^(2p))^(1 / 2p), drives a parallel tank at the centre frequency with its 3 dB bandwidth, and the output is a Norton source behind 50 ohm. Each mode has its own gain, centre, bandwidth, noise figure, vsat and p.
 
-The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank to S21 from 50 to 70 GHz with the centre gain set so that the model meets the transistors at 60 GHz, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. In the run above the model's S21 departs from the transistors' over 57 to 64 GHz by at most 0.17 to 0.35 dB in low gain and 0.44 to 0.94 dB in high gain, depending on the corner, which is the error of one tank against three tuned stages. Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
+The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank to S21 from 50 to 70 GHz with the centre gain set so that the model meets the transistors at 60 GHz, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. In the run above the model's S21 departs from the transistors' over 57 to 64 GHz by at most 0.15 to 0.35 dB in low gain and 0.37 to 0.90 dB in high gain, depending on the corner, which is the error of one tank against three tuned stages. Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
 
 ## Bias
 
@@ -120,13 +122,13 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt, and the gain step, S11 in both modes and the noise figure over ten samples at ss_hot and ff_cold. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
-The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core, at commit 7e617cd. Every row that gates holds at the nine crossings except two: the low-gain input P1dB misses -20 dBm at five crossings, from -20.18 dBm at ss_cold_1v26 to -23.60 dBm at ff_rcwcs_cold, and the noise figure reads 6.20 dB at ss_rcbcs_hot. Both are listed in signoff/pending. The least mu there is 1.50, the worst S11 -8.2 dB (ff_rcwcs) and the least high-gain gain 14.08 dB (ss_rcbcs_cold).
+The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core with the cells of commit b0391d9. Every row that gates holds at the nine crossings except four, all listed in signoff/pending: the low-gain input P1dB misses -20 dBm at five crossings, from -20.03 dBm at ff_rcwcs_cold to -21.16 dBm at ff_rcwcs_hot, the in-band S11 reads -7.33 dB in high gain and -7.73 dB in low gain at ff_rcwcs_hot (-7.34 and -7.93 dB at ff_rcwcs), the high-gain gain reads 13.95 dB at ss_rcbcs_cold and the noise figure 6.22 dB at ss_rcbcs_hot. The least mu there is 1.48 (ff_rcwcs_cold, low gain).
 
-The same page holds the ground returns inside the core, which the extraction leaves out. `make crossings-ground` adds coils estimated from the drawing (scripts/ground.py) to a copy of the extracted core and runs every testbench at tt and ss_hot with and without them. Every row holds with the coils, at a cost of 1.0 dB of high-gain gain at tt, and the gain step at ss_hot falls to 6.09 dB against its 6 dB limit. The design notes give the estimate and its causes under Ground inductance in the core.
+The same page holds the ground returns inside the core, which the extraction leaves out. `make crossings-ground` adds coils estimated from the drawing (scripts/ground.py) to a copy of the extracted core and runs every testbench at tt and ss_hot with and without them. Every row holds with the coils, at a cost of 0.9 dB of high-gain gain at tt, and the gain step at ss_hot falls to 6.02 dB against its 6 dB limit. The design notes give the estimate and its causes under Ground inductance in the core.
 
 ## Layout
 
