@@ -118,17 +118,17 @@ The figures in the failing cases are the readings' own estimates on the plan. A 
    * - E1
      - Every corner, low gain. A Vbe / R steal from the stage-2 reference, sized to halve Q2 at tt, keeps 0.24 of Q2's current at ff_cold and 0.60 to 0.66 at ss_hot, which spreads the gain step past 6 to 10 dB.
      - serious
-     - No Vbe / R steal. A sink mirrored from iref (one more PMOS unit into an sg13_lv_nmos diode, an NMOS output of eight fingers) takes part of the stage-2 reference current through a switch on mode. Q2 keeps 0.65 (ff_cold) to 0.72 (ss_hot) of its high-gain current, the step reads 6.72 to 8.95 dB over the corners, 7.63 to 8.55 dB over ten samples at tt and inside 6 to 10 dB in every sample at ss_hot and ff_cold, and the low-gain input P1dB reads -17.69 to -19.65 dBm (sign-off run at a833d4e).
+     - No Vbe / R steal. A sink mirrored from iref (one more PMOS unit into an sg13_lv_nmos diode, an NMOS output of eight fingers) takes part of the stage-2 reference current through a switch on mode. Q2 keeps 0.65 (ff_cold) to 0.72 (ss_hot) of its high-gain current, the step reads 6.65 to 8.88 dB over the corners, 7.53 to 8.51 dB over ten samples at tt and 6.30 to 9.39 dB over ten samples each at ss_hot and ff_cold, and the low-gain input P1dB reads -17.42 to -19.51 dBm (sign-off run at b593610, with the coils of ``make retune``).
      - gain_step, gain_step_mismatch and gain_step_mismatch_extremes; p1db_lg and model_p1db_lg at every corner; q2_share_lg printed by the function testbench
    * - E2
      - ff_cold, low gain. Halving Q2 removes part of its input capacitance from b2, which through C12 moves the low-gain input by 6 to 18 ohm, past the S11 margin.
      - serious
-     - The cut's depth is capped by low-gain S11 at ff_cold (design notes, Low-gain cut of Q2's bias): a cut near half of ref2's current read -7.11 dB there and eight sink fingers -8.39 dB (sign-off run at a833d4e). The coil retune with the cut is not taken (design notes, Coils retuned with the low-gain cut), so six of ten samples at ff_cold still read low-gain S11 under -8 dB, listed in signoff/pending.
-     - s11_lg at every corner; s11_lg_mismatch_extremes; s11_below_hg and s11_below_lg
+     - The cut's depth is capped by low-gain S11 at ff_cold (design notes, Low-gain cut of Q2's bias): a cut near half of ref2's current read -7.11 dB there and eight sink fingers -8.39 dB with the coils tuned before the cut. ``make retune`` then set the coils with the cut in place (design notes, Coils retuned with the low-gain cut), and low-gain S11 reads -10.04 dB at ff_cold and -8.34 dB in the worst of ten samples there (sign-off run at b593610). The input match still moves by about 3 dB between fast transistors with slow passives and the sign-off corners, so S11 misses -8 dB at ff_rcwcs and ff_rcwcs_hot (crossings-s11 in signoff/pending).
+     - s11_lg at every corner; s11_lg_mismatch_extremes; s11_below_hg and s11_below_lg; make crossings
    * - E3
      - ss_cold and ff_cold, high gain. Two reference instances widen the mirror until its gate takes longer to slew than the settle time of the function testbench.
      - moderate
-     - No reference is drawn from two instances, so the mirror keeps its width and settle time. The function testbench now also steps the mode pin and prints the settle time after each change, at most 17.4 ns (ss_cold), and the headroom in low gain, at least 0.072 V (ss_hot) (sign-off run at a833d4e).
+     - No reference is drawn from two instances, so the mirror keeps its width and settle time. The function testbench now also steps the mode pin and prints the settle time after each change, at most 17.3 ns (ss_cold), and the headroom in low gain, at least 0.072 V (ss_hot) (sign-off run at b593610).
      - function and power_hg with their drift check; settle_to_lg_ns and settle_to_hg_ns printed by the function testbench
    * - E4
      - CI time. More extracted mirror fingers make every extracted transient longer, which would take the drive sweep to 40 to 45 processor minutes a corner and CI past 30 minutes.
