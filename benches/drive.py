@@ -7,9 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError, environment_path  # noqa: E402
+from vetal import MeasurementError  # noqa: E402
 from vetal import drive  # noqa: E402
-from vetal.netlist import joined_netlist  # noqa: E402
+from vetal.netlist import bench_inputs  # noqa: E402
 
 RECORD = "drive.json"
 
@@ -33,11 +33,10 @@ def figures(results):
 
 def main():
     try:
-        folder = environment_path("SIGNOFF_DIR")
-        header = environment_path("SIGNOFF_HEADER")
-        extracted = environment_path("SIGNOFF_NETLIST")
-        netlist, instances, joined = joined_netlist(header, extracted, folder)
-        progress(f"{instances} MOS instances of the netlist run as {joined}")
+        inputs = bench_inputs(progress)
+        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
+                                              inputs.netlist)
+        instances, joined = inputs.instances, inputs.simulated
         # one folder and one core for each mode
         with ThreadPoolExecutor(max_workers=len(drive.MODES)) as pool:
             futures = {mode: pool.submit(drive.sweep_mode, folder / mode, header, netlist, mode,

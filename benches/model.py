@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetal import MeasurementError, environment_path  # noqa: E402
+from vetal import MeasurementError  # noqa: E402
 from vetal import drive, model, noise, rf  # noqa: E402
-from vetal.netlist import joined_netlist  # noqa: E402
+from vetal.netlist import bench_inputs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "vetal.osdi"
@@ -211,18 +211,15 @@ def transistor_work(folder, header, netlist):
 
 def main():
     try:
-        folder = environment_path("SIGNOFF_DIR")
-        header = environment_path("SIGNOFF_HEADER")
-        netlist = environment_path("SIGNOFF_NETLIST")
+        inputs = bench_inputs(progress)
+        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
+                                              inputs.netlist)
+        instances, joined = inputs.instances, inputs.simulated
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:
             raise MeasurementError("SIGNOFF_VDD is not set; this bench runs under signoff")
         if not OSDI.is_file():
             raise MeasurementError(f"{OSDI}: no compiled model, run make model")
-
-        extracted = netlist
-        netlist, instances, joined = joined_netlist(header, extracted, folder)
-        progress(f"{instances} MOS instances of the netlist run as {joined}")
         small, sweeps, seconds = transistor_work(folder, header, netlist)
         transistor = {mode: curve_record(sweeps[mode]) for mode in drive.MODES}
 

@@ -8,9 +8,9 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
 
-from vetal import MeasurementError, environment_path  # noqa: E402
+from vetal import MeasurementError  # noqa: E402
 from vetal import drive  # noqa: E402
-from vetal.netlist import joined_netlist, uses_mismatch  # noqa: E402
+from vetal.netlist import bench_inputs, uses_mismatch  # noqa: E402
 
 import model as model_bench  # noqa: E402
 
@@ -24,13 +24,11 @@ def progress(message):
 
 def main():
     try:
-        folder = environment_path("SIGNOFF_DIR")
-        header = environment_path("SIGNOFF_HEADER")
-        extracted = environment_path("SIGNOFF_NETLIST")
-
         # under a mismatch header every finger keeps its own draw and none are joined
-        netlist, instances, simulated = joined_netlist(header, extracted, folder)
-        progress(f"{instances} MOS instances of the netlist run as {simulated}")
+        inputs = bench_inputs(progress)
+        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
+                                              inputs.netlist)
+        instances, simulated = inputs.instances, inputs.simulated
         result = drive.sweep_mode(folder / MODE, header, netlist, MODE, report=progress,
                                   sweep=model_bench.SWEEP)
     except MeasurementError as error:

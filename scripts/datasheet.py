@@ -660,13 +660,17 @@ class Limitations:
                 f"and their figures come from the page Crossing corners (extracted core, cells "
                 f"of commit {commit}).")
 
-    def crossings_nf(self):
+    def crossing_readings(self, row, label, unit, side):
         tables, commit = self.crossings()
-        limit = self.context.rows["nf_hg"].maximum
-        misses = crossing_misses(tables, "nf_hg")
-        text = " and ".join(f"{value:.2f} dB at {crossing}" for crossing, value in misses)
-        return (f"The high-gain noise figure reads {text}, above {limit:g} dB (page Crossing "
-                f"corners, extracted core, cells of commit {commit}).")
+        bar = self.context.rows[row]
+        limit = bar.maximum if side == "above" else bar.minimum
+        misses = crossing_misses(tables, row)
+        text = " and ".join(f"{value:.2f} {unit} at {crossing}" for crossing, value in misses)
+        return (f"The {label} reads {text}, {side} {limit:g} {unit} (page Crossing corners, "
+                f"extracted core, cells of commit {commit}).")
+
+    def crossings_nf(self):
+        return self.crossing_readings("nf_hg", "high-gain noise figure", "dB", "above")
 
     def crossings_s11(self):
         tables, commit = self.crossings()
@@ -679,12 +683,7 @@ class Limitations:
                 f"(page Crossing corners, extracted core, cells of commit {commit}).")
 
     def crossings_gain(self):
-        tables, commit = self.crossings()
-        limit = self.context.rows["gain_hg"].minimum
-        misses = crossing_misses(tables, "gain_hg")
-        text = " and ".join(f"{value:.2f} dB at {crossing}" for crossing, value in misses)
-        return (f"The high-gain gain reads {text}, below {limit:g} dB (page Crossing corners, "
-                f"extracted core, cells of commit {commit}).")
+        return self.crossing_readings("gain_hg", "high-gain gain", "dB", "below")
 
     def mirror_ratio(self):
         context = self.context

@@ -23,7 +23,7 @@ for folder in (ROOT, SCRIPTS, ROOT / "benches"):
 import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
 from crossings import (CROSSINGS, CrossingError, crossing_config, load_config,  # noqa: E402
-                       parse_output, run_signoff)
+                       parse_output, run_signoff, validate)
 from ft_sweep import rst_table  # noqa: E402
 from vetal import MeasurementError, noise  # noqa: E402
 
@@ -223,12 +223,7 @@ def point_config(build, point):
     text = crossing_config(crossing).replace("scripts/crossings.py for make crossings",
                                              "scripts/retune.py for make retune")
     path.write_text(text)
-    relative = path.relative_to(ROOT)
-    check = subprocess.run(["signoff", "validate", str(relative)], cwd=ROOT,
-                           capture_output=True, text=True)
-    if check.returncode != 0:
-        raise RetuneError(f"signoff validate {relative} failed:\n{check.stdout}{check.stderr}")
-    return relative
+    return validate(path)
 
 
 def point_settings(point, corners):
