@@ -351,6 +351,19 @@ def value_text(entry):
     return f"{entry['printed']} {entry['unit']}".strip()
 
 
+def failed_lines(failed):
+    if not failed:
+        return []
+    return (["These runs failed, and their figures are missing:", ""]
+            + [f"- {result['error']}" for result in failed] + [""])
+
+
+def run_folder(result):
+    if "folder" in result:
+        return str(result["folder"])
+    return f"failed, see {result['log'].relative_to(ROOT)}"
+
+
 def write_page(path, crossings, results, benches, rows, unmeasured, netlists, cells, tail=()):
     commit, dirty = cells
     netlist = " and ".join(NETLISTS.get(name, name) for name in sorted(netlists)) or \
@@ -420,9 +433,7 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
              for name, entry in missed]) + [""]
     else:
         lines += ["Every applicable row is met at every crossing.", ""]
-    if failed:
-        lines += ["These runs failed, and their figures are missing:", ""]
-        lines += [f"- {result['error']}" for result in failed] + [""]
+    lines += failed_lines(failed)
 
     for crossing in crossings:
         title = f"{crossing['name']}, {crossing['about']}"
@@ -430,8 +441,7 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
         runs = []
         for bench in benches:
             result = results[(crossing["name"], bench)]
-            runs.append([bench, str(result["folder"]) if "folder" in result else
-                         f"failed, see {result['log'].relative_to(ROOT)}"])
+            runs.append([bench, run_folder(result)])
         lines += rst_table(["bench", "signoff run folder"], runs) + [""]
         table = [[entry["bench"], entry["figure"], entry["printed"], entry["unit"],
                   entry["row"], entry["limit"], entry["verdict"]]
@@ -565,9 +575,7 @@ def ground_section(case, results, benches, rows, commits):
     lines += [""]
     failed = [result for (label, _), result in results.items()
               if label.startswith("ground_") and "error" in result]
-    if failed:
-        lines += ["These runs failed, and their figures are missing:", ""]
-        lines += [f"- {result['error']}" for result in failed] + [""]
+    lines += failed_lines(failed)
 
     for point in GROUND_POINTS:
         title = f"{point}, extracted core and with the ground coils"
@@ -577,8 +585,7 @@ def ground_section(case, results, benches, rows, commits):
             row = [bench]
             for variant in ("drawn", "coils"):
                 result = results[(ground_label(variant, point), bench)]
-                row.append(str(result["folder"]) if "folder" in result else
-                           f"failed, see {result['log'].relative_to(ROOT)}")
+                row.append(run_folder(result))
             runs.append(row)
         lines += rst_table(["bench", "extracted core", "with coils"], runs) + [""]
         table = [[after["bench"], after["figure"], before["printed"], after["printed"],
