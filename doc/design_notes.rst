@@ -475,7 +475,9 @@ The kit draws one area factor with a 10% sigma for each npn13G2 instance, whatev
      - -9.14
      - 3.17
 
-Sample 4 at ss_hot misses the step row (5.966 dB), and sample 9 at ff_cold misses both S11 rows (-7.966 and -7.947 dB). The noise figure row is met, at 5.934 dB in sample 9 at ss_hot. Every device keeps its drawn size, and the three missed rows are in signoff/pending. The below-band |S11| moves little over the samples (0.941 to 0.944 at ss_hot, 0.991 to 0.997 at ff_cold in low gain).
+With the coils and core of that commit, sample 4 at ss_hot missed the step row (5.966 dB), and sample 9 at ff_cold missed both S11 rows (-7.966 and -7.947 dB). The noise figure row was met, at 5.934 dB in sample 9 at ss_hot. The below-band |S11| moves little over the samples (0.941 to 0.944 at ss_hot, 0.991 to 0.997 at ff_cold in low gain).
+
+With the low-gain cut of Q2's bias and the coils of ``make retune``, the same rows in ``signoff run signoff/vetal.toml`` at b593610 read a gain step of 6.30 to 7.25 dB at ss_hot and 8.48 to 9.39 dB at ff_cold, high-gain S11 of at most -9.98 dB (ss_hot) and -9.67 dB (ff_cold), low-gain S11 of at most -10.27 dB (ss_hot) and -8.34 dB (ff_cold), and a noise figure of 5.65 to 6.37 dB at ss_hot and 3.12 to 3.52 dB at ff_cold. Only the noise figure of sample 7 at ss_hot misses its row, and it is listed in signoff/pending. Sample 7 reads the highest noise figure at tt too (4.38 dB), so its draw lowers Q1's current. No device was drawn again for mismatch. A reference drawn from two instances would take the spread of Q1's current from about 14% to 12%, which leaves sample 7 near 6.25 dB. ``make p1db-samples`` reads the transistors' low-gain input P1dB at tt over ten samples (doc/p1db_samples.json, outside the sign-off) at -18.64 to -19.87 dBm, against -19.19 dBm without mismatch.
 
 Low-gain cut of Q2's bias
 -------------------------

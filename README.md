@@ -57,7 +57,7 @@ Every figure below is from the extracted core (layout with its wiring capacitanc
 
 The drawn core alone (`signoff run signoff/vetal_core.toml`, same commit) passes DRC, LVS, extraction, its gain row (15.6 dB at ss_hot) and its layout fault, with a core area of 18,567 um2 and 973 fF of wiring capacitance. Its verdict is SIGNOFF PASS. The verdict of the whole amplifier is SIGNOFF OPEN: every row of the specification is met at the four corners, and the rows still open are the project's own (Open items), the largest |S11| below the band at ff_cold and the noise figure in one of ten samples at ss_hot.
 
-Over ten mismatch samples at tt, the high-gain gain reads 18.5 to 21.2 dB, the gain step 7.5 to 8.5 dB and the noise figure 3.96 to 4.38 dB. In low gain the mode pin also turns on a sink that takes part of the stage-2 reference current, so the low-gain input P1dB of the transistors reads -19.19 dBm at tt, -17.42 dBm at ss_hot, -17.98 dBm at ff_cold and -19.51 dBm at ss_cold, and the model follows within 0.007 dB. The stretch S11 of -10 dB is missed by 0.01 dB in high gain at tt. Across 57 to 64 GHz high-gain S21 lies between 18.3 and 20.7 dB at tt, with its peak at 58.5 GHz. The coils are the ones that `make retune` wrote (doc/retune.rst).
+Over ten mismatch samples at tt, the high-gain gain reads 18.5 to 21.2 dB, the gain step 7.5 to 8.5 dB and the noise figure 3.96 to 4.38 dB. In low gain the mode pin also turns on a sink that takes part of the stage-2 reference current, so the low-gain input P1dB of the transistors reads -19.19 dBm at tt, -17.42 dBm at ss_hot, -17.98 dBm at ff_cold and -19.51 dBm at ss_cold, and the model follows within 0.007 dB. Over ten mismatch samples at tt the transistors' low-gain input P1dB reads -18.64 to -19.87 dBm (`make p1db-samples`, doc/p1db_samples.json, outside the sign-off). The stretch S11 of -10 dB is missed by 0.01 dB in high gain at tt. Across 57 to 64 GHz high-gain S21 lies between 18.3 and 20.7 dB at tt, with its peak at 58.5 GHz. The coils are the ones that `make retune` wrote (doc/retune.rst).
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
