@@ -28,7 +28,7 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml` on commit b593610, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
+Every figure below is from the extracted core (layout with its wiring capacitance), or from the model fitted to it where the testbench column says so, and comes from one run of `signoff run signoff/vetal.toml` on commit 6ff0068, over the corners tt (typical, 1.20 V, 27 C, 100 uA reference), ss_hot (1.14 V, 105 C), ff_cold (1.26 V, -40 C) and ss_cold (1.14 V, -40 C). The worst column names the corner where the figure is closest to its limit.
 
 | figure | tt | worst | limit | testbench |
 |---|---|---|---|---|
