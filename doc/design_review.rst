@@ -133,5 +133,5 @@ The figures in the failing cases are the readings' own estimates on the plan. A 
    * - E4
      - CI time. More extracted mirror fingers make every extracted transient longer, which would take the drive sweep to 40 to 45 processor minutes a corner and CI past 30 minutes.
      - moderate
-     - The transient runs join parallel mirror fingers into one instance each at a corner (design notes, Mirror fingers joined for the transient runs), and the sink adds two fingers (158 in all). The model testbench's transistor work fell from 11.4 to 1.4 processor minutes at tt, and ``.ci/run`` on a clean clone took 6.4 minutes before the new sample rows.
+     - The transient runs join parallel mirror fingers into one instance each at a corner (design notes, Mirror fingers joined for the transient runs), and the sink adds two fingers (158 in all). The model testbench's transistor work fell from 11.4 to 1.4 processor minutes at tt, and ``.ci/run`` on a clean clone took 6.4 minutes before the new sample rows and 9.5 minutes with them (commit 248e6b9).
      - tests/test_netlist.py; the time of ``.ci/run``
