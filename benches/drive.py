@@ -33,10 +33,7 @@ def figures(results):
 
 def main():
     try:
-        inputs = bench_inputs(progress)
-        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
-                                              inputs.netlist)
-        instances, joined = inputs.instances, inputs.simulated
+        folder, header, extracted, netlist, instances, joined = bench_inputs(progress)
         # one folder and one core for each mode
         with ThreadPoolExecutor(max_workers=len(drive.MODES)) as pool:
             futures = {mode: pool.submit(drive.sweep_mode, folder / mode, header, netlist, mode,

@@ -211,10 +211,7 @@ def transistor_work(folder, header, netlist):
 
 def main():
     try:
-        inputs = bench_inputs(progress)
-        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
-                                              inputs.netlist)
-        instances, joined = inputs.instances, inputs.simulated
+        folder, header, extracted, netlist, instances, joined = bench_inputs(progress)
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:
             raise MeasurementError("SIGNOFF_VDD is not set; this bench runs under signoff")

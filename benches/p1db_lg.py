@@ -25,10 +25,7 @@ def progress(message):
 def main():
     try:
         # under a mismatch header every finger keeps its own draw and none are joined
-        inputs = bench_inputs(progress)
-        folder, header, extracted, netlist = (inputs.folder, inputs.header, inputs.extracted,
-                                              inputs.netlist)
-        instances, simulated = inputs.instances, inputs.simulated
+        folder, header, extracted, netlist, instances, simulated = bench_inputs(progress)
         result = drive.sweep_mode(folder / MODE, header, netlist, MODE, report=progress,
                                   sweep=model_bench.SWEEP)
     except MeasurementError as error:

@@ -12,7 +12,6 @@ Only corner runs may be joined: with the kit's mismatch library every finger dra
 threshold, and m copies share one draw.
 """
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 from vetal import MeasurementError, environment_path
@@ -144,22 +143,12 @@ def joined_netlist(header, netlist, folder):
     return path, before, after
 
 
-@dataclass(frozen=True)
-class BenchInputs:
-    folder: Path
-    header: Path
-    extracted: Path
-    netlist: Path
-    instances: int
-    simulated: int
-
-
 def bench_inputs(report):
-    """The run folder, header and extracted netlist of a command bench under signoff, with the
-    netlist to simulate and its MOS instance counts."""
+    """Run folder, header and extracted netlist of a command bench under signoff, the netlist
+    to simulate, and the MOS instance counts before and after the join."""
     folder = environment_path("SIGNOFF_DIR")
     header = environment_path("SIGNOFF_HEADER")
     extracted = environment_path("SIGNOFF_NETLIST")
     netlist, instances, simulated = joined_netlist(header, extracted, folder)
     report(f"{instances} MOS instances of the netlist run as {simulated}")
-    return BenchInputs(folder, header, extracted, netlist, instances, simulated)
+    return folder, header, extracted, netlist, instances, simulated
