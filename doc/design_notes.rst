@@ -236,6 +236,8 @@ Transistor sweep of the model testbench
 
 Once the model testbench carries the transistor drive sweep, every corner runs it twice in CI, because the second circuit fault reruns the model row. The full sweep of ``make drive`` (gear at 0.25 ps, fine steps from 1 dB below to 2.5 dB above the estimate, a 30 ns jump and 5 ns steps) took about 20 minutes of processor time for each mode at tt, which would take CI past 30 minutes. The model testbench runs a shorter setting of the same routine: trapezoidal integration at 0.5 ps, a search from -34 dBm, fine steps from 0.5 dB below to 2 dB above the estimate, a 25 ns jump and 4 ns steps. In low gain, on copies of the extracted netlist run outside the project, it read -19.87, -20.55, -19.59 and -16.93 dBm at tt, ff_cold, ss_cold and ss_hot, against -19.93, -20.52, -19.64 and -16.93 dBm from the full sweep (tt from a run of the drive testbench on the same netlist, the others from doc/drive.rst), so it agrees within 0.06 dB. The gain moved at most 0.035 dB in the second half of the jump (ff_cold) against the 0.05 dB that the routine accepts. Each mode took 520 to 630 s of processor time on a loaded machine, about half of the full sweep. KLU in place of the default sparse solver made the search slower, and was dropped.
 
+With the coils of ``make retune``, ``make crossings`` found the model testbench failing at ff_rcwcs_cold. The high-gain gain reaches 26 dB with fast transistors and slow passives, and its gain already moved 0.103 dB between the search steps at -34 and -32 dBm, so the routine refused a sweep that did not start small-signal. The search now starts at -40 dBm, three 0.75 ns steps more in each mode. The sign-off run at 6ff0068 reads the same P1dB at the four corners as the run at b593610 with the old start.
+
 Second circuit fault
 --------------------
 
