@@ -17,5 +17,11 @@ set num_threads=1
 noise v(rfout) vin lin 21 50e9 70e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* every device's contribution at 60 GHz alone, since the summary of the whole sweep would
+* write some 3000 vectors at each of its points
+noise v(rfout) vin lin 1 60e9 60e9 1
+set filetype=ascii
+write noise_split.raw
 .endc
 .end
