@@ -169,12 +169,15 @@ def model_sweep(folder, card, mode, vdd, transistor):
         seconds
 
 
-def band_error(transistors, behaviour, band=(57e9, 64e9)):
+def band_error(transistors, behaviour, band=model.BAND):
     """Largest S21 difference, model against transistors, over the band of the match rows."""
     inside = (transistors["frequency"] >= band[0]) & (transistors["frequency"] <= band[1])
     if not np.array_equal(transistors["frequency"], behaviour["frequency"]) or not inside.any():
         raise MeasurementError("the model and transistor s-parameters lie on different grids")
-    return float(np.max(np.abs(behaviour["s21_db"][inside] - transistors["s21_db"][inside])))
+    error = np.abs(behaviour["s21_db"][inside] - transistors["s21_db"][inside])
+    if not np.all(np.isfinite(error)):
+        raise MeasurementError("the model or transistor S21 is not finite in the band")
+    return float(np.max(error))
 
 
 def curve_record(result):
@@ -243,6 +246,7 @@ def main():
         "model_p1db_hg_dbm": behaviour["hg"]["p1db"],
         "transistor_p1db_lg_dbm": transistor["lg"]["p1db"],
         "transistor_p1db_hg_dbm": transistor["hg"]["p1db"],
+        "transistor_p1db_margin_db": transistor["lg"]["p1db"] - transistor["hg"]["p1db"],
     }
     for mode in drive.MODES:
         figures[f"gain_error_{mode}_db"] = model.gain_error_db(model_small[mode]["gain"],

@@ -105,21 +105,59 @@ def test_gain_error_refuses_a_missing_gain():
 
 # band fit
 
-def test_band_fit_of_a_known_tank():
-    frequency = np.linspace(1e9, 120e9, 239)
-    s21 = 18.0 + model.tank_db(frequency, 58e9, 14e9)
-    gain, fc, bw = model.fit_band(frequency, s21)
-    assert fc == pytest.approx(58e9, rel=1e-4)
-    assert bw == pytest.approx(14e9, rel=1e-3)
-    assert gain == pytest.approx(18.0, abs=1e-3)
+GRID = np.linspace(1e9, 120e9, 239)
 
 
-def test_band_fit_meets_the_test_frequency_exactly():
-    frequency = np.linspace(1e9, 120e9, 239)
-    s21 = 18.0 + model.tank_db(frequency, 58e9, 14e9) + 0.4 * np.sin(frequency / 3e9)
-    gain, fc, bw = model.fit_band(frequency, s21)
-    assert gain + model.tank_db(60e9, fc, bw) == pytest.approx(np.interp(60e9, frequency, s21),
-                                                               abs=1e-9)
+@pytest.mark.parametrize("gain, fc, bw", [(18.0, 58e9, 14e9), (21.0, 61.5e9, 9e9)])
+def test_band_fit_of_a_known_tank(gain, fc, bw):
+    s21 = gain + model.tank_db(GRID, fc, bw)
+    fitted = model.fit_band(GRID, s21)
+    assert fitted == pytest.approx((gain, fc, bw), rel=1e-6)
+
+
+def test_band_fit_reads_only_the_band():
+    s21 = 18.0 + model.tank_db(GRID, 58e9, 14e9)
+    outside = (GRID < 57e9) | (GRID > 64e9)
+    s21[outside] += 10.0 * np.cos(GRID[outside] / 1e9)
+    assert model.fit_band(GRID, s21) == pytest.approx((18.0, 58e9, 14e9), rel=1e-6)
+
+
+def test_band_fit_is_not_pinned_at_the_test_frequency():
+    # a small step at 60 GHz alone moves the fitted curve there by the point's leverage,
+    # h = J (J'J)^-1 J' at that point, not by the whole step
+    gain, fc, bw = 18.0, 58e9, 14e9
+    inside = (GRID >= 57e9) & (GRID <= 64e9)
+    points = GRID[inside]
+    step = 1e-3
+    at = int(np.argmin(np.abs(points - 60e9)))
+    s21 = gain + model.tank_db(GRID, fc, bw)
+    s21[np.flatnonzero(inside)[at]] += step
+
+    def curve(values):
+        return values[0] + model.tank_db(points, values[1] * 1e9, values[2] * 1e9)
+
+    truth = np.array([gain, fc / 1e9, bw / 1e9])
+    jacobian = np.stack([(curve(truth + shift) - curve(truth - shift)) / 2e-6
+                         for shift in np.eye(3) * 1e-6], axis=1)
+    leverage = (jacobian @ np.linalg.solve(jacobian.T @ jacobian, jacobian.T))[at, at]
+    assert 0.1 < leverage < 0.9
+    fitted = model.fit_band(GRID, s21)
+    moved = fitted[0] + model.tank_db(60e9, fitted[1], fitted[2]) - (gain + model.tank_db(60e9, fc, bw))
+    assert moved == pytest.approx(leverage * step, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "shape"])
+def test_band_fit_refuses_broken_data(damage):
+    s21 = 18.0 + model.tank_db(GRID, 58e9, 14e9)
+    frequency = GRID
+    if damage == "short":
+        frequency = GRID * 0.5
+    elif damage == "nan":
+        s21[np.argmin(np.abs(GRID - 60e9))] = np.nan
+    else:
+        s21 = s21[:-1]
+    with pytest.raises(MeasurementError, match="band fit"):
+        model.fit_band(frequency, s21)
 
 
 # transistor runs as the bench reads them
@@ -157,6 +195,32 @@ def test_garbled_transistor_run_fails(tmp_path, write_s2p, cases):
     (tmp_path / "transistor_noise_hg.txt").write_text((cases / "model_noise_garbled.txt").read_text())
     with pytest.raises(DataFileError, match="line 2: garbled line"):
         bench.read_small_signal(tmp_path, "transistor")
+
+
+def curves(s21_db):
+    return {"frequency": GRID, "s21_db": np.asarray(s21_db, dtype=float)}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_error_is_the_largest_magnitude_in_the_band(sign):
+    transistors = 18.0 + model.tank_db(GRID, 59e9, 12e9)
+    behaviour = transistors.copy()
+    behaviour[np.argmin(np.abs(GRID - 57e9))] += sign * 0.4
+    behaviour[np.argmin(np.abs(GRID - 63e9))] -= sign * 0.7
+    behaviour[np.argmin(np.abs(GRID - 70e9))] += 3.0
+    assert bench.band_error(curves(transistors), curves(behaviour)) == pytest.approx(0.7, abs=1e-9)
+    assert bench.band_error(curves(behaviour), curves(transistors)) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_band_error_refuses_other_grids_and_gaps():
+    transistors = curves(18.0 + model.tank_db(GRID, 59e9, 12e9))
+    shifted = {"frequency": GRID + 1e6, "s21_db": transistors["s21_db"]}
+    with pytest.raises(MeasurementError, match="different grids"):
+        bench.band_error(transistors, shifted)
+    holed = curves(transistors["s21_db"].copy())
+    holed["s21_db"][np.argmin(np.abs(GRID - 60e9))] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        bench.band_error(transistors, holed)
 
 
 def test_bench_outside_signoff_fails(tmp_path):

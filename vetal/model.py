@@ -11,8 +11,8 @@ IMPEDANCE = 50.0
 FREQUENCY = 60e9
 COMPRESSION = 1.0
 
-# fit band of the tuned output, around the band of the match rows
-BAND = (50e9, 70e9)
+# the tank is fitted over the band of the match rows
+BAND = (57e9, 64e9)
 
 # rapp smoothness searched between a very soft and a hard limiter
 SMOOTHNESS = (0.2, 10.0)
@@ -111,34 +111,34 @@ def tank_db(frequency, fc, bw):
     return -10 * np.log10(1 + detuning ** 2)
 
 
-def fit_band(frequency, s21_db, at=FREQUENCY, band=BAND):
-    """Centre, 3 dB bandwidth and centre gain of one tank fitted to S21 over band,
-    with the centre gain set so that the tank meets S21 exactly at the test frequency."""
+def fit_band(frequency, s21_db, band=BAND):
+    """Centre gain, centre and 3 dB bandwidth of one tank fitted to S21 in dB over band by
+    least squares."""
     frequency = np.asarray(frequency, dtype=float)
     s21_db = np.asarray(s21_db, dtype=float)
+    if frequency.shape != s21_db.shape or frequency.ndim != 1:
+        raise MeasurementError("the band fit needs one S21 value at each frequency")
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(inside) < 5:
         raise MeasurementError(f"the band fit needs S21 at five frequencies or more within "
                                f"{band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
     if not np.all(np.isfinite(s21_db[inside])):
         raise MeasurementError("the band fit needs finite S21")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasurementError(f"S21 does not cover {at / 1e9:g} GHz")
     band_frequency, band_gain = frequency[inside], s21_db[inside]
     peak = int(np.argmax(band_gain))
-    start = [band_gain[peak], band_frequency[peak] / 1e9, (band[1] - band[0]) / 1e9]
+    start = [band_gain[peak], band_frequency[peak] / 1e9, 2 * (band[1] - band[0]) / 1e9]
 
     def residual(values):
         gain, fc, bw = values
         return gain + tank_db(band_frequency, fc * 1e9, bw * 1e9) - band_gain
 
     fit = least_squares(residual, start, bounds=([-50, band[0] / 2e9, 0.5],
-                                                 [80, band[1] * 2 / 1e9, 200]))
-    _, fc, bw = fit.x
-    fc, bw = fc * 1e9, bw * 1e9
-    target = float(np.interp(at, frequency, s21_db))
-    gain = target - float(tank_db(at, fc, bw))
-    return gain, fc, bw
+                                                 [80, band[1] * 2 / 1e9, 200]),
+                        xtol=1e-12, ftol=1e-12)
+    if not fit.success:
+        raise MeasurementError(f"the band fit did not converge: {fit.message}")
+    gain, fc, bw = fit.x
+    return float(gain), float(fc * 1e9), float(bw * 1e9)
 
 
 def gain_error_db(model, transistors):
