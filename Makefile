@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
 RUN ?= build/signoff/vetal
 CORE_RUN ?= build/signoff/vetal_core
+RANGE_RUN ?= build/signoff/vetal_range
 # the kit's PCells write a shared file under /tmp while they build, so KLayout runs of other
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
@@ -92,7 +93,7 @@ drive-check: venv
 	$(PYTHON) scripts/drive_sweep.py --check --jobs 3 --build build/drive-check --out doc
 
 datasheet: venv
-	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) --out doc
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE_RUN) --range $(RANGE_RUN) --out doc
 
 # records reads the committed transistor two-tone; records-transistors reruns it, which takes
 # about four minutes of processor time for each of its powers (the mirror fingers joined)

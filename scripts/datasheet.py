@@ -31,6 +31,7 @@ from vetal import MeasurementError, noise, rf  # noqa: E402
 
 CONFIG = "signoff/vetal.toml"
 CORE_CONFIG = "signoff/vetal_core.toml"
+RANGE_CONFIG = "signoff/vetal_range.toml"
 PENDING = "signoff/pending"
 CORE = "vetal_core"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
@@ -145,9 +146,30 @@ CHARACTERISTICS = [
 
 MISMATCH = [
     ("gain S21 at 60 GHz, high gain", "gain_hg_mismatch", 1),
+    ("gain S21 at 60 GHz, high gain", "gain_hg_mismatch_slow", 1),
     ("gain step", "gain_step_mismatch", 1),
+    ("gain step", "gain_step_mismatch_extremes", 1),
+    ("worst S11, 57 to 64 GHz, high gain", "s11_hg_mismatch_extremes", 1),
+    ("worst S11, 57 to 64 GHz, low gain", "s11_lg_mismatch_extremes", 1),
     ("noise figure at 60 GHz, high gain", "nf_hg_mismatch", 2),
+    ("noise figure at 60 GHz, high gain", "nf_hg_mismatch_hot", 2),
 ]
+
+# the rows of the crossings, in the order of their table
+CROSSING_COLUMNS = [
+    ("gain HG (dB)", "gain_hg", 1),
+    ("NF (dB)", "nf_hg", 2),
+    ("S11 HG (dB)", "s11_hg", 1),
+    ("S11 LG (dB)", "s11_lg", 1),
+    ("step (dB)", "gain_step", 1),
+    ("mu HG", "mu_hg", 2),
+    ("mu LG", "mu_lg", 2),
+    ("abs(S11) below, HG", "s11_below_hg", 3),
+    ("abs(S11) below, LG", "s11_below_lg", 3),
+]
+
+NOISE_GROUPS = [("Q1", "q1"), ("Q2", "q2"), ("Q3", "q3"), ("coils", "coils"),
+                ("the rest", "rest")]
 
 BIAS = [
     ("Q1", "q1_ma", "emitters"),
@@ -192,7 +214,7 @@ def read_toml(path):
         raise MeasurementError(f"{path}: {error}") from None
 
 
-def read_config(path):
+def read_config(path, needed=CORNERS):
     """Rows and corners of a configuration, with the files that it includes."""
     config = read_toml(path)
     included = config.get("include", [])
@@ -207,7 +229,7 @@ def read_config(path):
                                       tuple(entry.get("corners", ())), entry.get("samples", 0))
         for entry in part.get("corner", []):
             corners[entry["name"]] = entry
-    missing = [corner for corner in CORNERS if corner not in corners]
+    missing = [corner for corner in needed if corner not in corners]
     if missing:
         raise MeasurementError(f"{path}: no corner {', '.join(missing)}")
     return config, rows, corners
@@ -611,14 +633,6 @@ def crossing_misses(tables, row):
     return [(entry["crossing"], float(entry["value"].split()[0])) for entry in missed]
 
 
-def crossing_figure(tables, crossing, name):
-    for table in tables.get(crossing, []):
-        for entry in table:
-            if entry.get("figure") == name:
-                return float(entry["value"])
-    raise MeasurementError(f"the crossings record has no {name} at {crossing}")
-
-
 class Limitations:
     def __init__(self, context):
         self.context = context
@@ -631,23 +645,27 @@ class Limitations:
 
     def spec_row(self, config_name, row_name):
         context = self.context
-        if config_name != context.name:
+        runs = {context.name: (context.run, context.rows),
+                context.crossings.name: (context.crossings.run, context.crossings.rows)}
+        if config_name not in runs:
             raise MeasurementError(f"{PENDING}: row {config_name}:spec:{row_name} is not of "
-                                   f"the run {context.name}")
-        row = context.rows.get(row_name)
+                                   f"the runs {' or '.join(runs)}")
+        run, rows = runs[config_name]
+        row = rows.get(row_name)
         if row is None:
-            raise MeasurementError(f"{PENDING}: no row {row_name} in {CONFIG}")
-        value, where = worst_value(context.run, row)
+            raise MeasurementError(f"{PENDING}: no row {row_name} in {run.config}")
+        value, where = worst_value(run, row)
         item = next((item for item in CHARACTERISTICS if item.row == row_name), None)
         if item:
             label = f"{item.label}, {item.condition}, on the {figure_source(item, context.kind)}"
         else:
             label = row.about
         digits = item.digits if item else 2
-        verdict = context.run.row_verdict(row)
+        verdict = run.row_verdict(row)
         unit = f" {row.unit}" if row.unit else ""
+        crossing = " (a crossing, signoff/vetal_range.toml)" if run is context.crossings.run else ""
         return (f"{label[0].upper()}{label[1:]} reads {number(value, digits)}{unit} at "
-                f"{where} against {limit_text(row)}, so the row is {verdict}.")
+                f"{where}{crossing} against {limit_text(row)}, so the row is {verdict}.")
 
     def crossings_p1db(self):
         tables, commit = self.crossings()
@@ -659,31 +677,6 @@ class Limitations:
                 f"{worst[1]:.2f} dBm at {worst[0]}. These crossings are not sign-off corners, "
                 f"and their figures come from the page Crossing corners (extracted core, cells "
                 f"of commit {commit}).")
-
-    def crossing_readings(self, row, label, unit, side):
-        tables, commit = self.crossings()
-        bar = self.context.rows[row]
-        limit = bar.maximum if side == "above" else bar.minimum
-        misses = crossing_misses(tables, row)
-        text = " and ".join(f"{value:.2f} {unit} at {crossing}" for crossing, value in misses)
-        return (f"The {label} reads {text}, {side} {limit:g} {unit} (page Crossing corners, "
-                f"extracted core, cells of commit {commit}).")
-
-    def crossings_nf(self):
-        return self.crossing_readings("nf_hg", "high-gain noise figure", "dB", "above")
-
-    def crossings_s11(self):
-        tables, commit = self.crossings()
-        limit = self.context.rows["s11_hg"].maximum
-        misses = crossing_misses(tables, "s11_hg") + crossing_misses(tables, "s11_lg")
-        worst = max(misses, key=lambda entry: entry[1])
-        places = sorted({crossing for crossing, _ in misses})
-        return (f"The in-band S11 rises above {limit:g} dB at {' and '.join(places)}, fast "
-                f"transistors against slow passives, up to {worst[1]:.2f} dB at {worst[0]} "
-                f"(page Crossing corners, extracted core, cells of commit {commit}).")
-
-    def crossings_gain(self):
-        return self.crossing_readings("gain_hg", "high-gain gain", "dB", "below")
 
     def mirror_ratio(self):
         context = self.context
@@ -721,9 +714,6 @@ class Limitations:
             return self.spec_row(parts[0], parts[2])
         wording = {
             "crossings-p1db": self.crossings_p1db,
-            "crossings-nf": self.crossings_nf,
-            "crossings-s11": self.crossings_s11,
-            "crossings-gain": self.crossings_gain,
             "mirror-ratio": self.mirror_ratio,
             "drive-agreement": self.drive_agreement,
             "model": lambda: ("The behavioural model is listed as not complete, so its "
@@ -760,6 +750,14 @@ def margin(row, value):
 # the page
 
 @dataclass
+class Crossings:
+    run: Run
+    name: str
+    rows: dict
+    corners: dict
+
+
+@dataclass
 class Context:
     run: Run
     core: Run
@@ -769,6 +767,7 @@ class Context:
     iref: dict
     commit: str
     kind: str
+    crossings: Crossings
 
 
 def corner_values(context, item):
@@ -824,20 +823,74 @@ def stretch_table(context):
 
 
 def mismatch_table(context):
-    header = ["figure", "least (sample)", "greatest (sample)", "limit", "verdict"]
+    header = ["figure", "corner", "samples", "least (sample)", "greatest (sample)", "limit",
+              "verdict"]
     rows = []
     for label, name, digits in MISMATCH:
         row = context.rows[name]
-        values = {where: value for where, value in context.run.row_values(row).items()
-                  if where.startswith(f"{TYPICAL} sample")}
-        if len(values) != row.samples:
-            raise MeasurementError(f"{context.run.folder / 'spec' / 'values.csv'}: row {name} "
-                                   f"holds {len(values)} samples, not {row.samples}")
-        least, greatest = extremes(values)
+        recorded = context.run.row_values(row)
         unit = f" ({row.unit})" if row.unit else ""
-        rows.append([f"{label}{unit}", f"{number(values[least], digits)} ({least.split()[-1]})",
-                     f"{number(values[greatest], digits)} ({greatest.split()[-1]})",
-                     limit_text(row), context.run.row_verdict(row)])
+        verdict = context.run.row_verdict(row)
+        for corner in row.corners or (TYPICAL,):
+            values = {where: value for where, value in recorded.items()
+                      if where.startswith(f"{corner} sample")}
+            if len(values) != row.samples:
+                raise MeasurementError(f"{context.run.folder / 'spec' / 'values.csv'}: row "
+                                       f"{name} holds {len(values)} samples at {corner}, not "
+                                       f"{row.samples}")
+            least, greatest = extremes(values)
+            rows.append([f"{label}{unit}", corner, str(row.samples),
+                         f"{number(values[least], digits)} ({least.split()[-1]})",
+                         f"{number(values[greatest], digits)} ({greatest.split()[-1]})",
+                         limit_text(row).split(" at ")[0], verdict])
+    return rst_table(header, rows)
+
+
+def range_tables(context):
+    """Each row's value at every crossing, and each row's worst crossing and verdict."""
+    crossings = context.crossings
+    header = ["crossing", "process, npn13G2, passives", "vdd (V)", "temp (C)"] \
+        + [label for label, _, _ in CROSSING_COLUMNS]
+    values = {name: crossings.run.row_values(crossings.rows[name])
+              for _, name, _ in CROSSING_COLUMNS}
+    rows = []
+    for corner, entry in crossings.corners.items():
+        missing = [name for name, found in values.items() if corner not in found]
+        if missing:
+            raise MeasurementError(f"{crossings.run.folder / 'spec' / 'values.csv'}: no value of "
+                                   f"{', '.join(missing)} at {corner}")
+        passives = "/".join(sorted({entry.get("res", "typ"), entry.get("cap", "typ")}))
+        rows.append([corner, f"{entry['process']}, {entry.get('hbt', 'typ')}, {passives}",
+                     f"{entry['vdd']:.2f}", f"{entry['temp']:g}"]
+                    + [number(values[name][corner], digits) for _, name, digits in CROSSING_COLUMNS])
+    table = rst_table(header, rows)
+
+    digits = {name: places for _, name, places in CROSSING_COLUMNS}
+    header = ["row", "figure", "limit", "worst", "verdict"]
+    rows = []
+    for name, row in crossings.rows.items():
+        value, where = worst_value(crossings.run, row)
+        text = number(value, digits[name]) if name in digits else f"{value:.2g}"
+        rows.append([name, row.about, limit_text(row), f"{text} ({where})",
+                     crossings.run.row_verdict(row)])
+    return table, rst_table(header, rows)
+
+
+def noise_split_table(context):
+    """Each group's term of F - 1 at 60 GHz in high gain, which add up to F - 1."""
+    header = ["corner", "NF (dB)", "F - 1"] + [label for label, _ in NOISE_GROUPS] \
+        + ["Q2 and Q3, share"]
+    rows = []
+    for corner in CORNERS:
+        factor = 10 ** (context.run.figure("noise", corner, "nf_hg_db") / 10)
+        shares = {group: context.run.figure("noise", corner, f"share_{group}_hg")
+                  for _, group in NOISE_GROUPS}
+        if not math.isclose(sum(shares.values()), 1.0, abs_tol=1e-4):
+            raise MeasurementError(f"{context.run.bench_folder('noise', corner)}: the noise "
+                                   f"shares add up to {sum(shares.values()):.6f}, not 1")
+        rows.append([corner, f"{10 * math.log10(factor):.2f}", f"{factor - 1:.2f}"]
+                    + [f"{shares[group] * (factor - 1):.2f}" for _, group in NOISE_GROUPS]
+                    + [f"{shares['q2'] + shares['q3']:.2f}"])
     return rst_table(header, rows)
 
 
@@ -950,6 +1003,9 @@ def page(context, plots):
     area, wiring, passed, failed, pins = core_section(context)
     parameters, accuracy, model_rows = model_tables(context)
     stretch = stretch_table(context)
+    crossing_values, crossing_rows = range_tables(context)
+    crossings_label = (f"``signoff run {RANGE_CONFIG}`` at commit {context.commit} (run folder "
+                       f"{display(context.crossings.run.folder)})")
     known = limitations(context)
     lna_pins = subcircuit_pins("cells/vetal_lna.spice", "vetal_lna")
     if sorted(lna_pins) != sorted(LNA_PORTS):
@@ -1020,7 +1076,8 @@ def page(context, plots):
         "The bench sinks iref from the iref pin, which sits one PMOS gate voltage below vdd. "
         "In every testbench the mode pin is driven through 1 kohm, and the source and load are "
         "50 ohm. Every row is judged at the four sign-off corners below, and the mismatch rows "
-        f"over ten samples at {TYPICAL}.",
+        "over samples at the corners that each names. The same testbenches also run at nine "
+        "crossings of these ranges (Crossings).",
         "",
         *corner_table(context),
         "",
@@ -1062,9 +1119,32 @@ def page(context, plots):
         lines += ["The specification also states stretch figures, which gate nothing.", "",
                   *stretch, ""]
     lines += [
-        f"Over ten mismatch samples at {TYPICAL}, on the {netlist} in the same run:",
+        f"Over mismatch samples, on the {netlist} in the same run:",
         "",
         *mismatch_table(context),
+        "",
+        "The noise testbench splits F - 1 at 60 GHz in high gain by device. Each stage is every "
+        "npn13G2 whose collector is on its load (c1, c2 or c3), the coils are the six lumped "
+        "coils, and the rest is every other device, the reference diodes among them. The terms "
+        "add up to F - 1.",
+        "",
+        *noise_split_table(context),
+        "",
+        "Crossings",
+        "~~~~~~~~~",
+        "",
+        "The four sign-off corners pair the slow process with low supply and the fast process "
+        "with high supply, and move the passives with the transistors. "
+        f"{crossings_label} runs the sparam and noise testbenches on the same {netlist} at nine "
+        f"other crossings of the specification's ranges, with iref "
+        f"proportional to absolute temperature as at the sign-off corners. Its verdict is "
+        f"SIGNOFF {context.crossings.run.verdict}.",
+        "",
+        *crossing_values,
+        "",
+        "Each row of the crossings is judged at all nine, and its worst crossing is given here.",
+        "",
+        *crossing_rows,
         "",
         f".. figure:: plots/{plots['sparam'].name}",
         "",
@@ -1158,22 +1238,27 @@ def layout_commit():
     return commit.strip()
 
 
-def generate(run_folder, core_folder, out):
+def generate(run_folder, core_folder, range_folder, out):
     config, rows, corners = read_config(CONFIG)
+    range_config, range_rows, range_corners = read_config(RANGE_CONFIG, needed=())
     run = Run(run_folder, CONFIG)
     core = Run(core_folder, CORE_CONFIG)
-    commit = run_commit(run, core)
+    crossings = Crossings(Run(range_folder, RANGE_CONFIG),
+                          range_config.get("name", Path(RANGE_CONFIG).stem), range_rows,
+                          range_corners)
+    commit = run_commit(run, core, crossings.run)
     kind = run.kind()
-    if core.kind() != kind:
-        raise MeasurementError(f"{core.folder} ran on the {core.kind()}, {run.folder} on the "
-                               f"{kind}")
+    for other in (core, crossings.run):
+        if other.kind() != kind:
+            raise MeasurementError(f"{other.folder} ran on the {other.kind()}, {run.folder} on "
+                                   f"the {kind}")
     iref = {corner: float(corners[corner]["params"]["iref"]) for corner in CORNERS}
     digests = {run.model(corner)["netlist"] for corner in CORNERS}
     if len(digests) > 1:
         raise MeasurementError(f"{run.folder}: the model testbench ran on different netlists "
                                f"at different corners")
     context = Context(run, core, config.get("name", Path(CONFIG).stem), rows, corners, iref,
-                      commit, kind)
+                      commit, kind, crossings)
 
     netlist = NETLISTS[kind]
     label = f"signoff run {CONFIG} at {commit}"
@@ -1197,12 +1282,14 @@ def main():
                         help=f"folder of signoff run {CONFIG}")
     parser.add_argument("--core", type=Path, default=ROOT / "build" / "signoff" / CORE,
                         help=f"folder of signoff run {CORE_CONFIG}")
+    parser.add_argument("--range", type=Path, default=ROOT / "build" / "signoff" / "vetal_range",
+                        help=f"folder of signoff run {RANGE_CONFIG}")
     parser.add_argument("--out", type=Path, default=ROOT / "doc",
                         help="folder for datasheet.rst, with its plots under plots/")
     arguments = parser.parse_args()
     try:
         context = generate(arguments.run.resolve(), arguments.core.resolve(),
-                           arguments.out.resolve())
+                           arguments.range.resolve(), arguments.out.resolve())
     except MeasurementError as error:
         sys.exit(f"datasheet: {error}")
     print(f"datasheet: {display(arguments.out / 'datasheet.rst')} from signoff run {CONFIG} "

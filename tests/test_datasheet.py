@@ -21,6 +21,7 @@ CORNERS = datasheet.CORNERS
 GAIN = {"tt": 20.0, "ss_hot": 16.0, "ff_cold": 24.0, "ss_cold": 16.5}
 STEP = 8.0
 P1DB = {"lg": -19.0, "hg": -22.0}
+SHARES = {"q1": 0.4, "q2": 0.25, "q3": 0.2, "coils": 0.1, "rest": 0.05}
 
 
 def band_pass(frequencies, gain_db, centre=60e9, quality=3.0):
@@ -91,7 +92,8 @@ def write_run(folder, root, write_s2p):
         (noise / "noise.txt").write_text("frequency inoise_spectrum\n" + "".join(
             f"{frequency:.6e} {value:.6e}\n" for frequency, value in zip(spot, density)))
         (noise / "run.log").write_text("")
-        (noise / "post.log").write_text(figure_lines({"nf_hg_db": 4.5}))
+        (noise / "post.log").write_text(figure_lines(
+            {"nf_hg_db": 4.5} | {f"share_{group}_hg": share for group, share in SHARES.items()}))
 
         function = spec / "function" / corner
         function.mkdir(parents=True)
@@ -141,6 +143,11 @@ def write_run(folder, root, write_s2p):
                              ("nf_hg_mismatch_extremes", 4.5, 0.05)):
         values += [[row, f"{corner} sample {sample}", base + scale * (sample - 5.5) / 5]
                    for corner in ("ss_hot", "ff_cold") for sample in range(1, 11)]
+    values += [["gain_hg_mismatch_slow", f"{corner} sample {sample}",
+                GAIN[corner] + (sample - 5.5) / 5]
+               for corner in ("ss_hot", "ss_cold") for sample in range(1, 11)]
+    values += [["nf_hg_mismatch_hot", f"ss_hot sample {sample}", 4.5 + 0.01 * sample]
+               for sample in range(1, 31)]
 
     with open(spec / "values.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -180,15 +187,53 @@ def write_core(folder, root):
     (folder / "report.json").write_text(json.dumps(report))
 
 
+# each crossing's gain, counted down from 25 dB so that the worst is the last
+CROSSING_GAIN = 25.0
+
+
+def crossing_values(index):
+    return {"gain_hg": CROSSING_GAIN - 1.2 * index, "nf_hg": 3.0 + 0.4 * index,
+            "s11_hg": -13.0 + 0.6 * index, "s11_lg": -12.0 + 0.5 * index,
+            "gain_step": 7.0 + 0.2 * index, "mu_hg": 1.6 - 0.01 * index,
+            "mu_lg": 1.55 - 0.01 * index, "kick_hg": 0.001, "kick_lg": 0.001,
+            "s11_below_hg": 0.95 + 0.004 * index, "s11_below_lg": 0.94 + 0.004 * index}
+
+
+def write_range(folder, root):
+    _, rows, corners = datasheet.read_config(datasheet.RANGE_CONFIG, needed=())
+    (folder / "spec").mkdir(parents=True)
+    values = [[row, corner, value] for index, corner in enumerate(corners)
+              for row, value in crossing_values(index).items()]
+    with open(folder / "spec" / "values.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["row", "where", "value", "unit", "netlist"])
+        table.writerows([row, where, value, "", "configured"] for row, where, value in values)
+    report = {
+        "verdict": "OPEN",
+        "figures": {},
+        "checks": {"spec": {
+            "status": "open",
+            "items": [{"name": row, "status": "fail" if row in ("gain_hg", "s11_below_hg") else
+                       "pass", "text": ""} for row in rows],
+            "notes": [],
+        }},
+        "inputs": {"cells/vetal_core.spice": head_digest(root, "cells/vetal_core.spice"),
+                   "build/gds/vetal_core.gds": "0" * 64},
+    }
+    (folder / "report.json").write_text(json.dumps(report))
+
+
 @pytest.fixture
 def runs(tmp_path, root, write_s2p):
     write_run(tmp_path / "vetal", root, write_s2p)
     write_core(tmp_path / "vetal_core", root)
+    write_range(tmp_path / "vetal_range", root)
     return tmp_path
 
 
 def generate(runs):
-    return datasheet.generate(runs / "vetal", runs / "vetal_core", runs / "doc")
+    return datasheet.generate(runs / "vetal", runs / "vetal_core", runs / "vetal_range",
+                              runs / "doc")
 
 
 def test_page_from_a_whole_run(runs):
@@ -215,6 +260,8 @@ def test_page_from_a_whole_run(runs):
     "vetal/spec/model/ff_cold/model.json",
     "vetal/spec/model/tt/drive.json",
     "vetal_core/report.json",
+    "vetal_range/report.json",
+    "vetal_range/spec/values.csv",
 ])
 def test_missing_file_stops_the_page(runs, missing):
     (runs / missing).unlink()
@@ -231,11 +278,75 @@ def test_missing_figure_is_named(runs):
         generate(runs)
 
 
-def test_missing_mismatch_sample_stops_the_page(runs):
+@pytest.mark.parametrize("row, where, message", [
+    ("nf_hg_mismatch", "tt sample 7", "9 samples at tt, not 10"),
+    ("gain_hg_mismatch_slow", "ss_cold sample 2", "9 samples at ss_cold, not 10"),
+    ("nf_hg_mismatch_hot", "ss_hot sample 30", "29 samples at ss_hot, not 30"),
+])
+def test_missing_mismatch_sample_stops_the_page(runs, row, where, message):
     path = runs / "vetal" / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if "nf_hg_mismatch,tt sample 7," not in line))
-    with pytest.raises(MeasurementError, match="9 samples, not 10"):
+                            if f"{row},{where}," not in line))
+    with pytest.raises(MeasurementError, match=message):
+        generate(runs)
+
+
+def test_crossings_table_and_worst_rows(runs):
+    generate(runs)
+    page = (runs / "doc" / "datasheet.rst").read_text()
+    _, _, corners = datasheet.read_config(datasheet.RANGE_CONFIG, needed=())
+    last = list(corners)[-1]
+    line = re.search(rf"(?m)^{last} +ss, wcs, bcs +1\.14 +105 .*$", page)[0]
+    assert f"{CROSSING_GAIN - 1.2 * 8:.1f}" in line.split()
+    # the worst of a min row is its least value, of a max row its greatest, in either order
+    gain = re.search(r"(?m)^gain_hg +gain S21 .*$", page)[0]
+    assert f"({last})" in gain and "not met" in gain
+    mu = re.search(r"(?m)^mu_lg .*$", page)[0]
+    assert f"({last})" in mu and "at least 1.001" in mu
+    first = list(corners)[0]
+    s11 = re.search(r"(?m)^s11_hg +worst S11 .*$", page)[0]
+    assert f"({last})" in s11 and f"({first})" not in s11
+
+
+def test_missing_crossing_value_stops_the_page(runs):
+    path = runs / "vetal_range" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("nf_hg,ss_rcbcs_hot,")))
+    with pytest.raises(MeasurementError, match="no value of nf_hg at ss_rcbcs_hot"):
+        generate(runs)
+
+
+def test_noise_split_adds_up_to_the_noise_factor(runs):
+    generate(runs)
+    page = (runs / "doc" / "datasheet.rst").read_text()
+    factor = 10 ** 0.45 - 1
+    line = re.search(r"(?m)^ss_hot +4\.50 +.*$", page)[0].split()
+    assert line[2] == f"{factor:.2f}"
+    assert line[3:8] == [f"{share * factor:.2f}" for share in SHARES.values()]
+    assert line[8] == f"{SHARES['q2'] + SHARES['q3']:.2f}"
+
+
+def test_noise_split_that_does_not_add_up_stops_the_page(runs):
+    log = runs / "vetal" / "spec" / "noise" / "ff_cold" / "post.log"
+    log.write_text(log.read_text().replace("share_rest_hg = 0.05", "share_rest_hg = 0.15"))
+    with pytest.raises(MeasurementError, match="shares add up to 1.100000"):
+        generate(runs)
+
+
+def test_missing_noise_share_is_named(runs):
+    log = runs / "vetal" / "spec" / "noise" / "tt" / "post.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("share_q2_hg")))
+    with pytest.raises(MeasurementError, match="printed no share_q2_hg"):
+        generate(runs)
+
+
+def test_crossings_of_another_commit_are_refused(runs):
+    path = runs / "vetal_range" / "report.json"
+    report = json.loads(path.read_text())
+    report["inputs"]["cells/vetal_core.spice"] = "f" * 64
+    path.write_text(json.dumps(report))
+    with pytest.raises(MeasurementError, match="vetal_range.toml .*run it again on this commit"):
         generate(runs)
 
 
@@ -252,7 +363,8 @@ def test_command_line_says_what_is_missing(runs, root):
     (runs / "vetal" / "spec" / "noise" / "tt" / "noise.txt").unlink()
     result = subprocess.run(
         [sys.executable, str(root / "scripts" / "datasheet.py"), "--run", str(runs / "vetal"),
-         "--core", str(runs / "vetal_core"), "--out", str(runs / "doc")],
+         "--core", str(runs / "vetal_core"), "--range", str(runs / "vetal_range"),
+         "--out", str(runs / "doc")],
         cwd=root, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "noise.txt: no such file" in result.stderr
