@@ -618,3 +618,49 @@ every return                                                     19.76   7.15   
 Most of the loss is the bus between the stages and the pin, not the straps. The emitter returns on the shared bus cost 1.6 dB and pull mu down to 1.34, and Rsh's 45 pH to the pin takes 0.3 dB off the step. With every return in place mu reads 1.59, against 1.51 without the return of the output damping resistor, which crosses the same bus. The drawing has one vss pin. Ground contacts on the bus next to Q2, Q3 and Rsh, or a ground plane in the top metals strapped to the bus at each stage, would leave each return near its own bars, 0.5 dB of gain and 0.07 dB of step at tt. The estimate leaves out the substrate's return path, the ground of the level above and the skin effect, and the coils were not retuned with the network in place.
 
 A drawing with five vss pins was tried: the left pin as before, TopMetal2 pins at the top edge over Q2 and Q3 with a via stack to each emitter plate, one over the switch reached by a 5 um TopMetal1 column between Cs and Cout, and one at the right edge beside the output damping resistor. It passed DRC and LVS, and the estimate fell to 3.0 pH for Q2, 3.2 pH for Q3, 4.9 pH at Rsh and 3.8 pH for the output damping resistor. With the coils in place the high-gain gain at tt read 19.46 dB and the step 7.69 dB, against 19.90 dB and 7.71 dB on that extracted core alone. The switch column runs under the c3 strap and added 1.6 fF to c3 (1.3 fF of it from the column), which detuned the third load and cost 0.5 dB of gain at tt and 15.07 dB at ss_hot on the extracted core without coils. The drawing was not taken, because it needs the coils retuned on it and the switch column moved off the c3 strap. It is the next layout step, since the single pin leaves 0.02 dB of step margin at ss_hot with the ground coils.
+
+Crossings as sign-off rows
+--------------------------
+
+signoff/vetal_range.toml runs the sparam and noise testbenches at the nine crossings of scripts/crossings.py and holds the specification's limits there, with the kick and below-band rows. Its run on the extracted core (cells and layout of eb62595, ``signoff run signoff/vetal_range.toml``) misses four rows, the same as ``make crossings`` found.
+
+============= ============ ======= =========== =========== ==================
+crossing      gain HG (dB) NF (dB) S11 HG (dB) S11 LG (dB) abs(S11) below, HG
+============= ============ ======= =========== =========== ==================
+ss_rcbcs_cold 13.95        5.39    -13.36      -11.99      0.979
+ss_rcbcs_hot  14.26        6.22    -12.11      -12.95      0.951
+ff_rcwcs_hot  24.71        3.76    -7.33       -7.73       0.945
+ff_rcwcs      25.82        3.09    -7.34       -7.93       0.959
+ff_cold_1v14  22.13        3.52    -12.82      -10.38      0.993
+============= ============ ======= =========== =========== ==================
+
+Q1's current is the PTAT mirror current less Vbe / R of the rppd slope resistor, so it follows the resistor's spread. Fast passives lower R, which takes more of the mirror current, and with slow transistors Q1 runs below its current at the slow sign-off corners (0.68 mA at ss_rcbcs_cold), so the gain and the noise figure miss. Slow passives with fast transistors leave Q1 at up to 6.2 mA (ff_rcwcs_hot on the page Crossing corners), and its input resistance leaves the match. The rows stay open in signoff/pending, since one coil set does not centre the match over both cases (see Coils retuned with the low-gain cut). The step reads 7.21 to 8.74 dB and mu at least 1.48 over the nine crossings.
+
+Mismatch at the slow corners
+----------------------------
+
+Ten samples at ss_hot and ss_cold now hold the high-gain gain, and thirty at ss_hot the noise figure. signoff runs one seed once for every row that asks for it at a corner, so the first ten noise samples at ss_hot and the sparam samples there are shared with the rows of Mismatch at ss_hot and ff_cold. On the extracted core of eb62595 (``signoff sim signoff/vetal.toml sparam --corner ss_hot,ss_cold`` and ``signoff sim signoff/vetal.toml noise --corner ss_hot``) sample 7 reads 13.58 dB of gain at ss_cold and 13.89 dB at ss_hot, against 15.19 dB in the next lowest sample. Five of the thirty noise samples read above 6 dB: 6.37 (sample 7), 6.35 (29), 6.15 (28), 6.08 (12) and 6.03 dB (30). Each stage current is the ratio of a stage transistor to its one-emitter reference, two kit instances with one 10% area draw each, so it spreads by about 14%. In sample 7 Q3's term of F - 1 rises from 0.75 to 1.17, which points at Q3's current. The rows are open in signoff/pending.
+
+Noise split by device
+---------------------
+
+With a summary count, ngspice 45's ``.noise`` lists in its spectral plot the output noise of every device and of each of its sources, under the flattened instance name. Q1 of the extracted core is onoise_q.xlna.xcore.xstage1_xq.qnpn13g2, the kit's VBIC transistor inside its npn13G2 subcircuit, and an rppd is onoise_n.xlna.xcore.x137.nr1, the Verilog-A r3_cmc model, with its body and end sources beside it. The device totals add up to the output noise, but the sources of one device need not, because the PSP MOS lists its flicker source twice. A summary of the whole 21-point sweep would write about 3200 vectors at each point, so the noise testbench runs a second ``.noise`` at 60 GHz alone for the split. noise_post.py places each device total by its path in the deck. An npn13G2 instance of vetal_core whose collector is c1, c2 or c3 counts to Q1, Q2 or Q3, whatever the number of instances, an instance of vetal_coil is a coil, and every other device is the rest, the reference diodes and the rppd resistors among them. A device missing from the deck, a stage with no transistor, totals that miss the output noise by more than 0.1% or a split whose noise figure differs from the sweep's by more than 0.01 dB stop the testbench. The rppd resistors do show their noise (Q2's 2.62 um base resistor gives 2.1% of F - 1 at tt).
+
+The terms of F - 1 at 60 GHz in high gain on the extracted core of eb62595 (``signoff sim signoff/vetal.toml noise`` at each corner) are:
+
+=============== ===== ==== ==== ==== ===== ======== ================
+corner          F - 1 Q1   Q2   Q3   coils the rest Q2 and Q3, share
+=============== ===== ==== ==== ==== ===== ======== ================
+tt              1.54  0.68 0.37 0.25 0.18  0.06     0.40
+ss_hot          2.84  1.04 0.73 0.75 0.25  0.08     0.52
+ff_cold         1.09  0.56 0.22 0.10 0.15  0.06     0.30
+ss_cold         1.87  0.69 0.45 0.51 0.16  0.06     0.52
+ss_hot sample 7 3.33  1.02 0.80 1.17 0.26  0.08     0.59
+=============== ===== ==== ==== ==== ===== ======== ================
+
+Q2 and Q3 carry half of F - 1 at the slow corners, because the gain ahead of them is too low (the c1 load with C12, and the 70 fF C23 tap on the c2 tank).
+
+Model fitted over the band
+--------------------------
+
+The model testbench fitted the tank to S21 from 50 to 70 GHz and then set the centre gain so that the model met the transistors at 60 GHz. The model's gain rows at 60 GHz therefore read 0.000 dB at every corner and checked nothing, while its S21 departed from the transistors' by up to 0.90 dB over 57 to 64 GHz in high gain. The tank is now fitted by least squares to S21 in dB over 57 to 64 GHz, with its gain, centre and bandwidth free, and project rows hold the largest error over that band to 1 dB in both modes. A test fits a known tank and moves one point at 60 GHz, which must move the fitted curve there by that point's leverage and not by the whole step. On the extracted core of eb62595 (``signoff sim signoff/vetal.toml model`` at each corner) the largest error over the band reads 0.016 to 0.048 dB in high gain and 0.008 to 0.016 dB in low gain, and the error at 60 GHz at most 0.0016 dB. One tank over the 7 GHz band follows three tuned stages well. Outside the band it is not judged.

@@ -67,7 +67,7 @@ The plot is drawn by scripts/plot_sparam.py from the sparam run at tt of the sig
 
 model/vetal.va is a two-port with a mode input, compiled by OpenVAF (`make model`). Its input is 50 ohm with a noise current that refers the amplifier's noise figure to a 50 ohm source at 290 K. A transconductance with Rapp saturation, x / (1 + (x / vsat)^(2p))^(1 / 2p), drives a parallel tank at the centre frequency with its 3 dB bandwidth, and the output is a Norton source behind 50 ohm. Each mode has its own gain, centre, bandwidth, noise figure, vsat and p.
 
-The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank to S21 from 50 to 70 GHz with the centre gain set so that the model meets the transistors at 60 GHz, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. In the run above the model's S21 departs from the transistors' over 57 to 64 GHz by at most 0.15 to 0.35 dB in low gain and 0.37 to 0.90 dB in high gain, depending on the corner, which is the error of one tank against three tuned stages. Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
+The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank's gain, centre and bandwidth to S21 in dB over 57 to 64 GHz by least squares, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. In the run above the fit still set the centre gain to meet the transistors at 60 GHz, so the gain rows read 0.000 dB and the S21 error over 57 to 64 GHz reached 0.90 dB in high gain. With the least-squares fit, `signoff sim signoff/vetal.toml model` at each corner on the extracted core of the same cells reads a largest error over the band of 0.016 to 0.048 dB in high gain and 0.008 to 0.016 dB in low gain, and at most 0.0016 dB at 60 GHz. The same runs print the transistors' low-gain input P1dB over the high-gain one (transistor_p1db_margin_db): 2.48 dB at tt, 1.21 dB at ss_hot, 6.22 dB at ff_cold and 0.38 dB at ss_cold. Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
 
 ## Bias
 
@@ -115,18 +115,26 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make p1db-samples` | runs the model testbench's low-gain transistor sweep on the extracted core at tt and at ten mismatch samples with signoff's fixed seeds, two ngspice processes at once, through build/p1db-samples/p1db_samples.toml (signoff/vetal.toml and the p1db_lg bench), and writes doc/p1db_samples.json (`P1DB_SAMPLES=N`, `P1DB_JOBS=N`). Under mismatch the mirror fingers are not joined, so a sample takes about 8 processor-minutes and ten take about 40 minutes. A sample without a figure is recorded as a failure |
 | `make model` | compiles model/vetal.va with OpenVAF into build/model/vetal.osdi |
 | `make records` | writes doc/records.rst, the long records on the model, outside CI |
-| `make datasheet` | writes doc/datasheet.rst and its plots (doc/plots/datasheet_*.png) from build/signoff/vetal and build/signoff/vetal_core, the folders of the last `signoff run` on each configuration (`RUN=` and `CORE_RUN=` point elsewhere) |
+| `make datasheet` | writes doc/datasheet.rst and its plots (doc/plots/datasheet_*.png) from build/signoff/vetal, build/signoff/vetal_core and build/signoff/vetal_range, the folders of the last `signoff run` on each configuration (`RUN=`, `CORE_RUN=` and `RANGE_RUN=` point elsewhere); a missing or partial run stops it |
 | `make gds` | draws the core with KLayout into build/gds/vetal_core.gds, with the bars of its ground returns beside it (vetal_core.ground.json) |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier) and on signoff/vetal_core.toml (the drawn core alone). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt, and the gain step, S11 in both modes and the noise figure over ten samples at ss_hot and ff_cold. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier), on signoff/vetal_core.toml (the drawn core alone) and on signoff/vetal_range.toml (the whole amplifier at the crossings of the specification's ranges). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt, and the gain step, S11 in both modes and the noise figure over ten samples at ss_hot and ff_cold. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
-The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core with the cells of commit b0391d9. Every row that gates holds at the nine crossings except four, all listed in signoff/pending: the low-gain input P1dB misses -20 dBm at five crossings, from -20.03 dBm at ff_rcwcs_cold to -21.16 dBm at ff_rcwcs_hot, the in-band S11 reads -7.33 dB in high gain and -7.73 dB in low gain at ff_rcwcs_hot (-7.34 and -7.93 dB at ff_rcwcs), the high-gain gain reads 13.95 dB at ss_rcbcs_cold and the noise figure 6.22 dB at ss_rcbcs_hot. The least mu there is 1.48 (ff_rcwcs_cold, low gain).
+The project also holds the high-gain gain to at least 14 dB over ten mismatch samples at ss_hot and at ss_cold, and the noise figure to at most 6 dB over thirty samples at ss_hot, where each has least margin. signoff runs each sample once for all the rows that ask for it at a corner, so these rows add ten sparam runs at ss_cold and twenty noise runs at ss_hot. On the extracted core of eb62595 (`signoff sim` of the sparam and noise testbenches at those corners) sample 7 reads 13.58 dB of gain at ss_cold and 13.89 dB at ss_hot, and five of the thirty noise samples read 6.03 to 6.37 dB, all listed in signoff/pending.
+
+Two project rows hold the model's largest S21 error against the transistors over 57 to 64 GHz (band_error_hg_db and band_error_lg_db of the model testbench) to at most 1 dB in each mode, beside the specification's rows at 60 GHz. They read 0.048 dB in high gain and 0.016 dB in low gain at ff_cold, the worst of the four corners.
+
+The noise testbench also prints each group's share of F - 1 at 60 GHz in high gain (share_q1_hg, share_q2_hg, share_q3_hg, share_coils_hg and share_rest_hg), from a second `.noise` run at 60 GHz that lists every device. A stage is every npn13G2 of vetal_core with its collector on c1, c2 or c3, and a device that cannot be placed stops the testbench. On the extracted core of eb62595 Q2 and Q3 carry 0.52 of F - 1 at ss_hot and ss_cold, 0.40 at tt and 0.30 at ff_cold (design notes, Noise split by device).
+
+signoff/vetal_range.toml takes the nine crossings of the specification's ranges that scripts/crossings.py defines (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) as its corners, each with its PTAT iref, and runs the sparam and noise testbenches there on the extracted core. It holds the specification's limits on high-gain gain, noise figure, in-band S11 in both modes, step and mu at every crossing, with the kick and below-band rows of signoff/vetal.toml, and CI runs it with the other configurations. Its run on the cells and layout of eb62595 misses the gain (13.95 dB at ss_rcbcs_cold), the noise figure (6.22 dB at ss_rcbcs_hot), in-band S11 (-7.33 dB in high gain and -7.73 dB in low gain at ff_rcwcs_hot, -7.34 and -7.93 dB at ff_rcwcs) and the largest |S11| below the band (0.993 at ff_cold_1v14), all listed in signoff/pending. The least mu there is 1.48 (ff_rcwcs_cold, low gain) and the step reads 7.21 to 8.74 dB.
+
+The low-gain input P1dB at the crossings needs the drive sweep, which is too long for CI, so `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core with the cells of commit b0391d9, where the low-gain input P1dB misses -20 dBm at five crossings, from -20.03 dBm at ff_rcwcs_cold to -21.16 dBm at ff_rcwcs_hot (listed in signoff/pending).
 
 The same page holds the ground returns inside the core, which the extraction leaves out. `make crossings-ground` adds coils estimated from the drawing (scripts/ground.py) to a copy of the extracted core and runs every testbench at tt and ss_hot with and without them. Every row holds with the coils, at a cost of 0.9 dB of high-gain gain at tt, and the gain step at ss_hot falls to 6.02 dB against its 6 dB limit. The design notes give the estimate and its causes under Ground inductance in the core.
 
