@@ -862,7 +862,8 @@ def range_tables(context):
         passives = "/".join(sorted({entry.get("res", "typ"), entry.get("cap", "typ")}))
         rows.append([corner, f"{entry['process']}, {entry.get('hbt', 'typ')}, {passives}",
                      f"{entry['vdd']:.2f}", f"{entry['temp']:g}"]
-                    + [number(values[name][corner], digits) for _, name, digits in CROSSING_COLUMNS])
+                    + [number(values[name][corner], digits)
+                       for _, name, digits in CROSSING_COLUMNS])
     table = rst_table(header, rows)
 
     digits = {name: places for _, name, places in CROSSING_COLUMNS}

@@ -142,7 +142,8 @@ def test_band_fit_is_not_pinned_at_the_test_frequency():
     leverage = (jacobian @ np.linalg.solve(jacobian.T @ jacobian, jacobian.T))[at, at]
     assert 0.1 < leverage < 0.9
     fitted = model.fit_band(GRID, s21)
-    moved = fitted[0] + model.tank_db(60e9, fitted[1], fitted[2]) - (gain + model.tank_db(60e9, fc, bw))
+    before = gain + model.tank_db(60e9, fc, bw)
+    moved = fitted[0] + model.tank_db(60e9, fitted[1], fitted[2]) - before
     assert moved == pytest.approx(leverage * step, rel=0.02)
 
 

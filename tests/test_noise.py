@@ -225,7 +225,8 @@ def test_contribution_counted_twice_fails():
 
 def test_split_needs_the_test_frequency(tmp_path, split_folder):
     folder = copy_run(split_folder, tmp_path,
-                      raw=lambda text: text.replace("6.000000000000000e+10", "6.100000000000000e+10"))
+                      raw=lambda text: text.replace("6.000000000000000e+10",
+                                                    "6.100000000000000e+10"))
     with pytest.raises(FrequencyRangeError, match="no point at 60 GHz"):
         split_of(folder)
 
