@@ -157,11 +157,11 @@ MISMATCH = [
 
 # the rows of the crossings, in the order of their table
 CROSSING_COLUMNS = [
-    ("gain HG (dB)", "gain_hg", 1),
+    ("gain HG (dB)", "gain_hg", 2),
     ("NF (dB)", "nf_hg", 2),
-    ("S11 HG (dB)", "s11_hg", 1),
-    ("S11 LG (dB)", "s11_lg", 1),
-    ("step (dB)", "gain_step", 1),
+    ("S11 HG (dB)", "s11_hg", 2),
+    ("S11 LG (dB)", "s11_lg", 2),
+    ("step (dB)", "gain_step", 2),
     ("mu HG", "mu_hg", 2),
     ("mu LG", "mu_lg", 2),
     ("abs(S11) below, HG", "s11_below_hg", 3),

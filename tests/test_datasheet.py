@@ -297,7 +297,7 @@ def test_crossings_table_and_worst_rows(runs):
     _, _, corners = datasheet.read_config(datasheet.RANGE_CONFIG, needed=())
     last = list(corners)[-1]
     line = re.search(rf"(?m)^{last} +ss, wcs, bcs +1\.14 +105 .*$", page)[0]
-    assert f"{CROSSING_GAIN - 1.2 * 8:.1f}" in line.split()
+    assert f"{CROSSING_GAIN - 1.2 * 8:.2f}" in line.split()
     # the worst of a min row is its least value, of a max row its greatest, in either order
     gain = re.search(r"(?m)^gain_hg +gain S21 .*$", page)[0]
     assert f"({last})" in gain and "not met" in gain
