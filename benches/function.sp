@@ -1,11 +1,11 @@
 vetal function from power-up, high gain, then low gain and back
 .include cells/vetal_lna.spice
 
-.param tsettle=120n
+.param tsettle=200n
 .param vtone={sqrt(8*50*1e-7)}
 * mode edges after the tone, each followed by 80 ns in the new mode
-.param tlow=122n
-.param thigh=202n
+.param tlow=202n
+.param thigh=282n
 
 xlna rfin rfout vdd 0 iref mode vetal_lna
 vdd vdd 0 pwl(0 0 1n {vdd})
@@ -24,9 +24,9 @@ esrc rsrc 0 vdd 0 1
 edrain1 rdrain1 0 xlna.xcore.ref1 0 1
 edrain2 rdrain2 0 xlna.xcore.ref2 0 1
 edrain3 rdrain3 0 xlna.xcore.ref3 0 1
-xreplica1 rdrain1 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
-xreplica2 rdrain2 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
-xreplica3 rdrain3 iref rsrc rsrc sg13_lv_pmos w=30u l=0.25u ng=1 ad=2.85p as=2.85p pd=30.19u ps=30.19u
+xreplica1 rdrain1 iref rsrc rsrc sg13_lv_pmos w=60u l=0.25u ng=1 ad=5.7p as=5.7p pd=60.19u ps=60.19u
+xreplica2 rdrain2 iref rsrc rsrc sg13_lv_pmos w=60u l=0.25u ng=1 ad=5.7p as=5.7p pd=60.19u ps=60.19u
+xreplica3 rdrain3 iref rsrc rsrc sg13_lv_pmos w=60u l=0.25u ng=1 ad=5.7p as=5.7p pd=60.19u ps=60.19u
 
 * steps of up to 10 ps while the bias settles; the tight truncation-error tolerance holds the
 * tone within 0.02 dB of a run at 0.05 ps steps, where a fixed 0.2 ps step read 0.05 dB high
@@ -37,17 +37,17 @@ save v(rfout) i(vdd) v(vdd) v(xlna.xcore.ref1) v(xlna.xcore.ref2) v(xlna.xcore.r
 save i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil)
 save i(edrain1) i(edrain2) i(edrain3)
 save @n.xreplica1.nsg13_lv_pmos[vdss] @n.xreplica2.nsg13_lv_pmos[vdss] @n.xreplica3.nsg13_lv_pmos[vdss]
-tran 0.2p 282n 0 10p
+tran 0.2p 362n 0 10p
 wrdata function_bias.txt i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil) v(vdd) v(xlna.xcore.ref1) v(xlna.xcore.ref2) v(xlna.xcore.ref3) @n.xreplica1.nsg13_lv_pmos[vdss] @n.xreplica2.nsg13_lv_pmos[vdss] @n.xreplica3.nsg13_lv_pmos[vdss]
 
 * tone over the last 0.5 ns, 30 periods
-meas tran vout_rms rms v(rfout) from=120.5n to=121n
+meas tran vout_rms rms v(rfout) from=200.5n to=201n
 let gain_hg_db = 10*log10(vout_rms^2/50/1e-7)
 echo gain_hg_db = $&gain_hg_db
 
-meas tran idd_end avg i(vdd) from=120.5n to=121n
-meas tran idd_early avg i(vdd) from=115.5n to=116n
-meas tran vdd_end avg v(vdd) from=120.5n to=121n
+meas tran idd_end avg i(vdd) from=200.5n to=201n
+meas tran idd_early avg i(vdd) from=195.5n to=196n
+meas tran vdd_end avg v(vdd) from=200.5n to=201n
 let power_mw = -1e3*idd_end*vdd_end
 let drift_pct = 100*abs(idd_end-idd_early)/abs(idd_end)
 echo supply_drift_pct = $&drift_pct
@@ -72,16 +72,16 @@ echo pmos_headroom_v = $&headroom
 
 * bias table, averaged over the tone: stage currents through their load coils, mirror
 * outputs as finger count times the replica's current
-meas tran q1_a avg i(l.xlna.xlc1.lcoil) from=120.5n to=121n
-meas tran q2_a avg i(l.xlna.xlc2.lcoil) from=120.5n to=121n
-meas tran q3_a avg i(l.xlna.xlc3.lcoil) from=120.5n to=121n
-meas tran mirror1_a avg i(edrain1) from=120.5n to=121n
-meas tran mirror2_a avg i(edrain2) from=120.5n to=121n
-meas tran mirror3_a avg i(edrain3) from=120.5n to=121n
+meas tran q1_a avg i(l.xlna.xlc1.lcoil) from=200.5n to=201n
+meas tran q2_a avg i(l.xlna.xlc2.lcoil) from=200.5n to=201n
+meas tran q3_a avg i(l.xlna.xlc3.lcoil) from=200.5n to=201n
+meas tran mirror1_a avg i(edrain1) from=200.5n to=201n
+meas tran mirror2_a avg i(edrain2) from=200.5n to=201n
+meas tran mirror3_a avg i(edrain3) from=200.5n to=201n
 let q1_ma = -1e3*q1_a
 let q2_ma = -1e3*q2_a
 let q3_ma = -1e3*q3_a
-let mirror1_ma = 38e3*mirror1_a
+let mirror1_ma = 20e3*mirror1_a
 let mirror2_ma = 58e3*mirror2_a
 let mirror3_ma = 56e3*mirror3_a
 echo q1_ma = $&q1_ma

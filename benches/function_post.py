@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vetal import MeasurementError, run_folder  # noqa: E402
 
 # mode edges of benches/function.sp
-LOW_EDGE = 122e-9
-HIGH_EDGE = 202e-9
-END = 282e-9
+LOW_EDGE = 202e-9
+HIGH_EDGE = 282e-9
+END = 362e-9
 
 # a stage has settled once its current stays within this share of its value at the end of the
 # mode, and that value must itself hold still over the last 10 ns

@@ -1,23 +1,23 @@
-* current-mirror bias from the bench reference into three npn reference diodes
-.subckt vetal_bias iref mode ref1 ref2 ref3 vdd vss
-* pmos mirror: 30 um by 0.25 um unit fingers throughout, in units of two; the width holds
-* each output 50 mV over its saturation voltage at 1.14 V and 105 C, and the wide finger
-* keeps the extracted mirror at 158 devices
-xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=4 ad=11.4p as=17.1p pd=241.5u ps=247.2u
+* current-mirror bias from the bench reference into the stage reference diodes
+.subckt vetal_bias iref mode ref1 ref2 ref3 vdd vss vss_stage2 vss_stage3 nref1=20
+* pmos mirror: 60 um by 0.25 um fingers throughout; the width holds each output 50 mV over its
+* saturation voltage at 1.14 V and 105 C, and the wide finger keeps the extracted mirror near
+* 140 devices
+xmp0 d0 iref vdd vdd sg13_lv_pmos w=120u l=0.25u ng=2 ad=11.4p as=22.8p pd=240.8u ps=246.5u
 * 2.1 kohm in the diode's drain lowers its drain voltage toward the outputs', for the ratio
 xrd d0 iref vss rppd w=0.5u l=3.8u
-* 38/4 x iref, 0.95 mA at 27 C, into the stage-1 reference and its slope resistor
-xmp1 ref1 iref vdd vdd sg13_lv_pmos w=1140u l=0.25u ng=38 ad=108.3p as=114p pd=2294u ps=2300u
-* 58/4 x iref, 1.45 mA, one emitter at Q2's density
-xmp2 ref2 iref vdd vdd sg13_lv_pmos w=1740u l=0.25u ng=58 ad=165.3p as=171p pd=3502u ps=3508u
-* 56/4 x iref, 1.4 mA, one emitter at Q3's density
-xmp3 ref3 iref vdd vdd sg13_lv_pmos w=1680u l=0.25u ng=56 ad=159.6p as=165p pd=3381u ps=3387u
-* 2/4 x iref, 50 uA at 27 C, into the diode of the low-gain sink
-xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=2 ad=5.7p as=11.4p pd=120.8u ps=126.5u
+* nref1/2 x iref, 1.0 mA at 27 C for 20 fingers, into the two stage-1 reference diodes
+xmp1 ref1 iref vdd vdd sg13_lv_pmos w={nref1*60u} l=0.25u ng={nref1} ad={nref1*5.7p}
++ as={(nref1+2)*5.7p} pd={nref1*120.38u} ps={nref1*120.38u+5.7u}
+* 58/2 x iref, 2.9 mA, two diodes at Q2's density
+xmp2 ref2 iref vdd vdd sg13_lv_pmos w=3480u l=0.25u ng=58 ad=330.6p as=342p pd=6982u ps=6988u
+* 56/2 x iref, 2.8 mA, two diodes at Q3's density
+xmp3 ref3 iref vdd vdd sg13_lv_pmos w=3360u l=0.25u ng=56 ad=319.2p as=330.6p pd=6741u ps=6747u
+* 1/2 x iref, 50 uA at 27 C, into the diode of the low-gain sink; the single finger closes the row
+xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=1 ad=11.4p as=11.4p pd=120.8u ps=120.8u
 
-* low-gain sink: 8 x the diode current, 0.45 mA at 27 C, takes about 0.3 of Q2's current while mode
-* is high and follows iref at every corner; a deeper cut moves the low-gain input match past -8 dB
-* at ff_cold through Q2's input capacitance on c1
+* low-gain sink: 8 x the diode current, 0.45 mA at 27 C, takes about 0.15 of ref2's current while
+* mode is high and follows iref at every corner
 * 8 um by 1 um fingers: about 0.2 V over threshold, so the output stays saturated with the switch
 * in series (0.38 V at its drain at ss_hot), and a length that holds the threshold spread down
 xmn0 sinkgate sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -25,23 +25,24 @@ xmn1 sink sinkgate vss vss sg13_lv_nmos w=64u l=1u ng=8 ad=6.08p as=10p pd=35.04
 * switch gated by mode: 10 um passes 0.53 mA at ss_hot with ref2 at 0.87 V; off in high gain
 xmn2 ref2 mode sink vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* stage-1 reference: base lead 8 x 3 kohm, emitter 15 ohm, 8 x the series resistance of Le
-xq1 ref1 b1 e1 vss npn13G2 Nx=1
-xrb1 ref1 b1 vss rppd w=0.5u l=45.88u
-xre1 e1 vss vss rppd w=20u l=0.88u
-* 1.55 kohm takes Vbe / R from the mirror current, so stage 1 rises faster than ptat:
-* 0.45 mA of 0.95 mA reaches the diode at 27 C, 0.17 mA at -40 C and fast process
-xrs1 ref1 vss vss rppd w=0.5u l=2.716u
+* stage-1 reference: two diodes against Q1's four instances of two emitters, base lead
+* 4 x 3 kohm, emitter 9 ohm, 4 x the series resistance of Le (83.9 pH, 2.26 ohm)
+xq1a ref1 b1 e1 vss npn13G2 Nx=1
+xq1b ref1 b1 e1 vss npn13G2 Nx=1
+xrb1 ref1 b1 vss rppd w=0.5u l=22.83u
+xre1 e1 vss vss rppd w=30u l=0.77u
 * 2 pF decoupling
-xc1 ref1 vss cap_cmim w=36.46u l=36.46u
+xc1 ref1 vss cap_cmim w=30u l=44.31u
 
-* stage-2 reference: base lead 2 x 1.5 kohm
-xq2 ref2 b2 vss vss npn13G2 Nx=1
-xrb2 ref2 b2 vss rppd w=0.5u l=5.509u
-xc2 ref2 vss cap_cmim w=36.46u l=36.46u
+* stage-2 reference: two diodes, base lead 1.5 kohm, returned with Q2
+xq2a ref2 b2 vss_stage2 vss npn13G2 Nx=1
+xq2b ref2 b2 vss_stage2 vss npn13G2 Nx=1
+xrb2 ref2 b2 vss rppd w=0.5u l=2.62u
+xc2 ref2 vss_stage2 cap_cmim w=30u l=44.31u
 
-* stage-3 reference: base lead 3 x 1.05 kohm
-xq3 ref3 b3 vss vss npn13G2 Nx=1
-xrb3 ref3 b3 vss rppd w=0.5u l=5.788u
-xc3 ref3 vss cap_cmim w=36.46u l=36.46u
+* stage-3 reference: two diodes, base lead 1.5 x 1.05 kohm, returned with Q3
+xq3a ref3 b3 vss_stage3 vss npn13G2 Nx=1
+xq3b ref3 b3 vss_stage3 vss npn13G2 Nx=1
+xrb3 ref3 b3 vss rppd w=0.5u l=2.763u
+xc3 ref3 vss_stage3 cap_cmim w=30u l=44.31u
 .ends vetal_bias

@@ -4,7 +4,7 @@
 .subckt vetal_lna rfin rfout vdd vss iref mode
 * coil values written by scripts/retune.py (make retune) from the cells of commit 36af66a,
 * evaluation 0395 of the run recorded in doc/retune.json
-xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode vetal_core
+xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss vss vss vss vss vss iref mode vetal_core
 
 * input match: Lb with Cin and Q1's input, Le for the real part
 xlb xin b1 vetal_coil l=55.4p

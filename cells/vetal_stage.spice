@@ -1,7 +1,20 @@
-* tuned-load stage: grounded-emitter npn13G2 with its base feed
-.subckt vetal_stage c b ref vss nx=2 rbl=2.62u
-* 1.5 to 1.6 mA per emitter, about 60% of the peak-fT density, as in the stage's own reference
-xq c b vss vss npn13G2 Nx={nx}
-* nx times this resistance equals the reference's base lead, so the base drops match
-xrb ref b vss rppd w=0.5u l={rbl}
-.ends vetal_stage
+* tuned-load stages: grounded-emitter npn13G2 instances of one emitter with their base feed, each
+* instance at 1.5 to 1.6 mA, about 60% of the peak-fT density, as in the stage's own reference
+
+.subckt vetal_stage2 c b ref e vss
+* two instances against a reference of two, ratio 1
+xq1 c b e vss npn13G2 Nx=1
+xq2 c b e vss npn13G2 Nx=1
+* 1.5 kohm, equal to the reference's base lead, so the base drops match
+xrb ref b vss rppd w=0.5u l=2.62u
+.ends vetal_stage2
+
+.subckt vetal_stage3 c b ref e vss
+* three emitters: clip current for the low-gain compression, at a Cbc that keeps c3 above 100 ohm;
+* three instances against a reference of two, ratio 1.5
+xq1 c b e vss npn13G2 Nx=1
+xq2 c b e vss npn13G2 Nx=1
+xq3 c b e vss npn13G2 Nx=1
+* 1.05 kohm; 1.5 times this is the reference's base lead, so the base drops match
+xrb ref b vss rppd w=0.5u l=1.75u
+.ends vetal_stage3

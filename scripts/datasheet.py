@@ -70,9 +70,14 @@ CORE_PINS = {
     "e1": "Le, emitter of Q1",
     "c1": "Lc1, collector of Q1",
     "c2": "Lc2, collector of Q2",
-    "c3": "Lc3, collector of Q3 and the low-gain switch branch",
+    "c3": "Lc3, collector of Q3 and the c3 low-gain shunt",
     "vdd": "supply",
-    "vss": "ground",
+    "vss": "ground of the bias, the stage-1 reference and the substrate",
+    "vss_stage2": "ground return of Q2, its references and their decoupling",
+    "vss_stage3": "ground return of Q3, its references and their decoupling",
+    "vss_shunt1": "ground return of the c1 low-gain shunt",
+    "vss_shunt3": "ground return of the c3 low-gain shunt",
+    "vss_output": "ground return of the output damping resistor",
     "iref": "bench reference current",
     "mode": "mode level",
 }
@@ -388,12 +393,22 @@ def cell_count(path, pattern, what):
     return int(match[1])
 
 
+def emitter_count(path, name, what):
+    """Emitters of every npn13G2 instance in one subcircuit, which a stage repeats in parallel."""
+    text = need_file(ROOT / path, "a cell").read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
+    counts = re.findall(r"(?im)^x\S*\s.*\bnpn13G2\s+Nx=(\d+)", body[0]) if body else []
+    if not counts:
+        raise MeasurementError(f"{path}: no {what}")
+    return sum(int(count) for count in counts)
+
+
 def device_counts():
     counts = {
-        "q1_ma": cell_count("cells/vetal_stage1.spice", r"^xq\b.*npn13G2\s+Nx=(\d+)", "Q1"),
-        "q2_ma": cell_count(f"cells/{CORE}.spice", r"^xstage2\b.*\bnx=(\d+)", "Q2"),
-        "q3_ma": cell_count(f"cells/{CORE}.spice", r"^xstage3\b.*\bnx=(\d+)", "Q3"),
-        "mirror1_ma": cell_count("cells/vetal_bias.spice", r"^xmp1\b.*\bng=(\d+)", "xmp1"),
+        "q1_ma": emitter_count("cells/vetal_stage1.spice", "vetal_stage1", "Q1"),
+        "q2_ma": emitter_count("cells/vetal_stage.spice", "vetal_stage2", "Q2"),
+        "q3_ma": emitter_count("cells/vetal_stage.spice", "vetal_stage3", "Q3"),
+        "mirror1_ma": cell_count(f"cells/{CORE}.spice", r"^xbias\b.*\bnref1=(\d+)", "nref1"),
         "mirror2_ma": cell_count("cells/vetal_bias.spice", r"^xmp2\b.*\bng=(\d+)", "xmp2"),
         "mirror3_ma": cell_count("cells/vetal_bias.spice", r"^xmp3\b.*\bng=(\d+)", "xmp3"),
         "diode": cell_count("cells/vetal_bias.spice", r"^xmp0\b.*\bng=(\d+)", "xmp0"),

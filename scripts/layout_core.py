@@ -4,45 +4,50 @@ import os
 
 import pya
 
-# device sizes, one line each, as in cells/*.spice rounded to the 5 nm drawing grid
+# device sizes, one line each, as in cells/*.spice rounded to the 5 nm drawing grid; a stage or
+# reference of several instances draws its entry that many times (COUNTS)
 DEVICES = {
     "cin": ("cmim", {"w": "6.45u", "l": "6.45u"}),
-    "q1": ("npn13G2", {"Nx": 8}),
+    "q1": ("npn13G2", {"Nx": 2}),
     "rb1": ("rppd", {"w": "0.5u", "l": "5.5u"}),
+    "cs1": ("cmim", {"w": "8.89u", "l": "8.89u"}),
+    "msw1": ("nmos", {"w": "10u", "l": "0.13u", "ng": 2}),
+    "rsh1": ("rppd", {"w": "4u", "l": "3.58u"}),
     "c12": ("cmim", {"w": "10.11u", "l": "10.11u"}),
-    "q2": ("npn13G2", {"Nx": 2}),
+    "q2": ("npn13G2", {"Nx": 1}),
     "rb2": ("rppd", {"w": "0.5u", "l": "2.62u"}),
     "c23": ("cmim", {"w": "6.835u", "l": "6.835u"}),
-    "q3": ("npn13G2", {"Nx": 3}),
+    "q3": ("npn13G2", {"Nx": 1}),
     "rb3": ("rppd", {"w": "0.5u", "l": "1.75u"}),
+    "cs3": ("cmim", {"w": "14.09u", "l": "14.09u"}),
+    "msw3": ("nmos", {"w": "20u", "l": "0.13u", "ng": 4}),
+    "rsh3": ("rppd", {"w": "4u", "l": "1.8u"}),
     "cout": ("cmim", {"w": "3.89u", "l": "3.89u"}),
     "rout": ("rppd", {"w": "2u", "l": "0.89u"}),
-    "cs": ("cmim", {"w": "14.09u", "l": "14.09u"}),
-    "msw": ("nmos", {"w": "20u", "l": "0.13u", "ng": 4}),
-    "rsh": ("rppd", {"w": "4u", "l": "1.8u"}),
     "rds": ("rppd", {"w": "0.5u", "l": "38.19u"}),
     "rg": ("rppd", {"w": "0.5u", "l": "18.96u"}),
-    "cg": ("cmim", {"w": "25.77u", "l": "25.77u"}),
+    "cg": ("cmim", {"w": "35.1u", "l": "18.92u"}),
     "rd": ("rppd", {"w": "0.5u", "l": "3.8u"}),
     "qref1": ("npn13G2", {"Nx": 1}),
-    "rbref1": ("rppd", {"w": "0.5u", "l": "45.88u"}),
-    "reref1": ("rppd", {"w": "20u", "l": "0.88u"}),
-    "rsref1": ("rppd", {"w": "0.5u", "l": "2.715u"}),
-    "cref1": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "rbref1": ("rppd", {"w": "0.5u", "l": "22.83u"}),
+    "reref1": ("rppd", {"w": "30u", "l": "0.77u"}),
+    "cref1": ("cmim", {"w": "30u", "l": "44.31u"}),
     "qref2": ("npn13G2", {"Nx": 1}),
-    "rbref2": ("rppd", {"w": "0.5u", "l": "5.51u"}),
-    "cref2": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "rbref2": ("rppd", {"w": "0.5u", "l": "2.62u"}),
+    "cref2": ("cmim", {"w": "30u", "l": "44.31u"}),
     "qref3": ("npn13G2", {"Nx": 1}),
-    "rbref3": ("rppd", {"w": "0.5u", "l": "5.79u"}),
-    "cref3": ("cmim", {"w": "36.46u", "l": "36.46u"}),
+    "rbref3": ("rppd", {"w": "0.5u", "l": "2.765u"}),
+    "cref3": ("cmim", {"w": "30u", "l": "44.31u"}),
     "mn0": ("nmos", {"w": "8u", "l": "1u", "ng": 1}),
     "mn1": ("nmos", {"w": "64u", "l": "1u", "ng": 8}),
     "mn2": ("nmos", {"w": "10u", "l": "0.13u", "ng": 2}),
 }
+COUNTS = {"q1": 4, "q2": 2, "q3": 3, "qref1": 2, "qref2": 2, "qref3": 2}
 
 # pmos mirror: equal fingers in one row, fingers per drain net
-FINGER = {"w": "30u", "l": "0.25u"}
-MIRROR = [("d0", 4), ("ref1", 38), ("ref2", 58), ("ref3", 56), ("sinkgate", 2)]
+FINGER = {"w": "60u", "l": "0.25u"}
+MIRROR = [("d0", 2), ("ref1", 20), ("ref2", 58), ("ref3", 56), ("sinkgate", 1)]
+MIRROR_GROUPS = 3
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0),
@@ -51,7 +56,7 @@ LAYERS = {
     "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0),
     "M1.text": (8, 25),
 }
-PINS = {"M2": (10, 2), "TM2": (134, 2)}
+PINS = {"M2": (10, 2), "M3": (30, 2), "TM2": (134, 2)}
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 # cut, size, space (the wider array spacing throughout), metal margin
 CUTS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
@@ -98,6 +103,7 @@ def stack(area, low, high):
         rect(metal, area.left, area.bottom, area.right, area.top)
     for name, size, space, margin in CUTS[first:last]:
         cuts(name, area.enlarged(-margin, -margin), size, space)
+    return area
 
 
 def pin(name, metal, x1, y1, x2, y2):
@@ -142,19 +148,38 @@ def device(name, x, y, rotation=0):
     return Placed(pcell(*DEVICES[name]), x, y, rotation)
 
 
-def npn(name, x, bottom=None, top_edge=None):
+def npn(name, x, bottom):
     # turned so that the base is on the left, the collector on the right, the emitter between them
     own = pcell(*DEVICES[name]).dbbox()
-    y = bottom + own.right if bottom is not None else top_edge + own.left
-    placed = device(name, x, y, 270)
+    placed = device(name, x, bottom + own.right, 270)
     bars = placed.parts("M1", key=lambda b: b.center().y)
     placed.base, placed.collector = bars[0], bars[-1]
     placed.emitter = placed.parts("M2")[0]
     return placed
 
 
+class Column:
+    """Instances of one npn entry stacked upward with their bars and emitter plates joined."""
+
+    def __init__(self, name, x, bottom):
+        pitch = pcell(*DEVICES[name]).dbbox().width()
+        self.units = [npn(name, x, bottom + index * pitch) for index in range(COUNTS[name])]
+        first, last = self.units[0], self.units[-1]
+        self.outline = first.outline + last.outline
+        self.base = first.base + last.base
+        self.collector = first.collector + last.collector
+        self.emitter = first.emitter + last.emitter
+        for lower, upper in zip(self.units, self.units[1:]):
+            rect("M1", lower.base.left, lower.base.top, lower.base.right, upper.base.bottom)
+            rect("M1", lower.collector.left, lower.collector.top, lower.collector.right,
+                 upper.collector.bottom)
+            rect("M2", lower.emitter.left, lower.emitter.top, lower.emitter.right,
+                 upper.emitter.bottom)
+        self.x = x
+
+
 def cap(name, left, center_y):
-    placed = device(name, left + 0.6, center_y - microns(name) / 2)
+    placed = device(name, left + 0.6, center_y - microns(name, "l") / 2)
     placed.bottom = placed.parts("M5")[0]
     placed.plate = placed.parts("TM1")[0]
     return placed
@@ -166,8 +191,8 @@ def resistor(name, x, y, rotation=0):
     return placed
 
 
-def mos(cell, x, y):
-    placed = Placed(cell, x, y)
+def mos(cell, x, y, rotation=0):
+    placed = Placed(cell, x, y, rotation)
     placed.stripes = placed.parts("M1", key=lambda b: b.center().x)
     placed.gates = placed.parts("GatPoly", key=lambda b: b.center().x)
     placed.active = placed.parts("Activ")[0]
@@ -199,28 +224,201 @@ def ptap(x1, x2, y_top, to_m2=True):
         stack(box(x1 + 0.1, y_top - 0.9, x2 - 0.1, y_top - 0.1), "M1", "M2")
 
 
-# mirror: units of two fingers, the largest output outermost, the diode in the middle, each half mirrored
+# mirror: units of two fingers, the largest output outermost, the diode in the middle, each half
+# mirrored; an odd finger closes the row at its right end, next to the sink it feeds
 units = {net: fingers // 2 for net, fingers in MIRROR}
 ranked = sorted(units, key=lambda net: -units[net])
-order = [net for net in ranked for _ in range(units[net] - units[net] // 2)]
+order = [net for net in ranked for _ in range(units[net] - units[net] // 2) if units[net]]
 order += [net for net in reversed(ranked) for _ in range(units[net] // 2)]
+single = [net for net, fingers in MIRROR if fingers % 2]
+if len(single) > 1:
+    raise ValueError("only one mirror output may have an odd finger count")
 finger_width = float(FINGER["w"].rstrip("u"))
-mirror_cell = pcell("pmos", {"w": "%gu" % (finger_width * 2 * len(order)), "l": FINGER["l"], "ng": 2 * len(order)})
 
-# floorplan
-X_ROW = 5.5
-IREF_LINE = (0.0, 1.0)
-D0_LINE = (3.2, 4.2)
+# floorplan: the rf line near the top edge, where the coil and ground pins are; the low-frequency
+# parts of the shunts below it; the ground bus, the references, the decoupling row and the mirror
 WIDTH = 158.0
+TOP = 41.0
 BUS = (-4.0, 0.0)
-RAIL = (-19.5, -18.0)
-M5_TOP = RAIL[0] - 2.0
 PIN_W = 3.0
+Q1_BOTTOM = 2.0
+STRAP = 1.9
+# the rf line is the middle of q3's column, whose top sits 2.5 um under the top edge
+q3_pitch = pcell(*DEVICES["q3"]).dbbox().width()
+y_center = snap(TOP - 2.5 - COUNTS["q3"] * q3_pitch / 2)
 
-# ground: bus under the rf row, rail over the decoupling row, joined at both edges
+
+def base_lead(column, width):
+    # m1 and m2 side by side along the base bars, clear of the emitter plates on m2
+    lead = box(column.base.left - width, column.base.bottom, column.base.right, column.base.top)
+    rect("M1", lead.left, lead.bottom, lead.right, lead.top)
+    rect("M2", lead.left, lead.bottom, column.base.left - 0.05, lead.top)
+    cuts("V1", box(lead.left + 0.05, lead.bottom + 0.1, column.base.left - 0.15, lead.top - 0.1), 0.19, 0.29)
+    return lead
+
+
+def collector_stack(column, offset=0.5):
+    # at most 6 um of stack on the rf line: a full-length one on q1 added 2 fF to c1
+    c = column.collector
+    area = box(c.right + offset, y_center - 3.0, c.right + offset + 2.2, y_center + 3.0)
+    rect("M1", c.left, area.bottom, area.right, area.top)
+    return stack(area, "M1", "TM2")
+
+
+def stage(name, left, lead_width=1.24):
+    # base lead on the left, base stack to m5 on the rf line, collector stack to tm2 on the right
+    pitch = pcell(*DEVICES[name]).dbbox().width()
+    column = Column(name, left + 2.4 + lead_width + 1.26, y_center - COUNTS[name] * pitch / 2)
+    column.lead = base_lead(column, lead_width)
+    column.base_stack = stack(box(left, y_center - 2.0, column.lead.left, y_center + 2.0), "M1", "M5")
+    column.coll_stack = collector_stack(column)
+    label(name.replace("q", "b"), column.base_stack)
+    return column
+
+
+def strap(start, stop, half=STRAP):
+    # tm2 from one rf element to the next along the rf line
+    return rect("TM2", start, y_center - half, stop, y_center + half)
+
+
+def on_line(name, left, shift=0.0):
+    # a capacitor on the rf line, its top plate onto the line's tm2
+    c = cap(name, left, y_center + shift)
+    onto_plate(c.plate, c.plate.left, c.plate.bottom + 0.01, c.plate.right, c.plate.top - 0.01)
+    return c
+
+
+# input and stage 1
+cin = cap("cin", 4.0, y_center)
+pin("rfin", "TM2", 0, y_center - 1.5, PIN_W, y_center + 1.5)
+onto_plate(cin.plate, 0, y_center - 1.5, cin.plate.right - 1.0, y_center + 1.5)
+xin_box = box(cin.bottom.left + 1.0, cin.plate.top + 1.75, cin.bottom.left + 4.0, cin.plate.top + 4.75)
+rect("M5", xin_box.left, cin.bottom.top - 0.5, xin_box.right, xin_box.top)
+stack(xin_box, "M5", "TM2")
+pin("xin", "TM2", xin_box.left, xin_box.bottom, xin_box.right, TOP)
+
+q1_left = cin.bottom.right + 1.0
+q1 = Column("q1", q1_left + 2.2 + 1.4 + 1.26, Q1_BOTTOM)
+q1.lead = base_lead(q1, 1.4)
+b1_box = box(q1_left, q1.lead.top - 5.0, q1.lead.left, q1.lead.top)
+stack(b1_box, "M1", "TM2")
+pin("b1", "TM2", b1_box.left, b1_box.bottom, b1_box.right, TOP)
+e1_box = box(q1.emitter.left + 0.3, q1.outline.top + 0.3, q1.emitter.left + 3.3, q1.outline.top + 3.3)
+rect("M2", q1.emitter.left, q1.emitter.top, q1.emitter.right, e1_box.top)
+stack(e1_box, "M2", "TM2")
+pin("e1", "TM2", e1_box.left, e1_box.bottom, e1_box.right, TOP)
+q1.coll_stack = collector_stack(q1)
+
+# c1 line: q1, the c1 shunt's capacitor, c12; c12's bottom plate on m5 to q2's base stack
+cs1 = on_line("cs1", q1.coll_stack.right + 1.2, -1.0)
+c12 = on_line("c12", cs1.bottom.right + 2.6)
+strap(q1.coll_stack.left, cs1.plate.left + 1.0, 3.0)
+strap(cs1.plate.right - 1.0, c12.plate.left + 1.0)
+pin("c1", "TM2", c12.plate.left + 0.5, c12.plate.top - 2.0, c12.plate.left + 2.5, TOP)
+q2 = stage("q2", c12.bottom.right + 0.5)
+rect("M5", c12.bottom.right - 0.5, q2.base_stack.bottom, q2.base_stack.right, q2.base_stack.top)
+
+# c2 line
+c23 = on_line("c23", q2.coll_stack.right + 1.2)
+strap(q2.coll_stack.left, c23.plate.left + 1.0, 3.0)
+pin("c2", "TM2", q2.coll_stack.left, q2.coll_stack.bottom, q2.coll_stack.left + 2.0, TOP)
+q3 = stage("q3", c23.bottom.right + 0.5)
+rect("M5", c23.bottom.right - 0.5, q3.base_stack.bottom, q3.base_stack.right, q3.base_stack.top)
+
+# c3 line: q3, the c3 shunt's capacitor, cout; cs3 sits low so that its shunt fits above it
+cs3 = on_line("cs3", q3.coll_stack.right + 1.2, -4.0)
+cout = on_line("cout", cs3.bottom.right + 2.6)
+strap(q3.coll_stack.left, cs3.plate.left + 1.0, 3.0)
+strap(cs3.plate.right - 1.0, cout.plate.left + 1.0)
+pin("c3", "TM2", q3.coll_stack.left, q3.coll_stack.bottom, q3.coll_stack.left + 2.0, TOP)
+
+# rfout on tm2 to the right edge
+rfout_box = box(cout.bottom.right + 1.5, y_center - 1.5, cout.bottom.right + 4.0, y_center + 1.5)
+rect("M5", cout.bottom.right - 0.5, rfout_box.bottom, rfout_box.right, rfout_box.top)
+stack(rfout_box, "M5", "TM2")
+rect("TM2", rfout_box.left, rfout_box.bottom, WIDTH, rfout_box.top)
+pin("rfout", "TM2", WIDTH - PIN_W, rfout_box.bottom, WIDTH, rfout_box.top)
+
+
+def shunt(tag, cs):
+    """The switch, Rsh and the shunt's own ground pin over the right part of cs's bottom plate:
+    the drain drops straight onto the plate, the gate leaves to the right into the gap after cs,
+    and rds hangs from the drain down to the ground bus."""
+    plate = cs.bottom
+    switch_cell = pcell(*DEVICES["msw" + tag])
+    width = switch_cell.dbbox().right
+    y_switch = plate.top + 1.28
+    msw = mos(switch_cell, plate.right - 0.3 - width, y_switch)
+    drains, sources = msw.stripes[1::2], msw.stripes[0::2]
+
+    # drain: the stripes down over the gate strap onto a stack into the plate
+    drain = box(drains[0].left - 0.3, plate.top - 0.5, drains[-1].right + 0.3, plate.top + 0.5)
+    stack(drain, "M1", "M5")
+    for stripe in drains:
+        rect("M1", stripe.left, drain.top, stripe.right, msw.active.bottom + 0.1)
+
+    # gate: a poly strap under the fingers, contacted beyond the active
+    y_gate = msw.active.bottom - 0.48
+    rect("GatPoly", msw.gates[0].left, y_gate, msw.active.right + 0.75, y_gate + 0.3)
+    contact = pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
+    Placed(contact, msw.active.right + 0.5, y_gate + 0.15)
+    gate = stack(box(msw.active.right + 0.2, y_gate - 0.9, msw.active.right + 1.1, y_gate + 0.45), "M1", "M4")
+
+    # sources on a rail over the fingers, rsh beside them, its far head up to the pin
+    rail_y = msw.active.top + 0.3
+    for stripe in sources:
+        rect("M1", stripe.left, msw.active.top - 0.1, stripe.right, rail_y + 0.3)
+    rsh_length = microns("rsh" + tag, "l")
+    rsh = resistor("rsh" + tag, msw.active.left - 1.21 - rsh_length, rail_y + 0.3, 270)
+    rect("M1", rsh.head2.left, rail_y, sources[-1].right, rail_y + 0.3)
+    ground = box(rsh.head1.left - 2.7, rsh.outline.bottom + 0.2, rsh.head1.left - 0.3, rsh.outline.top - 0.2)
+    rect("M1", ground.right - 0.1, rsh.head1.bottom, rsh.head1.right, rsh.head1.top)
+    return {"switch": msw, "drain": drain, "gate": gate, "rsh": rsh, "ground": ground}
+
+
+shunt1 = shunt("1", cs1)
+shunt3 = shunt("3", cs3)
+
+# shunt grounds: a stack beside each rsh, up to the shunt's own pin
+stack(shunt1["ground"], "M1", "TM2")
+stack(shunt3["ground"], "M1", "TM2")
+pin("vss_shunt1", "TM2", shunt1["ground"].left, shunt1["ground"].bottom, shunt1["ground"].right, TOP)
+pin("vss_shunt3", "TM2", shunt3["ground"].left, shunt3["ground"].bottom, shunt3["ground"].right, TOP)
+
+# stage returns: each emitter's top end onto its own pin on tm2, over the base side
+stage_pins = {}
+for name, q in (("vss_stage2", q2), ("vss_stage3", q3)):
+    e = q.emitter
+    ground = box(e.left - 2.6, e.top + 0.35, e.left - 0.6, e.top + 2.35)
+    rect("M2", ground.left, ground.bottom, e.right, ground.top)
+    rect("M2", e.left, e.top, e.right, ground.bottom)
+    stack(ground, "M2", "TM2")
+    stage_pins[name] = pin(name, "TM2", ground.left, ground.bottom, ground.right, TOP)
+
+
+def feed(name, column):
+    # the base feed under the column, its far end onto m4 toward the references
+    length = microns(name, "l")
+    lead = column.lead
+    r = resistor(name, lead.left + 0.1, column.outline.bottom - 0.96 - length)
+    rect("M1", r.head2.left, r.head2.top - 0.1, r.head2.right, lead.bottom + 0.5)
+    r.low = stack(box(r.head1.left - 0.2, r.head1.bottom - 1.1, r.head1.right + 0.2, r.head1.bottom - 0.2), "M1", "M4")
+    rect("M1", r.head1.left, r.low.top - 0.1, r.head1.right, r.head1.top)
+    return r
+
+
+feeds = {"rb1": feed("rb1", q1), "rb2": feed("rb2", q2), "rb3": feed("rb3", q3)}
+
+# stage spines: each emitter's bottom end down across the bus on m3 to its references
+spines = {}
+for name, q in (("vss_stage2", q2), ("vss_stage3", q3)):
+    e = q.emitter
+    rect("M2", e.left, 1.0, e.right, e.bottom + 0.1)
+    landing = stack(box(e.left, 1.0, e.right, 2.2), "M2", "M3")
+    spines[name] = landing
+
+# ground bus under the rf line, the main vss, with the pin at its left end
 rect("M2", 0, BUS[0], WIDTH, BUS[1])
-stack(box(0, RAIL[0], WIDTH, RAIL[1]), "M1", "M2")
-joins = [rect("M2", 0, RAIL[0], 2.0, BUS[1]), rect("M2", WIDTH - 2.0, RAIL[0], WIDTH, BUS[1])]
 vss_pin = pin("vss", "M2", 0, BUS[0], 2.0, BUS[1])
 
 
@@ -229,191 +427,135 @@ def to_bus(x1, x2, y_from):
     stack(box(x1, BUS[0] + 0.2, x2, BUS[0] + 1.4), "M1", "M2")
 
 
-# rf row, centred on the bars of q2, which sits 4 um over the bus (room for an emitter resistor)
-STAGE_BOTTOM = BUS[1] + 4.0
-probe = pcell(*DEVICES["q2"])
-bars = pya.Region(probe.begin_shapes_rec(layer["M1"])).bbox().to_dtype(layout.dbu)
-y_center = snap(STAGE_BOTTOM + probe.dbbox().right - bars.center().x)
+# shunt gates, bleeds and gate capacitors under the rf line: rds from each drain down to the bus,
+# rg down the gap after cs to the mode line, the gate on m4 beside it to its capacitor
+MODE_Y = (10.0, 10.8)
+gates = {}
+for tag, switch, after in (("1", shunt1, c12), ("3", shunt3, cout)):
+    drain, gate = switch["drain"], switch["gate"]
+    rds = resistor("rds", drain.center().x - 0.25, drain.bottom - 0.43 - microns("rds", "l"))
+    rect("M1", rds.head2.left, rds.head2.top - 0.1, rds.head2.right, drain.bottom + 0.1)
+    to_bus(rds.head1.left, rds.head1.right, rds.head1.top)
+    gap = (switch["switch"].active.right + 0.3, after.bottom.left)
+    rg = resistor("rg", gap[0] + 0.45, gate.bottom - 0.43 - microns("rg", "l"))
+    rect("M1", rg.head2.left, rg.head2.top - 0.1, rg.head2.right, gate.bottom + 0.1)
+    rect("M1", rg.head1.left, MODE_Y[0], rg.head1.right, rg.head1.top)
+    stack(box(rg.head1.left - 0.2, MODE_Y[0], rg.head1.right + 0.2, MODE_Y[1]), "M1", "M3")
+    gates[tag] = {"rds": rds, "rg": rg, "gap": gap}
 
+# the mode line on m3 under the gate capacitors, out to the right edge
+rect("M3", gates["1"]["rg"].head1.left - 0.2, MODE_Y[0], WIDTH, MODE_Y[1])
+pin("mode", "M3", WIDTH - 2.0, MODE_Y[0], WIDTH, MODE_Y[1])
 
-def stage(name, left, bottom, base_lead=3.2):
-    # base lead on m1 to the left, collector stacked up to tm2 on the right
-    q = npn(name, left + base_lead + 1.26, bottom=bottom)
-    b, c = q.base, q.collector
-    q.base_lead = box(b.left - base_lead, b.bottom, b.right, b.top)
-    rect("M1", q.base_lead.left, b.bottom, b.right, b.top)
-    # at most 6 um of stack: a full-length one on q1 added 2 fF to c1
-    middle = c.center().y
-    q.coll_stack = box(c.right + 0.5, max(c.bottom, middle - 3.0), c.right + 2.7, min(c.top, middle + 3.0))
-    rect("M1", c.left, c.bottom, q.coll_stack.right, c.top)
-    stack(q.coll_stack, "M1", "TM2")
-    return q
+# gate capacitors: top plate from the gate's m4 through a tm2 landing, bottom plate by m5 tabs
+# down to the bus
+for tag, switch in (("1", shunt1), ("3", shunt3)):
+    gap, gate = gates[tag]["gap"], switch["gate"]
+    landing = box(gap[0] + 0.2, 12.6, gap[0] + 2.6, 15.3)
+    # the gate runs down the middle of the gap, clear of the drain's plate and the next capacitor
+    middle = (switch["drain"].right + gap[1]) / 2
+    rect("M4", gate.left, gate.bottom, middle + 0.3, gate.top)
+    rect("M4", middle - 0.3, landing.bottom, middle + 0.3, gate.top)
+    stack(landing, "M4", "TM2")
+    # the bottom plate lies over the bus, so that the capacitor stays clear of cs3 beside it
+    cg = cap("cg", landing.right + 1.2, 15.9 - microns("cg", "l") / 2)
+    onto_plate(cg.plate, landing.left, landing.bottom, cg.plate.left + 3.0, landing.top)
+    for fraction in (0.1, 0.6):
+        x = cg.bottom.left + fraction * cg.bottom.width()
+        stack(box(x - 2.0, BUS[0] + 0.3, x + 2.0, BUS[1] - 0.3), "M2", "M5")
+    gates[tag]["cg"] = cg
 
-
-def coupling(name, q, next_name):
-    # collector onto the coupling cap's top plate, its bottom plate on m5 to the next base
-    c = cap(name, q.coll_stack.right + 1.2, y_center)
-    rect("TM2", q.coll_stack.left, c.plate.bottom, q.coll_stack.right, c.plate.top)
-    onto_plate(c.plate, q.coll_stack.left, c.plate.bottom + 0.01, c.plate.right, c.plate.top - 0.01)
-    following = stage(next_name, c.bottom.right + 0.5, STAGE_BOTTOM)
-    lead = following.base_lead
-    base_stack = box(lead.left, lead.bottom, lead.right - 0.8, lead.top)
-    rect("M5", c.bottom.right - 0.5, base_stack.bottom, base_stack.right, base_stack.top)
-    stack(base_stack, "M1", "M5")
-    label(next_name.replace("q", "b"), base_stack)
-    return c, following
-
-
-# input and stage 1
-cin = cap("cin", 4.0, y_center)
-q1 = stage("q1", cin.bottom.right + 1.0, BUS[1] + 2.0, 4.2)
-b1_box = box(q1.base_lead.left, q1.base_lead.top - 5.0, q1.base_lead.left + 2.2, q1.base_lead.top)
-stack(b1_box, "M1", "TM2")
-e1_box = box(b1_box.right + 2.0, q1.coll_stack.top + 2.0, b1_box.right + 5.0, q1.coll_stack.top + 5.0)
-rect("M2", q1.emitter.left, q1.emitter.bottom, q1.emitter.right, e1_box.top)
-stack(e1_box, "M2", "TM2")
-TOP = max(e1_box.top, q1.outline.top)
-
-pin("rfin", "TM2", 0, y_center - 1.5, PIN_W, y_center + 1.5)
-onto_plate(cin.plate, 0, y_center - 1.5, cin.plate.right - 1.0, y_center + 1.5)
-xin_box = box(cin.bottom.left + 1.0, cin.plate.top + 1.75, cin.bottom.left + 4.0, cin.plate.top + 4.75)
-rect("M5", xin_box.left, cin.bottom.top - 0.5, xin_box.right, xin_box.top)
-stack(xin_box, "M5", "TM2")
-pin("xin", "TM2", xin_box.left, xin_box.bottom, xin_box.right, TOP)
-pin("b1", "TM2", b1_box.left, b1_box.bottom, b1_box.right, TOP)
-pin("e1", "TM2", e1_box.left, e1_box.bottom, e1_box.right, TOP)
-
-# stages 2 and 3, emitters straight down into the bus
-c12, q2 = coupling("c12", q1, "q2")
-c23, q3 = coupling("c23", q2, "q3")
-pin("c1", "TM2", c12.plate.left + 0.5, c12.plate.top - 2.0, c12.plate.left + 2.5, TOP)
-pin("c2", "TM2", q2.coll_stack.left, q2.coll_stack.bottom, q2.coll_stack.left + 2.0, TOP)
-pin("c3", "TM2", q3.coll_stack.left, q3.coll_stack.bottom, q3.coll_stack.left + 2.0, TOP)
-for q in (q2, q3):
-    e = q.emitter
-    neck = q.collector.bottom - 0.5
-    q.neck = rect("M2", e.left, neck, e.right, e.bottom + 0.1)
-    q.strap = rect("M2", e.left, BUS[1] - 0.1, e.right + 3.5, neck)
-
-# c3 node: cs, then the switch, then cout, all under one tm2 strap
-cs = cap("cs", q3.coll_stack.right + 1.2, y_center)
-x_switch = cs.bottom.right + 1.9
-cout = cap("cout", x_switch + 5.0, y_center)
-rect("TM2", q3.coll_stack.left, y_center - 1.9, cout.plate.right, y_center + 1.9)
-onto_plate(cs.plate, cs.plate.left, y_center - 1.9, cs.plate.right, y_center + 1.9)
-onto_plate(cout.plate, cout.plate.left, y_center - 1.9, cout.plate.right, y_center + 1.9)
-
-# rfout on tm2 to the right edge, the 150 ohm load to the bus near the pin
-rfout_box = box(cout.bottom.right + 1.5, y_center - 1.5, cout.bottom.right + 4.0, y_center + 1.5)
-rect("M5", cout.bottom.right - 0.5, rfout_box.bottom, rfout_box.right, rfout_box.top)
-stack(rfout_box, "M5", "TM2")
-rect("TM2", rfout_box.left, rfout_box.bottom, WIDTH, rfout_box.top)
-pin("rfout", "TM2", WIDTH - PIN_W, rfout_box.bottom, WIDTH, rfout_box.top)
-rout = resistor("rout", WIDTH - 8.0, BUS[1] + 1.0)
-to_bus(rout.head1.left, rout.head1.right, rout.head1.top)
+# the output damping resistor under the rfout strap, with its own ground pin at the right edge
+rout = resistor("rout", WIDTH - 8.0, y_center - 2.3 - microns("rout", "l") - 0.43)
 rout_box = box(rout.head2.left - 0.3, rfout_box.bottom, rout.head2.right + 0.3, rfout_box.top)
-rect("M1", rout.head2.left, rout.head2.bottom, rout.head2.right, rout_box.bottom)
+rect("M1", rout.head2.left, rout.head2.bottom, rout.head2.right, rout_box.bottom + 0.1)
 stack(rout_box, "M1", "TM2")
+output_box = box(WIDTH - 3.0, y_center - 6.3, WIDTH, y_center - 3.5)
+rect("M1", rout.head1.left, rout.head1.bottom, output_box.left + 0.1, rout.head1.top)
+rect("M1", output_box.left - 0.5, rout.head1.bottom, output_box.left + 0.1, output_box.top)
+stack(output_box, "M1", "TM2")
+pin("vss_output", "TM2", output_box.left, output_box.bottom, output_box.right, output_box.top)
 
-# switch: rsh straight into the bus, sources on an m1 rail, drains on m2 to the m5 of cs
-rsh = resistor("rsh", x_switch - 0.4, BUS[1] + 0.5)
-to_bus(rsh.head1.left, rsh.head1.right, rsh.head1.top)
-rds = resistor("rds", rsh.outline.right + 1.8, rsh.head2.top, 270)
-source_rail = rsh.head2.top + 0.32
-rect("M1", rsh.head2.left, rsh.head2.bottom, rds.head1.right + 0.05, source_rail)
-msw = mos(pcell(*DEVICES["msw"]), x_switch, source_rail + 0.6)
-for stripe in msw.stripes[0::2]:
-    rect("M1", stripe.left, source_rail - 0.1, stripe.right, msw.active.bottom + 0.1)
-drain_y = msw.active.center().y
-for stripe in msw.stripes[1::2]:
-    drain_via(stripe, drain_y, 0.6)
-d_box = box(cs.bottom.right + 0.3, drain_y - 0.8, x_switch - 0.3, drain_y + 0.8)
-rect("M2", d_box.left, drain_y - 0.3, msw.stripes[-2].center().x + 0.145, drain_y + 0.3)
-rect("M5", cs.bottom.right - 0.5, d_box.bottom, d_box.right, d_box.top)
-stack(d_box, "M2", "M5")
-g_box = box(msw.active.right + 0.6, msw.active.top + 0.18, msw.active.right + 2.1, msw.active.top + 1.7)
-gate_strap(msw.gates, msw.active.top + 0.18, g_box.right)
-stack(g_box, "M1", "M4")
-
-# rds back to the drains on m3, rg from the gate up to the mode pin
-d_end = box(rds.head2.left - 0.1, rds.head2.bottom - 0.2, rds.head2.right + 0.9, rds.head2.top + 0.2)
-stack(d_end, "M1", "M3")
-rect("M3", msw.stripes[1].center().x - 0.2, drain_y - 0.3, d_end.right, drain_y + 0.3)
-rect("M3", d_end.left, d_end.bottom, d_end.right, drain_y + 0.3)
-cuts("V2", box(msw.stripes[1].center().x - 0.145, drain_y - 0.25, msw.stripes[-2].center().x + 0.145, drain_y + 0.25), 0.19, 0.29)
-rg = resistor("rg", cout.bottom.left, cout.bottom.top + 3.2, 270)
-rect("M1", g_box.left, g_box.top - 0.1, g_box.left + 0.8, rg.head1.top + 0.1)
-rect("M1", g_box.left, rg.head1.bottom - 0.1, rg.head1.right, rg.head1.top + 0.1)
-mode_box = box(rg.head2.left, rg.head2.bottom - 0.2, rg.head2.right + 1.0, rg.head2.top + 0.2)
-stack(mode_box, "M1", "M2")
-pin("mode", "M2", mode_box.left, mode_box.bottom, WIDTH, mode_box.top)
-
-# base feeds: vertical, under the bus, from the base leads down to m3 reference lines
-feeds = {}
-for name, q in (("rb1", q1), ("rb2", q2), ("rb3", q3)):
-    x = q.base_lead.left - 0.3 if name == "rb1" else q.base_lead.left + 0.4
-    r = resistor(name, x, BUS[1] - 0.93 - microns(name, "l"))
-    rect("M1", r.head2.left - 0.3, r.head2.bottom, r.head2.right + 0.3, q.base_lead.bottom + 0.5)
-    rect("M1", r.head2.left - 0.3, q.base_lead.bottom, q.base_lead.left + 0.8, q.base_lead.bottom + 0.5)
-    r.low = box(r.head1.left - 0.35, BUS[0] - 2.3, r.head1.right + 0.35, BUS[0] - 0.3)
-    rect("M1", r.head1.left, r.low.top - 0.1, r.head1.right, r.head1.top)
-    stack(r.low, "M1", "M3")
-    feeds[name] = r
+# references under their stages, same orientation, the pair's collectors stacked to an m4 trunk
+REF_TOP = BUS[0] - 2.8
 
 
-def reference(name, q, top_edge):
-    # diode-connected npn under its stage, same orientation, collector stacked to an m4 trunk
-    ref = npn(name, q.trans.disp.x, top_edge=top_edge)
-    c, b = ref.collector, ref.base
-    ref.trunk = box(c.right + 0.6, c.bottom, c.right + 2.5, c.top)
-    rect("M1", c.left, c.bottom, ref.trunk.right, c.top)
+def reference(name, stage_column):
+    pitch = pcell(*DEVICES[name]).dbbox().width()
+    ref = Column(name, stage_column.x, REF_TOP - COUNTS[name] * pitch)
+    c = ref.collector
+    ref.trunk = box(c.right + 0.6, c.center().y - 2.0, c.right + 2.5, c.center().y + 2.0)
+    rect("M1", c.left, ref.trunk.bottom, ref.trunk.right, ref.trunk.top)
     stack(ref.trunk, "M1", "M4")
-    ref.base_lead = box(b.left - 2.2, b.bottom, b.right, b.top)
-    rect("M1", ref.base_lead.left, b.bottom, b.right, b.top)
+    ref.lead = base_lead(ref, 0.8)
     return ref
 
 
-# stage 1 reference, with its 15 ohm emitter resistor between it and the bus
-reref1 = resistor("reref1", feeds["rb1"].outline.right + 1.3, BUS[0] - 2.31)
-to_bus(reref1.head2.left, reref1.head2.right, reref1.head2.top)
-qref1 = reference("qref1", q1, reref1.outline.bottom - 0.5)
-e = qref1.emitter
-rect("M2", e.left, e.bottom, e.right, reref1.head1.top)
-cuts("V1", box(e.left + 0.1, reref1.head1.bottom + 0.055, e.right - 0.1, reref1.head1.top - 0.055), 0.19, 0.29)
-low = feeds["rb1"].low
-rect("M3", low.left, low.bottom, qref1.trunk.right, low.bottom + 0.8)
-rect("M3", qref1.trunk.left, qref1.trunk.top, qref1.trunk.right, low.bottom + 0.8)
+references = {"ref1": reference("qref1", q1), "ref2": reference("qref2", q2), "ref3": reference("qref3", q3)}
 
-# its 24 kohm base lead runs along the band and comes back on m3
-rbref1 = resistor("rbref1", qref1.base_lead.left + 0.43, qref1.outline.bottom - 2.3, 270)
-rect("M1", rbref1.head1.left, rbref1.head1.bottom, rbref1.head1.left + 0.8, qref1.base_lead.bottom + 0.3)
-far = box(rbref1.head2.left - 0.1, rbref1.head2.bottom - 0.17, rbref1.head2.right + 0.9, rbref1.head2.top + 0.17)
-stack(far, "M1", "M3")
+# each stage feed's far end on m4 down and across to its reference's trunk
+for feed_name, net in (("rb1", "ref1"), ("rb2", "ref2"), ("rb3", "ref3")):
+    low, trunk = feeds[feed_name].low, references[net].trunk
+    y_join = REF_TOP - 0.9
+    rect("M4", low.left, y_join, low.right, low.top)
+    rect("M4", low.left, y_join, trunk.left + 1.2, y_join + 0.8)
+    rect("M4", trunk.left, trunk.bottom, trunk.left + 1.2, y_join + 0.8)
+
+# stage spines down across the bus onto the emitter plates of their references
+for name, net in (("vss_stage2", "ref2"), ("vss_stage3", "ref3")):
+    top_end, e = spines[name], references[net].emitter
+    rect("M3", top_end.left, e.top - 1.0, top_end.right, top_end.top)
+    stack(box(e.left, e.top - 1.0, e.right, e.top + 0.3), "M2", "M3")
+    rect("M2", e.left, e.top - 0.1, e.right, e.top + 0.3)
+
+# reference base leads: rbref2 and rbref3 beside the trunk, back under the pair to the lead
+for name, net in (("rbref2", "ref2"), ("rbref3", "ref3")):
+    ref = references[net]
+    lead = resistor(name, ref.trunk.right + 0.8, ref.collector.bottom - 0.2)
+    rect("M1", ref.trunk.left, lead.head2.bottom, lead.head2.right, lead.head2.top)
+    rect("M1", ref.trunk.left, lead.head2.top - 0.1, ref.trunk.left + 0.5, ref.trunk.bottom + 0.1)
+    y_low = ref.outline.bottom - 0.8
+    rect("M1", lead.head1.left, y_low, lead.head1.right, lead.head1.top)
+    rect("M1", ref.lead.left, y_low, lead.head1.right, y_low + 0.4)
+    rect("M1", ref.lead.left, y_low, ref.lead.left + 0.5, ref.lead.bottom + 0.1)
+
+# stage-1 reference: the 12 kohm base lead along the band under the pair, back on m3 to the
+# trunk, and the emitter resistor under it into the rail
+RAIL = (-25.5, -24.0)
+qref1 = references["ref1"]
+rbref1 = resistor("rbref1", qref1.lead.left + 0.43, qref1.outline.bottom - 0.55, 270)
+rect("M1", rbref1.head1.left, rbref1.head1.bottom, rbref1.head1.right, qref1.lead.bottom + 0.3)
+rect("M1", rbref1.head1.left, qref1.lead.bottom - 0.2, qref1.lead.left + 0.5, qref1.lead.bottom + 0.3)
+far = stack(box(rbref1.head2.left - 0.1, rbref1.head2.bottom - 0.17, rbref1.head2.right + 0.9,
+                rbref1.head2.top + 0.17), "M1", "M3")
 rect("M3", qref1.trunk.left, far.bottom, far.right, far.top)
 stack(box(qref1.trunk.left, far.bottom, qref1.trunk.left + 1.2, far.top), "M3", "M4")
+reref1 = resistor("reref1", qref1.emitter.left - 1.0, RAIL[1] + 0.85)
+e = qref1.emitter
+rect("M2", e.left, reref1.head2.bottom, e.right, e.bottom + 0.1)
+cuts("V1", box(e.left + 0.1, reref1.head2.bottom + 0.055, e.right - 0.1, reref1.head2.top - 0.055), 0.19, 0.29)
+for fraction in (0.2, 0.5, 0.8):
+    x = reref1.head1.left + fraction * reref1.head1.width()
+    rect("M1", x - 0.5, RAIL[1] - 0.1, x + 0.5, reref1.head1.top)
 
-# its slope resistor from the collector down to the rail
-rsref1 = resistor("rsref1", qref1.trunk.right + 0.8, qref1.collector.top - 0.43 - microns("rsref1", "l"))
-rect("M1", qref1.trunk.left, rsref1.head2.bottom, rsref1.head2.right, rsref1.head2.top)
-rect("M1", rsref1.head1.left, RAIL[1] - 0.1, rsref1.head1.right, rsref1.head1.top)
+# references of stages 2 and 3: base leads beside the trunk, back under the pair
+for name, net in (("rbref2", "ref2"), ("rbref3", "ref3")):
+    ref = references[net]
+    lead = resistor(name, ref.trunk.right + 0.8, ref.collector.bottom - 0.2)
+    rect("M1", ref.trunk.left, lead.head2.bottom, lead.head2.right, lead.head2.top)
+    rect("M1", ref.trunk.left, lead.head2.top - 0.1, ref.trunk.left + 0.5, ref.trunk.bottom + 0.1)
+    y_low = ref.outline.bottom - 0.8
+    rect("M1", lead.head1.left, y_low, lead.head1.right, lead.head1.top)
+    rect("M1", ref.lead.left, y_low, lead.head1.right, y_low + 0.4)
+    rect("M1", ref.lead.left, y_low, ref.lead.left + 0.5, ref.lead.bottom + 0.1)
 
-# references of stages 2 and 3, emitters straight up into the bus
-references = {"ref1": qref1}
-for name, q, feed in (("qref2", q2, "rb2"), ("qref3", q3, "rb3")):
-    ref = reference(name, q, qref1.outline.top)
-    e = ref.emitter
-    rect("M2", e.left, e.bottom, e.right, BUS[0] + 0.1)
-    lead = resistor("rb" + name[1:], ref.outline.right + 0.8, ref.collector.top + 0.57 - microns("rb" + name[1:], "l"))
-    rect("M1", ref.trunk.left, ref.collector.top - 0.5, lead.head2.right + 0.05, lead.head2.top)
-    rect("M1", ref.base_lead.left, lead.head1.bottom - 0.1, lead.head1.right, lead.head1.top + 0.1)
-    rect("M1", ref.base_lead.left, lead.head1.bottom - 0.1, ref.base_lead.left + 0.8, ref.base_lead.bottom + 0.1)
-    low = feeds[feed].low
-    rect("M3", low.left, low.bottom, ref.trunk.right, low.bottom + 0.8)
-    rect("M3", ref.trunk.left, ref.trunk.top, ref.trunk.right, low.bottom + 0.8)
-    references["ref" + name[-1]] = ref
+# main ground: the rail over the decoupling row, joined to the bus at the left edge
+stack(box(0, RAIL[0], WIDTH, RAIL[1]), "M1", "M2")
+rect("M2", 0, RAIL[0], 2.0, BUS[1])
 
-# substrate ties under both ground rails, clear of the poly that crosses the bus
-blocked = sorted((r.outline.left - 1.0, r.outline.right + 1.0) for r in list(feeds.values()) + [rsh, rout])
+# substrate ties under the bus and the rail, clear of the poly that crosses the bus
+crossing = [feeds["rb1"], gates["1"]["rds"], gates["3"]["rds"]]
+blocked = sorted((r.outline.left - 1.0, r.outline.right + 1.0) for r in crossing)
 start = 2.5
 for left, right in blocked + [(WIDTH - 2.5, WIDTH)]:
     if left - start > 2.0:
@@ -421,16 +563,18 @@ for left, right in blocked + [(WIDTH - 2.5, WIDTH)]:
     start = max(start, right)
 ptap(2.5, WIDTH - 2.5, RAIL[1] - 0.25, to_m2=False)
 
+M5_TOP = RAIL[0] - 2.0
 
-def decap(name, left, trunk, tabs):
-    # top plate from its m4 trunk through a tm2 strap, bottom plate by m5 tabs to the rail
-    c = cap(name, left, M5_TOP - 0.6 - microns(name) / 2)
-    x = min(max(trunk.left - 0.3, c.plate.left + 1.0), c.plate.right - 3.5) if trunk else c.plate.left + 1.0
+
+def decap(name, left, trunk, tabs, to_rail=True):
+    # top plate from its m4 trunk through a tm2 strap, bottom plate by m5 tabs up toward the rail
+    c = cap(name, left, M5_TOP - 0.6 - microns(name, "l") / 2)
+    x = min(max(trunk.left - 0.3, c.plate.left + 1.0), c.plate.right - 3.5)
     c.top_box = box(x, c.plate.top + 1.75, x + 2.5, c.plate.top + 4.5)
     stack(c.top_box, "M4", "TM2")
-    if trunk and abs(trunk.left - x) < 3.0:
+    if abs(trunk.left - x) < 3.0:
         rect("M4", min(trunk.left, x), c.top_box.bottom, max(trunk.left + 1.2, x + 2.5), c.top_box.top)
-    elif trunk:
+    else:
         # a long strap would short to the m4 of the tabs it crosses, so it runs on tm2
         landing = box(trunk.left - 0.65, c.top_box.bottom, trunk.left + 1.85, c.top_box.top)
         stack(landing, "M4", "TM2")
@@ -439,44 +583,73 @@ def decap(name, left, trunk, tabs):
     c.tabs = []
     for fraction in tabs:
         x = c.bottom.left + fraction * c.bottom.width()
-        c.tabs.append(rect("M5", x - 2.0, c.bottom.top - 0.5, x + 2.0, RAIL[1]))
-        stack(box(x - 2.0, RAIL[0], x + 2.0, RAIL[1]), "M2", "M5")
+        c.tabs.append(rect("M5", x - 2.0, c.bottom.top - 0.5, x + 2.0, RAIL[1] if to_rail else RAIL[0] - 0.3))
+        if to_rail:
+            stack(box(x - 2.0, RAIL[0], x + 2.0, RAIL[1]), "M2", "M5")
     return c
 
 
-# decoupling row
-cref1 = decap("cref1", 2.0, qref1.trunk, (0.25, 0.8))
-cref2 = decap("cref2", cref1.bottom.right + 2.3, references["ref2"].trunk, (0.35, 0.8))
-cref3 = decap("cref3", cref2.bottom.right + 2.3, references["ref3"].trunk, (0.35, 0.8))
-cg = decap("cg", cref3.bottom.right + 2.3, None, (0.5, 0.8))
+# decoupling row; the stage-2 and stage-3 capacitors return with their stages, through the spines
+cref1 = decap("cref1", 2.0, references["ref1"].trunk, (0.25, 0.8))
+cref2 = decap("cref2", cref1.bottom.right + 2.3, references["ref2"].trunk, (0.2,), to_rail=False)
+cref3 = decap("cref3", cref2.bottom.right + 2.3, references["ref3"].trunk, (0.4,), to_rail=False)
+for name, net, c in (("vss_stage2", "ref2", cref2), ("vss_stage3", "ref3", cref3)):
+    e, tab = references[net].emitter, c.tabs[0]
+    y_jog = (RAIL[0] - 1.2, RAIL[0] - 0.4)
+    drop = stack(box(e.left, RAIL[1] + 0.4, e.right, RAIL[1] + 1.4), "M2", "M3")
+    rect("M2", e.left, drop.bottom, e.right, e.bottom + 0.1)
+    rect("M3", e.left, y_jog[0], e.right, drop.top)
+    rect("M3", min(e.left, tab.left), y_jog[0], max(e.right, tab.right), y_jog[1])
+    stack(box(tab.left, y_jog[0], tab.right, y_jog[1]), "M3", "M5")
 
-# switch gate to cg across the bias band, clear of the strap of cref3 under it
-y_gate = BUS[0] - 8.0
-rect("M4", g_box.left, y_gate, g_box.left + 1.2, g_box.top)
-rect("M4", g_box.left, y_gate, cg.top_box.left + 1.2, y_gate + 1.2)
-rect("M4", cg.top_box.left, cg.top_box.top, cg.top_box.left + 1.2, y_gate + 1.2)
+# pmos row: drains to m2 buses across the fingers, sources down to a vdd rail, an ntap on each long
+# side. A 60 um finger is 30 um from both long sides at its middle, past the 20 um of LU.a, so the
+# row is cut into groups with an upright ntap between them.
+X_ROW = 5.5
+IREF_LINE = (0.0, 1.0)
+D0_LINE = (3.2, 4.2)
+y_row = cref1.bottom.bottom - finger_width - 4.5
+per_group = -(-len(order) // MIRROR_GROUPS)
+groups = [order[start:start + per_group] for start in range(0, len(order), per_group)]
 
-# pmos row: drains to m2 buses across the fingers, sources down to a vdd rail, an ntap on each long side
-y_row = cref1.bottom.bottom - 34.5
-row = mos(mirror_cell, X_ROW, y_row)
-row_end = row.stripes[-1].right
+
+def upright_tap(x):
+    Placed(pcell("ntap1", {"w": "1u", "l": "%gu" % (finger_width - 0.6)}), x, y_row - 0.4)
+    rect("M1", x + 0.08, y_row - 1.0, x + 0.92, y_row + 1.5)
+    return x + 1.6
+
+
+row_parts, placements = [], []
+x = upright_tap(X_ROW - 1.6)
+for index, chunk in enumerate(groups):
+    odd = single if index == len(groups) - 1 else []
+    count = 2 * len(chunk) + len(odd)
+    cell = pcell("pmos", {"w": "%gu" % (finger_width * count), "l": FINGER["l"], "ng": count})
+    part = mos(cell, x, y_row)
+    row_parts.append(part)
+    placements += [(part.stripes[2 * unit + 1], net) for unit, net in enumerate(chunk)]
+    placements += [(part.stripes[-1], net) for net in odd]
+    x = upright_tap(part.active.right + 0.6)
+row_end = row_parts[-1].stripes[-1].right
+row_right = x - 1.0
 buses = {}
 for index, net in enumerate(net for net, _ in MIRROR):
     y_high = y_row + 21.0 - index * 3.0
     buses[net] = box(X_ROW, y_high - 2.0, row_end, y_high)
     rect("M2", D0_LINE[0] if net == "d0" else X_ROW, y_high - 2.0, row_end, y_high)
-for unit, net in enumerate(order):
-    drain_via(row.stripes[2 * unit + 1], buses[net].center().y, 1.75)
-for stripe in row.stripes[0::2]:
-    rect("M1", stripe.left, y_row - 0.5, stripe.right, y_row + 0.1)
-gate_strap(row.gates, y_row + 30.18, IREF_LINE[0])
-ntap_length = "%gu" % round(row_end - X_ROW, 2)
+for stripe, net in placements:
+    drain_via(stripe, buses[net].center().y, 1.75)
+for part in row_parts:
+    for stripe in part.stripes[0::2]:
+        rect("M1", stripe.left, y_row - 0.5, stripe.right, y_row + 0.1)
+    gate_strap(part.gates, y_row + finger_width + 0.18, IREF_LINE[0])
+ntap_length = "%gu" % round(row_right - X_ROW + 1.6, 2)
 rails = []
-for y_tap in (y_row - 0.65, y_row + 32.05):
-    Placed(pcell("ntap1", {"w": "1u", "l": ntap_length}), X_ROW, y_tap, 270)
-    rails.append(box(X_ROW - 0.5, y_tap - 1.25, WIDTH, y_tap + 0.25))
+for y_tap in (y_row - 0.65, y_row + finger_width + 2.05):
+    Placed(pcell("ntap1", {"w": "1u", "l": ntap_length}), X_ROW - 1.6, y_tap, 270)
+    rails.append(box(X_ROW - 2.1, y_tap - 1.25, WIDTH, y_tap + 0.25))
     stack(rails[-1], "M1", "M2")
-rect("NWell", X_ROW - 0.6, rails[0].bottom - 0.3, row.outline.right + 0.6, rails[1].top + 0.3)
+rect("NWell", X_ROW - 2.2, rails[0].bottom - 0.3, row_right + 0.6, rails[1].top + 0.3)
 
 # vdd rails joined at the right edge
 rect("M1", WIDTH - 2.0, rails[0].bottom, WIDTH, rails[1].top)
@@ -485,9 +658,9 @@ pin("vdd", "M2", WIDTH - 2.0, rails[0].bottom, WIDTH, rails[0].top)
 
 # gate strap to iref on m1 at the left edge, diode drains on m2 beside it, rd between the two
 rd = resistor("rd", IREF_LINE[1] + 0.6, buses["d0"].top + 1.0)
-rect("M1", IREF_LINE[0], rd.head1.bottom, IREF_LINE[1], y_row + 33.8)
-stack(box(IREF_LINE[0], y_row + 33.0, IREF_LINE[1], y_row + 33.8), "M1", "M2")
-pin("iref", "M2", IREF_LINE[0], y_row + 33.0, IREF_LINE[1], y_row + 33.8)
+rect("M1", IREF_LINE[0], rd.head1.bottom, IREF_LINE[1], y_row + finger_width + 3.8)
+stack(box(IREF_LINE[0], y_row + finger_width + 3.0, IREF_LINE[1], y_row + finger_width + 3.8), "M1", "M2")
+pin("iref", "M2", IREF_LINE[0], y_row + finger_width + 3.0, IREF_LINE[1], y_row + finger_width + 3.8)
 rect("M1", IREF_LINE[0], rd.head1.bottom, rd.head1.right, rd.head1.top)
 stack(rd.head2, "M1", "M2")
 rect("M2", rd.head2.left, rd.head2.bottom, D0_LINE[1], rd.head2.top)
@@ -500,7 +673,7 @@ for net, ref in references.items():
     stack(box(x, buses[net].bottom, x + 1.2, buses[net].top), "M2", "M4")
 
 # low-gain sink right of the pmos row: diode and output on a ptap strip, the switch over the output
-X_SINK = row.outline.right + 5.3
+X_SINK = row_right + 5.3
 Y_SINK = y_row + 3.66
 mn0 = mos(pcell(*DEVICES["mn0"]), X_SINK, Y_SINK)
 mn1 = mos(pcell(*DEVICES["mn1"]), mn0.active.right + 1.5, Y_SINK)
@@ -512,7 +685,7 @@ stack(box(X_SINK - 1.0, Y_SINK - 1.9, VSS_LINE[1], Y_SINK - 0.4), "M1", "M2")
 for stripe in mn0.stripes[0::2] + mn1.stripes[0::2]:
     rect("M1", stripe.left, Y_SINK - 0.5, stripe.right, Y_SINK + 0.1)
 
-# vss from the decoupling rail down the right edge on m3
+# vss from the rail down the right edge on m3
 stack(box(VSS_LINE[0], Y_SINK - 1.9, VSS_LINE[1], Y_SINK - 0.4), "M2", "M3")
 stack(box(VSS_LINE[0], RAIL[0], VSS_LINE[1], RAIL[1]), "M2", "M3")
 rect("M3", VSS_LINE[0], Y_SINK - 1.9, VSS_LINE[1], RAIL[1])
@@ -545,63 +718,14 @@ drain_via(switch_drain, y_drain, 0.6)
 rect("M2", switch_drain.center().x - 0.145, buses["ref2"].bottom, switch_drain.center().x + 0.145, y_drain + 0.3)
 rect("M2", row_end, buses["ref2"].bottom, switch_drain.center().x + 0.145, buses["ref2"].top)
 
-# switch gate to the mode pin on m3 along the right edge
+# switch gate to the mode line on m3 along the right edge
 sink_gate = box(mn2.active.right + 0.6, mn2.active.top + 0.18, mn2.active.right + 2.1, mn2.active.top + 1.7)
 gate_strap(mn2.gates, mn2.active.top + 0.18, sink_gate.right)
 stack(sink_gate, "M1", "M3")
 rect("M3", sink_gate.left, sink_gate.bottom, MODE_LINE[1], sink_gate.top)
-rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], mode_box.top)
-stack(box(MODE_LINE[0], mode_box.bottom, MODE_LINE[1], mode_box.top), "M2", "M3")
-
-
-# ground returns for scripts/ground.py, each a chain of bars from the device to the bus, the rail
-# or the e1 pin, in the order that the current takes; a bar runs along x, y or up the stack (z)
-def bar(area, along, metals, distributed=False):
-    return {"box": [round(value, 3) for value in (area.left, area.bottom, area.right, area.top)],
-            "along": along, "metals": metals, "distributed": distributed}
-
-
-def down_to(line, head):
-    return box(head.left, line[1], head.right, head.top)
-
-
-plate = box(q1.emitter.left, q1.emitter.bottom, q1.emitter.right, e1_box.bottom)
-returns = {"q1": [{"bars": [bar(plate, "y", ["M2"], True), bar(e1_box, "z", ["M2", "TM2"])],
-                   "port": "e1"}]}
-for name, q in (("q2", q2), ("q3", q3)):
-    bars = [bar(q.emitter, "y", ["M2"], True), bar(q.neck, "y", ["M2"]), bar(q.strap, "y", ["M2"])]
-    returns[name] = [{"bars": bars, "line": "bus", "x": q.strap.center().x}]
-body = box(rsh.head1.left, rsh.head1.top, rsh.head1.right, rsh.head2.bottom)
-returns["switch"] = [{"bars": [bar(body, "y", ["GatPoly"]), bar(down_to(BUS, rsh.head1), "y", ["M1"])],
-                      "line": "bus", "x": rsh.head1.center().x}]
-returns["rout"] = [{"bars": [bar(down_to(BUS, rout.head1), "y", ["M1"])], "line": "bus",
-                    "x": rout.head1.center().x}]
-for name, ref in (("qref2", references["ref2"]), ("qref3", references["ref3"])):
-    e = ref.emitter
-    bars = [bar(e, "y", ["M2"], True), bar(box(e.left, e.top, e.right, BUS[0]), "y", ["M2"])]
-    returns[name] = [{"bars": bars, "line": "bus", "x": e.center().x}]
-head = reref1.head2
-returns["qref1"] = [{"bars": [bar(box(head.left, head.top, head.right, BUS[0]), "y", ["M1"])],
-                     "line": "bus", "x": head.center().x}]
-returns["rsref1"] = [{"bars": [bar(down_to(RAIL, rsref1.head1), "y", ["M1"])], "line": "rail",
-                      "x": rsref1.head1.center().x}]
-for name, c in (("cref1", cref1), ("cref2", cref2), ("cref3", cref3), ("cg", cg)):
-    drop = [box(tab.left, RAIL[0], tab.right, RAIL[1]) for tab in c.tabs]
-    returns[name] = [{"bars": [bar(tab, "y", ["M5"]), bar(via, "z", ["M2", "M5"])], "line": "rail",
-                      "x": tab.center().x} for tab, via in zip(c.tabs, drop)]
-ground = {
-    "lines": {"bus": bar(box(0, BUS[0], WIDTH, BUS[1]), "x", ["M2"]),
-              "rail": bar(box(0, RAIL[0], WIDTH, RAIL[1]), "x", ["M1", "M2"])},
-    "joins": [bar(join, "y", ["M2"]) for join in joins],
-    "pin": {"line": "bus", "x": vss_pin.center().x},
-    "returns": returns,
-}
+rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], MODE_Y[1])
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/vetal_core.gds", options)
-with open("build/gds/vetal_core.gds", "rb") as handle:
-    ground["gds"] = hashlib.sha256(handle.read()).hexdigest()
-with open("build/gds/vetal_core.ground.json", "w") as handle:
-    json.dump(ground, handle, indent=1)

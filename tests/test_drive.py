@@ -157,8 +157,9 @@ def test_deck_takes_the_corner_from_signoff(tmp_path, root):
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
     assert "vmode modein 0 dc {vdd}" in lines
     assert "vdd vdd 0 dc {vdd}" in lines
-    for probe in drive.COLLECTORS.values():
+    for probe in drive.probe_names(drive.COLLECTORS):
         assert probe in deck
+    assert "let q1_collector = " + " + ".join(drive.COLLECTORS["q1"]) in lines
     high = drive.tone_deck("h", netlist, "hg", drive.SETTLE, steps, "t")
     assert "vmode modein 0 dc 0" in high.splitlines()
     with pytest.raises(MeasurementError):
@@ -173,12 +174,28 @@ def test_schematic_probes_name_the_stage_subcircuits(root):
 
 def test_flat_core_probes_follow_the_collector_nets(cases):
     probes = drive.collector_probes(cases / "core_flat.spice")
-    assert probes == {"q1": "@q.xlna.xcore.xstage1_xq.qnpn13g2[ic]",
-                      "q2": "@q.xlna.xcore.x17.qnpn13g2[ic]",
-                      "q3": "@q.xlna.xcore.xstage3_xq.qnpn13g2[ic]"}
+    assert probes == {"q1": ["@q.xlna.xcore.xstage1_xq.qnpn13g2[ic]"],
+                      "q2": ["@q.xlna.xcore.x17.qnpn13g2[ic]"],
+                      "q3": ["@q.xlna.xcore.xstage3_xq.qnpn13g2[ic]"]}
 
 
-@pytest.mark.parametrize("name", ["core_flat_twice.spice", "pad_sparam.sp", "missing.spice"])
+def test_instances_in_parallel_are_added_up(cases):
+    probes = drive.collector_probes(cases / "core_flat_twice.spice")
+    assert probes["q2"] == ["@q.xlna.xcore.x17.qnpn13g2[ic]", "@q.xlna.xcore.x18.qnpn13g2[ic]"]
+    lines = drive.measure_lines([drive.Step(-40.0, 2e-9)], 1e-9, probes)
+    assert "let q2_collector = @q.xlna.xcore.x17.qnpn13g2[ic] + @q.xlna.xcore.x18.qnpn13g2[ic]" in lines
+    assert any(line.startswith("meas tran s00_q2_avg avg q2_collector ") for line in lines)
+    assert any(line.startswith("meas tran s00_q1_avg avg @q.xlna.xcore.xstage1_xq.") for line in lines)
+
+
+def test_probes_refuse_a_core_without_a_stage(tmp_path, cases):
+    text = (cases / "core_flat.spice").read_text().replace("X17 c2 ", "X17 c9 ")
+    (tmp_path / "core.spice").write_text(text)
+    with pytest.raises(MeasurementError, match="three stage transistors"):
+        drive.collector_probes(tmp_path / "core.spice")
+
+
+@pytest.mark.parametrize("name", ["pad_sparam.sp", "missing.spice"])
 def test_probes_refuse_a_core_they_cannot_read(cases, name):
     with pytest.raises(MeasurementError):
         drive.collector_probes(cases / name)

@@ -23,13 +23,15 @@ WINDOW = 30 * PERIOD
 RAMP = 2 * PERIOD
 
 # clip record, named as in vetal_lna and vetal_core; an extracted core is flat, and its stage
-# transistors are found by their collector nets
+# transistors are found by their collector nets. A stage drawn as several instances in parallel
+# is measured as the sum of their collector currents.
 OUTPUT = "v(rfout)"
 COLLECTORS = {
-    "q1": "@q.xlna.xcore.xstage1.xq.qnpn13g2[ic]",
-    "q2": "@q.xlna.xcore.xstage2.xq.qnpn13g2[ic]",
-    "q3": "@q.xlna.xcore.xstage3.xq.qnpn13g2[ic]",
+    "q1": [f"@q.xlna.xcore.xstage1.xq{index}.qnpn13g2[ic]" for index in range(1, 5)],
+    "q2": [f"@q.xlna.xcore.xstage2.xq{index}.qnpn13g2[ic]" for index in range(1, 3)],
+    "q3": [f"@q.xlna.xcore.xstage3.xq{index}.qnpn13g2[ic]" for index in range(1, 4)],
 }
+STAGES = ("vetal_stage1", "vetal_stage2", "vetal_stage3")
 COLLECTOR_NETS = {"q1": "c1", "q2": "c2", "q3": "c3"}
 SWING_NODE = "v(xlna.c3)"
 
@@ -158,7 +160,7 @@ def collector_probes(netlist):
         words = [word for word in line.split() if "=" not in word]
         if len(words) < 3 or not words[0].startswith("x"):
             continue
-        if words[-1] in ("vetal_stage1", "vetal_stage"):
+        if words[-1] in STAGES:
             stages.add(words[0])
         elif words[-1] == "npn13g2":
             for device, net in COLLECTOR_NETS.items():
@@ -166,12 +168,17 @@ def collector_probes(netlist):
                     transistors.setdefault(device, []).append(words[0])
     if not transistors and stages == {"xstage1", "xstage2", "xstage3"}:
         return dict(COLLECTORS)
-    if sorted(transistors) != sorted(COLLECTOR_NETS) or any(len(names) != 1
-                                                             for names in transistors.values()):
-        raise MeasurementError(f"{path}: cannot tell the three stage transistors apart "
+    if sorted(transistors) != sorted(COLLECTOR_NETS):
+        raise MeasurementError(f"{path}: cannot find the three stage transistors "
                                f"(found {transistors or 'none'})")
-    return {device: f"@q.xlna.xcore.{names[0]}.qnpn13g2[ic]"
-            for device, names in transistors.items()}
+    return {device: [f"@q.xlna.xcore.{name}.qnpn13g2[ic]" for name in sorted(transistors[device])]
+            for device in COLLECTOR_NETS}
+
+
+def probe_names(probes):
+    """Every vector that the probes read, a probe being one vector or a list to add up."""
+    return [name for probe in probes.values()
+            for name in ([probe] if isinstance(probe, str) else probe)]
 
 
 def measure_names(steps, settle, clip=True):
@@ -198,6 +205,12 @@ def measure_lines(steps, settle, probes=None, clip=True):
         f"let fund_sin = {OUTPUT}*sin(phase)",
         "let end_time = time[length(time)-1]",
     ]
+    vectors = {}
+    for device, probe in probes.items():
+        names = [probe] if isinstance(probe, str) else list(probe)
+        vectors[device] = names[0] if len(names) == 1 else f"{device}_collector"
+        if len(names) > 1:
+            lines.append(f"let {device}_collector = {' + '.join(names)}")
     for index, (start, end) in enumerate(schedule(settle, steps)):
         prefix = f"s{index:02d}"
         window = f"from={end - WINDOW:.9e} to={end:.9e}"
@@ -210,8 +223,8 @@ def measure_lines(steps, settle, probes=None, clip=True):
                       f"meas tran {prefix}_msin avg fund_sin {early}"]
         if not clip:
             continue
-        for device, probe in probes.items():
-            lines += [f"meas tran {prefix}_{device}_{kind} {kind} {probe} {window}"
+        for device, vector in vectors.items():
+            lines += [f"meas tran {prefix}_{device}_{kind} {kind} {vector} {window}"
                       for kind in ("avg", "min", "max")]
         lines += [f"meas tran {prefix}_c3_{kind} {kind} {SWING_NODE} {window}"
                   for kind in ("min", "max")]
@@ -250,7 +263,7 @@ def tone_deck(header, netlist, mode, settle, steps, title, time_step=TIME_STEP, 
     stop = schedule(settle, steps)[-1][1]
     ladder = " ".join(f"{at:.9e} {value:.6e}" for at, value in amplitude_points(settle, steps))
     collectors = collector_probes(netlist)
-    probes = " ".join([OUTPUT, SWING_NODE] + list(collectors.values()))
+    probes = " ".join([OUTPUT, SWING_NODE] + probe_names(collectors))
     return "\n".join([
         title,
         *amplifier_lines(header, netlist, mode),

@@ -1,4 +1,4 @@
-* flat core with two transistors on c2, which the probe finder cannot tell apart
+* flat core with two transistors in parallel on c2, whose collector currents add up
 .subckt vetal_core rfin rfout xin b1 e1 c1 c2 c3 vdd vss iref mode
 Xstage1_xq c1 b1 e1 vss npn13g2 nx=8
 X17 c2 b2 vss vss npn13g2 nx=2
