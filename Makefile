@@ -5,7 +5,7 @@ CORE_RUN ?= build/signoff/vetal_core
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings crossings-ground retune retune-page datasheet records records-transistors p1db-samples gds layout-plot clean
+.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings returns retune retune-page datasheet records records-transistors p1db-samples gds layout-plot clean
 
 all: venv
 
@@ -54,16 +54,10 @@ ft: venv
 drive: venv
 	$(PYTHON) scripts/drive_sweep.py --build build/drive --out doc
 
-# the crossings and the ground coils of the core; crossings-ground reruns the coils alone and
-# replaces their section of the page
 CROSSINGS_PROCESSES ?= 2
 
 crossings: venv gds model
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst \
-	  --processes $(CROSSINGS_PROCESSES)
-
-crossings-ground: venv gds model
-	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst --ground-only \
 	  --processes $(CROSSINGS_PROCESSES)
 
 # the coil search on the extracted core, about 6 s an evaluation on two processes; it writes the
@@ -114,6 +108,10 @@ p1db-samples: venv gds
 
 gds:
 	$(KLAYOUT) -r scripts/layout_core.py
+
+# the lumped ground returns of vetal_lna, from the bars that make gds records beside the GDS
+returns: venv gds
+	$(PYTHON) scripts/ground.py --write cells/vetal_lna.spice
 
 layout-plot: gds
 	$(KLAYOUT) -rd gds=build/gds/vetal_core.gds -rd png=doc/plots/layout.png -r scripts/plot_layout.py

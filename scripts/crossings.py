@@ -16,7 +16,6 @@ ROOT = SCRIPTS.parent
 if str(SCRIPTS) not in sys.path:
     sys.path.insert(0, str(SCRIPTS))
 
-import ground  # noqa: E402
 from ft_sweep import rst_table  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
@@ -52,10 +51,6 @@ CROSSINGS = [
     {"name": "ss_rcbcs_hot", "about": "slow transistors, fast passives, hot at low supply",
      "process": "ss", "hbt": "wcs", "passives": "bcs", "vdd": 1.14, "temp": 105},
 ]
-
-# the ground coils run where the high-gain gain is typical and where it is lowest
-GROUND_POINTS = ("tt", "ss_hot")
-GROUND_TITLE = "Ground inductance in the core"
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<figures>.*)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
@@ -124,19 +119,6 @@ def check_corners(corners):
             if same:
                 raise CrossingError(f"crossing {crossing['name']} is the sign-off corner "
                                     f"{corner['name']}")
-
-
-def ground_config(netlist):
-    return "\n".join([
-        "# written by scripts/crossings.py for make crossings",
-        f'include = "{CONFIG.as_posix()}"',
-        'name = "crossings-ground"',
-        "",
-        "[[cell]]",
-        'name = "vetal_core"',
-        f'netlist = "{netlist.relative_to(ROOT).as_posix()}"',
-        "",
-    ])
 
 
 def crossing_config(crossing):
@@ -364,7 +346,7 @@ def run_folder(result):
     return f"failed, see {result['log'].relative_to(ROOT)}"
 
 
-def write_page(path, crossings, results, benches, rows, unmeasured, netlists, cells, tail=()):
+def write_page(path, crossings, results, benches, rows, unmeasured, netlists, cells):
     commit, dirty = cells
     netlist = " and ".join(NETLISTS.get(name, name) for name in sorted(netlists)) or \
         "an unknown netlist"
@@ -448,7 +430,6 @@ def write_page(path, crossings, results, benches, rows, unmeasured, netlists, ce
                  for entry in entries_for(crossing, results, benches, rows)]
         lines += rst_table(["bench", "figure", "value", "unit", "row", "limit", "verdict"],
                            table) + [""]
-    lines += list(tail)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
@@ -464,158 +445,10 @@ def validate(path):
     return relative
 
 
-# ground inductance
-
-def prepare_ground(build):
-    """The extracted core, its copy with the ground coils and the configuration that names it."""
-    folder = build / "ground"
-    extracted = folder / "extracted"
-    command = ["signoff", "extract", str(CONFIG), "vetal_core", "--to",
-               str(extracted.relative_to(ROOT))]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    source = extracted / "vetal_core.spice"
-    if done.returncode != 0 or not source.is_file():
-        raise CrossingError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-    netlist = folder / "vetal_core.spice"
-    try:
-        returns = ground.write_netlist(source, netlist)
-    except ground.GroundError as error:
-        raise CrossingError(f"ground returns: {error}") from None
-    path = build / "ground.toml"
-    path.write_text(ground_config(netlist))
-    return {"config": validate(path), "extracted": source, "netlist": netlist,
-            "returns": returns}
-
-
-def ground_label(variant, point):
-    return f"ground_{variant}_{point}"
-
-
-def check_ground(results, benches, case):
-    """Reasons to distrust the ground runs: each run must have simulated the netlist meant."""
-    problems = []
-    extracted = case["extracted"].read_text()
-    include = f'.include "{case["netlist"]}"'
-    for point in GROUND_POINTS:
-        for bench in benches:
-            drawn = results[(ground_label("drawn", point), bench)]
-            coils = results[(ground_label("coils", point), bench)]
-            if "folder" in drawn:
-                used = ROOT / drawn["folder"].parents[2] / "netlists" / "vetal_core.spice"
-                if not used.is_file() or used.read_text() != extracted:
-                    problems.append(f"{bench} at {point} did not run the core that the coils "
-                                    f"were added to ({used.relative_to(ROOT)})")
-            if "folder" in coils:
-                cells = ROOT / coils["folder"] / "cells.spice"
-                if not cells.is_file() or include not in cells.read_text().splitlines():
-                    problems.append(f"{bench} at {point} with coils did not include "
-                                    f"{case['netlist'].relative_to(ROOT)}")
-            for name, (_, value) in drawn.get("figures", {}).items():
-                if name.startswith("mos_instances") and \
-                        coils.get("figures", {}).get(name, (None, None))[1] != value:
-                    problems.append(f"{bench} at {point}: {name} differs between the runs")
-    return problems
-
-
-def ground_section(case, results, benches, rows, commits):
-    (cells, cells_dirty), (layout, layout_dirty) = commits
-    dirty = " (with uncommitted changes)"
-    lines = [
-        GROUND_TITLE,
-        "-" * len(GROUND_TITLE),
-        "",
-        "Magic extracts capacitance only, so every emitter and ground return drawn inside "
-        "vetal_core is simulated as a short to vss. scripts/ground.py estimates these returns "
-        "from the bars that scripts/layout_core.py draws, which it records beside the GDS, and "
-        "from the kit's layer stack. Each bar counts as a straight rectangular bar, with the "
-        "inductance of Rosa and Grover and the sheet resistance of its metal. The ground bus and "
-        "the rail are cut into segments at every tap and couple as parallel bars, and they are "
-        "joined at both edges of the core as drawn. The coils go into a copy of the extracted "
-        "core, in series with the terminal of each device that closes a return, and a "
-        "configuration that includes signoff/vetal.toml names that copy as the netlist of "
-        "vetal_core. Every bench then runs at " + " and ".join(GROUND_POINTS) + " with no "
-        "mismatch samples, once on the extracted core and once on the copy with the coils.",
-        "",
-        f"The cells are those of commit {cells}{dirty if cells_dirty else ''} and the layout "
-        f"script that of commit {layout}{dirty if layout_dirty else ''}. The table gives the "
-        f"inductance of each return's own bars, from the device to the bus, the rail or the "
-        f"e1 pin (two legs where a capacitor has two tabs), and the inductance and resistance "
-        f"from the device to the vss pin through the whole network, with every other return "
-        f"open.",
-        "",
-    ]
-    lines += rst_table(["return", "what it carries", "own bars (pH)", "to vss (pH)",
-                        "to vss (ohm)"],
-                       ground.table(case["returns"])) + [""]
-
-    missed, paired = [], []
-    for point in GROUND_POINTS:
-        views = {variant: {(point, bench): results[(ground_label(variant, point), bench)]
-                           for bench in benches} for variant in ("drawn", "coils")}
-        drawn = entries_for({"name": point}, views["drawn"], benches, rows)
-        coils = entries_for({"name": point}, views["coils"], benches, rows)
-        for before, after in zip(drawn, coils):
-            if (before["bench"], before["figure"], before["row"]) != \
-                    (after["bench"], after["figure"], after["row"]):
-                raise CrossingError(f"the runs at {point} printed different figures")
-            paired.append((point, before, after))
-            if after["verdict"].startswith("missed"):
-                missed.append((point, after))
-    if missed:
-        lines += ["With the coils these rows are missed.", ""]
-        lines += rst_table(
-            ["corner", "row", "figure", "extracted", "with coils", "limit"],
-            [[point, after["row"] + (" (stretch)" if "stretch" in after["verdict"] else ""),
-              f"{after['bench']}.{after['figure']}", value_text(before), value_text(after),
-              after["limit"]]
-             for point, before, after in paired if after["verdict"].startswith("missed")])
-    else:
-        lines += ["With the coils every applicable row is met at "
-                  + " and ".join(GROUND_POINTS) + "."]
-    lines += [""]
-    failed = [result for (label, _), result in results.items()
-              if label.startswith("ground_") and "error" in result]
-    lines += failed_lines(failed)
-
-    for point in GROUND_POINTS:
-        title = f"{point}, extracted core and with the ground coils"
-        lines += [title, "~" * len(title), ""]
-        runs = []
-        for bench in benches:
-            row = [bench]
-            for variant in ("drawn", "coils"):
-                result = results[(ground_label(variant, point), bench)]
-                row.append(run_folder(result))
-            runs.append(row)
-        lines += rst_table(["bench", "extracted core", "with coils"], runs) + [""]
-        table = [[after["bench"], after["figure"], before["printed"], after["printed"],
-                  after["unit"], after["row"], after["limit"], before["verdict"],
-                  after["verdict"]] for at, before, after in paired if at == point]
-        lines += rst_table(["bench", "figure", "extracted", "with coils", "unit", "row", "limit",
-                            "verdict, extracted", "verdict, with coils"], table) + [""]
-    return lines, missed
-
-
-def splice(path, section):
-    """The page with its ground section replaced, the crossings above it kept as they are."""
-    if not path.is_file():
-        raise CrossingError(f"{path} is missing; run make crossings once in full")
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines[:-1]):
-        if line == GROUND_TITLE and set(lines[index + 1]) == {"-"}:
-            lines = lines[:index]
-            break
-    while lines and not lines[-1]:
-        lines.pop()
-    return "\n".join(lines + [""] + section).rstrip() + "\n"
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--ground-only", action="store_true",
-                        help="run the ground coils alone and replace their section of the page")
     parser.add_argument("--processes", type=int, default=PROCESSES)
     arguments = parser.parse_args()
     build = arguments.build.resolve()
@@ -633,34 +466,21 @@ def main():
                 raise CrossingError(f"row {row['name']} runs over 'at', which the crossings "
                                     f"do not sweep")
             limit_text(row)
-        corners = {corner["name"] for corner in config["corners"]}
-        if not set(GROUND_POINTS) <= corners:
-            raise CrossingError(f"the ground coils run at {', '.join(GROUND_POINTS)}, which are "
-                                f"not all corners of {CONFIG}")
         unmeasured = [row for row in rows if row["figure"].split(".", 1)[0] not in benches]
         cells = cells_commit()
-        commits = (cells, cells_commit("scripts/layout_core.py"))
         digest = cells_digest()
 
         logs = build / "logs"
         logs.mkdir(parents=True, exist_ok=True)
         runs = build / "runs"
         jobs = []
-        crossings = [] if arguments.ground_only else CROSSINGS
-        for crossing in crossings:
+        for crossing in CROSSINGS:
             path = build / f"{crossing['name']}.toml"
             path.write_text(crossing_config(crossing))
             relative = validate(path)
             jobs += [(relative, crossing["name"], bench, logs, crossing["name"],
                       (runs / crossing["name"] / bench["name"]).relative_to(ROOT))
                      for bench in config["benches"]]
-        case = prepare_ground(build)
-        for point in GROUND_POINTS:
-            for variant, path in (("drawn", CONFIG), ("coils", case["config"])):
-                label = ground_label(variant, point)
-                jobs += [(path, point, bench, logs, label,
-                          (runs / label / bench["name"]).relative_to(ROOT))
-                         for bench in config["benches"]]
     except CrossingError as error:
         sys.exit(f"crossings: {error}")
 
@@ -675,40 +495,25 @@ def main():
     errors = [result["error"] for result in results.values() if "error" in result]
     if cells_digest() != digest:
         errors.append("cells/ changed while the crossings ran")
-    errors += check_ground(results, benches, case)
     try:
-        section, ground_missed = ground_section(case, results, benches, rows, commits)
-        if arguments.ground_only:
-            missed = []
-            failed = [result for result in results.values() if "error" in result]
-            arguments.out.write_text(splice(arguments.out, section))
-        else:
-            crossing_results = {key: result for key, result in results.items()
-                                if not key[0].startswith("ground_")}
-            netlists = {result["netlist"] for result in crossing_results.values()
-                        if "netlist" in result}
-            missed, failed = write_page(arguments.out, CROSSINGS, crossing_results, benches,
-                                        rows, unmeasured, netlists, cells, section)
-            failed += [result for key, result in results.items()
-                       if key[0].startswith("ground_") and "error" in result]
+        netlists = {result["netlist"] for result in results.values() if "netlist" in result}
+        missed, failed = write_page(arguments.out, CROSSINGS, results, benches, rows, unmeasured,
+                                    netlists, cells)
     except CrossingError as error:
         sys.exit(f"crossings: {error}")
 
     # a row that printed no figure is missed, and its run could not be read
     failed_runs = {(result["crossing"], result["bench"]) for result in failed}
-    labelled = [(name, name, entry) for name, entry in missed]
-    labelled += [(f"{point} with ground coils", ground_label("coils", point), entry)
-                 for point, entry in ground_missed]
-    for name, label, entry in labelled:
-        if entry["printed"] == "none printed" and (label, entry["bench"]) not in failed_runs:
+    for name, entry in missed:
+        if entry["printed"] == "none printed" and (name, entry["bench"]) not in failed_runs:
             errors.append(f"{entry['bench']} at {name} printed no {entry['figure']}")
 
     print(f"\n{len(jobs)} runs in {time.monotonic() - started:.0f} s, page {arguments.out}")
     if unmeasured:
         print("not measured (no bench): " + ", ".join(row["name"] for row in unmeasured))
-    if labelled:
+    if missed:
         print("missed rows:")
-        for name, _, entry in labelled:
+        for name, entry in missed:
             stretch = " (stretch)" if "stretch" in entry["verdict"] else ""
             print(f"  {name}: {entry['row']}{stretch} {entry['bench']}.{entry['figure']} = "
                   f"{value_text(entry)}, limit {entry['limit']}")

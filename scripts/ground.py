@@ -1,93 +1,79 @@
 import argparse
 import hashlib
-import itertools
 import json
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from vetal import MeasurementError  # noqa: E402
-from vetal.netlist import logical_lines, parse_device  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "vetal_core.gds"
 RECORD = ROOT / "build" / "gds" / "vetal_core.ground.json"
+CELL = ROOT / "cells" / "vetal_lna.spice"
 STACK = Path("ihp-sg13g2") / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
 MU0 = 4e-7 * math.pi
-LAYERS = {"GatPoly": "GatPoly", "M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4",
-          "M5": "Metal5", "TM1": "TopMetal1", "TM2": "TopMetal2"}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+LAYERS = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+          "TM1": "TopMetal1", "TM2": "TopMetal2"}
+# the cut between each metal and the next, as the layout script names it and as the stack does
+VIAS = {"V1": "Via1", "V2": "Via2", "V3": "Via3", "V4": "Via4", "TV1": "TopVia1",
+        "TV2": "TopVia2"}
 
 # a bar fed evenly along its length, as an emitter plate is by its fingers, stores a third of
 # the magnetic energy of the same current through its whole length, and loses a third of the power
 DISTRIBUTED = 1 / 3
-# poly bars are resistor bodies, whose resistance the kit's model already carries
-BODIES = {"GatPoly"}
 
-# the element of the extracted core that closes each return: model, nets (None for any) and
-# the terminal that the return leaves from
-ELEMENTS = {
-    "q1": ("npn13g2", ("c1", "b1", "e1", None), 2),
-    "q2": ("npn13g2", ("c2", "b2", "vss", None), 2),
-    "q3": ("npn13g2", ("c3", "b3", "vss", None), 2),
-    "switch": ("rppd", ("xswitch_s", "vss", None), 1),
-    "rout": ("rppd", ("rfout", "vss", None), 1),
-    "qref1": ("rppd", ("xbias_e1", "vss", None), 1),
-    "qref2": ("npn13g2", ("ref2", "xbias_b2", "vss", None), 2),
-    "qref3": ("npn13g2", ("ref3", "xbias_b3", "vss", None), 2),
-    "rsref1": ("rppd", ("ref1", "vss", None), 1),
-    "cref1": ("cap_cmim", ("ref1", "vss"), 1),
-    "cref2": ("cap_cmim", ("ref2", "vss"), 1),
-    "cref3": ("cap_cmim", ("ref3", "vss"), 1),
-    "cg": ("cap_cmim", ("xswitch_g", "vss"), 1),
-}
-ABOUT = {
-    "q1": "Q1's emitter, to the e1 pin",
-    "q2": "Q2's emitter",
-    "q3": "Q3's emitter",
-    "switch": "low-gain switch branch, at Rsh",
-    "rout": "output damping resistor",
-    "qref1": "stage-1 reference emitter resistor",
-    "qref2": "stage-2 reference emitter",
-    "qref3": "stage-3 reference emitter",
-    "rsref1": "stage-1 slope resistor",
-    "cref1": "stage-1 reference decoupling",
-    "cref2": "stage-2 reference decoupling",
-    "cref3": "stage-3 reference decoupling",
-    "cg": "switch gate decoupling",
-}
-PREFIX = "ground_"
+# Each pin reaches the chip's ground plane on Metal1 through a stack of every cut from the pin's
+# metal down, STACK_SIDE um square, with the cut arrays that the layout script draws. Its
+# inductance is that of a bar of that section between the centres of the pin's metal and Metal1,
+# its resistance each level's resistance per cut over the cuts of that level.
+PLANE = "M1"
+STACK_SIDE = 6.0
+
+# the core's vss pins and the nets that they meet in vetal_lna; the main pin's own net is
+# vss_core, so that vss stays the amplifier's ground
+NETS = {"vss": "vss_core", "vss_stage2": "vss_stage2", "vss_stage3": "vss_stage3",
+        "vss_shunt1": "vss_shunt1", "vss_shunt3": "vss_shunt3", "vss_output": "vss_output"}
+BLOCK = "* ground returns of the core's vss pins"
 
 
 class GroundError(MeasurementError):
     pass
 
 
-# geometry
+# layer stack
 
 def layer_stack(text):
-    """{conductor: {bottom, thickness (um), sheet (ohm)}}. In an ITF file each conductor sits at
-    the bottom of the dielectric listed just above it, so the heights add up the dielectrics."""
-    entries = re.findall(r"^\s*(CONDUCTOR|DIELECTRIC)\s+(\w+)\s*\{([^}]*)\}", text, re.MULTILINE)
-    stack, height = {}, 0.0
+    """Conductors {name: {bottom, thickness (um), sheet (ohm)}} and vias {name: {from, to,
+    resistance per cut (ohm)}}. In an ITF file each conductor sits at the bottom of the
+    dielectric listed just above it, so the heights add up the dielectrics."""
+    entries = re.findall(r"^\s*(CONDUCTOR|DIELECTRIC|VIA)\s+(\w+)\s*\{([^}]*)\}", text, re.MULTILINE)
+    conductors, vias, height = {}, {}, 0.0
     for kind, name, fields in reversed(entries):
-        values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", fields))
+        values = dict(re.findall(r"(\w+)\s*=\s*([0-9A-Za-z.eE+-]+)", fields))
+        if kind == "VIA":
+            if "RPV" not in values or "FROM" not in values or "TO" not in values:
+                raise GroundError(f"the layer stack gives the via {name} no resistance or ends")
+            vias[name] = {"from": values["FROM"], "to": values["TO"],
+                          "resistance": float(values["RPV"])}
+            continue
         if "THICKNESS" not in values:
             raise GroundError(f"the layer stack gives {name} no thickness")
         if kind == "CONDUCTOR":
             if "RPSQ" not in values:
                 raise GroundError(f"the layer stack gives {name} no sheet resistance")
-            stack[name] = {"bottom": height, "thickness": float(values["THICKNESS"]),
-                           "sheet": float(values["RPSQ"])}
+            conductors[name] = {"bottom": height, "thickness": float(values["THICKNESS"]),
+                                "sheet": float(values["RPSQ"])}
         else:
             height += float(values["THICKNESS"])
-    return stack
+    return {"conductors": conductors, "vias": vias}
 
 
 def kit_stack():
@@ -98,9 +84,10 @@ def kit_stack():
     if not path.is_file():
         raise GroundError(f"{path}: the kit's layer stack is missing")
     stack = layer_stack(path.read_text())
-    missing = [name for name in LAYERS.values() if name not in stack]
+    missing = [name for name in LAYERS.values() if name not in stack["conductors"]]
+    missing += [name for name in VIAS.values() if name not in stack["vias"]]
     if missing:
-        raise GroundError(f"{path} has no conductor {', '.join(missing)}")
+        raise GroundError(f"{path} has no {', '.join(missing)}")
     return stack, path
 
 
@@ -112,21 +99,29 @@ def read_record(path=RECORD, gds=GDS):
     record = json.loads(path.read_text())
     if record.get("gds") != hashlib.sha256(gds.read_bytes()).hexdigest():
         raise GroundError(f"{path} was not written with {gds}; run make gds")
-    missing = [name for name in ELEMENTS if name not in record["returns"]]
+    missing = [name for name in NETS if name not in record.get("returns", {})]
     if missing:
         raise GroundError(f"{path} has no return for {', '.join(missing)}")
     return record
 
 
+# geometry
+
+def centre(metal, stack):
+    layer = stack["conductors"][LAYERS[metal]]
+    return layer["bottom"] + layer["thickness"] / 2
+
+
 def span(bar, stack):
     """(length, width, thickness) of a bar in um."""
     left, bottom, right, top = bar["box"]
-    metals = [LAYERS[name] for name in bar["metals"]]
+    metals = bar["metals"]
     if bar["along"] == "z":
-        low, high = (stack[name]["bottom"] + stack[name]["thickness"] / 2 for name in metals)
+        low, high = sorted(centre(metal, stack) for metal in metals)
         return high - low, right - left, top - bottom
-    floor = min(stack[name]["bottom"] for name in metals)
-    ceiling = max(stack[name]["bottom"] + stack[name]["thickness"] for name in metals)
+    conductors = [stack["conductors"][LAYERS[metal]] for metal in metals]
+    floor = min(layer["bottom"] for layer in conductors)
+    ceiling = max(layer["bottom"] + layer["thickness"] for layer in conductors)
     length, width = (right - left, top - bottom) if bar["along"] == "x" else (top - bottom,
                                                                                right - left)
     return length, width, ceiling - floor
@@ -141,228 +136,166 @@ def bar_inductance(length, width, thickness):
                                          + 0.2235 * spread / size)
 
 
-def parallel_mutual(first, second, distance):
-    """Mutual inductance in H of two parallel filaments along one axis, each given as its
-    (start, end) in um, distance um apart (Grover). For bars on one line the distance is the
-    geometric mean distance of their cross-section, 0.2235 (w + t)."""
-    def term(z):
-        z, d = z * 1e-6, distance * 1e-6
-        return z * math.asinh(z / d) - math.sqrt(z * z + d * d)
-    (start, end), (other_start, other_end) = first, second
-    return MU0 / (4 * math.pi) * (term(other_end - start) - term(other_end - end)
-                                  - term(other_start - start) + term(other_start - end))
+def cut_count(width, height, rule):
+    """Cuts in an array that fills width by height um, as the layout script places them."""
+    size, space, margin = rule
+    across = int((width - 2 * margin + space) / (size + space) + 1e-6)
+    along = int((height - 2 * margin + space) / (size + space) + 1e-6)
+    if across < 1 or along < 1:
+        raise GroundError(f"no cut of {size:g} um fits in {width:g} by {height:g} um")
+    return across * along
 
 
-def bar_resistance(bar, stack):
-    """Resistance in ohm of a bar's metals side by side; via stacks count as none."""
-    if bar["along"] == "z" or set(bar["metals"]) & BODIES:
-        return 0.0
+def stack_resistance(low, high, width, height, stack, cuts):
+    """Resistance in ohm of a via stack from metal low to metal high."""
+    first, last = sorted((METALS.index(low), METALS.index(high)))
+    resistance = 0.0
+    for name in list(VIAS)[first:last]:
+        if name not in cuts:
+            raise GroundError(f"the record gives no cut rule for {name}")
+        resistance += stack["vias"][VIAS[name]]["resistance"] / cut_count(width, height,
+                                                                           cuts[name])
+    return resistance
+
+
+def bar_resistance(bar, stack, cuts):
+    """Resistance in ohm of a bar's metals side by side, or of a via stack."""
+    left, bottom, right, top = bar["box"]
+    if bar["along"] == "z":
+        return stack_resistance(*bar["metals"], right - left, top - bottom, stack, cuts)
     length, width, _ = span(bar, stack)
-    return 1 / sum(width / (stack[LAYERS[name]]["sheet"] * length) for name in bar["metals"])
+    return 1 / sum(width / (stack["conductors"][LAYERS[metal]]["sheet"] * length)
+                   for metal in bar["metals"])
 
 
-def leg_values(leg, stack):
-    """(inductance in H, resistance in ohm) of a leg's bars in series."""
+def core_values(drawn, stack, cuts):
+    """(inductance in H, resistance in ohm) of a return's bars in series inside the core."""
     inductance = resistance = 0.0
-    for bar in leg["bars"]:
+    for bar in drawn["bars"]:
         share = DISTRIBUTED if bar["distributed"] else 1.0
         inductance += share * bar_inductance(*span(bar, stack))
-        resistance += share * bar_resistance(bar, stack)
+        resistance += share * bar_resistance(bar, stack, cuts)
     return inductance, resistance
 
 
-# network
-
-def network(record, stack):
-    """Coils, their mutual couplings and the node of each return. The bus and the rail are cut
-    at every tap, join and pin, and their segments couple as parallel bars."""
-    lines = record["lines"]
-    pin = record["pin"]
-    legs = {name: record["returns"][name] for name in ELEMENTS}
-    joins = []
-    for index, join in enumerate(record["joins"]):
-        left, bottom, right, top = join["box"]
-        met = sorted((bar["box"][1], bar["box"][3], line) for line, bar in lines.items()
-                     if bar["box"][1] <= top and bar["box"][3] >= bottom)
-        if len(met) != 2:
-            raise GroundError(f"join {index + 1} does not meet two lines")
-        (_, low_top, low), (high_bottom, _, high) = met
-        joins.append((low, high, (left + right) / 2,
-                      dict(join, box=[left, low_top, right, high_bottom])))
-
-    places = {line: {round(pin["x"], 3)} if pin["line"] == line else set() for line in lines}
-    for name, found in legs.items():
-        for leg in found:
-            if "line" in leg:
-                places[leg["line"]].add(round(leg["x"], 3))
-    for low, high, x, _ in joins:
-        places[low].add(round(x, 3))
-        places[high].add(round(x, 3))
-    points = {}
-    for line, found in places.items():
-        for index, x in enumerate(sorted(found)):
-            points[line, x] = f"{PREFIX}{line}_{index}"
-    points[pin["line"], round(pin["x"], 3)] = "vss"
-
-    coils, couplings, nodes = [], [], {}
-    for name, found in legs.items():
-        node = nodes[name] = PREFIX + name
-        for index, leg in enumerate(found):
-            far = leg["port"] if "port" in leg else points[leg["line"], round(leg["x"], 3)]
-            label = f"L{PREFIX}{name}" + (f"_{index + 1}" if len(found) > 1 else "")
-            coils.append((label, node, far, *leg_values(leg, stack)))
-    for index, (low, high, x, between) in enumerate(joins):
-        coils.append((f"L{PREFIX}join_{index + 1}", points[low, round(x, 3)],
-                      points[high, round(x, 3)], bar_inductance(*span(between, stack)),
-                      bar_resistance(between, stack)))
-
-    segments = []
-    for line, bar in lines.items():
-        _, width, thickness = span(bar, stack)
-        centre = (bar["box"][1] + bar["box"][3]) / 2
-        found = sorted(places[line])
-        for start, end in zip(found, found[1:]):
-            label = f"L{PREFIX}{line}_{found.index(start) + 1}"
-            segments.append((label, centre, 0.2235 * (width + thickness), (start, end)))
-            piece = dict(bar, box=[start, bar["box"][1], end, bar["box"][3]])
-            coils.append((label, points[line, start], points[line, end],
-                          bar_inductance(end - start, width, thickness),
-                          bar_resistance(piece, stack)))
-    for one, other in itertools.combinations(segments, 2):
-        distance = one[2] if one[1] == other[1] else abs(one[1] - other[1])
-        couplings.append((one[0], other[0], parallel_mutual(one[3], other[3], distance)))
-    return coils, couplings, nodes
+def via_stack(metal, stack, cuts, side=STACK_SIDE):
+    """(inductance in H, resistance in ohm) of the stack from a pin down to the ground plane."""
+    if metal == PLANE:
+        return 0.0, 0.0
+    height = centre(metal, stack) - centre(PLANE, stack)
+    return (bar_inductance(height, side, side),
+            stack_resistance(PLANE, metal, side, side, stack, cuts))
 
 
-def effective_inductance(coils, couplings, node, grounded=("vss", "e1"), resistance=False):
-    """Inductance in H, or resistance in ohm, seen from node to the grounded nodes, the other
-    returns open."""
-    names = [coil[0] for coil in coils]
-    inner = sorted({end for coil in coils for end in coil[1:3]} - set(grounded))
-    place = {name: index for index, name in enumerate(inner)}
-    # a branch with no resistance of its own still conducts
-    matrix = np.diag([max(coil[4], 1e-6) if resistance else coil[3] for coil in coils])
-    for one, other, mutual in [] if resistance else couplings:
-        first, second = names.index(one), names.index(other)
-        matrix[first, second] = matrix[second, first] = mutual
-    incidence = np.zeros((len(inner), len(coils)))
-    for column, (_, start, end, *_) in enumerate(coils):
-        if start in place:
-            incidence[place[start], column] = 1.0
-        if end in place:
-            incidence[place[end], column] = -1.0
-    admittance = incidence @ np.linalg.solve(matrix, incidence.T)
-    current = np.zeros(len(inner))
-    current[place[node]] = 1.0
-    return float(np.linalg.solve(admittance, current)[place[node]])
+def parallel(values):
+    return 1 / sum(1 / value for value in values)
 
 
 def estimate(record=None, stack=None):
-    """Coils, couplings, and each return's own legs and its inductance and resistance to
-    ground."""
+    """Each pin's device, its return inside the core, its via stack and the two in series. A
+    return of several paths, each to its own piece of the pin, takes them in parallel, with no
+    coupling between them."""
     record = read_record() if record is None else record
     stack = kit_stack()[0] if stack is None else stack
-    coils, couplings, nodes = network(record, stack)
-    returns = {}
-    for name, node in nodes.items():
-        returns[name] = {"legs": [coil[3] for coil in coils if coil[1] == node],
-                         "total": effective_inductance(coils, couplings, node),
-                         "resistance": effective_inductance(coils, couplings, node,
-                                                            resistance=True)}
-    return coils, couplings, returns
+    cuts = record.get("cuts", {})
+    found = {}
+    for name in NETS:
+        drawn = record["returns"][name]
+        paths = drawn.get("paths", [drawn])
+        cores = [core_values(path, stack, cuts) for path in paths]
+        downs = [via_stack(path.get("metal", "TM2"), stack, cuts) for path in paths]
+        if any(value <= 0 for core, down in zip(cores, downs) for value in
+               (core[0] + down[0], core[1] + down[1])):
+            raise GroundError(f"a path of the {name} return has no inductance or resistance")
+        found[name] = {"device": drawn["device"], "paths": len(paths),
+                       "core": tuple(parallel(core[part] for core in cores) for part in (0, 1)),
+                       "stack": tuple(parallel(down[part] for down in downs) if all(
+                           down[part] for down in downs) else 0.0 for part in (0, 1)),
+                       "total": tuple(parallel(core[part] + down[part]
+                                               for core, down in zip(cores, downs))
+                                      for part in (0, 1))}
+    return found
 
 
-# netlist
+# vetal_lna
 
-def find_element(lines, name):
-    model, nets, terminal = ELEMENTS[name]
-    found = []
-    for index, line in enumerate(lines):
-        parsed = parse_device(line, (model,))
-        if parsed is None or len(parsed[1]) != len(nets):
-            continue
-        # a two-terminal device may come either way round
-        swaps = (False, True) if len(nets) <= 3 else (False,)
-        for swapped in swaps:
-            order = list(parsed[1])
-            if swapped:
-                order[:2] = order[1::-1]
-            if all(want is None or want == net.lower() for want, net in zip(nets, order)):
-                found.append((index, 1 - terminal if swapped and terminal < 2 else terminal))
-                break
-    if len(found) != 1:
-        raise GroundError(f"{len(found)} elements of the core match the {name} return "
-                          f"({model} on {' '.join(net or '*' for net in nets)}), not one")
-    return found[0]
+def returns_block(found, note):
+    lines = [BLOCK + ", written by scripts/ground.py (make returns)", "* " + note]
+    for name, net in NETS.items():
+        inductance, resistance = found[name]["total"]
+        label = "xreturn_" + name.removeprefix("vss_") if name != "vss" else "xreturn_core"
+        lines.append(f"{label} {net} vss vetal_return l={inductance * 1e12:.3g}p "
+                     f"r={resistance:.3g}")
+    return lines
 
 
-def with_ground(text, coils, couplings, nodes):
-    """The extracted core with each return moved onto its own node and the coils added."""
-    if PREFIX in text.lower():
-        raise GroundError(f"the core already has nodes named {PREFIX}*")
-    lines = logical_lines(text)
-    for name, node in nodes.items():
-        index, terminal = find_element(lines, name)
-        tokens = lines[index].split()
-        tokens[1 + terminal] = node
-        lines[index] = " ".join(tokens)
-    ends = [index for index, line in enumerate(lines)
-            if line.lower().startswith(".ends vetal_core")]
+def write_returns(text, found, note):
+    """The cell text with its block of returns written, or replaced, before .ends vetal_lna."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(BLOCK)]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends vetal_lna")]
     if len(ends) != 1:
-        raise GroundError("the netlist has no single '.ends vetal_core'")
-    added = ["* ground returns in the core, estimated from the drawing by scripts/ground.py"]
-    for name, start, end, inductance, resistance in coils:
-        if resistance > 0:
-            middle = f"{name[1:]}_r"
-            added.append(f"R{name[1:]} {start} {middle} {resistance:.4g}")
-            start = middle
-        added.append(f"{name} {start} {end} {inductance * 1e12:.4g}p")
-    values = {coil[0]: coil[3] for coil in coils}
-    added += [f"K{PREFIX}{index + 1} {one} {other} "
-              f"{mutual / math.sqrt(values[one] * values[other]):.4f}"
-              for index, (one, other, mutual) in enumerate(couplings)]
-    lines[ends[0]:ends[0]] = added
+        raise GroundError("the cell has no single '.ends vetal_lna'")
+    if len(starts) > 1:
+        raise GroundError("the cell has two blocks of ground returns")
+    core = [line for line in lines if line.split()[:1] == ["xcore"]]
+    if len(core) != 1:
+        raise GroundError("the cell has no single xcore line")
+    missing = [net for net in NETS.values() if net not in core[0].split()]
+    if missing:
+        raise GroundError(f"the core's line in the cell does not meet {', '.join(missing)}")
+    if starts:
+        start = stop = starts[0]
+        while stop + 1 < len(lines) and lines[stop + 1].startswith(("* ", "xreturn_")):
+            stop += 1
+        lines[start:stop + 1] = returns_block(found, note)
+    else:
+        at = ends[0]
+        while at > 0 and not lines[at - 1].strip():
+            at -= 1
+        lines[at:at] = [""] + returns_block(found, note)
     return "\n".join(lines) + "\n"
 
 
-def write_netlist(source, target, record=None, stack=None):
-    coils, couplings, returns = estimate(record, stack)
-    nodes = {name: PREFIX + name for name in ELEMENTS}
-    text = Path(source).read_text()
-    if "extracted by magic" not in text.lower()[:400]:
-        raise GroundError(f"{source}: not the extracted core")
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(with_ground(text, coils, couplings, nodes))
-    return returns
+def layout_commit():
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "scripts/layout_core.py"],
+                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", "scripts/layout_core.py"],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise GroundError(f"cannot read the commit of the layout script ({error})") from None
+    if not commit:
+        raise GroundError("the layout script has no commit")
+    return commit + (" with uncommitted changes" if changes else "")
 
 
-def table(returns):
+def table(found):
     rows = []
-    for name, values in returns.items():
-        legs = " + ".join(f"{value * 1e12:.2f}" for value in values["legs"])
-        rows.append([name, ABOUT[name], legs, f"{values['total'] * 1e12:.1f}",
-                     f"{values['resistance']:.2f}"])
+    for name, values in found.items():
+        rows.append([name, values["device"]] + [
+            f"{values[part][0] * 1e12:.2f}" for part in ("core", "stack", "total")] + [
+            f"{values[part][1]:.3f}" for part in ("core", "stack", "total")])
     return rows
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=Path, help="extracted core to add the coils to")
-    parser.add_argument("--out", type=Path, help="where the core with the coils goes")
+    parser.add_argument("--write", type=Path, help="cell whose block of ground returns to write")
     arguments = parser.parse_args()
-    if (arguments.netlist is None) != (arguments.out is None):
-        parser.error("--netlist and --out go together")
     try:
-        if arguments.netlist:
-            returns = write_netlist(arguments.netlist, arguments.out)
-        else:
-            returns = estimate()[2]
+        found = estimate()
+        if arguments.write:
+            note = f"from the layout of commit {layout_commit()}"
+            text = write_returns(arguments.write.read_text(), found, note)
+            arguments.write.write_text(text)
     except (GroundError, OSError, KeyError, ValueError) as error:
         sys.exit(f"ground: {error}")
-    print("return  path                            legs (pH)     to ground (pH)  (ohm)")
-    for row in table(returns):
-        print(f"{row[0]:7} {row[1]:31} {row[2]:13} {row[3]:15} {row[4]}")
+    print(f"{'pin':11} {'device':42} {'L core':>7} {'stack':>7} {'total':>7} (pH)  "
+          f"{'R core':>7} {'stack':>7} {'total':>7} (ohm)")
+    for row in table(found):
+        print(f"{row[0]:11} {row[1]:42} {row[2]:>7} {row[3]:>7} {row[4]:>7}       "
+              f"{row[5]:>7} {row[6]:>7} {row[7]:>7}")
 
 
 if __name__ == "__main__":

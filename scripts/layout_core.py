@@ -385,15 +385,16 @@ stack(shunt3["ground"], "M1", "TM2")
 pin("vss_shunt1", "TM2", shunt1["ground"].left, shunt1["ground"].bottom, shunt1["ground"].right, TOP)
 pin("vss_shunt3", "TM2", shunt3["ground"].left, shunt3["ground"].bottom, shunt3["ground"].right, TOP)
 
-# stage returns: each emitter's top end onto its own pin on tm2, over the base side
-stage_pins = {}
+# stage returns: each emitter's top end onto a wide stack to its own pin on tm2, over the base
+# side; a stack of one TopVia1 and one TopVia2 would put 3.3 ohm in the emitter
+stage_grounds = {}
 for name, q in (("vss_stage2", q2), ("vss_stage3", q3)):
     e = q.emitter
-    ground = box(e.left - 2.6, e.top + 0.35, e.left - 0.6, e.top + 2.35)
-    rect("M2", ground.left, ground.bottom, e.right, ground.top)
-    rect("M2", e.left, e.top, e.right, ground.bottom)
-    stack(ground, "M2", "TM2")
-    stage_pins[name] = pin(name, "TM2", ground.left, ground.bottom, ground.right, TOP)
+    bottom = max(e.top + 0.35, c12.plate.top + 1.0) if name == "vss_stage2" else e.top + 0.35
+    ground = box(q.x - 4.25, bottom, q.x - 0.25, min(bottom + 5.0, TOP - 0.05))
+    rect("M2", e.left, e.top - 0.1, e.right, ground.bottom + 0.1)
+    stage_grounds[name] = stack(ground, "M2", "TM2")
+    pin(name, "TM2", ground.left, ground.bottom, ground.right, TOP)
 
 
 def feed(name, column):
@@ -419,7 +420,6 @@ for name, q in (("vss_stage2", q2), ("vss_stage3", q3)):
 
 # ground bus under the rf line, the main vss, with the pin at its left end
 rect("M2", 0, BUS[0], WIDTH, BUS[1])
-vss_pin = pin("vss", "M2", 0, BUS[0], 2.0, BUS[1])
 
 
 def to_bus(x1, x2, y_from):
@@ -471,7 +471,7 @@ rout_box = box(rout.head2.left - 0.3, rfout_box.bottom, rout.head2.right + 0.3, 
 rect("M1", rout.head2.left, rout.head2.bottom, rout.head2.right, rout_box.bottom + 0.1)
 stack(rout_box, "M1", "TM2")
 output_box = box(WIDTH - 3.0, y_center - 6.3, WIDTH, y_center - 3.5)
-rect("M1", rout.head1.left, rout.head1.bottom, output_box.left + 0.1, rout.head1.top)
+rect("M1", rout.head1.left, rout.head1.top - 1.0, output_box.left + 0.1, rout.head1.top)
 rect("M1", output_box.left - 0.5, rout.head1.bottom, output_box.left + 0.1, output_box.top)
 stack(output_box, "M1", "TM2")
 pin("vss_output", "TM2", output_box.left, output_box.bottom, output_box.right, output_box.top)
@@ -521,7 +521,7 @@ for name, net in (("rbref2", "ref2"), ("rbref3", "ref3")):
 
 # stage-1 reference: the 12 kohm base lead along the band under the pair, back on m3 to the
 # trunk, and the emitter resistor under it into the rail
-RAIL = (-25.5, -24.0)
+RAIL = (-27.0, -24.0)
 qref1 = references["ref1"]
 rbref1 = resistor("rbref1", qref1.lead.left + 0.43, qref1.outline.bottom - 0.55, 270)
 rect("M1", rbref1.head1.left, rbref1.head1.bottom, rbref1.head1.right, qref1.lead.bottom + 0.3)
@@ -530,7 +530,7 @@ far = stack(box(rbref1.head2.left - 0.1, rbref1.head2.bottom - 0.17, rbref1.head
                 rbref1.head2.top + 0.17), "M1", "M3")
 rect("M3", qref1.trunk.left, far.bottom, far.right, far.top)
 stack(box(qref1.trunk.left, far.bottom, qref1.trunk.left + 1.2, far.top), "M3", "M4")
-reref1 = resistor("reref1", qref1.emitter.left - 1.0, RAIL[1] + 0.85)
+reref1 = resistor("reref1", 2.5, RAIL[1] + 0.85)
 e = qref1.emitter
 rect("M2", e.left, reref1.head2.bottom, e.right, e.bottom + 0.1)
 cuts("V1", box(e.left + 0.1, reref1.head2.bottom + 0.055, e.right - 0.1, reref1.head2.top - 0.055), 0.19, 0.29)
@@ -549,9 +549,22 @@ for name, net in (("rbref2", "ref2"), ("rbref3", "ref3")):
     rect("M1", ref.lead.left, y_low, lead.head1.right, y_low + 0.4)
     rect("M1", ref.lead.left, y_low, ref.lead.left + 0.5, ref.lead.bottom + 0.1)
 
-# main ground: the rail over the decoupling row, joined to the bus at the left edge
+# main ground: the rail over the decoupling row, joined to the bus at the left edge, where the
+# pin runs from the rail to the bus; the stage-1 reference returns along the rail to it
 stack(box(0, RAIL[0], WIDTH, RAIL[1]), "M1", "M2")
-rect("M2", 0, RAIL[0], 2.0, BUS[1])
+vss_pin = pin("vss", "M2", 0, RAIL[0], 2.0, BUS[1])
+
+# substrate ties along the top edge, each under a stack to a piece of the vss pin: the wiring
+# capacitance of every rf node returns through the substrate, and with the bus and the rail alone
+# that return was a few um of ptap away but tens of um of bus from the pin
+ties = []
+for left, right in ((0.3, 2.9), (c12.plate.left + 4.5, stage_grounds["vss_stage2"].left - 2.0),
+                    (q2.coll_stack.left + 4.0, stage_grounds["vss_stage3"].left - 2.0),
+                    (rfout_box.right + 1.5, WIDTH - 4.0)):
+    Placed(pcell("ptap1", {"w": "3u", "l": "%gu" % round(right - left, 2)}), left, TOP - 2.0, 270)
+    tie = stack(box(left + 0.1, TOP - 4.9, right - 0.1, TOP - 2.1), "M1", "TM2")
+    pin("vss", "TM2", tie.left, tie.bottom, tie.right, TOP)
+    ties.append(tie)
 
 # substrate ties under the bus and the rail, clear of the poly that crosses the bus
 crossing = [feeds["rb1"], gates["1"]["rds"], gates["3"]["rds"]]
@@ -725,7 +738,61 @@ stack(sink_gate, "M1", "M3")
 rect("M3", sink_gate.left, sink_gate.bottom, MODE_LINE[1], sink_gate.top)
 rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], MODE_Y[1])
 
+
+
+# ground returns for scripts/ground.py: for each vss pin, the chain of bars that its return
+# current takes from the device to the pin's edge; a bar runs along x, y or up the stack (z), and
+# one fed evenly along its length, as an emitter plate by its fingers, is marked distributed
+def bar(area, along, metals, distributed=False):
+    return {"box": [round(value, 3) for value in (area.left, area.bottom, area.right, area.top)],
+            "along": along, "metals": metals, "distributed": distributed}
+
+
+def up_to_top(ground):
+    return bar(box(ground.left, ground.center().y, ground.right, TOP), "y", ["TM2"])
+
+
+returns = {}
+for name, q in (("vss_stage2", q2), ("vss_stage3", q3)):
+    e, ground = q.emitter, stage_grounds[name]
+    returns[name] = {"device": "Q%s's emitters" % name[-1], "bars": [
+        bar(e, "y", ["M2"], True),
+        bar(box(e.left, e.top, e.right, ground.bottom), "y", ["M2"]),
+        bar(ground, "z", ["M2", "TM2"]),
+        up_to_top(ground)]}
+for name, switch in (("vss_shunt1", shunt1), ("vss_shunt3", shunt3)):
+    head, ground = switch["rsh"].head1, switch["ground"]
+    returns[name] = {"device": "Rsh of the c%s shunt" % name[-1], "bars": [
+        bar(box(ground.right, head.bottom, head.right, head.top), "x", ["M1"]),
+        bar(ground, "z", ["M1", "TM2"]),
+        up_to_top(ground)]}
+head = rout.head1
+returns["vss_output"] = {"device": "the output damping resistor", "bars": [
+    bar(head, "x", ["M1"], True),
+    bar(box(head.right, head.top - 1.0, output_box.left, head.top), "x", ["M1"]),
+    bar(box(output_box.left - 0.5, head.bottom, output_box.left + 0.1, output_box.center().y), "y", ["M1"]),
+    bar(output_box, "z", ["M1", "TM2"]),
+    bar(box(output_box.center().x, output_box.bottom, WIDTH, output_box.top), "x", ["TM2"])]}
+# the main vss has paths in parallel: the rail from the stage-1 reference's emitter resistor,
+# which drops onto it at three straps, to the pin at the left edge, and each substrate tie
+# along the top edge up to its piece of the pin
+head = reref1.head1
+straps = [head.left + fraction * head.width() for fraction in (0.2, 0.8)]
+paths = [{"metal": "M2", "bars": [
+    bar(box(straps[0], RAIL[0], straps[1], RAIL[1]), "x", ["M1", "M2"], True),
+    bar(box(vss_pin.center().x, RAIL[0], straps[0], RAIL[1]), "x", ["M1", "M2"])]}]
+for tie in ties:
+    paths.append({"metal": "TM2", "bars": [bar(tie, "x", ["M1"], True), bar(tie, "z", ["M1", "TM2"]),
+                                           up_to_top(tie)]})
+returns["vss"] = {"device": "the stage-1 reference and the substrate ties", "paths": paths}
+ground = {"returns": returns,
+          "cuts": {name: [size, space, margin] for name, size, space, margin in CUTS}}
+
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/vetal_core.gds", options)
+with open("build/gds/vetal_core.gds", "rb") as handle:
+    ground["gds"] = hashlib.sha256(handle.read()).hexdigest()
+with open("build/gds/vetal_core.ground.json", "w") as handle:
+    json.dump(ground, handle, indent=1)

@@ -1,6 +1,5 @@
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -124,35 +123,3 @@ def test_no_figures_cannot_be_read():
     text = "Not a sign-off. Schematic of vetal_core; runs in build/signoff/x.sim.noise/spec\n"
     with pytest.raises(crossings.CrossingError, match="no figures"):
         crossings.parse_output(text, "noise", CROSSING)
-
-
-# ground coils
-
-def test_ground_configuration_names_the_copy_of_the_core():
-    netlist = crossings.ROOT / "build" / "crossings" / "ground" / "vetal_core.spice"
-    config = tomllib.loads(crossings.ground_config(netlist))
-    assert config["include"] == "signoff/vetal.toml"
-    assert config["cell"] == [{"name": "vetal_core",
-                               "netlist": "build/crossings/ground/vetal_core.spice"}]
-
-
-def test_ground_section_replaces_its_own_part(tmp_path):
-    page = tmp_path / "crossings.rst"
-    title = crossings.GROUND_TITLE
-    page.write_text(f"Crossing corners\n================\n\nkept\n\n{title}\n{'-' * len(title)}"
-                    f"\n\nold\n")
-    text = crossings.splice(page, [title, "-" * len(title), "", "new"])
-    assert text == f"Crossing corners\n================\n\nkept\n\n{title}\n" \
-                   f"{'-' * len(title)}\n\nnew\n"
-
-
-def test_ground_section_goes_after_the_crossings(tmp_path):
-    page = tmp_path / "crossings.rst"
-    page.write_text("Crossing corners\n================\n\nkept\n\n")
-    text = crossings.splice(page, ["Ground", "------", "", "new"])
-    assert text == "Crossing corners\n================\n\nkept\n\nGround\n------\n\nnew\n"
-
-
-def test_ground_section_needs_the_page(tmp_path):
-    with pytest.raises(crossings.CrossingError, match="in full"):
-        crossings.splice(tmp_path / "crossings.rst", ["Ground"])

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,10 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import ground  # noqa: E402
 
-# far above every corner of the coils' R / L, so that the currents divide by inductance, and far
-# below it, so that they divide by resistance
-HIGH = 1e12
-LOW = 1e6
+PH = 1e-12
+CUTS = {"V1": (0.19, 0.29, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
+        "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42), "TV2": (0.9, 1.06, 0.5)}
+
+CELL = """* amplifier
+.subckt vetal_lna rfin rfout vdd vss iref mode
+xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss_core vss_stage2 vss_stage3 vss_shunt1 vss_shunt3 vss_output iref mode vetal_core
+xlout rfout vss vetal_coil l=1077p
+.ends vetal_lna
+"""
 
 
 @pytest.fixture(scope="module")
@@ -30,18 +35,11 @@ def stack():
     return ground.kit_stack()[0]
 
 
-@pytest.fixture(scope="module")
-def estimate(record, stack):
-    return ground.network(record, stack)
-
-
-def edited(cases, estimate):
-    coils, couplings, nodes = estimate
-    return ground.with_ground((cases / "core_ground.spice").read_text(), coils, couplings, nodes)
-
-
-def element(text, name):
-    return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+def found(stage2=(9.19e-12, 1.428)):
+    values = {name: {"device": name, "core": (0, 0), "stack": (0, 0), "total": (5e-12, 0.5)}
+              for name in ground.NETS}
+    values["vss_stage2"]["total"] = stage2
+    return values
 
 
 # formulas
@@ -51,34 +49,113 @@ def test_bar_inductance_matches_a_hand_value():
     assert ground.bar_inductance(100, 4, 0.49) == pytest.approx(86.13e-12, rel=1e-3)
 
 
-def test_two_bars_in_line_add_up_to_one():
-    for first, second, width, thickness in ((20, 30, 4, 0.49), (5, 100, 1.5, 1.41)):
-        gmd = 0.2235 * (width + thickness)
-        mutual = ground.parallel_mutual((0, first), (first, first + second), gmd)
-        parts = (ground.bar_inductance(first, width, thickness)
-                 + ground.bar_inductance(second, width, thickness) + 2 * mutual)
-        assert parts == pytest.approx(ground.bar_inductance(first + second, width, thickness),
-                                      rel=2e-3)
-
-
 def test_a_bar_of_no_length_is_refused():
     with pytest.raises(ground.GroundError):
         ground.bar_inductance(0, 4, 0.49)
 
 
-def test_the_kit_stack_gives_thickness_height_and_sheet_resistance(stack):
-    assert stack["Metal2"]["thickness"] == pytest.approx(0.49)
-    assert stack["TopMetal2"]["thickness"] == pytest.approx(3.0)
-    assert stack["Metal1"]["sheet"] == pytest.approx(0.110)
-    # four via levels and TopVia1 and TopVia2 between the bottoms of Metal2 and TopMetal2
-    assert stack["TopMetal2"]["bottom"] - stack["Metal2"]["bottom"] == pytest.approx(9.23)
+def test_cuts_fill_an_array_as_the_layout_script_draws_them():
+    assert ground.cut_count(3.0, 3.0, CUTS["TV2"]) == 1
+    assert ground.cut_count(6.0, 6.0, CUTS["TV2"]) == 9
+    assert ground.cut_count(3.0, 3.0, CUTS["V1"]) == 36
+    assert ground.cut_count(4.0, 5.0, CUTS["TV1"]) == 20
+    with pytest.raises(ground.GroundError, match="fits"):
+        ground.cut_count(1.0, 1.0, CUTS["TV2"])
 
+
+# layer stack
+
+def test_the_kit_stack_gives_thickness_height_and_sheet_resistance(stack):
+    metals = stack["conductors"]
+    assert metals["Metal2"]["thickness"] == pytest.approx(0.49)
+    assert metals["TopMetal2"]["thickness"] == pytest.approx(3.0)
+    assert metals["Metal1"]["sheet"] == pytest.approx(0.110)
+    # four via levels and TopVia1 and TopVia2 between the bottoms of Metal2 and TopMetal2
+    assert metals["TopMetal2"]["bottom"] - metals["Metal2"]["bottom"] == pytest.approx(9.23)
+    assert metals["Metal2"]["bottom"] - metals["Metal1"]["bottom"] == pytest.approx(0.92)
+
+
+def test_the_kit_stack_gives_each_via_its_resistance(stack):
+    assert stack["vias"]["TopVia2"]["resistance"] == pytest.approx(1.1)
+    assert stack["vias"]["TopVia1"]["resistance"] == pytest.approx(2.2)
+    assert stack["vias"]["Via1"] == {"from": "Metal1", "to": "Metal2", "resistance": 9.0}
+
+
+@pytest.mark.parametrize("text, missing", [
+    ("CONDUCTOR Metal1 { WMIN=0.16 RPSQ=0.110 }\n", "thickness"),
+    ("CONDUCTOR Metal1 { THICKNESS=0.42 }\n", "sheet resistance"),
+    ("VIA Via1 { FROM=Metal1 TO=Metal2 AREA=0.0361 }\n", "resistance")])
+def test_a_garbled_stack_is_refused(text, missing):
+    with pytest.raises(ground.GroundError, match=missing):
+        ground.layer_stack(text)
+
+
+# bars and stacks
 
 def test_a_bar_takes_the_resistance_of_its_metals_side_by_side(stack):
     bar = {"box": [0, 0, 40, 2], "along": "x", "metals": ["M1", "M2"], "distributed": False}
-    assert ground.bar_resistance(bar, stack) == pytest.approx(20 / (1 / 0.110 + 1 / 0.088))
-    assert ground.bar_resistance(dict(bar, along="z", metals=["M2", "M5"]), stack) == 0
-    assert ground.bar_resistance(dict(bar, metals=["GatPoly"]), stack) == 0
+    assert ground.bar_resistance(bar, stack, CUTS) == pytest.approx(20 / (1 / 0.110 + 1 / 0.088))
+    upright = dict(bar, box=[0, 0, 2, 40], along="y")
+    assert ground.bar_resistance(upright, stack, CUTS) == pytest.approx(20 / (1 / 0.110 + 1 / 0.088))
+
+
+def test_a_stack_takes_each_level_over_its_cuts(stack):
+    # V2 to V4 with 8 by 10 cuts, TopVia1 with 4 by 5, TopVia2 with 2 by 2
+    bar = {"box": [0, 0, 4, 5], "along": "z", "metals": ["M2", "TM2"], "distributed": False}
+    expected = 3 * 9 / 80 + 2.2 / 20 + 1.1 / 4
+    assert ground.bar_resistance(bar, stack, CUTS) == pytest.approx(expected, rel=1e-6)
+    turned = dict(bar, metals=["TM2", "M2"])
+    assert ground.bar_resistance(turned, stack, CUTS) == pytest.approx(expected, rel=1e-6)
+
+
+def test_the_via_stack_to_the_ground_plane(stack):
+    # 6 um square, 11.44 um between the centres of Metal1 and TopMetal2
+    inductance, resistance = ground.via_stack("TM2", stack, CUTS)
+    assert inductance == pytest.approx(ground.bar_inductance(11.44, 6, 6), rel=1e-4)
+    assert inductance == pytest.approx(3.157 * PH, rel=2e-3)
+    assert resistance == pytest.approx(4 * 9 / 144 + 2.2 / 36 + 1.1 / 9, rel=1e-6)
+    inductance, resistance = ground.via_stack("M2", stack, CUTS)
+    assert resistance == pytest.approx(9 / 144)
+    assert 0 < inductance < 1 * PH
+    assert ground.via_stack("M1", stack, CUTS) == (0.0, 0.0)
+
+
+def test_a_distributed_bar_counts_a_third(stack, record):
+    drawn = record["returns"]["vss_stage2"]
+    plate = ground.bar_inductance(30, 1.5, 0.49)
+    stack_bar = drawn["bars"][1]
+    expected = plate / 3 + ground.bar_inductance(*ground.span(stack_bar, stack))
+    inductance, resistance = ground.core_values(drawn, stack, CUTS)
+    assert inductance == pytest.approx(expected, rel=1e-9)
+    assert resistance == pytest.approx(0.088 * 20 / 3 + 3 * 9 / 80 + 2.2 / 20 + 1.1 / 4,
+                                       rel=1e-6)
+
+
+def test_each_pin_adds_its_via_stack(stack, record):
+    values = ground.estimate(record, stack)
+    assert list(values) == list(ground.NETS)
+    down = ground.via_stack("TM2", stack, CUTS)
+    stage3 = values["vss_stage3"]
+    assert stage3["stack"] == pytest.approx(down)
+    assert stage3["total"] == pytest.approx((stage3["core"][0] + down[0],
+                                             stage3["core"][1] + down[1]))
+    assert values["vss_stage3"]["core"][0] > values["vss_stage2"]["core"][0]
+
+
+def test_paths_to_pieces_of_a_pin_are_in_parallel(stack, record):
+    paths = record["returns"]["vss"]["paths"]
+    # the rail reaches its piece on Metal2, one via level above the plane; the tie on TopMetal2
+    rail = [a + b for a, b in zip(ground.core_values(paths[0], stack, CUTS),
+                                  ground.via_stack("M2", stack, CUTS))]
+    tie = [a + b for a, b in zip(ground.core_values(paths[1], stack, CUTS),
+                                 ground.via_stack("TM2", stack, CUTS))]
+    values = ground.estimate(record, stack)["vss"]
+    assert values["paths"] == 2
+    assert values["total"] == pytest.approx(tuple(a * b / (a + b) for a, b in zip(rail, tie)))
+    twice = {"device": "two ties", "paths": [paths[1], paths[1]]}
+    doubled = dict(record, returns=dict(record["returns"], vss=twice))
+    assert ground.estimate(doubled, stack)["vss"]["total"] == pytest.approx(
+        tuple(value / 2 for value in tie))
 
 
 def test_a_record_of_another_gds_is_refused(tmp_path, cases):
@@ -87,97 +164,70 @@ def test_a_record_of_another_gds_is_refused(tmp_path, cases):
         ground.read_record(cases / "ground_record.json", tmp_path / "core.gds")
 
 
-# netlist edit
-
-def test_each_return_moves_onto_its_own_node(cases, estimate):
-    text = edited(cases, estimate)
-    assert element(text, "Xstage1_xq")[1:5] == ["c1", "b1", "ground_q1", "vss"]
-    assert element(text, "Xstage2_xq")[1:5] == ["c2", "b2", "ground_q2", "vss"]
-    assert element(text, "Xstage3_xq")[1:5] == ["c3", "b3", "ground_q3", "vss"]
-    assert element(text, "X56")[1:4] == ["xswitch_s", "ground_switch", "vss"]
-    assert element(text, "X139")[1:4] == ["rfout", "ground_rout", "vss"]
-    assert element(text, "X110")[1:3] == ["ref1", "ground_cref1"]
-    assert element(text, "X129")[1:3] == ["xswitch_g", "ground_cg"]
+def test_a_record_without_a_return_is_refused(tmp_path, record):
+    (tmp_path / "core.gds").write_bytes(b"drawing")
+    short = dict(record, gds=ground.hashlib.sha256(b"drawing").hexdigest())
+    short["returns"] = {name: value for name, value in record["returns"].items()
+                        if name != "vss_shunt3"}
+    (tmp_path / "record.json").write_text(json.dumps(short))
+    with pytest.raises(ground.GroundError, match="vss_shunt3"):
+        ground.read_record(tmp_path / "record.json", tmp_path / "core.gds")
 
 
-def test_the_references_return_beside_their_stages(cases, estimate):
-    text = edited(cases, estimate)
-    assert element(text, "Xbias_xq2")[1:5] == ["ref2", "xbias_b2", "ground_qref2", "vss"]
-    assert element(text, "Xbias_xq3")[1:5] == ["ref3", "xbias_b3", "ground_qref3", "vss"]
-    assert element(text, "Xbias_xq1")[1:5] == ["ref1", "xbias_b1", "xbias_e1", "vss"]
-    assert element(text, "X99")[1:4] == ["ground_qref1", "xbias_e1", "vss"]
-    assert element(text, "X44")[1:4] == ["ref1", "ground_rsref1", "vss"]
+# the cell
 
-
-def test_other_elements_on_vss_stay(cases, estimate):
-    text = edited(cases, estimate)
-    assert element(text, "X13")[1:5] == ["vss", "xbias_sinkgate", "xbias_sink", "vss"]
-    assert element(text, "X68")[1:4] == ["xswitch_s", "xswitch_d", "vss"]
-    assert element(text, "X137")[1:4] == ["b2", "ref2", "vss"]
-    assert element(text, "Cw6")[1:3] == ["b1", "vss"]
-
-
-def test_coils_go_inside_the_core(cases, estimate):
-    text = edited(cases, estimate)
+def test_the_returns_go_before_the_end_of_the_cell():
+    text = ground.write_returns(CELL, found(), "from the layout of commit abc1234")
     lines = text.splitlines()
-    end = lines.index(".ends vetal_core")
-    coils = [index for index, line in enumerate(lines) if line.startswith("Lground_")]
-    couplings = [line.split() for line in lines if line.startswith("Kground_")]
-    assert coils and max(coils) < end
-    assert len(coils) == len(estimate[0])
-    names = {lines[index].split()[0] for index in coils}
-    for _, one, other, value in couplings:
-        assert one in names and other in names
-        assert 0 < float(value) < 1
+    end = lines.index(".ends vetal_lna")
+    block = lines[end - 8:end]
+    assert block[0] == "* ground returns of the core's vss pins, written by scripts/ground.py " \
+                       "(make returns)"
+    assert block[1] == "* from the layout of commit abc1234"
+    assert block[2] == "xreturn_core vss_core vss vetal_return l=5p r=0.5"
+    assert block[3] == "xreturn_stage2 vss_stage2 vss vetal_return l=9.19p r=1.43"
+    assert [line.split()[1] for line in block[2:]] == list(ground.NETS.values())
+    assert lines[end - 9] == ""
+    assert lines[:4] == CELL.splitlines()[:4]
 
 
-def test_a_device_drawn_the_other_way_round_is_found(cases, estimate):
-    text = (cases / "core_ground.spice").read_text().replace("X139 rfout vss", "X139 vss rfout")
-    coils, couplings, nodes = estimate
-    assert element(ground.with_ground(text, coils, couplings, nodes), "X139")[1:3] == \
-        ["ground_rout", "rfout"]
+def test_the_returns_are_replaced_in_place():
+    first = ground.write_returns(CELL, found(), "from the layout of commit abc1234")
+    second = ground.write_returns(first, found((12.5e-12, 0.25)), "from the layout of commit def5678")
+    assert second.count("xreturn_stage2") == 1
+    assert "xreturn_stage2 vss_stage2 vss vetal_return l=12.5p r=0.25" in second.splitlines()
+    assert "* from the layout of commit def5678" in second.splitlines()
+    assert "abc1234" not in second
+    assert ground.write_returns(second, found((12.5e-12, 0.25)), "from the layout of commit "
+                                "def5678") == second
 
 
-def test_a_core_without_a_return_is_refused(cases, estimate):
-    text = (cases / "core_ground.spice").read_text().replace("X134 ref2 vss", "X134 ref2 c2")
-    with pytest.raises(ground.GroundError, match="0 elements .* cref2"):
-        ground.with_ground(text, *estimate)
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".ends vetal_lna\n", ""), "ends"),
+    (lambda text: text.replace(" vss_shunt3 ", " vss "), "vss_shunt3"),
+    (lambda text: text.replace("xcore ", "xmain "), "xcore"),
+    (lambda text: text.replace(".ends", "* ground returns of the core's vss pins\n"
+                                        "* ground returns of the core's vss pins\n.ends"),
+     "two blocks")])
+def test_a_cell_that_cannot_take_the_returns_is_refused(change, message):
+    with pytest.raises(ground.GroundError, match=message):
+        ground.write_returns(change(CELL), found(), "from the layout of commit abc1234")
 
 
-def test_a_return_that_matches_twice_is_refused(cases, estimate):
-    text = (cases / "core_ground.spice").read_text().replace(
-        "X139 rfout vss vss", "X139 rfout vss vss rppd l=0.89u w=2u b=0\nX140 rfout vss vss")
-    with pytest.raises(ground.GroundError, match="2 elements .* rout"):
-        ground.with_ground(text, *estimate)
-
-
-def test_a_core_that_already_has_the_coils_is_refused(cases, estimate):
-    with pytest.raises(ground.GroundError, match="already"):
-        ground.with_ground(edited(cases, estimate), *estimate)
-
-
-def test_the_coils_in_ngspice_give_the_estimate(tmp_path, cases, estimate, run_ngspice):
-    coils, couplings, nodes = estimate
-    text = edited(cases, estimate)
-    lines = [line for line in text.splitlines() if re.match(r"^[LKR]ground_", line)]
-    deck = ["coils of the ground returns", *lines, "vvss vss 0 0", "ve1 e1 0 0"]
-    probes = ["q2", "q3", "switch", "cref2"]
-    for name in probes:
-        deck.append(f"i{name} 0 {nodes[name]} dc 0 ac 0")
-    controls = []
-    for name in probes:
-        controls += [f"alter i{other} ac = {int(other == name)}" for other in probes]
-        for label, frequency, part in (("low", LOW, "real"), ("high", HIGH, "imag")):
-            controls += [f"ac lin 1 {frequency:g} {frequency:g}",
-                         f"print {part}(v({nodes[name]})) > {name}_{label}.txt"]
-    deck += [".control", "set num_threads=1", *controls, ".endc", ".end"]
+def test_the_return_cell_in_ngspice_is_its_inductance_and_resistance(tmp_path, root, run_ngspice):
+    deck = [
+        "ground return",
+        f".include {root / 'cells' / 'vetal_return.spice'}",
+        "xreturn a 0 vetal_return l=12.5p r=0.75",
+        "iin 0 a dc 0 ac 1",
+        ".control", "set num_threads=1",
+        "ac lin 1 1e6 1e6", "print real(v(a)) > low.txt",
+        "ac lin 1 60e9 60e9", "print imag(v(a)) > high.txt",
+        ".endc", ".end"]
     run_ngspice("\n".join(deck) + "\n", tmp_path)
 
-    def printed(name, label):
-        return float((tmp_path / f"{name}_{label}.txt").read_text().split("=")[1])
+    def printed(name):
+        return float((tmp_path / name).read_text().split("=")[1])
 
-    for name in probes:
-        inductance = ground.effective_inductance(coils, couplings, nodes[name])
-        resistance = ground.effective_inductance(coils, couplings, nodes[name], resistance=True)
-        assert printed(name, "high") / (2 * math.pi * HIGH) == pytest.approx(inductance, rel=2e-3)
-        assert printed(name, "low") == pytest.approx(resistance, rel=1e-3)
+    assert printed("low.txt") == pytest.approx(0.75, rel=1e-6)
+    assert printed("high.txt") == pytest.approx(2 * math.pi * 60e9 * 12.5e-12, rel=1e-6)
