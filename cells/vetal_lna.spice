@@ -20,7 +20,7 @@ xlc3 c3 vdd vetal_coil l=100.4p
 xlout rfout vss vetal_coil l=1077p
 
 * ground returns of the core's vss pins, written by scripts/ground.py (make returns)
-* from the layout of commit 7c9ebd0 with uncommitted changes
+* from the layout of commit 99c66f0
 xreturn_core vss_core vss vetal_return l=1.76p r=0.17
 xreturn_stage2 vss_stage2 vss vetal_return l=9.19p r=1.43
 xreturn_stage3 vss_stage3 vss vetal_return l=10.2p r=1.53
