@@ -558,8 +558,8 @@ vss_pin = pin("vss", "M2", 0, RAIL[0], 2.0, BUS[1])
 # capacitance of every rf node returns through the substrate, and with the bus and the rail alone
 # that return was a few um of ptap away but tens of um of bus from the pin
 ties = []
-for left, right in ((0.3, 2.9), (c12.plate.left + 4.5, stage_grounds["vss_stage2"].left - 2.0),
-                    (q2.coll_stack.left + 4.0, stage_grounds["vss_stage3"].left - 2.0),
+for left, right in ((0.3, 2.9), (c12.plate.left + 6.0, stage_grounds["vss_stage2"].left - 2.0),
+                    (q2.coll_stack.left + 5.5, stage_grounds["vss_stage3"].left - 2.0),
                     (rfout_box.right + 1.5, WIDTH - 4.0)):
     Placed(pcell("ptap1", {"w": "3u", "l": "%gu" % round(right - left, 2)}), left, TOP - 2.0, 270)
     tie = stack(box(left + 0.1, TOP - 4.9, right - 0.1, TOP - 2.1), "M1", "TM2")
