@@ -782,8 +782,8 @@ paths = [{"metal": "M2", "bars": [
     bar(box(straps[0], RAIL[0], straps[1], RAIL[1]), "x", ["M1", "M2"], True),
     bar(box(vss_pin.center().x, RAIL[0], straps[0], RAIL[1]), "x", ["M1", "M2"])]}]
 for tie in ties:
-    paths.append({"metal": "TM2", "bars": [bar(tie, "x", ["M1"], True), bar(tie, "z", ["M1", "TM2"]),
-                                           up_to_top(tie)]})
+    # the ptap feeds the stack over its whole length, so the current runs straight up
+    paths.append({"metal": "TM2", "bars": [bar(tie, "z", ["M1", "TM2"]), up_to_top(tie)]})
 returns["vss"] = {"device": "the stage-1 reference and the substrate ties", "paths": paths}
 ground = {"returns": returns,
           "cuts": {name: [size, space, margin] for name, size, space, margin in CUTS}}
