@@ -20,8 +20,8 @@ xlc3 c3 vdd vetal_coil l=100.4p
 xlout rfout vss vetal_coil l=1077p
 
 * ground returns of the core's vss pins, written by scripts/ground.py (make returns)
-* from the layout of commit ed23b58
-xreturn_core vss_core vss vetal_return l=1.78p r=0.18
+* from the layout of commit 8b2989c
+xreturn_core vss_core vss vetal_return l=1.44p r=0.153
 xreturn_stage2 vss_stage2 vss vetal_return l=9.19p r=1.43
 xreturn_stage3 vss_stage3 vss vetal_return l=10.2p r=1.53
 xreturn_shunt1 vss_shunt1 vss vetal_return l=8.42p r=2.19
