@@ -618,3 +618,67 @@ every return                                                     19.76   7.15   
 Most of the loss is the bus between the stages and the pin, not the straps. The emitter returns on the shared bus cost 1.6 dB and pull mu down to 1.34, and Rsh's 45 pH to the pin takes 0.3 dB off the step. With every return in place mu reads 1.59, against 1.51 without the return of the output damping resistor, which crosses the same bus. The drawing has one vss pin. Ground contacts on the bus next to Q2, Q3 and Rsh, or a ground plane in the top metals strapped to the bus at each stage, would leave each return near its own bars, 0.5 dB of gain and 0.07 dB of step at tt. The estimate leaves out the substrate's return path, the ground of the level above and the skin effect, and the coils were not retuned with the network in place.
 
 A drawing with five vss pins was tried: the left pin as before, TopMetal2 pins at the top edge over Q2 and Q3 with a via stack to each emitter plate, one over the switch reached by a 5 um TopMetal1 column between Cs and Cout, and one at the right edge beside the output damping resistor. It passed DRC and LVS, and the estimate fell to 3.0 pH for Q2, 3.2 pH for Q3, 4.9 pH at Rsh and 3.8 pH for the output damping resistor. With the coils in place the high-gain gain at tt read 19.46 dB and the step 7.69 dB, against 19.90 dB and 7.71 dB on that extracted core alone. The switch column runs under the c3 strap and added 1.6 fF to c3 (1.3 fF of it from the column), which detuned the third load and cost 0.5 dB of gain at tt and 15.07 dB at ss_hot on the extracted core without coils. The drawing was not taken, because it needs the coils retuned on it and the switch column moved off the c3 strap. It is the next layout step, since the single pin leaves 0.02 dB of step margin at ss_hot with the ground coils.
+
+The core now has a pin for each return (see Ground returns as pins), and the coils on a copy of the extracted core have left ``make crossings``.
+
+Stage-1 bias from the mirror alone
+----------------------------------
+
+The slope resistor across the stage-1 reference magnified the spread of the rppd at the crossings (0.68 to 6.20 mA in Q1). It is gone, and Q1's reference takes the whole PTAT mirror current: two diodes of one emitter against Q1's four instances of two, with a base lead of 12 kohm and an emitter resistor of 9 ohm, four times the 2.26 ohm series resistance of Le. Q2 and Q3 each have a pair of one-emitter diodes, the mirror outputs were doubled, and a second low-gain shunt loads c1 ahead of C12. The function testbench reads on the extracted core of commit 041410d, with the lumped ground returns and the coils of the last retune:
+
+======= ========= ========= ========= ========================= =============== ==========
+corner  Q1 (mA)   Q2 (mA)   Q3 (mA)   mirror outputs (mA)       PMOS margin (V) power (mW)
+======= ========= ========= ========= ========================= =============== ==========
+tt      3.88      2.84      4.05      0.95, 2.72, 2.62          0.156           20.65
+ss_hot  4.77      3.44      4.94      1.20, 3.41, 3.29          0.063           24.20
+ss_cold 2.71      1.92      2.75      0.66, 1.88, 1.81          0.089           13.53
+======= ========= ========= ========= ========================= =============== ==========
+
+The low-gain sink still takes 0.45 mA at 27 C, which is now 0.15 of Q2's current where it was 0.31, so Q2 keeps 0.85 of its current in low gain at tt. The stage grounds' returns lift both a stage and its references, so they leave the ratios alone, but their 8 to 9 mV lowers the PMOS margin at ss_hot from 0.072 V without them (commit 7c9ebd0) to 0.063 V.
+
+Wide mirror fingers
+-------------------
+
+The mirror was redrawn in fingers of 60 um, twice the former width, so that the doubled currents of the paired references keep the extracted mirror at 137 fingers. In the kit's PSP model a 60 um finger needs about 0.1 V more gate voltage than a 30 um finger at the same current per micron: at tt, 100 uA through 120 um reads a source-gate voltage of 0.679 V as two fingers of 60 um and 0.574 V as four of 30 um (ngspice operating points of single diodes outside the project). The function testbench still read the mirror through a replica of one 30 um finger at the mirror's gate voltage, which then carried four times its share and reported the PMOS headroom as 0.026 V at ss_hot on the core of commit 7c9ebd0. The replica is now one 60 um finger, and the same run reads 0.072 V, with the mirror outputs at 1.20, 3.42 and 3.31 mA (``signoff sim signoff/vetal.toml function --corner ss_hot``, extracted core).
+
+Mirror row and latch-up
+-----------------------
+
+The first drawing of the 60 um row, with an ntap along each long side only, failed LU.a: the middle of a 60 um finger lies 30 um from either ntap, over the 20 um that the rule allows. The row is now three groups of fingers with an upright ntap between them and at each end, which keeps every point of the row within about 15 um of an ntap.
+
+Settling with the doubled references
+------------------------------------
+
+With the mirror's gate capacitance nearly doubled, the function testbench voided its power at ss_cold on the core of commit 7c9ebd0: the supply current still moved by 5.4% over the last 5 ns of the 120 ns settle, and Q1 reached its final 2.71 mA only after about 180 ns. The testbench now settles for 200 ns, with the mode edges and the end moved by the same 80 ns, and the drift reads 0.06% at ss_cold and 0.05% at tt.
+
+Split devices in the extracted core
+-----------------------------------
+
+Q1 is drawn as four npn13G2 instances of two emitters, Q2 as two and Q3 as three of one emitter, and each reference as two of one emitter, so that the kit's one area draw per instance averages out. The netlist that signoff extracts rebuilds each transistor from Magic's emitters, grouped by their nets, in units of the largest emitter count of the schematic that divides the group. It keeps Q1 as four instances of two and Q3 as three of one, but writes Q2 and each reference pair as one instance of two emitters (``signoff extract signoff/vetal_core.toml vetal_core`` on commit 041410d), so the mismatch samples of the sign-off runs draw one area for Q2 and one for each reference.
+
+Gate capacitor beside Cs3
+-------------------------
+
+The c1 shunt's 1 pF gate capacitor first lay below the RF line from under C12 to under Cs3, as a flat rectangle. Its top plate ran 1.5 um below Cs3's plate on the same TopMetal1 level and added 0.73 fF to c3 (``signoff extract``, layout of commit 7c9ebd0 with that capacitor). Both gate capacitors are now taller, with their bottom plates over the ground bus, and end before Cs3, and c3 reads 12.40 fF on that layout and 12.49 fF on the layout of commit 041410d.
+
+Ground returns as pins
+----------------------
+
+Every RF return reaches its own pin at the core edge, and vetal_lna joins each pin to vss through a lumped return, cells/vetal_return.spice, an inductance in series with its resistance. Q2 and Q3 return from the top end of their emitter plates through a stack of 4 by 5 um to TopMetal2 pins at the top edge, and their reference pairs and decoupling capacitors reach the same nets through spines on Metal3 that cross the bus. Each shunt's Rsh returns through a stack beside it to a pin at the top edge, and the output damping resistor to a pin at the right edge. The main vss, which carries the bias, the stage-1 reference, the gate capacitors and the substrate, has its pin along the left edge from the rail to the bus and four more pieces on substrate ties along the top edge.
+
+scripts/ground.py estimates each return from the bars that scripts/layout_core.py records beside the GDS, with the bar inductance of Rosa and Grover and each metal's sheet resistance, as under Ground inductance in the core. A via stack counts each level's resistance per cut from the kit's typical interconnect stack (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2) over the cuts that the layout script draws in it. Each pin then reaches a Metal1 ground plane of the chip through a stack of every level, 6 um square, whose height between the centres of Metal1 and TopMetal2 is 11.44 um in that stack: 3.16 pH and 0.433 ohm, with 144 cuts on each level from Via1 to Via4, 36 TopVia1 and 9 TopVia2. The main pin's pieces count in parallel, with no coupling between them. ``make returns`` writes the values into cells/vetal_lna.spice (layout of commit 8b2989c):
+
+========== ============================================= ============ ========== ========== ===========
+pin        return of                                     in core (pH) stack (pH) total (pH) total (ohm)
+========== ============================================= ============ ========== ========== ===========
+vss        stage-1 reference and substrate ties, 5 paths 0.90         0.21       1.44       0.153
+vss_stage2 Q2's emitters                                 6.03         3.16       9.19       1.428
+vss_stage3 Q3's emitters                                 7.01         3.16       10.16      1.535
+vss_shunt1 Rsh of the c1 shunt                           5.26         3.16       8.42       2.192
+vss_shunt3 Rsh of the c3 shunt                           5.41         3.16       8.57       2.193
+vss_output output damping resistor                       6.51         3.16       9.67       3.633
+========== ============================================= ============ ========== ========== ===========
+
+The stage returns first had stacks of 2 by 2 um, with one TopVia1 and one TopVia2, which put 3.3 ohm in each emitter and 10.8 ohm in each stage return with a stack of the pin's width to the plane. The stacks under the stage pins are now 4 by 5 um, and 0.72 ohm each.
+
+The main vss first had its pin at the left end of the bus alone, and its return, the rail from the stage-1 reference to that pin, came to 6.25 pH. With it the amplifier oscillated near 80 GHz: on the extracted core of the layout before the substrate ties, with the coils of the last retune, the sparam testbench read mu of -0.33 in high gain at tt with |S11| of 1.45 at 79 GHz. The extraction joins the wiring capacitance of every RF node to the substrate, which is the main vss, so that node couples the output to the input. What-if runs on the same deck at tt read mu of 1.63 with the main return at 0.5 pH, 1.50 at 2 pH, 1.26 at 3 pH and -0.15 at 4 pH, and with the return of any one other pin made ideal the amplifier still oscillated. The substrate ties at the top edge, each up a stack to its own piece of the vss pin, bring the main return to 1.44 pH. With them the sparam testbench reads mu of 1.57 in high gain and 1.53 in low gain at tt, and 1.60 in both modes at ff_cold, with the coils of the last retune (``signoff sim signoff/vetal.toml sparam --corner CORNER --samples 0`` on commit 041410d). The estimate takes the substrate's return as the ties' stacks in parallel, which holds for wiring near a tie, and the retune must keep margin for it.

@@ -10,21 +10,22 @@ The datasheet, doc/datasheet.rst, describes VETAL for a receiver designer: ports
 
 ```
                   vetal_core (drawn) .........................................................
-rfin -- Cin --o xin  Lb  o b1 -- Q1 --o c1  Lc1 to vdd
+rfin -- Cin --o xin  Lb  o b1 -- Q1 --o c1  Lc1 to vdd                 (Q1: four instances)
                              |    |
                            Rb1   o e1  Le to vss
                              |
-          c1 -- C12 -- b2 -- Q2 --o c2  Lc2 to vdd
-          c2 -- C23 -- b3 -- Q3 --o c3  Lc3 to vdd
+          c1 -- Cs1 -- Msw1 -- Rsh1 --o vss_shunt1     (Msw1 gate: mode, MIM to vss)
+          c1 -- C12 -- b2 -- Q2 --o c2  Lc2 to vdd      (Q2 emitters --o vss_stage2)
+          c2 -- C23 -- b3 -- Q3 --o c3  Lc3 to vdd      (Q3 emitters --o vss_stage3)
                                    |
-                                   +-- Cs -- Msw -- Rsh -- vss     (Msw gate: mode, MIM to vss)
-                                   +-- Cout --o rfout  Lout to vss, Rout to vss
-iref -- PMOS diode and mirror -- three reference diodes -- Rb1, Rb2, Rb3 -- b1, b2, b3
-                                  (stage 1: less Vbe / R, faster than PTAT)
+                                   +-- Cs3 -- Msw3 -- Rsh3 --o vss_shunt3   (Msw3 gate: mode, MIM to vss)
+                                   +-- Cout --o rfout  Lout to vss, Rout --o vss_output
+iref -- PMOS diode and mirror -- reference diode pairs -- Rb1, Rb2, Rb3 -- b1, b2, b3
         PMOS unit -- NMOS diode -- NMOS sink -- switch (gate: mode) -- stage-2 reference
+every vss pin of the core -- its lumped return -- vss
 ```
 
-Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz.
+Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are lumped models outside the core, with Q = 12 at 60 GHz and a self-resonance at 160 GHz, and so is each vss pin's return to the amplifier's ground.
 
 ## Results
 
@@ -94,7 +95,16 @@ Currents are from the settled function testbench at tt in the same run, with sel
 | iref | bias | reference current sunk by the bench, 100 uA at 27 C and proportional to absolute temperature; the pin sits one PMOS gate voltage below vdd |
 | mode | input | static; 0 selects high gain, vdd selects low gain |
 
-The core adds the coil pins xin, b1, e1, c1, c2 and c3.
+The core adds the coil pins xin, b1, e1, c1, c2 and c3, and has a ground pin for each RF return. vetal_lna joins each of them to vss through its own lumped return (cells/vetal_return.spice), an inductance in series with its resistance, which `make returns` estimates from the drawing and a via stack down to a Metal1 ground plane of the chip (design notes, Ground returns as pins).
+
+| core pin | return of | L (pH) | R (ohm) |
+|---|---|---|---|
+| vss | bias, stage-1 reference, gate capacitors of the shunts, substrate | 1.44 | 0.153 |
+| vss_stage2 | Q2, its reference pair and their decoupling | 9.19 | 1.428 |
+| vss_stage3 | Q3, its reference pair and their decoupling | 10.16 | 1.535 |
+| vss_shunt1 | Rsh of the c1 shunt | 8.42 | 2.192 |
+| vss_shunt3 | Rsh of the c3 shunt | 8.57 | 2.193 |
+| vss_output | output damping resistor | 9.67 | 3.633 |
 
 ## Set-up and use
 
@@ -105,8 +115,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about a minute and a half on eight cores), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
-| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, and at tt and ss_hot with the ground coils of the core, checked against the rows (doc/crossings.rst) |
-| `make crossings-ground` | the ground coils alone, replacing their section of doc/crossings.rst (`CROSSINGS_PROCESSES=N` sets the runs at a time for both) |
+| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst; `CROSSINGS_PROCESSES=N` sets the runs at a time) |
 | `make drive` | runs the drive testbench in both modes at the four corners, through build/drive/drive.toml (signoff/vetal.toml and the drive bench), and writes doc/drive.rst with its plot |
 | `make drive-page` | writes doc/drive.rst and its plot from a folder of drive records, one folder per corner (`RECORDS=DIR`, by default those that the model testbench left in the last `signoff run signoff/vetal.toml`) |
 | `make drive-check` | compares the stepped drive sweep with one transient per power (30 ns of tone each) in low gain at tt and ff_cold, at most three ngspice processes at once (doc/drive_check.json), and writes doc/drive.rst and its plot from those two corners |
@@ -117,6 +126,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | writes doc/records.rst, the long records on the model, outside CI |
 | `make datasheet` | writes doc/datasheet.rst and its plots (doc/plots/datasheet_*.png) from build/signoff/vetal and build/signoff/vetal_core, the folders of the last `signoff run` on each configuration (`RUN=` and `CORE_RUN=` point elsewhere) |
 | `make gds` | draws the core with KLayout into build/gds/vetal_core.gds, with the bars of its ground returns beside it (vetal_core.ground.json) |
+| `make returns` | estimates each vss pin's return from those bars and writes them into cells/vetal_lna.spice (scripts/ground.py) |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `.ci/run` | everything that CI runs: installs, tests, the GDS and `signoff run` on each configuration |
 
@@ -128,13 +138,25 @@ VETAL has no logic, because the mode pin is a static level. There is therefore n
 
 The crossings of the specification's ranges (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) are not sign-off corners. `make crossings` runs every testbench there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each. doc/crossings.rst holds its run on the extracted core with the cells of commit b0391d9. Every row that gates holds at the nine crossings except four, all listed in signoff/pending: the low-gain input P1dB misses -20 dBm at five crossings, from -20.03 dBm at ff_rcwcs_cold to -21.16 dBm at ff_rcwcs_hot, the in-band S11 reads -7.33 dB in high gain and -7.73 dB in low gain at ff_rcwcs_hot (-7.34 and -7.93 dB at ff_rcwcs), the high-gain gain reads 13.95 dB at ss_rcbcs_cold and the noise figure 6.22 dB at ss_rcbcs_hot. The least mu there is 1.48 (ff_rcwcs_cold, low gain).
 
-The same page holds the ground returns inside the core, which the extraction leaves out. `make crossings-ground` adds coils estimated from the drawing (scripts/ground.py) to a copy of the extracted core and runs every testbench at tt and ss_hot with and without them. Every row holds with the coils, at a cost of 0.9 dB of high-gain gain at tt, and the gain step at ss_hot falls to 6.02 dB against its 6 dB limit. The design notes give the estimate and its causes under Ground inductance in the core.
+Magic extracts no inductance, so the ground returns inside the core are carried by the lumped returns of vetal_lna (Ports), and every run on the amplifier has them.
 
 ## Layout
 
-scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF path runs from rfin at the left edge to rfout at the right, with each stage's reference diode beside its transistor in the same orientation and the decoupling capacitors below. The PMOS mirror lies at the bottom in one row of 156 equal fingers of 30 um, with the largest output outermost, the diode in the middle and an ntap along each long side. The coil pins and the RF ports are on TopMetal2 at the core edge.
+scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF line runs from rfin at the left edge to rfout at the right, close to the top edge, where the coil pins and the ground pins of the RF returns are on TopMetal2. Each stage transistor is a column of instances with their bars and emitter plates joined, and its collector leaves through one stack of 6 um to TopMetal2. Each low-gain shunt's capacitor sits on the RF line (Cs1 between Q1's collector and C12, Cs3 between Q3 and Cout), with the switch, Rsh and the shunt's ground pin over the capacitor's bottom plate, so that the drain drops straight onto the plate and no metal of the shunt runs under the c1 or c3 strap.
 
-`signoff run signoff/vetal_core.toml` on commit 86e845b passed DRC, LVS, extraction and its gain row (15.9 dB at ss_hot, the least of the four corners), and LVS caught the planted layout fault. It gives a core of 18,567 um2 (158 by 117.5 um) with 907 fF of wiring capacitance, from the extraction with capacitance only. The extracted netlist is what every row of both configurations simulates. Magic extracts no inductance, so the six coils stay outside the core as lumped models.
+Below the RF line lie the drain bleeds, the gate resistors in the gaps after Cs1 and Cs3 and the two gate capacitors over the ground bus, then the bus, the reference pairs under their stages in the same orientation, the rail, the decoupling row and the PMOS mirror. The mirror is one row of 137 fingers of 60 um in three groups, with an upright ntap between the groups and at each end and one along each long side, the largest output outermost and the diode in the middle, and the single finger of the sink's diode at the right end. Q2's and Q3's reference pairs reach their stage's ground pin through Metal3 spines across the bus, and the main vss pin runs along the left edge, with four more pieces on substrate ties along the top edge.
+
+`signoff run signoff/vetal_core.toml --only drc,lvs,pex,faults` on commit 041410d passed DRC, LVS, extraction and the planted layout fault. The core is 28,789 um2 (158 by 182.2 um), with 1,516 fF of wiring capacitance from the extraction with capacitance only. The full run of that configuration, which adds the gain row, was not made here. The extracted netlist is what every row of both configurations simulates, and the table gives the wiring capacitance of the tuned nodes and the shunt drains (`signoff extract signoff/vetal_core.toml vetal_core`) against the core of commit eb62595.
+
+| node | commit 041410d (fF) | commit eb62595 (fF) |
+|---|---|---|
+| c1 | 14.56 | 11.36 |
+| c2 | 8.22 | 6.61 |
+| c3 | 12.49 | 11.52 |
+| b1 | 12.58 | 8.89 |
+| rfout | 9.85 | 11.05 |
+| drain of the c1 shunt | 5.46, of it 1.72 to vss and 0.71 to its gate | |
+| drain of the c3 shunt | 9.03 | 13.05 |
 
 ![Layout of vetal_core](doc/plots/layout.png)
 
