@@ -6,7 +6,7 @@ RANGE_RUN ?= build/signoff/vetal_range
 # clones (the README check of CI, signoff's fault copies) wait for each other
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout flock /tmp/vetal-klayout.lock klayout -zz
 
-.PHONY: all venv test typical model ft drive drive-page drive-check substitutions crossings returns retune retune-page datasheet records records-transistors p1db-samples gds layout-plot clean
+.PHONY: all venv test lowgain-whatif typical model ft drive drive-page drive-check substitutions crossings returns retune retune-page datasheet records records-transistors p1db-samples gds layout-plot clean
 
 all: venv
 
@@ -71,6 +71,14 @@ retune: venv gds model
 
 retune-page: venv
 	$(PYTHON) scripts/retune.py --page-only --record doc/retune.json --page doc/retune.rst
+
+# the search that sized the two low-gain shunts, on a copy of the extracted core of eb62595 edited
+# to the split-step structure (WHATIF_RUN: the sparam folder of a signoff sim at tt of that commit)
+WHATIF_RUN ?= build/sim-sparam-tt/spec/sparam/tt
+
+lowgain-whatif: venv
+	$(PYTHON) scripts/lowgain_whatif.py --run $(WHATIF_RUN) --out doc/lowgain_whatif.json \
+	  --c23-scale 1.2 --sink-fingers 12
 
 # a folder of drive records, one folder per corner (make drive-page RECORDS=...)
 RECORDS ?= build/signoff/vetal/spec/model
