@@ -728,3 +728,16 @@ vss_output output damping resistor                       6.51         3.16      
 The stage returns first had stacks of 2 by 2 um, with one TopVia1 and one TopVia2, which put 3.3 ohm in each emitter and 10.8 ohm in each stage return with a stack of the pin's width to the plane. The stacks under the stage pins are now 4 by 5 um, and 0.72 ohm each.
 
 The main vss first had its pin at the left end of the bus alone, and its return, the rail from the stage-1 reference to that pin, came to 6.25 pH. With it the amplifier oscillated near 80 GHz: on the extracted core of the layout before the substrate ties, with the coils of the last retune, the sparam testbench read mu of -0.33 in high gain at tt with |S11| of 1.45 at 79 GHz. The extraction joins the wiring capacitance of every RF node to the substrate, which is the main vss, so that node couples the output to the input. What-if runs on the same deck at tt read mu of 1.63 with the main return at 0.5 pH, 1.50 at 2 pH, 1.26 at 3 pH and -0.15 at 4 pH, and with the return of any one other pin made ideal the amplifier still oscillated. The substrate ties at the top edge, each up a stack to its own piece of the vss pin, bring the main return to 1.44 pH. With them the sparam testbench reads mu of 1.57 in high gain and 1.53 in low gain at tt, and 1.60 in both modes at ff_cold, with the coils of the last retune (``signoff sim signoff/vetal.toml sparam --corner CORNER --samples 0`` on commit 041410d). The estimate takes the substrate's return as the ties' stacks in parallel, which holds for wiring near a tie, and the retune must keep margin for it.
+
+Low-gain step split ahead of Q3
+-------------------------------
+
+The landed core took the whole step at c3 and in the sink on Q2's bias. On the extracted core of eb62595 the 60 GHz drive at b2 was 0.3 to 0.6 dB higher in low gain than in high gain, because the sink lowers Q2's input capacitance on c1, so every dB of the step lay after Q2. What-if runs outside the project, on copies of that extracted core with the stage-1 slope resistor removed and a shunt added on c1 (Cs, switch, Rsh and the gate network of the c3 shunt), each with its own short coil search, gave three results that set the new structure.
+
+- The drive at Q3 sets the low-gain P1dB once Q3 clips on its current. The output power at Q3's clip falls with every dB that a shunt at c3 takes, so a step taken at c3 lowers the clip power and the gain alike and buys no input P1dB. Only the part of the step taken ahead of Q3 raises it.
+- A shunt on c1 lowers Q1's voltage gain and with it the Miller admittance of Q1's base-collector capacitance at the input. The largest change of input reflection between the modes grew by about 0.085 for each dB taken off the drive at b2 (0.29 for 3.3 dB at tt, before any retune). The c1 shunt is therefore held near 3 dB, and the target of 0.15 is missed.
+- The sink still helps. With the c1 shunt and the coils searched for each case, keeping the sink read a low-gain P1dB of -17.19 dBm at tt and -16.98 dBm at ff_cold, against -18.00 and -19.86 dBm without it (drive sweeps of the model testbench on the copies). The sink is kept, deeper, at about 0.46 of ref2's current.
+
+The shunts were then sized by ``make lowgain-whatif`` (scripts/lowgain_whatif.py, record in doc/lowgain_whatif.json): 160 evaluations of S-parameter and noise decks at the four corners and fast and cold at 1.14 V, over the six coils and both shunts, with C23 at 1.2 times its area and the sink at twelve of the landed core's sink fingers fixed by hand. It found Rsh 109 ohm, 96 fF and a 17 um switch at c1, and Rsh 193 ohm with 81 fF at c3. The search has no compression figure. The same copy with its coils read a transistor low-gain P1dB of -19.47 dBm at tt, -17.16 dBm at ss_hot, -19.54 dBm at ff_cold and -19.94 dBm at ss_cold, and a high-gain P1dB of -23.44 dBm at tt and -23.42 dBm at ss_cold (what-if drive sweeps outside the project). The coils of the drawn core come from ``make retune``, which carries the compression estimate.
+
+Without the slope resistor the largest |S11| below the band fell from 0.987 to 0.975 at ff_cold before any retune, because Q1 runs at 3.1 mA there in place of 0.97 mA. The retunes that held in-band S11 at -10 dB pushed it back to 0.98 to 0.99 unless the below-band figure was part of their objective.
