@@ -20,6 +20,12 @@ ikick3 0 xlna.xcore.b3 dc 0 pulse(0 1m 50p 1p 1p 1p 1)
 set num_threads=1
 set wr_singlescale
 
+* stage currents through the load coils, from the DC operating point
+op
+set wr_vecnames
+wrdata op_hg.txt i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil)
+unset wr_vecnames
+
 sp lin 239 1e9 120e9
 let Rbase = 50
 wrs2p hg.s2p

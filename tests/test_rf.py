@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -223,6 +225,62 @@ def test_band_gain_range_reads_s21_not_s12():
     assert rf.gain_range_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx((20 * math.log10(4.0),) * 2, abs=1e-12)
 
 
+# change of input reflection between the modes
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        [0.9, 0.12, 0.05, 0.08, 0.9],
+        [0.9, 0.08, 0.05, 0.12, 0.9],
+        [0.9, 0.05, 0.12, 0.08, 0.9],
+    ],
+    ids=["low_end", "high_end", "mid_band"],
+)
+@pytest.mark.parametrize("order", ["high_first", "low_first"])
+def test_reflection_change_over_band(changes, order):
+    high_s11 = 0.3 * np.exp(0.4j) * np.ones(len(BAND_GRID))
+    low_s11 = high_s11 + np.array(changes) * np.exp(-1.1j)
+    high = two_port(BAND_GRID, s11=high_s11, s21=4.0)
+    low = two_port(BAND_GRID, s11=low_s11, s21=1.6)
+    pair = (high, low) if order == "high_first" else (low, high)
+    assert rf.largest_reflection_change(*pair, 57 * GHZ, 64 * GHZ) == pytest.approx(0.12, abs=1e-12)
+
+
+def test_reflection_change_is_complex():
+    # equal magnitudes, opposite signs: the match moved although |S11| did not
+    high = two_port(BAND_GRID, s11=0.3, s21=4.0)
+    low = two_port(BAND_GRID, s11=-0.3, s21=1.6)
+    assert rf.largest_reflection_change(high, low, 57 * GHZ, 64 * GHZ) == pytest.approx(0.6, abs=1e-12)
+    turned = two_port(BAND_GRID, s11=0.3j, s21=1.6)
+    assert rf.largest_reflection_change(high, turned, 57 * GHZ, 64 * GHZ) == pytest.approx(
+        0.3 * math.sqrt(2), abs=1e-12)
+
+
+def test_reflection_change_interpolates_band_edge():
+    grid = [56 * GHZ, 58 * GHZ, 63 * GHZ, 65 * GHZ]
+    high = two_port(grid, s11=0.1, s21=4.0)
+    low = two_port(grid, s11=np.array([0.5, 0.1, 0.1, 0.1]), s21=1.6)
+    assert rf.largest_reflection_change(high, low, 57 * GHZ, 64 * GHZ) == pytest.approx(0.2, abs=1e-12)
+
+
+def test_reflection_change_needs_a_common_grid():
+    high = two_port(BAND_GRID, s11=0.1, s21=4.0, name="hg")
+    shifted = two_port([50 * GHZ, 57 * GHZ, 60.5 * GHZ, 64 * GHZ, 70 * GHZ], s11=0.1, s21=1.6,
+                       name="lg")
+    with pytest.raises(MeasurementError, match="hg and lg lie on different frequency grids"):
+        rf.largest_reflection_change(high, shifted, 57 * GHZ, 64 * GHZ)
+    shorter = two_port(BAND_GRID[:4], s11=0.1, s21=1.6, name="lg")
+    with pytest.raises(MeasurementError, match="different frequency grids"):
+        rf.largest_reflection_change(shorter, high, 57 * GHZ, 64 * GHZ)
+
+
+def test_reflection_change_needs_the_band():
+    high = two_port([58 * GHZ, 70 * GHZ], s11=0.1, s21=4.0, name="narrow")
+    low = two_port([58 * GHZ, 70 * GHZ], s11=0.2, s21=1.6)
+    with pytest.raises(FrequencyRangeError, match="narrow: .*does not include 57 to 64 GHz"):
+        rf.largest_reflection_change(high, low, 57 * GHZ, 64 * GHZ)
+
+
 MU_GRID = [0.5 * GHZ, 1 * GHZ, 60 * GHZ, 120 * GHZ, 130 * GHZ]
 
 
@@ -367,6 +425,18 @@ def write_below_band(write_s2p, path, peak):
     return write_s2p(path, grid, s)
 
 
+OPERATING_POINT = (
+    " xlna.xcore.ref2   i(l.xlna.xlc1.lcoil) i(l.xlna.xlc2.lcoil) i(l.xlna.xlc3.lcoil)\n"
+    " 9.0495238103e-01 -3.1000000000e-03 -2.0000000000e-03 -4.5000000000e-03\n"
+)
+RUN_LOG = (
+    "Circuit: * run at tt, 1.2 v, 27 c\n"
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    "Note: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n"
+)
+
+
 @pytest.fixture
 def mode_files(tmp_path, write_s2p):
     write_amplifier(write_s2p, tmp_path / "hg.s2p", 0.2j, 6.0 * np.exp(-1j), 0.01)
@@ -375,6 +445,8 @@ def mode_files(tmp_path, write_s2p):
     write_below_band(write_s2p, tmp_path / "below_lg.s2p", 0.99)
     write_kick(tmp_path / "kick_hg.txt", -1 / 100e-12)
     write_kick(tmp_path / "kick_lg.txt", -1 / 100e-12)
+    (tmp_path / "op_hg.txt").write_text(OPERATING_POINT)
+    (tmp_path / "run.log").write_text(RUN_LOG)
     return tmp_path
 
 
@@ -383,10 +455,10 @@ def test_sparam_post(mode_files, run_post, read_figures):
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert list(figures) == [
-        "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db",
+        "gain_hg_db", "gain_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "s11_mode_change",
         "s11_max_below_hg", "s11_max_below_lg", "band_gain_min_hg_db", "band_gain_max_hg_db",
         "zin_real_hg_ohm", "zin_imag_hg_ohm", "zin_real_lg_ohm", "zin_imag_lg_ohm",
-        "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
+        "ic_q1_ma", "ic_q2_ma", "ic_q3_ma", "ring_decay_hg", "ring_decay_lg", "mu_hg", "mu_lg",
     ]
 
     # with s22 = 0, mu is (1 - |s11|) / |s12 s21|
@@ -396,6 +468,7 @@ def test_sparam_post(mode_files, run_post, read_figures):
         "gain_step_db": 20 * math.log10(3.0),
         "s11_hg_db": 20 * math.log10(0.2),
         "s11_lg_db": 20 * math.log10(0.25),
+        "s11_mode_change": math.hypot(0.25, 0.2),
         "s11_max_below_hg": 0.95,
         "s11_max_below_lg": 0.99,
         "band_gain_min_hg_db": 20 * math.log10(6.0),
@@ -404,6 +477,9 @@ def test_sparam_post(mode_files, run_post, read_figures):
         "zin_imag_hg_ohm": 50 * 0.4 / 1.04,
         "zin_real_lg_ohm": 30.0,
         "zin_imag_lg_ohm": 0.0,
+        "ic_q1_ma": 3.1,
+        "ic_q2_ma": 2.0,
+        "ic_q3_ma": 4.5,
         "mu_hg": 0.8 / 0.06,
         "mu_lg": 0.75 / 0.04,
     }
@@ -465,6 +541,88 @@ def test_sparam_post_bad_file(mode_files, run_post, damage):
     assert result.returncode != 0
     assert "hg.s2p" in result.stderr
     assert result.stdout == ""
+
+
+def test_sparam_post_refuses_a_transient_operating_point(mode_files, run_post):
+    log = mode_files / "run.log"
+    log.write_text(RUN_LOG + "Warning: source stepping failed\nNote: Transient op started\n"
+                   "Note: Transient op finished successfully\n")
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "transient operating point" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("damage", ["missing", "foreign"])
+def test_sparam_post_needs_the_ngspice_log(mode_files, run_post, damage):
+    log = mode_files / "run.log"
+    if damage == "missing":
+        log.unlink()
+    else:
+        log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "op_hg.txt: no such file"),
+        ("", "op_hg.txt: expected a line of names and one row of values"),
+        (OPERATING_POINT.replace("-2.0000000000e-03", "-2.0x00000000e-03"), "garbled values"),
+        (OPERATING_POINT.replace("-4.5000000000e-03", "nan"), "not finite"),
+        (OPERATING_POINT.replace(" -4.5000000000e-03", ""), "a line of names and one row"),
+        (OPERATING_POINT.replace("xlc2", "xlc4"), r"no column i\(l.xlna.xlc2.lcoil\)"),
+        (OPERATING_POINT + OPERATING_POINT.splitlines()[1] + "\n", "one row of values"),
+    ],
+    ids=["missing", "empty", "garbled", "nan", "short", "other_coil", "two_rows"],
+)
+def test_sparam_post_bad_operating_point(mode_files, run_post, text, message):
+    path = mode_files / "op_hg.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert result.stdout == ""
+
+
+def test_sparam_post_mode_change_needs_one_grid(mode_files, run_post, write_s2p):
+    # the whole stability band, on a grid twice as fine as the high-gain file's
+    grid = np.linspace(1, 120, 477) * GHZ
+    s = np.zeros((len(grid), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1] = -0.25, 2.0, 0.02
+    write_s2p(mode_files / "lg.s2p", grid, s)
+    result = run_post("sparam_post.py", mode_files)
+    assert result.returncode != 0
+    assert "different frequency grids" in result.stderr
+
+
+def test_sparam_deck_on_a_stand_in(root, cases, tmp_path, run_ngspice, run_post, read_figures):
+    # the bench deck itself, with a stand-in amplifier whose stage currents and input
+    # conductance in each mode are set by hand
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(root / "cells" / "vetal_coil.spice", cells)
+    shutil.copy(cases / "sparam_stand_in.spice", cells / "vetal_lna.spice")
+    lines = (root / "benches" / "sparam.sp").read_text().splitlines()
+    deck = "\n".join([lines[0], ".param vdd=1.2", ".param iref=1e-4", *lines[1:]]) + "\n"
+    run_ngspice(deck, tmp_path, "run.sp")
+
+    result = run_post("sparam_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert figures["ic_q1_ma"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["ic_q2_ma"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["ic_q3_ma"] == pytest.approx(4.5, rel=1e-4)
+
+    # 50 ohm in high gain, and 4.8 mS beside it in low gain: S11 -0.24 / 2.24
+    assert figures["zin_real_lg_ohm"] == pytest.approx(50 / 1.24, rel=1e-4)
+    assert figures["s11_mode_change"] == pytest.approx(0.24 / 2.24, rel=1e-4)
 
 
 def write_node_voltage(path, frequencies, admittances):

@@ -190,6 +190,19 @@ def largest_s11(network, start, stop, step):
     return float(_band_values(network, np.abs(network.s[:, 0, 0]), start, stop).max())
 
 
+def largest_reflection_change(first, second, start, stop):
+    """Largest |S11 of first - S11 of second| over a band, linear, the two taken as complex
+    numbers at the same frequencies."""
+    _check_two_port(first)
+    _check_two_port(second)
+    if first.f.shape != second.f.shape or not np.array_equal(first.f, second.f):
+        raise MeasurementError(
+            f"{_label(first)} and {_label(second)} lie on different frequency grids"
+        )
+    change = first.s[:, 0, 0] - second.s[:, 0, 0]
+    return float(np.abs(_band_values(first, change, start, stop)).max())
+
+
 def gain_range_db(network, start, stop):
     _check_two_port(network)
     magnitudes = _band_values(network, np.abs(network.s[:, 1, 0]), start, stop)
