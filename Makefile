@@ -66,12 +66,16 @@ crossings-ground: venv gds model
 	$(PYTHON) scripts/crossings.py --build build/crossings --out doc/crossings.rst --ground-only \
 	  --processes $(CROSSINGS_PROCESSES)
 
-# the coil search on the extracted core, about 6 s an evaluation on two processes; it writes the
-# coil values into cells/vetal_lna.spice and its record into doc/
+# the coil search on the extracted core, about 30 s an evaluation on two processes; it writes the
+# coil values into cells/vetal_lna.spice and its record into doc/ (RETUNE_CROSSINGS narrows the
+# crossings searched to a list with commas between them)
 RETUNE_EVALUATIONS ?= 400
+RETUNE_PROCESSES ?= 2
+RETUNE_CROSSINGS ?=
 
 retune: venv gds model
 	$(PYTHON) scripts/retune.py --build build/retune --evaluations $(RETUNE_EVALUATIONS) \
+	  --processes $(RETUNE_PROCESSES) $(if $(RETUNE_CROSSINGS),--crossings $(RETUNE_CROSSINGS)) \
 	  --record doc/retune.json --page doc/retune.rst
 
 retune-page: venv

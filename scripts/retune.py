@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -8,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,9 +32,19 @@ CELL = ROOT / "cells" / "vetal_lna.spice"
 COIL_MODEL = ROOT / "cells" / "vetal_coil.spice"
 BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" / "noise.sp"}
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
-CHECK_CROSSINGS = ["ff_cold_1v14"]
-# ten decks an evaluation, in two rounds
-PROCESSES = 5
+CROSSING_NAMES = [item["name"] for item in CROSSINGS]
+EVERY_POINT = CORNERS + CROSSING_NAMES
+
+# every crossing is searched, because which crossings bind follows the stage-1 bias and a subset
+# taken from one core can miss on the next. On two processes an evaluation took 29 to 30 s at the
+# corners and all nine crossings, and 20 to 24 s with only the five that came nearest their limits
+# in the last make crossings (ff_rcwcs, ff_rcwcs_hot, ss_rcbcs_cold, ss_rcbcs_hot, ff_cold_1v14),
+# on the extracted core of commit 7e12dd0.
+SEARCH_CROSSINGS = CROSSING_NAMES
+
+# ngspice runs at a time, of which one model testbench takes two
+PROCESSES = 2
+MODEL_PROCESSES = 2
 DECK_SECONDS = 600
 SIGNOFF_SECONDS = 35 * 60
 
@@ -49,43 +59,41 @@ TOLERANCE = 1e-3
 # a fresh simplex about the best point, while evaluations remain
 RESTART_STEP = 0.08
 
-ALL = CORNERS + CHECK_CROSSINGS
-
-# the low-gain input P1dB that the transistor sweep read on the extracted core with the coils
-# of a833d4e; a candidate's P1dB is taken as this, less the largest rise of the drive from the
-# source to Q2's base, Q2's collector or Q3's collector at 60 GHz in low gain, because the
-# chain ahead of the output stage clips first
-REFERENCE = {
-    "commit": "a833d4e",
-    "core": "ccebde02fed1",
-    "coils": {"lb": 57.33, "le": 75.62, "lc1": 187.3, "lc2": 60.7, "lc3": 99.79, "lout": 1288.0},
-    "p1db_lg_dbm": {"tt": -19.4478, "ss_hot": -17.6918, "ff_cold": -18.1186,
-                    "ss_cold": -19.6515},
-}
-DRIVE_NODES = {"drive_b2_db": "xlna.xcore.b2", "drive_c2_db": "xlna.c2",
-               "drive_c3_db": "xlna.c3"}
+# a candidate's input P1dB in each mode is the transistor sweep's figure at the start point, less
+# the largest rise of the 60 GHz drive at these nodes over its value at the start point, because
+# the chain clips ahead of the output. c1 is among them because a low-gain shunt on the c1 tank
+# moves the stage that clips first.
+DRIVE_NODES = {"c1": "xlna.c1", "b2": "xlna.xcore.b2", "c2": "xlna.c2", "c3": "xlna.c3"}
+MODES = ("hg", "lg")
 
 # figure, points, target min, target max, scale (penalty dB per unit of the figure); each target
-# counts at its worst point, so that a summed in-band s11 over ten points cannot outvote the one
+# counts at its worst point, so that a summed in-band s11 over many points cannot outvote the one
 # noise figure at ss_hot, which two earlier runs pushed to the 6 dB row
 TARGETS = [
-    ("s11_hg_db", ALL, None, -10.0, 1.5),
-    ("s11_lg_db", ALL, None, -10.0, 1.5),
-    ("gain_step_db", ALL, 7.0, 9.0, 1.0),
     ("gain_hg_db", ["ss_hot"], 15.5, None, 3.0),
-    ("nf_hg_db", ["ss_hot"], None, 5.6, 3.0),
-    ("mu_hg", ALL, 1.2, None, 10.0),
-    ("mu_lg", ALL, 1.2, None, 10.0),
-    ("s11_max_below_hg", ALL, None, 0.98, 5.0),
-    ("s11_max_below_lg", ALL, None, 0.98, 5.0),
-    ("transistor_p1db_lg_dbm", list(REFERENCE["p1db_lg_dbm"]), -19.0, None, 3.0),
+    ("gain_hg_db", CROSSING_NAMES, 14.5, None, 3.0),
+    ("nf_hg_db", ["ss_hot"], None, 5.5, 3.0),
+    ("nf_hg_db", CROSSING_NAMES, None, 6.0, 3.0),
+    ("s11_hg_db", CORNERS, None, -10.0, 1.5),
+    ("s11_hg_db", CROSSING_NAMES, None, -8.0, 1.5),
+    ("s11_lg_db", CORNERS, None, -10.0, 1.5),
+    ("s11_lg_db", CROSSING_NAMES, None, -8.0, 1.5),
+    ("s11_mode_change", EVERY_POINT, None, 0.15, 20.0),
+    ("gain_step_db", CORNERS, 7.0, 9.0, 1.0),
+    ("gain_step_db", CROSSING_NAMES, 6.0, 10.0, 1.0),
+    ("mu_hg", EVERY_POINT, 1.2, None, 10.0),
+    ("mu_lg", EVERY_POINT, 1.2, None, 10.0),
+    ("s11_max_below_hg", EVERY_POINT, None, 0.98, 5.0),
+    ("s11_max_below_lg", EVERY_POINT, None, 0.98, 5.0),
+    ("transistor_p1db_lg_dbm", CORNERS, -19.0, None, 3.0),
+    ("p1db_lg_over_hg_db", CORNERS, 4.0, None, 3.0),
 ]
 # rows whose figure only the final signoff runs print; the search has the transistor P1dB as its
 # estimate at the corners alone
 ROW_BENCHES = [*BENCHES, "model"]
 FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg", "p1db_lg_dbm", "gain_error_hg_db",
               "gain_error_lg_db", "p1db_error_lg_db", "p1db_error_hg_db",
-              "transistor_p1db_lg_dbm"}
+              "transistor_p1db_lg_dbm", "transistor_p1db_hg_dbm"}
 LOCKED_WEIGHT = 10.0
 MARGIN_DB = 0.5
 MARGIN_WEIGHT = 0.1
@@ -98,6 +106,13 @@ RUN_NOTE = re.compile(r"^\* coil values .*(?:\n\* .*)*?(?=\nxcore)", re.MULTILIN
 
 class RetuneError(RuntimeError):
     pass
+
+
+class SearchDone(Exception):
+    pass
+
+
+Miss = namedtuple("Miss", "kind figure miss side target")
 
 
 # cell file
@@ -150,39 +165,40 @@ def locked_limits(rows):
 def misses(figures, point, limits):
     """Signed misses in penalty dB of every target and locked row at one point."""
     found = []
-    for figure, points, low, high, scale in TARGETS:
+    for index, (figure, points, low, high, scale) in enumerate(TARGETS):
         if point in points:
-            found += bound_misses(figures, figure, low, high, scale, "target")
+            found += bound_misses(figures, figure, low, high, scale, "target", index)
     for figure, entries in limits.items():
         if figure in FINAL_ONLY and figure not in figures:
             continue
         for corners, low, high in entries:
             if corners is None or point in corners:
                 found += bound_misses(figures, figure, low, high, SCALES.get(figure, 1.0),
-                                      "row")
+                                      "row", None)
     return found
 
 
-def bound_misses(figures, figure, low, high, scale, kind):
+def bound_misses(figures, figure, low, high, scale, kind, target):
     value = figures.get(figure)
     if value is None or not math.isfinite(value):
         raise RetuneError(f"no figure {figure}")
     found = []
     if low is not None:
-        found.append((kind, figure, scale * (low - value), "low"))
+        found.append(Miss(kind, figure, scale * (low - value), "low", target))
     if high is not None:
-        found.append((kind, figure, scale * (value - high), "high"))
+        found.append(Miss(kind, figure, scale * (value - high), "high", target))
     return found
 
 
 def penalty(results, limits):
     total, worst = 0.0, {}
     for point, figures in results.items():
-        for kind, figure, miss, side in misses(figures, point, limits):
-            if kind == "row":
-                total += LOCKED_WEIGHT * max(0.0, miss)
+        for item in misses(figures, point, limits):
+            if item.kind == "row":
+                total += LOCKED_WEIGHT * max(0.0, item.miss)
             else:
-                worst[figure, side] = max(worst.get((figure, side), miss), miss)
+                key = item.target, item.side
+                worst[key] = max(worst.get(key, item.miss), item.miss)
     for miss in worst.values():
         total += max(0.0, miss) + MARGIN_WEIGHT * max(0.0, miss + MARGIN_DB)
     return total
@@ -192,7 +208,7 @@ def penalty(results, limits):
 
 def signoff_sim(config, bench, point, out):
     command = ["signoff", "sim", str(config), bench, "--corner", point, "--samples", "0",
-               "--out", str(out)]
+               "-j", "1", "--out", str(out)]
     output, errors, code = run_signoff(command, SIGNOFF_SECONDS)
     if code is None:
         code = f"a time-out after {SIGNOFF_SECONDS} s"
@@ -257,10 +273,8 @@ def split_run(folder, vdd, temp):
     return "\n".join(header) + "\n", cells.read_text(), init.parent
 
 
-def prepare(build, points, corners):
+def prepare(build, points, corners, processes):
     """One signoff sparam run a point, for its header, its extracted core and its .spiceinit."""
-    bases = {}
-
     def one(point):
         config = point_config(build / "configs", point)
         out = (build / "base" / point).relative_to(ROOT)
@@ -273,10 +287,41 @@ def prepare(build, points, corners):
                        "init": init, "config": str(config), "command": " ".join(command),
                        "figures": figures}
 
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        for point, base in pool.map(one, points):
-            bases[point] = base
-    return bases
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        return dict(pool.map(one, points))
+
+
+def model_p1db(figures, point):
+    """The transistor sweep's input P1dB in both modes from a model testbench run."""
+    found = {}
+    for mode in MODES:
+        value = figures.get(f"transistor_p1db_{mode}_dbm")
+        if value is None or not math.isfinite(value):
+            raise RetuneError(f"the model testbench at {point} printed no "
+                              f"transistor_p1db_{mode}_dbm")
+        found[f"p1db_{mode}_dbm"] = value
+    return found
+
+
+def measure_start(build, processes):
+    """The model testbench's transistor P1dB in both modes at each corner, with the start values
+    written into the cell for the runs and the cell put back afterwards."""
+    held = CELL.read_text()
+    note = ["coil values of the start point of scripts/retune.py, for its P1dB reference"]
+
+    def one(corner):
+        out = (build / "start" / corner).relative_to(ROOT)
+        begun = time.monotonic()
+        figures, _, command = signoff_sim(CONFIG, "model", corner, out)
+        return corner, {**model_p1db(figures, corner), "command": " ".join(command),
+                        "seconds": round(time.monotonic() - begun, 1)}
+
+    CELL.write_text(write_coils(held, START, note))
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, processes // MODEL_PROCESSES)) as pool:
+            return dict(pool.map(one, CORNERS))
+    finally:
+        CELL.write_text(held)
 
 
 # search decks
@@ -300,45 +345,64 @@ def bench_deck(bench, header, cells, cell, search=True):
     return "\n".join(out) + "\n"
 
 
+def drive_name(mode, node):
+    return f"drive_{mode}_{node}_db"
+
+
 def drive_deck(header, cells, cell):
-    """Low gain at 60 GHz from a 50 ohm source of 1 V, into a 50 ohm load."""
+    """60 GHz from a 50 ohm source of 1 V into a 50 ohm load, in each mode."""
     saves = " ".join(f"vdb({node})" for node in DRIVE_NODES.values())
     return "\n".join([
-        "vetal drive of the stages in low gain",
+        "vetal drive of the stages at 60 GHz, both modes",
         f".include {header}", f".include {cells}", f".include {cell}",
+        ".param gmode=0",
         "xlna rfin rfout vdd 0 iref mode vetal_lna",
-        "vdd vdd 0 dc {vdd}", "iref iref 0 dc {iref}", "vmode mode 0 dc {vdd}",
+        "vdd vdd 0 dc {vdd}", "iref iref 0 dc {iref}",
+        "emode modein 0 vdd 0 {gmode}", "rmode modein mode 1k",
         "vsource source 0 dc 0 ac 1", "rsource source rfin 50", "rload rfout 0 50",
-        ".control", "set num_threads=1", "set wr_singlescale", "ac lin 1 60e9 60e9",
-        f"wrdata drive.txt {saves}", ".endc", ".end", ""])
+        ".control", "set num_threads=1", "set wr_singlescale",
+        "ac lin 1 60e9 60e9", f"wrdata drive_hg.txt {saves}",
+        "alterparam gmode=1", "reset",
+        "ac lin 1 60e9 60e9", f"wrdata drive_lg.txt {saves}",
+        ".endc", ".end", ""])
 
 
-def read_drive(path):
-    values = np.loadtxt(path, ndmin=2)
+def read_drive(path, mode):
+    try:
+        values = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RetuneError(f"{path}: no drive figures ({error})") from None
     if values.shape != (1, len(DRIVE_NODES) + 1) or not np.all(np.isfinite(values)):
         raise RetuneError(f"{path}: not one row of {len(DRIVE_NODES)} drive figures")
-    return dict(zip(DRIVE_NODES, map(float, values[0, 1:])))
-
-
-def core_digest(cells):
-    """Digest of the extracted core from its subcircuit line on, without signoff's title."""
-    text = Path(cells).read_text()
-    start = text.find(".subckt vetal_core")
-    if start < 0:
-        raise RetuneError(f"{cells}: no vetal_core subcircuit")
-    return hashlib.sha256(text[start:].encode()).hexdigest()[:12]
+    return {drive_name(mode, node): float(value)
+            for node, value in zip(DRIVE_NODES, values[0, 1:])}
 
 
 def with_estimate(figures, reference):
-    """The figures of each point with the low-gain P1dB estimate where a reference exists."""
+    """The figures of each point with the input P1dB estimate of each mode where the start point
+    was measured, and the low-gain P1dB over the high-gain one."""
     found = {}
     for point, values in figures.items():
         values = dict(values)
-        if point in REFERENCE["p1db_lg_dbm"]:
-            rise = max(values[name] - reference[point][name] for name in DRIVE_NODES)
-            values["transistor_p1db_lg_dbm"] = REFERENCE["p1db_lg_dbm"][point] - rise
-        found[point] = values
+        if point in reference:
+            start = reference[point]
+            for mode in MODES:
+                names = [drive_name(mode, node) for node in DRIVE_NODES]
+                missing = [name for name in names if name not in values or name not in start]
+                if missing or f"p1db_{mode}_dbm" not in start:
+                    raise RetuneError(f"no drive or start P1dB figures in {mode} at {point}")
+                rise = max(values[name] - start[name] for name in names)
+                values[f"transistor_p1db_{mode}_dbm"] = start[f"p1db_{mode}_dbm"] - rise
+        found[point] = with_headroom(values)
     return found
+
+
+def with_headroom(figures):
+    """The figures with the low-gain input P1dB over the high-gain one, where both exist."""
+    if "transistor_p1db_lg_dbm" in figures and "transistor_p1db_hg_dbm" in figures:
+        figures = dict(figures, p1db_lg_over_hg_db=figures["transistor_p1db_lg_dbm"]
+                       - figures["transistor_p1db_hg_dbm"])
+    return figures
 
 
 def run_deck(folder, name, text, init):
@@ -355,16 +419,21 @@ def run_deck(folder, name, text, init):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise RetuneError(f"ngspice failed on {folder / name}.sp, see {folder / name}.log")
+    if sparam_post.TRANSIENT_OP in text:
+        raise RetuneError(f"ngspice fell back to a transient operating point on "
+                          f"{folder / name}.sp, see {folder / name}.log")
 
 
 def search_figures(folder):
-    figures = read_drive(folder / "drive.txt")
-    for mode in ("hg", "lg"):
+    figures = {}
+    for mode in MODES:
+        figures.update(read_drive(folder / f"drive_{mode}.txt", mode))
         gain, s11, mu, _ = sparam_post.mode_figures(folder / f"{mode}.s2p")
         figures.update({f"gain_{mode}_db": gain, f"s11_{mode}_db": s11, f"mu_{mode}": mu,
                         f"s11_max_below_{mode}":
                             sparam_post.below_band_s11(folder / f"below_{mode}.s2p")})
     figures["gain_step_db"] = figures["gain_hg_db"] - figures["gain_lg_db"]
+    figures["s11_mode_change"] = sparam_post.mode_change(folder)
     spectrum = noise.read_inoise(folder / "noise.txt")
     figures["nf_hg_db"] = noise.noise_figure_db(spectrum, noise_post.TEST_FREQUENCY)
     return figures
@@ -378,7 +447,7 @@ def write_candidate(folder, values):
     return folder / CELL.name
 
 
-def evaluate(folder, values, bases):
+def evaluate(folder, values, bases, processes):
     cell = write_candidate(folder, values)
     jobs = [(point, bench) for point in bases for bench in [*BENCHES, "drive"]]
 
@@ -391,7 +460,7 @@ def evaluate(folder, values, bases):
             deck = bench_deck(bench, base["header"], base["cells"], cell)
         run_deck(folder / point, bench, deck, base["init"])
 
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         list(pool.map(one, jobs))
     try:
         return {point: search_figures(folder / point) for point in bases}
@@ -405,7 +474,41 @@ def rounded(figures):
     return {name: float(f"{value:.5g}") for name, value in figures.items()}
 
 
+def points_text(points):
+    if points == CORNERS:
+        return "the four corners"
+    if points == CROSSING_NAMES:
+        return "every crossing"
+    if points == EVERY_POINT:
+        return "every point"
+    return ", ".join(points)
+
+
+def crossings_text(crossings):
+    if crossings == CROSSING_NAMES:
+        return "all nine crossings of ``make crossings``"
+    return "the crossings " + ", ".join(crossings)
+
+
+def bound_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return f"at most {high:g}"
+
+
+def figure_rows(points, entries, names):
+    rows = []
+    for point in points:
+        for label, figures in entries(point):
+            rows.append([point, *([label] if label else []),
+                         *(f"{figures.get(name, math.nan):.4g}" for name in names)])
+    return rows
+
+
 def write_page(path, record):
+    search_crossings = [point for point in record["search_points"] if point not in CORNERS]
     lines = [
         ".. generated by scripts/retune.py (make retune), do not edit",
         "",
@@ -414,12 +517,16 @@ def write_page(path, record):
         "",
         "``make retune`` sets the six coils of vetal_lna on the extracted core and writes them "
         "into cells/vetal_lna.spice. The script runs the sparam bench once with ``signoff sim`` "
-        "at each corner and at the crossings it names, and keeps the header and the extracted "
-        "core that signoff wrote for that run. A Nelder-Mead search over the natural logarithm "
-        "of each coil then runs the project's sparam and noise decks on those files, with a "
+        "at each point of the search, and keeps the header and the extracted core that signoff "
+        "wrote for that run. A Nelder-Mead search over the natural logarithm of each coil then "
+        "runs the project's sparam and noise decks and a drive deck on those files, with a "
         "candidate copy of vetal_lna in the folder of each evaluation. The search decks leave "
-        "out the kick transient and add a sweep from 25 to 50 GHz in 50 MHz steps in each "
+        "out the kick transient and keep the sweep from 25 to 50 GHz in 50 MHz steps in each "
         "mode. The figures are read with the routines of the benches' own post scripts.",
+        "",
+        f"The search runs at the four sign-off corners and at "
+        f"{crossings_text(search_crossings)}. The final runs of the sparam and noise benches "
+        f"take in all nine crossings.",
         "",
         f"The search starts from the values tuned on the schematic before extraction (cells at "
         f"{record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
@@ -428,42 +535,43 @@ def write_page(path, record):
         f"a step of {RESTART_STEP:g}, until a restart finds nothing better or "
         f"{record['max_evaluations']} evaluations are spent "
         f"(``make retune RETUNE_EVALUATIONS=N``). The objective adds, for each design target, "
-        f"its largest miss over the points times the target's scale, ten times each miss of a "
+        f"its largest miss over its points times the target's scale, ten times each miss of a "
         f"row of the specification at every point, and a tenth of each target's largest miss by "
         f"less than {MARGIN_DB:g} of margin. Each target counts once, at its worst point, so "
-        f"that the in-band S11 of ten points cannot outvote the noise figure at ss_hot.",
+        f"that the in-band S11 of many points cannot outvote the noise figure at ss_hot.",
         "",
-        f"The low-gain input P1dB is too slow to search on, so a third deck drives the "
-        f"amplifier in low gain at 60 GHz from a 50 ohm source and reads the voltage at Q2's "
-        f"base and collector and at Q3's collector. The search takes the P1dB that the "
-        f"transistor sweep read with the coils of {REFERENCE['commit']} at each corner, less "
-        f"the largest rise of those three voltages over their values with those coils, because "
-        f"the chain ahead of the output stage clips first. The script refuses an extracted "
-        f"core other than the one of that run. The final runs measure the P1dB with the model "
-        f"testbench's transistor sweep at the four corners.",
+        "The input P1dB is too slow to search on. At the start of a run the model testbench's "
+        "transistor sweep (``signoff sim signoff/vetal.toml model``) measures it in both modes "
+        "at each corner with the start values in the cell, which is then put back. The drive "
+        "deck feeds 60 GHz from a 50 ohm source in each mode and reads the voltage at Q1's "
+        "collector, Q2's base and collector and Q3's collector. A candidate's P1dB in each mode "
+        "is the start point's, less the largest rise of those four voltages over their values at "
+        "the start point, because the chain clips ahead of the output stage. The final runs "
+        "measure both with the model testbench at the four corners.",
         "",
     ]
-    target_rows = []
-    for figure, points, low, high, scale in TARGETS:
-        bound = " to ".join(f"{value:g}" for value in (low, high) if value is not None)
-        if low is not None and high is None:
-            bound = f"at least {low:g}"
-        if high is not None and low is None:
-            bound = f"at most {high:g}"
-        target_rows.append([figure, bound, "all" if points == ALL else ", ".join(points),
-                            f"{scale:g}"])
+    target_rows = [[figure, bound_text(low, high), points_text(points), f"{scale:g}"]
+                   for figure, points, low, high, scale in TARGETS]
     lines += rst_table(["figure", "target", "points", "scale (dB a unit)"], target_rows) + [""]
 
     lines += ["Last run", "--------", ""]
+    seconds = [entry["seconds"] for entry in record["history"]]
     lines += [
         f"The run began from the cells of commit {record['commit']} on the extracted core, and "
         f"took {record['evaluations']} evaluations in {record['search_seconds'] / 60:.1f} "
-        f"minutes on {PROCESSES} processes. The objective fell from "
-        f"{record['start']['penalty']:.3f} at the start point to "
+        f"minutes on {record['processes']} processes, {np.mean(seconds):.0f} s an evaluation. "
+        f"The objective fell from {record['start']['penalty']:.3f} at the start point to "
         f"{record['best']['penalty']:.3f}. The cell's values before the run scored "
         f"{record['present']['penalty']:.3f}.",
         "",
+        f"The model testbench read these input P1dB figures at the start point, in "
+        f"{record['start_seconds'] / 60:.1f} minutes.",
+        "",
     ]
+    reference_rows = [[corner, f"{record['reference'][corner]['p1db_lg_dbm']:.4g}",
+                       f"{record['reference'][corner]['p1db_hg_dbm']:.4g}"] for corner in CORNERS]
+    lines += rst_table(["corner", "low gain (dBm)", "high gain (dBm)"], reference_rows) + [""]
+
     coil_rows = [[name, f"{record['start']['values'][name]:.4g}",
                   f"{record['present']['values'][name]:.4g}",
                   f"{record['best']['values'][name]:.4g}"] for name in COILS]
@@ -475,28 +583,49 @@ def write_page(path, record):
         "values found.",
         "",
     ]
-    compared = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg",
-                "mu_lg", "s11_max_below_lg", "transistor_p1db_lg_dbm"]
-    rows = []
-    for point in record["points"]:
-        for label, entry in (("before", record["present"]), ("found", record["best"])):
-            figures = entry["figures"][point]
-            rows.append([point, label] + [f"{figures.get(name, math.nan):.4g}"
-                                          for name in compared])
-    lines += rst_table(["point", "values"] + compared, rows) + [""]
+    compared = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "s11_mode_change",
+                "nf_hg_db", "mu_hg", "mu_lg", "s11_max_below_lg", "transistor_p1db_lg_dbm",
+                "p1db_lg_over_hg_db"]
+
+    def searched(point):
+        return [(label, entry["figures"][point])
+                for label, entry in (("before", record["present"]), ("found", record["best"]))]
+
+    lines += rst_table(["point", "values"] + compared,
+                       figure_rows(record["search_points"], searched, compared)) + [""]
 
     lines += [
-        "The figures below come from ``signoff sim`` of the sparam and noise benches with the "
-        "values found, on the extracted core.",
+        "The figures below come from ``signoff sim`` with the values found, on the extracted "
+        "core: the sparam and noise benches at every point, the model testbench at the corners.",
         "",
     ]
-    names = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "nf_hg_db", "mu_hg", "mu_lg",
-             "ring_decay_hg", "ring_decay_lg", "s11_max_below_hg", "s11_max_below_lg",
-             "transistor_p1db_lg_dbm", "p1db_lg_dbm"]
-    rows = []
-    for point, figures in record["final"].items():
-        rows.append([point] + [f"{figures.get(name, float('nan')):.4g}" for name in names])
-    lines += rst_table(["point"] + names, rows) + [""]
+
+    def final(point):
+        return [("", record["final"][point])]
+
+    points = [point for point in record["final_points"] if point in record["final"]]
+    names = ["gain_hg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "s11_mode_change",
+             "nf_hg_db", "mu_hg", "mu_lg", "s11_max_below_hg", "s11_max_below_lg"]
+    lines += rst_table(["point"] + names, figure_rows(points, final, names)) + [""]
+    names = ["ring_decay_hg", "ring_decay_lg", "ic_q1_ma", "ic_q2_ma", "ic_q3_ma",
+             "transistor_p1db_lg_dbm", "transistor_p1db_hg_dbm", "p1db_lg_over_hg_db",
+             "p1db_lg_dbm"]
+    lines += rst_table(["point"] + names, figure_rows(points, final, names)) + [""]
+
+    lines += [
+        "The search's P1dB estimate with the values found, against the model testbench's "
+        "transistor sweep with those values:",
+        "",
+    ]
+    estimate_rows = []
+    for corner in CORNERS:
+        pair = record["best"]["figures"][corner], record["final"][corner]
+        estimate_rows.append([corner] + [
+            f"{figures.get(f'transistor_p1db_{mode}_dbm', math.nan):.4g}"
+            for mode in ("lg", "hg") for figures in pair])
+    lines += rst_table(["corner", "low gain, estimate (dBm)", "low gain, sweep (dBm)",
+                        "high gain, estimate (dBm)", "high gain, sweep (dBm)"],
+                       estimate_rows) + [""]
 
     if record["missed"]:
         lines += ["These rows and design targets are missed with the values found:", ""]
@@ -516,18 +645,19 @@ def write_page(path, record):
     path.write_text("\n".join(lines))
 
 
-def final_misses(final, best, limits):
+def final_misses(final, limits):
     missed = []
     for point, figures in final.items():
-        for kind, figure, miss, _ in misses(figures, point, limits):
-            if miss > 0:
-                missed.append(f"{kind} {figure} at {point}: {figures[figure]:.4g}")
-    return missed
+        for item in misses(figures, point, limits):
+            if item.miss > 0:
+                missed.append(f"{item.kind} {item.figure} at {point}: "
+                              f"{figures[item.figure]:.4g}")
+    return list(dict.fromkeys(missed))
 
 
-RECORD_KEYS = ["commit", "start_commit", "points", "max_evaluations", "evaluations",
-               "search_seconds", "present", "start", "best", "final", "missed", "record",
-               "command"]
+RECORD_KEYS = ["commit", "start_commit", "search_points", "final_points", "processes",
+               "max_evaluations", "evaluations", "search_seconds", "start_seconds", "reference",
+               "present", "start", "best", "final", "missed", "record", "command", "history"]
 
 
 def read_record(path):
@@ -542,12 +672,85 @@ def read_record(path):
     return record
 
 
+def final_checks(build, processes):
+    """signoff sim of the model testbench at the corners, then of the sparam and noise benches at
+    every corner and crossing, with the values in the cell."""
+    configs = {point: point_config(build / "configs", point) for point in EVERY_POINT}
+
+    def check(job):
+        point, bench = job
+        out = (build / "final" / point / bench).relative_to(ROOT)
+        figures, _, command = signoff_sim(configs[point], bench, point, out)
+        return point, figures, " ".join(command)
+
+    final, commands = {}, []
+    rounds = [([(corner, "model") for corner in CORNERS], max(1, processes // MODEL_PROCESSES)),
+              ([(point, bench) for point in EVERY_POINT for bench in BENCHES], processes)]
+    for jobs, workers in rounds:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            for point, figures, command in pool.map(check, jobs):
+                final.setdefault(point, {}).update(figures)
+                commands.append(command)
+    return {point: with_headroom(final[point]) for point in EVERY_POINT}, commands
+
+
+def search(score, evaluations, report):
+    """Entries of every evaluation of a Nelder-Mead search from the start values, with restarts,
+    in at most the given number of evaluations."""
+    history = []
+
+    def objective(x):
+        if len(history) >= evaluations:
+            raise SearchDone
+        values = {name: START[name] * math.exp(step) for name, step in zip(COILS, x)}
+        entry = score(values, f"{len(history):04d}")
+        history.append(entry)
+        return entry["penalty"]
+
+    origin, step = np.zeros(len(COILS)), INITIAL_STEP
+    while True:
+        simplex = np.vstack([origin, origin + step * np.eye(len(COILS))])
+        try:
+            minimize(objective, origin, method="Nelder-Mead",
+                     options={"maxfev": evaluations, "initial_simplex": simplex,
+                              "xatol": TOLERANCE, "fatol": TOLERANCE})
+        except SearchDone:
+            break
+        if len(history) >= evaluations:
+            break
+        best = min(history, key=lambda entry: entry["penalty"])
+        found = np.array([math.log(best["values"][name] / START[name]) for name in COILS])
+        if step == RESTART_STEP and np.allclose(found, origin, atol=TOLERANCE):
+            break
+        origin, step = found, RESTART_STEP
+        report(f"restart about {best['label']} with a step of {step:g}")
+    return history
+
+
+def search_crossings(text):
+    names = CROSSING_NAMES if text == "all" else [name for name in text.split(",") if name]
+    unknown = [name for name in names if name not in CROSSING_NAMES]
+    if unknown or len(set(names)) != len(names):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of distinct crossings of "
+                                         f"scripts/crossings.py")
+    return names
+
+
+def coil_key(values):
+    return tuple(f"{values[name]:.6g}" for name in COILS)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path)
     parser.add_argument("--record", type=Path, required=True)
     parser.add_argument("--page", type=Path, required=True)
     parser.add_argument("--evaluations", type=int)
+    parser.add_argument("--processes", type=int, default=PROCESSES,
+                        help="ngspice runs at a time, at least two for the model testbench")
+    parser.add_argument("--crossings", type=search_crossings, default=SEARCH_CROSSINGS,
+                        help="crossings that the search checks, with commas between them, or "
+                             "all; the final runs check all nine")
     parser.add_argument("--page-only", action="store_true",
                         help="write the page from the record, and run nothing")
     arguments = parser.parse_args()
@@ -559,6 +762,12 @@ def main():
         return
     if arguments.build is None or arguments.evaluations is None:
         parser.error("--build and --evaluations are needed for a run")
+    if arguments.evaluations < 1:
+        parser.error("--evaluations must be at least 1")
+    if arguments.processes < MODEL_PROCESSES:
+        parser.error(f"--processes must be at least {MODEL_PROCESSES}, the ngspice runs of one "
+                     f"model testbench")
+    processes = arguments.processes
     build = arguments.build.resolve()
     if build.exists():
         shutil.rmtree(build)
@@ -576,24 +785,36 @@ def main():
         limits = locked_limits(config["rows"])
         present = read_coils(CELL.read_text())
         commit = git_commit()
-        bases = prepare(build, ALL, config["corners"])
+        search_points = CORNERS + arguments.crossings
+        bases = prepare(build, search_points, config["corners"], processes)
         report(f"bases ready in {time.monotonic() - started:.0f} s")
-        for point, base in bases.items():
-            if core_digest(base["cells"]) != REFERENCE["core"]:
-                raise RetuneError(f"the extracted core at {point} is not the one of "
-                                  f"{REFERENCE['commit']}, on which the low-gain P1dB of the "
-                                  f"estimate was measured")
-        reference = evaluate(build / "eval" / "reference", REFERENCE["coils"], bases)
 
-        history = []
+        begun = time.monotonic()
+        measured = measure_start(build, processes)
+        start_seconds = time.monotonic() - begun
+        report(f"start point measured by the model testbench in {start_seconds:.0f} s: " +
+               ", ".join(f"{corner} {item['p1db_lg_dbm']:.2f} and {item['p1db_hg_dbm']:.2f} dBm"
+                         for corner, item in measured.items()))
+
+        begun = time.monotonic()
+        start_figures = evaluate(build / "eval" / "start", START, bases, processes)
+        cache = {coil_key(START): (start_figures, time.monotonic() - begun)}
+        reference = {corner: {**measured[corner],
+                              **{name: value for name, value in start_figures[corner].items()
+                                 if name.startswith("drive_")}}
+                     for corner in CORNERS}
 
         def score(values, label):
-            folder = build / "eval" / label
-            begun = time.monotonic()
-            figures = with_estimate(evaluate(folder, values, bases), reference)
+            key = coil_key(values)
+            if key not in cache:
+                begun = time.monotonic()
+                cache[key] = (evaluate(build / "eval" / label, values, bases, processes),
+                              time.monotonic() - begun)
+            raw, seconds = cache[key]
+            figures = with_estimate(raw, reference)
             value = penalty(figures, limits)
             entry = {"label": label, "values": {name: round(values[name], 4) for name in COILS},
-                     "penalty": round(value, 5), "seconds": round(time.monotonic() - begun, 1),
+                     "penalty": round(value, 5), "seconds": round(seconds, 1),
                      "figures": {point: rounded(item) for point, item in figures.items()}}
             report(f"{label}: penalty {value:.4f} in {entry['seconds']:.0f} s, " + ", ".join(
                 f"{name} {values[name]:.4g}" for name in COILS))
@@ -601,26 +822,8 @@ def main():
 
         present_entry = score(present, "present")
 
-        def objective(x):
-            values = {name: START[name] * math.exp(step) for name, step in zip(COILS, x)}
-            entry = score(values, f"{len(history):04d}")
-            history.append(entry)
-            return entry["penalty"]
-
         searched = time.monotonic()
-        origin, step = np.zeros(len(COILS)), INITIAL_STEP
-        while arguments.evaluations - len(history) > 2 * (len(COILS) + 1):
-            simplex = np.vstack([origin, origin + step * np.eye(len(COILS))])
-            minimize(objective, origin, method="Nelder-Mead",
-                     options={"maxfev": arguments.evaluations - len(history),
-                              "initial_simplex": simplex, "xatol": TOLERANCE,
-                              "fatol": TOLERANCE})
-            best = min(history, key=lambda entry: entry["penalty"])
-            found = np.array([math.log(best["values"][name] / START[name]) for name in COILS])
-            if step == RESTART_STEP and np.allclose(found, origin, atol=TOLERANCE):
-                break
-            origin, step = found, RESTART_STEP
-            report(f"restart about {best['label']} with a step of {step:g}")
+        history = search(score, arguments.evaluations, report)
         search_seconds = time.monotonic() - searched
         best = min(history, key=lambda entry: entry["penalty"])
         report(f"best {best['label']}: penalty {best['penalty']:.4f}")
@@ -630,22 +833,8 @@ def main():
                 f"evaluation {best['label']} of the run recorded in {arguments.record}"]
         CELL.write_text(write_coils(CELL.read_text(), best["values"], note))
 
-        final, commands = {}, []
-        jobs = [(point, bench) for point in ALL for bench in BENCHES]
-        jobs += [(point, "model") for point in REFERENCE["p1db_lg_dbm"]]
-
-        def check(job):
-            point, bench = job
-            config = bases[point]["config"]
-            out = (build / "final" / point / bench).relative_to(ROOT)
-            figures, _, command = signoff_sim(config, bench, point, out)
-            return point, figures, " ".join(command)
-
-        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            for point, figures, command in pool.map(check, jobs):
-                final.setdefault(point, {}).update(figures)
-                commands.append(command)
-        missed = final_misses(final, best["figures"], limits)
+        final, commands = final_checks(build, processes)
+        missed = final_misses(final, limits)
     except (RetuneError, CrossingError, MeasurementError, OSError) as error:
         sys.exit(f"retune: {error}")
 
@@ -654,10 +843,17 @@ def main():
         "commit": commit,
         "start_commit": START_COMMIT,
         "netlist": "extracted core",
-        "points": ALL,
+        "search_points": search_points,
+        "final_points": EVERY_POINT,
+        "processes": processes,
         "max_evaluations": arguments.evaluations,
         "evaluations": len(history),
         "search_seconds": round(search_seconds, 1),
+        "start_seconds": round(start_seconds, 1),
+        "reference": {corner: rounded({name: value for name, value in item.items()
+                                       if isinstance(value, float)})
+                      for corner, item in reference.items()},
+        "start_commands": {corner: item["command"] for corner, item in measured.items()},
         "base_commands": {point: base["command"] for point, base in bases.items()},
         "final_commands": commands,
         "build": str(build.relative_to(ROOT)),

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -70,8 +71,66 @@ def test_gain_and_noise_targets_hold_at_ss_hot_alone(figures, limits):
     assert retune.penalty({"tt": weak}, limits) == 0.0
     at_ss_hot = retune.penalty({"ss_hot": weak}, limits)
     gain = retune.SCALES["gain_hg_db"] * 0.5
-    noise = retune.SCALES["nf_hg_db"] * 0.2
+    noise = retune.SCALES["nf_hg_db"] * 0.3
     assert at_ss_hot == pytest.approx(gain + 0.1 * (gain + 0.5) + noise + 0.1 * (noise + 0.5))
+
+
+def pulled(miss):
+    return miss + 0.1 * (miss + 0.5)
+
+
+def test_crossings_have_targets_of_their_own(figures, limits):
+    # 15 dB of gain and 5.8 dB of noise figure meet the crossing targets, 14.2 and 6.1 miss
+    assert retune.penalty({"ss_rcbcs_cold": dict(figures["met"], gain_hg_db=15.0,
+                                                 nf_hg_db=5.8)}, limits) == 0.0
+    weak = dict(figures["met"], gain_hg_db=14.2, nf_hg_db=5.9)
+    gain = retune.SCALES["gain_hg_db"] * 0.3
+    assert retune.penalty({"ss_rcbcs_cold": weak}, limits) == pytest.approx(
+        pulled(gain) + 0.1 * (retune.SCALES["nf_hg_db"] * -0.1 + 0.5))
+
+
+def test_a_figure_counts_apart_at_corners_and_crossings(figures, limits):
+    # in-band s11 of -9 dB misses the corners' -10 dB, and -7.9 dB at a crossing misses both the
+    # crossings' target and the specification's row of -8 dB
+    corner = dict(figures["met"], s11_hg_db=-9.0)
+    crossing = dict(figures["met"], s11_hg_db=-7.9)
+    scale = retune.SCALES["s11_hg_db"]
+    value = retune.penalty({"tt": corner, "ff_rcwcs": crossing}, limits)
+    assert value == pytest.approx(pulled(scale * 1.0) + pulled(scale * 0.1) + 10 * scale * 0.1)
+
+    # each alone, in either order of the points
+    assert retune.penalty({"ff_rcwcs": crossing, "tt": corner}, limits) == pytest.approx(value)
+    assert retune.penalty({"ff_rcwcs": corner}, limits) == 0.0
+
+
+@pytest.mark.parametrize("step, at_tt, at_crossing", [(9.5, 0.5, 0.0), (6.5, 0.5, 0.0),
+                                                      (10.4, 1.4, 0.4), (5.8, 1.2, 0.2)])
+def test_gain_step_window_is_wider_at_crossings(figures, limits, step, at_tt, at_crossing):
+    case = dict(figures["met"], gain_step_db=step)
+    locked = 10 * max(0.0, step - 10, 6 - step)
+
+    def expected(miss):
+        return pulled(miss) if miss > 0 else 0.0
+
+    assert retune.penalty({"tt": case}, limits) == pytest.approx(expected(at_tt) + locked)
+    assert retune.penalty({"ff_hot_1v14": case}, limits) == pytest.approx(
+        expected(at_crossing) + locked)
+
+
+def test_mode_change_counts_at_every_point(figures, limits):
+    scale = retune.SCALES["s11_mode_change"]
+    for point in ("ss_cold", "ss_rcbcs_hot"):
+        moved = dict(figures["met"], s11_mode_change=0.2)
+        assert retune.penalty({point: moved}, limits) == pytest.approx(pulled(scale * 0.05))
+
+
+def test_low_gain_p1db_must_clear_the_high_gain_one(figures, limits):
+    close = dict(figures["met"], p1db_lg_over_hg_db=3.0)
+    scale = retune.SCALES["p1db_lg_over_hg_db"]
+    assert retune.penalty({"ff_cold": close}, limits) == pytest.approx(pulled(scale * 1.0))
+    crossing = {name: value for name, value in close.items()
+                if not name.startswith("transistor_p1db") and name != "p1db_lg_over_hg_db"}
+    assert retune.penalty({"ff_rcwcs": crossing}, limits) == 0.0
 
 
 def test_points_add_up(figures, limits):
@@ -237,43 +296,236 @@ def test_missing_record_fails(tmp_path):
 
 # low-gain P1dB estimate
 
-def test_estimate_falls_with_the_largest_drive_rise():
-    reference = {"tt": {"drive_b2_db": 6.0, "drive_c2_db": 9.0, "drive_c3_db": 16.0}}
-    figures = {"tt": {"drive_b2_db": 5.5, "drive_c2_db": 10.5, "drive_c3_db": 16.5},
-               "ff_cold_1v14": {"drive_b2_db": 9.0, "drive_c2_db": 9.0, "drive_c3_db": 9.0}}
-    found = retune.with_estimate(figures, reference)
-    assert found["tt"]["transistor_p1db_lg_dbm"] == pytest.approx(
-        retune.REFERENCE["p1db_lg_dbm"]["tt"] - 1.5)
+def drive(mode, c1, b2, c2, c3):
+    return {f"drive_{mode}_{node}_db": value
+            for node, value in zip(("c1", "b2", "c2", "c3"), (c1, b2, c2, c3))}
+
+
+START_POINT = {"tt": {"p1db_lg_dbm": -19.0, "p1db_hg_dbm": -22.0,
+                      **drive("hg", 10.0, 6.0, 9.0, 16.0), **drive("lg", 8.0, 6.0, 9.0, 12.0)}}
+
+
+@pytest.mark.parametrize(
+    "high, low, p1db_hg, p1db_lg",
+    [
+        # the largest rise at c1 in high gain and at c3 in low gain, then the other way round
+        (drive("hg", 12.0, 6.5, 9.0, 15.0), drive("lg", 8.0, 6.0, 9.5, 13.5), -24.0, -20.5),
+        (drive("hg", 10.0, 6.5, 9.0, 18.0), drive("lg", 10.0, 6.0, 9.5, 12.5), -24.0, -21.0),
+        # less drive everywhere raises the estimate by the smallest fall
+        (drive("hg", 9.0, 5.0, 8.5, 15.0), drive("lg", 7.0, 5.0, 8.0, 11.0), -21.5, -18.0),
+    ],
+    ids=["c1_high_c3_low", "c3_high_c1_low", "less_drive"],
+)
+def test_estimate_falls_with_the_largest_drive_rise(high, low, p1db_hg, p1db_lg):
+    figures = {"tt": {**high, **low}, "ff_cold_1v14": {**high, **low}}
+    found = retune.with_estimate(figures, START_POINT)
+    assert found["tt"]["transistor_p1db_hg_dbm"] == pytest.approx(p1db_hg)
+    assert found["tt"]["transistor_p1db_lg_dbm"] == pytest.approx(p1db_lg)
+    assert found["tt"]["p1db_lg_over_hg_db"] == pytest.approx(p1db_lg - p1db_hg)
     assert "transistor_p1db_lg_dbm" not in found["ff_cold_1v14"]
+    assert "p1db_lg_over_hg_db" not in found["ff_cold_1v14"]
+
+
+def test_estimate_needs_every_drive_figure():
+    figures = {"tt": {**drive("hg", 10.0, 6.0, 9.0, 16.0), **drive("lg", 8.0, 6.0, 9.0, 12.0)}}
+    del figures["tt"]["drive_lg_c1_db"]
+    with pytest.raises(retune.RetuneError, match="lg at tt"):
+        retune.with_estimate(figures, START_POINT)
+    start = {"tt": {name: value for name, value in START_POINT["tt"].items()
+                    if name != "p1db_hg_dbm"}}
+    figures = {"tt": {**drive("hg", 10.0, 6.0, 9.0, 16.0), **drive("lg", 8.0, 6.0, 9.0, 12.0)}}
+    with pytest.raises(retune.RetuneError, match="hg at tt"):
+        retune.with_estimate(figures, start)
+
+
+def test_headroom_of_the_final_runs():
+    figures = retune.with_headroom({"transistor_p1db_lg_dbm": -18.5,
+                                    "transistor_p1db_hg_dbm": -23.0})
+    assert figures["p1db_lg_over_hg_db"] == pytest.approx(4.5)
+    assert "p1db_lg_over_hg_db" not in retune.with_headroom({"transistor_p1db_lg_dbm": -18.5})
 
 
 def test_estimate_is_a_target_and_a_row(figures):
     rows = ROWS + [{"name": "p1db_lg", "figure": "model.transistor_p1db_lg_dbm", "min": -20}]
     found = retune.misses(dict(figures["met"], transistor_p1db_lg_dbm=-20.5), "ss_hot",
                           retune.locked_limits(rows))
-    p1db = [(kind, miss) for kind, figure, miss, _ in found
-            if figure == "transistor_p1db_lg_dbm"]
+    p1db = [(item.kind, item.miss) for item in found if item.figure == "transistor_p1db_lg_dbm"]
     scale = retune.SCALES["transistor_p1db_lg_dbm"]
     assert sorted(p1db) == [("row", pytest.approx(scale * 0.5)),
                             ("target", pytest.approx(scale * 1.5))]
 
 
 def test_drive_file_needs_one_row_of_figures(tmp_path):
-    path = tmp_path / "drive.txt"
-    path.write_text(" 6.000000e+10  6.24  8.96  16.65\n")
-    assert retune.read_drive(path) == {"drive_b2_db": 6.24, "drive_c2_db": 8.96,
-                                       "drive_c3_db": 16.65}
-    path.write_text(" 6.000000e+10  6.24  8.96\n")
-    with pytest.raises(retune.RetuneError, match="drive figures"):
-        retune.read_drive(path)
+    path = tmp_path / "drive_lg.txt"
+    path.write_text(" 6.000000e+10  3.10  6.24  8.96  16.65\n")
+    assert retune.read_drive(path, "lg") == drive("lg", 3.10, 6.24, 8.96, 16.65)
+    assert retune.read_drive(path, "hg") == drive("hg", 3.10, 6.24, 8.96, 16.65)
+    for text in (" 6.000000e+10  6.24  8.96  16.65\n", " 6.0e+10 3.1 6.24 8.96 16.65\n" * 2,
+                 " 6.0e+10 3.1 6.24 nan 16.65\n"):
+        path.write_text(text)
+        with pytest.raises(retune.RetuneError, match="drive figures"):
+            retune.read_drive(path, "lg")
+    path.write_text(" 6.0e+10 3.1 6.x4 8.96 16.65\n")
+    with pytest.raises(retune.RetuneError, match="no drive figures"):
+        retune.read_drive(path, "lg")
+    with pytest.raises(retune.RetuneError, match="no drive figures"):
+        retune.read_drive(tmp_path / "none.txt", "lg")
 
 
-def test_core_digest_leaves_out_the_title(tmp_path):
-    body = ".subckt vetal_core a b\nr1 a b 1\n.ends vetal_core\n"
-    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
-    first.write_text("* the cells of bench sparam\n" + body)
-    second.write_text("* vetal_core, extracted by Magic\n" + body)
-    assert retune.core_digest(first) == retune.core_digest(second)
-    (tmp_path / "none.spice").write_text("* empty\n")
-    with pytest.raises(retune.RetuneError, match="no vetal_core"):
-        retune.core_digest(tmp_path / "none.spice")
+def test_drive_deck_reads_both_modes(tmp_path):
+    deck = retune.drive_deck(tmp_path / "h", tmp_path / "c", tmp_path / "l").splitlines()
+    saves = "vdb(xlna.c1) vdb(xlna.xcore.b2) vdb(xlna.c2) vdb(xlna.c3)"
+    assert deck.index(f"wrdata drive_hg.txt {saves}") < deck.index("alterparam gmode=1")
+    assert deck.index("alterparam gmode=1") < deck.index(f"wrdata drive_lg.txt {saves}")
+    assert ".param gmode=0" in deck and "emode modein 0 vdd 0 {gmode}" in deck
+
+
+# start point and final runs
+
+def test_model_p1db_needs_both_modes():
+    figures = {"transistor_p1db_lg_dbm": -19.2, "transistor_p1db_hg_dbm": -21.7,
+               "p1db_lg_dbm": -19.1}
+    assert retune.model_p1db(figures, "tt") == {"p1db_lg_dbm": -19.2, "p1db_hg_dbm": -21.7}
+    with pytest.raises(retune.RetuneError, match="transistor_p1db_hg_dbm"):
+        retune.model_p1db({"transistor_p1db_lg_dbm": -19.2}, "tt")
+    with pytest.raises(retune.RetuneError, match="transistor_p1db_lg_dbm"):
+        retune.model_p1db({"transistor_p1db_lg_dbm": math.nan,
+                           "transistor_p1db_hg_dbm": -21.7}, "tt")
+
+
+@pytest.fixture
+def cell(cases, tmp_path, monkeypatch):
+    path = tmp_path / "vetal_lna.spice"
+    path.write_text((cases / "retune_cell.spice").read_text())
+    monkeypatch.setattr(retune, "CELL", path)
+    monkeypatch.setattr(retune, "ROOT", tmp_path)
+    return path
+
+
+def test_start_point_is_measured_with_the_start_values(cell, tmp_path, monkeypatch):
+    held = cell.read_text()
+    seen = []
+
+    def signoff_sim(config, bench, point, out):
+        seen.append((bench, point, retune.read_coils(cell.read_text())))
+        figures = {"transistor_p1db_lg_dbm": -19.0 - len(seen),
+                   "transistor_p1db_hg_dbm": -22.0 - len(seen)}
+        return figures, tmp_path, ["signoff", "sim", bench, point]
+
+    monkeypatch.setattr(retune, "signoff_sim", signoff_sim)
+    measured = retune.measure_start(tmp_path / "build", 2)
+    assert cell.read_text() == held
+    assert [(bench, point) for bench, point, _ in seen] == [("model", corner)
+                                                            for corner in retune.CORNERS]
+    assert all(values == retune.START for _, _, values in seen)
+    assert [measured[corner]["p1db_lg_dbm"] for corner in retune.CORNERS] == [-20, -21, -22, -23]
+    assert measured["ss_cold"]["p1db_hg_dbm"] == -26
+
+
+def test_cell_is_put_back_when_the_start_point_fails(cell, tmp_path, monkeypatch):
+    held = cell.read_text()
+
+    def signoff_sim(config, bench, point, out):
+        raise retune.RetuneError(f"{bench} at {point} failed")
+
+    monkeypatch.setattr(retune, "signoff_sim", signoff_sim)
+    with pytest.raises(retune.RetuneError, match="model at"):
+        retune.measure_start(tmp_path / "build", 2)
+    assert cell.read_text() == held
+
+
+def test_final_runs_cover_every_point(tmp_path, monkeypatch):
+    runs = []
+
+    def signoff_sim(config, bench, point, out):
+        runs.append((bench, point))
+        figures = {"model": {"transistor_p1db_lg_dbm": -18.0, "transistor_p1db_hg_dbm": -23.5},
+                   "sparam": {"gain_hg_db": 20.0}, "noise": {"nf_hg_db": 4.0}}[bench]
+        return figures, tmp_path, ["signoff", "sim", str(config), bench, point]
+
+    monkeypatch.setattr(retune, "signoff_sim", signoff_sim)
+    monkeypatch.setattr(retune, "point_config", lambda build, point: f"{point}.toml")
+    monkeypatch.setattr(retune, "ROOT", tmp_path)
+    final, commands = retune.final_checks(tmp_path / "build", 2)
+
+    # the model testbench first, then both benches at the corners and all nine crossings
+    assert runs[:4] == [("model", corner) for corner in retune.CORNERS]
+    assert sorted(runs[4:]) == sorted((bench, point) for point in retune.EVERY_POINT
+                                      for bench in ("sparam", "noise"))
+    assert len(retune.EVERY_POINT) == 13 and len(commands) == 30
+    assert final["tt"]["p1db_lg_over_hg_db"] == pytest.approx(5.5)
+    assert final["ff_rcwcs"] == {"gain_hg_db": 20.0, "nf_hg_db": 4.0}
+
+
+def test_search_starts_at_the_start_values_and_keeps_to_its_cap():
+    def score(values, label):
+        x = [math.log(values[name] / retune.START[name]) for name in retune.COILS]
+        return {"label": label, "values": values,
+                "penalty": sum((value - 0.1 * number) ** 2 for number, value in enumerate(x))}
+
+    for cap in (1, 4, 30):
+        reports = []
+        history = retune.search(score, cap, reports.append)
+        assert len(history) == cap
+        assert cap == 30 or reports == []
+        assert history[0]["values"] == retune.START
+        assert [entry["label"] for entry in history] == [f"{n:04d}" for n in range(cap)]
+    again = retune.search(score, 30, lambda text: None)
+    assert [entry["penalty"] for entry in again] == [entry["penalty"] for entry in history]
+    assert min(entry["penalty"] for entry in history) < history[0]["penalty"]
+
+
+def test_page_from_a_record(figures, cell, tmp_path):
+    values = retune.read_coils(cell.read_text())
+    met = figures["met"]
+
+    def entry(label, penalty):
+        return {"label": label, "values": values, "penalty": penalty, "seconds": 31.0,
+                "figures": {point: met for point in retune.EVERY_POINT}}
+
+    final = {point: dict(met, ic_q1_ma=3.07) for point in retune.EVERY_POINT}
+    final["ff_cold"].update(transistor_p1db_lg_dbm=-17.5, transistor_p1db_hg_dbm=-23.0)
+    record = {
+        "commit": "0123abc", "start_commit": retune.START_COMMIT,
+        "search_points": retune.CORNERS + retune.SEARCH_CROSSINGS,
+        "final_points": retune.EVERY_POINT,
+        "processes": 2, "max_evaluations": 4, "evaluations": 2, "search_seconds": 62.0,
+        "start_seconds": 330.0,
+        "reference": {corner: {"p1db_lg_dbm": -19.25, "p1db_hg_dbm": -21.5}
+                      for corner in retune.CORNERS},
+        "present": entry("present", 3.0), "start": entry("0000", 9.0),
+        "best": entry("0001", 2.0), "final": final,
+        "missed": ["target s11_hg_db at tt: -9.991"], "record": "doc/retune.json",
+        "command": "python scripts/retune.py", "history": [entry("0000", 9.0), entry("0001", 2.0)],
+    }
+    path = tmp_path / "retune.json"
+    path.write_text(json.dumps(record))
+    page = tmp_path / "retune.rst"
+    retune.write_page(page, retune.read_record(path))
+    text = page.read_text()
+
+    assert "corners and at all nine crossings of ``make crossings``" in text
+    assert "on 2 processes, 31 s an evaluation" in text
+    assert "in 5.5 minutes" in text
+    assert re.search(r"^gain_hg_db +at least 14.5 +every crossing +3 *$", text, re.MULTILINE)
+    assert re.search(r"^s11_mode_change +at most 0.15 +every point +20 *$", text, re.MULTILINE)
+    assert re.search(r"^p1db_lg_over_hg_db +at least 4 +the four corners +3 *$", text,
+                     re.MULTILINE)
+    assert re.search(r"^ss_cold +-19.25 +-21.5 *$", text, re.MULTILINE)
+    assert re.search(r"^ss_rcbcs_hot +.*3\.07", text, re.MULTILINE)
+    assert re.search(r"^ff_cold +-18 +-17.5 +-24 +-23 *$", text, re.MULTILINE)
+    assert "- target s11_hg_db at tt: -9.991" in text
+    assert "cells/vetal_lna.spice holds the values found." in text
+
+    # a narrower search names its crossings
+    record["search_points"] = retune.CORNERS + ["ff_rcwcs", "ss_rcbcs_hot"]
+    retune.write_page(page, record)
+    assert "corners and at the crossings ff_rcwcs, ss_rcbcs_hot." in page.read_text()
+
+
+def test_search_crossings_by_name():
+    assert retune.search_crossings("all") == retune.CROSSING_NAMES
+    assert retune.search_crossings("ss_rcbcs_hot,ff_rcwcs") == ["ss_rcbcs_hot", "ff_rcwcs"]
+    for text in ("nokit_corner", "ff_rcwcs,ff_rcwcs", "tt"):
+        with pytest.raises(retune.argparse.ArgumentTypeError, match="not a list"):
+            retune.search_crossings(text)

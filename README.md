@@ -111,7 +111,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make drive-page` | writes doc/drive.rst and its plot from a folder of drive records, one folder per corner (`RECORDS=DIR`, by default those that the model testbench left in the last `signoff run signoff/vetal.toml`) |
 | `make drive-check` | compares the stepped drive sweep with one transient per power (30 ns of tone each) in low gain at tt and ff_cold, at most three ngspice processes at once (doc/drive_check.json), and writes doc/drive.rst and its plot from those two corners |
 | `make substitutions` | runs the drive sweep at ff_cold on copies of the extracted core from the last `signoff run`, with the low-gain switch as a linear resistor and with Q2's current halved (doc/substitutions.json, shown in doc/drive.rst) |
-| `make retune` | searches the six coils on the extracted core against the rows and design targets at the four corners and ff_cold_1v14, from a start point tuned before extraction, checks the result through `signoff sim` and writes the values with doc/retune.json and doc/retune.rst (`RETUNE_EVALUATIONS=N` caps the search) |
+| `make retune` | measures the transistors' input P1dB in both modes at the search's start point with the model testbench, searches the six coils on the extracted core against the rows and design targets at the four corners and the nine crossings from that start point, checks the result through `signoff sim` there, and writes the values with doc/retune.json and doc/retune.rst (`RETUNE_EVALUATIONS=N` caps the search, `RETUNE_PROCESSES=N` sets the ngspice runs at a time, two or more, and `RETUNE_CROSSINGS` narrows the crossings searched to a list with commas between them) |
 | `make p1db-samples` | runs the model testbench's low-gain transistor sweep on the extracted core at tt and at ten mismatch samples with signoff's fixed seeds, two ngspice processes at once, through build/p1db-samples/p1db_samples.toml (signoff/vetal.toml and the p1db_lg bench), and writes doc/p1db_samples.json (`P1DB_SAMPLES=N`, `P1DB_JOBS=N`). Under mismatch the mirror fingers are not joined, so a sample takes about 8 processor-minutes and ten take about 40 minutes. A sample without a figure is recorded as a failure |
 | `make model` | compiles model/vetal.va with OpenVAF into build/model/vetal.osdi |
 | `make records` | writes doc/records.rst, the long records on the model, outside CI |
