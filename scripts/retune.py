@@ -757,8 +757,10 @@ def main():
     if arguments.page_only:
         try:
             write_page(arguments.page, read_record(arguments.record))
-        except (RetuneError, KeyError) as error:
-            sys.exit(f"retune: {arguments.record}: {error}")
+        except RetuneError as error:
+            sys.exit(f"retune: {error}")
+        except KeyError as error:
+            sys.exit(f"retune: {arguments.record}: no {error} in the record")
         return
     if arguments.build is None or arguments.evaluations is None:
         parser.error("--build and --evaluations are needed for a run")
