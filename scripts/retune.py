@@ -48,9 +48,10 @@ MODEL_PROCESSES = 2
 DECK_SECONDS = 600
 SIGNOFF_SECONDS = 35 * 60
 
-# values tuned on the schematic before extraction, cells/vetal_lna.spice at 522e895
-START_COMMIT = "522e895"
-START = {"lb": 70.7, "le": 66.47, "lc1": 169.0, "lc2": 61.35, "lc3": 123.4, "lout": 704.7}
+# the coils that make lowgain-whatif found with the shunts on a copy of the extracted core of
+# eb62595 edited to the split-step structure (doc/lowgain_whatif.json, committed at 88e62aa)
+START_COMMIT = "88e62aa"
+START = {"lb": 47.6, "le": 55.21, "lc1": 137.51, "lc2": 104.18, "lc3": 176.3, "lout": 1111.48}
 COILS = list(START)
 
 # nelder-mead on the natural log of each coil over its start value
@@ -528,8 +529,8 @@ def write_page(path, record):
         f"{crossings_text(search_crossings)}. The final runs of the sparam and noise benches "
         f"take in all nine crossings.",
         "",
-        f"The search starts from the values tuned on the schematic before extraction (cells at "
-        f"{record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
+        f"The search starts from the coils that the low-gain what-if search found on a copy of "
+        f"an earlier extracted core (doc/lowgain_whatif.json, commit {record['start_commit']}), with a first step of {INITIAL_STEP:g} in the logarithm of "
         f"each coil. A search stops when its simplex spans less than {TOLERANCE:g} in every "
         f"logarithm and in the objective, and a new one then starts about the best point with "
         f"a step of {RESTART_STEP:g}, until a restart finds nothing better or "
