@@ -51,7 +51,7 @@ SIGNOFF_SECONDS = 35 * 60
 # the coils that make lowgain-whatif found with the shunts on a copy of the extracted core of
 # eb62595 edited to the split-step structure (doc/lowgain_whatif.json, committed at 88e62aa)
 START_COMMIT = "88e62aa"
-START = {"lb": 47.6, "le": 55.21, "lc1": 137.51, "lc2": 104.18, "lc3": 176.3, "lout": 1111.48}
+START = {"lb": 47.6, "le": 55.21, "lc1": 137.5, "lc2": 104.2, "lc3": 176.3, "lout": 1111.0}
 COILS = list(START)
 
 # nelder-mead on the natural log of each coil over its start value
