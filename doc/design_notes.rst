@@ -257,6 +257,8 @@ mirror output to the stage-1 reference, twice its fingers ss_cold 10.47         
 
 More current in Q2 raises the gain ahead of Q3 but also lets Q2 swing further, and a larger Rsh raises the low-gain gain after the compressing stage, so neither moves the compression point much. A larger stage-1 current raises the gain ahead of Q2 alone, which moves it about dB for dB. The stage-1 mirror output with twice its fingers is the strongest of these, because the slope resistor still takes its Vbe / R from the doubled mirror current, and it is the planted fault (stage1_mirror_doubled). The first choice, the stage-2 mirror output, would have been caught only by the 0.01 dB that its compression point fell past the limit at tt.
 
+The slope resistor has since left the stage-1 bias (see Stage-1 bias from the mirror alone). Without it the doubled mirror output doubles Q1's current exactly, which by estimate moves the low-gain input P1dB by about 0.5 to 0.7 dB and no longer past its row. The planted fault is now a slip in the low-gain control, c1_shunt_gate_low: the gate resistor of the c1 shunt tied to vss in place of the mode pin, in the schematic and in the layout script, where the resistor drops to the ground bus. The c1 shunt then stays off in low gain, so the stages ahead of Q3 see the whole drive. A patched copy drawn with ``make gds`` passes DRC and matches its patched schematic in LVS (``signoff run signoff/vetal_core.toml --only drc,lvs``). Its low-gain input P1dB has not yet been measured on the model testbench.
+
 Mirror fingers joined for the transient runs
 --------------------------------------------
 

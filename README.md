@@ -132,7 +132,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Sign-off
 
-The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier), on signoff/vetal_core.toml (the drawn core alone) and on signoff/vetal_range.toml (the whole amplifier at the crossings of the specification's ranges). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt, and the gain step, S11 in both modes and the noise figure over ten samples at ss_hot and ff_cold. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the mirror output to the stage-1 reference drawn with twice its fingers, which lowers the low-gain P1dB (-21.29 dBm at ss_cold with the low-gain cut, in a run outside the sign-off) and which the held model row must catch. signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
+The sign-off of VETAL is `signoff run` on signoff/vetal.toml (the whole amplifier), on signoff/vetal_core.toml (the drawn core alone) and on signoff/vetal_range.toml (the whole amplifier at the crossings of the specification's ranges). The last line of each is the verdict, and only SIGNOFF PASS is signed off. The limits of the specification are in signoff/vetal.limits.toml and signoff/vetal_core.limits.toml, which are copied unchanged and included. Every row runs at the corners tt, ss_hot, ff_cold and ss_cold, and the gain, gain step and noise rows also over ten mismatch samples at tt, and the gain step, S11 in both modes and the noise figure over ten samples at ss_hot and ff_cold. The project adds rows for the kick response, the PMOS mirror margin, the transistors' low-gain input P1dB from the model testbench, the model's P1dB against the transistors', and the model's low-gain P1dB at the three corners where it is met. Two circuit faults are planted, each in the schematic and the layout script: Rsh moved between Cs and the switch drain, which the gain-step row must catch, and the c1 shunt's gate resistor tied to vss in place of the mode pin, which leaves the c1 shunt off in low gain and which the held model row must catch (its P1dB has not yet been measured on the model testbench). signoff/vetal_core.toml plants a second fault in the layout script (the switch branch's ground via left out), which LVS must catch.
 
 VETAL has no logic, because the mode pin is a static level. There is therefore no logic testbench, flow or logic fault.
 
