@@ -704,6 +704,8 @@ Split devices in the extracted core
 
 Q1 is drawn as four npn13G2 instances of two emitters, Q2 as two and Q3 as three of one emitter, and each reference as two of one emitter, so that the kit's one area draw per instance averages out. The netlist that signoff extracts rebuilds each transistor from Magic's emitters, grouped by their nets, in units of the largest emitter count of the schematic that divides the group. It keeps Q1 as four instances of two and Q3 as three of one, but writes Q2 and each reference pair as one instance of two emitters (``signoff extract signoff/vetal_core.toml vetal_core`` on commit 041410d), so the mismatch samples of the sign-off runs draw one area for Q2 and one for each reference.
 
+The base regions of the instances are apart in the drawing, and each holds the emitters of its own instance only (15 regions for the 15 instances of the layout of commit 32f76e9), so no spacing changes the result. The extraction takes a group of emitters on the same nets as drawn only when their count is not an emitter count of the schematic, and Q1's instances of two make two such a count, so a group of two becomes one instance of two. A copy whose schematic gave Q1 as eight instances of one emitter, extracted against the same drawing (which LVS would refuse), wrote Q2 and each reference as two instances of one and Q1 still as four of two. Q2 and the references can be split in the extracted core only with Q1 drawn and described as instances of one emitter. Eight of them at their 6.7 um pitch take 53.6 um, against the 34.2 um of Q1's column between the ground bus and the e1 pin, so Q1 would need a second column and the stage-1 wiring would have to be drawn again.
+
 Gate capacitor beside Cs3
 -------------------------
 
