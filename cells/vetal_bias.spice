@@ -16,14 +16,15 @@ xmp3 ref3 iref vdd vdd sg13_lv_pmos w=3360u l=0.25u ng=56 ad=319.2p as=330.6p pd
 * 1/2 x iref, 50 uA at 27 C, into the diode of the low-gain sink; the single finger closes the row
 xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=1 ad=11.4p as=11.4p pd=120.8u ps=120.8u
 
-* low-gain sink: 8 x the diode current, 0.45 mA at 27 C, takes about 0.15 of ref2's current while
-* mode is high and follows iref at every corner
+* low-gain sink: 25 x the diode current, 1.25 mA at 27 C, takes about 0.46 of ref2's mirror
+* current while mode is high and follows iref at every corner; the deeper cut takes about 1.5 dB
+* more off the drive at b3 in low gain without loading a tank
 * 8 um by 1 um fingers: about 0.2 V over threshold, so the output stays saturated with the switch
-* in series (0.38 V at its drain at ss_hot), and a length that holds the threshold spread down
+* in series, and a length that holds the threshold spread down
 xmn0 sinkgate sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmn1 sink sinkgate vss vss sg13_lv_nmos w=64u l=1u ng=8 ad=6.08p as=10p pd=35.04u ps=59.64u
-* switch gated by mode: 10 um passes 0.53 mA at ss_hot with ref2 at 0.87 V; off in high gain
-xmn2 ref2 mode sink vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xmn1 sink sinkgate vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=39.2p as=39.2p pd=217.8u ps=217.8u
+* switch gated by mode: 28 um for 1.5 mA at ss_hot; off in high gain
+xmn2 ref2 mode sink vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
 
 * stage-1 reference: two diodes against Q1's four instances of two emitters, base lead
 * 4 x 3 kohm, emitter 9 ohm, 4 x the series resistance of Le (83.9 pH, 2.26 ohm)

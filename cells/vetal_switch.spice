@@ -1,13 +1,12 @@
 * low-gain shunt: loads a tuned node through Cs, Msw and Rsh when mode is high
-.subckt vetal_switch c mode gnd vss cs=14.09u wsw=20u lsh=1.8u
-* dc block, a square of side cs; 300 fF at c3 is 9 ohm at 60 GHz
+.subckt vetal_switch c mode gnd vss cs=7.37u wsw=20u ngsw=4 lsh=2.965u
+* dc block, a square of side cs
 xcs c d cap_cmim w={cs} l={cs}
-* 5 um fingers; at c3, 20 um is 31 ohm on at 1.2 V, a minority of the branch, and wider switches
-* put their source capacitance across Rsh
-xmsw d g s vss sg13_lv_nmos w={wsw} l=0.13u ng={wsw/5u} ad={0.19u*wsw} as={0.265u*wsw}
-+ pd={1.076*wsw} ps={1.606*wsw}
-* rsh returns on its own ground; at c3, 134 ohm: with the on-resistance and the low-gain cut of
-* Q2's bias, the branch that sets the 8 dB step against the extracted c3
+* ngsw fingers, an even count so that the drains lie inside; a wider switch puts more gate and
+* source capacitance across rsh
+xmsw d g s vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} ad={0.19u*wsw} as={0.19u*wsw+0.3u*wsw/ngsw}
++ pd={wsw+0.38u*ngsw} ps={wsw+2*wsw/ngsw+0.38u*ngsw+0.6u}
+* rsh returns on its own ground pin
 xrsh s gnd vss rppd w=4u l={lsh}
 * 20 kohm, far above the branch: holds the drain at dc ground while the switch is off
 xrds d vss vss rppd w=0.5u l=38.19u

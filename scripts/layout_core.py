@@ -10,18 +10,18 @@ DEVICES = {
     "cin": ("cmim", {"w": "6.45u", "l": "6.45u"}),
     "q1": ("npn13G2", {"Nx": 2}),
     "rb1": ("rppd", {"w": "0.5u", "l": "5.5u"}),
-    "cs1": ("cmim", {"w": "8.89u", "l": "8.89u"}),
-    "msw1": ("nmos", {"w": "10u", "l": "0.13u", "ng": 2}),
-    "rsh1": ("rppd", {"w": "4u", "l": "3.58u"}),
+    "cs1": ("cmim", {"w": "7.98u", "l": "7.98u"}),
+    "msw1": ("nmos", {"w": "17.4u", "l": "0.13u", "ng": 2}),
+    "rsh1": ("rppd", {"w": "4u", "l": "1.685u"}),
     "c12": ("cmim", {"w": "10.11u", "l": "10.11u"}),
     "q2": ("npn13G2", {"Nx": 1}),
     "rb2": ("rppd", {"w": "0.5u", "l": "2.62u"}),
-    "c23": ("cmim", {"w": "6.835u", "l": "6.835u"}),
+    "c23": ("cmim", {"w": "7.485u", "l": "7.485u"}),
     "q3": ("npn13G2", {"Nx": 1}),
     "rb3": ("rppd", {"w": "0.5u", "l": "1.75u"}),
-    "cs3": ("cmim", {"w": "14.09u", "l": "14.09u"}),
+    "cs3": ("cmim", {"w": "7.37u", "l": "7.37u"}),
     "msw3": ("nmos", {"w": "20u", "l": "0.13u", "ng": 4}),
-    "rsh3": ("rppd", {"w": "4u", "l": "1.8u"}),
+    "rsh3": ("rppd", {"w": "4u", "l": "2.965u"}),
     "cout": ("cmim", {"w": "3.89u", "l": "3.89u"}),
     "rout": ("rppd", {"w": "2u", "l": "0.89u"}),
     "rds": ("rppd", {"w": "0.5u", "l": "38.19u"}),
@@ -39,8 +39,8 @@ DEVICES = {
     "rbref3": ("rppd", {"w": "0.5u", "l": "2.765u"}),
     "cref3": ("cmim", {"w": "30u", "l": "44.31u"}),
     "mn0": ("nmos", {"w": "8u", "l": "1u", "ng": 1}),
-    "mn1": ("nmos", {"w": "64u", "l": "1u", "ng": 8}),
-    "mn2": ("nmos", {"w": "10u", "l": "0.13u", "ng": 2}),
+    "mn1": ("nmos", {"w": "200u", "l": "1u", "ng": 25}),
+    "mn2": ("nmos", {"w": "28u", "l": "0.13u", "ng": 4}),
 }
 COUNTS = {"q1": 4, "q2": 2, "q3": 3, "qref1": 2, "qref2": 2, "qref3": 2}
 
@@ -309,8 +309,9 @@ stack(e1_box, "M2", "TM2")
 pin("e1", "TM2", e1_box.left, e1_box.bottom, e1_box.right, TOP)
 q1.coll_stack = collector_stack(q1)
 
-# c1 line: q1, the c1 shunt's capacitor, c12; c12's bottom plate on m5 to q2's base stack
-cs1 = on_line("cs1", q1.coll_stack.right + 1.2, -1.0)
+# c1 line: q1, the c1 shunt's capacitor, c12; c12's bottom plate on m5 to q2's base stack. cs1
+# sits low so that the long fingers of its switch fit under the top edge
+cs1 = on_line("cs1", q1.coll_stack.right + 1.2, -3.7)
 c12 = on_line("c12", cs1.bottom.right + 2.6)
 strap(q1.coll_stack.left, cs1.plate.left + 1.0, 3.0)
 strap(cs1.plate.right - 1.0, c12.plate.left + 1.0)
@@ -318,15 +319,17 @@ pin("c1", "TM2", c12.plate.left + 0.5, c12.plate.top - 2.0, c12.plate.left + 2.5
 q2 = stage("q2", c12.bottom.right + 0.5)
 rect("M5", c12.bottom.right - 0.5, q2.base_stack.bottom, q2.base_stack.right, q2.base_stack.top)
 
-# c2 line
-c23 = on_line("c23", q2.coll_stack.right + 1.2)
+# c2 line; c23's plate stays under the strap's top edge, where it would leave a TopMetal2 notch
+# narrower than 2 um against the c2 pin
+c23 = on_line("c23", q2.coll_stack.right + 1.2, -0.8)
 strap(q2.coll_stack.left, c23.plate.left + 1.0, 3.0)
 pin("c2", "TM2", q2.coll_stack.left, q2.coll_stack.bottom, q2.coll_stack.left + 2.0, TOP)
 q3 = stage("q3", c23.bottom.right + 0.5)
 rect("M5", c23.bottom.right - 0.5, q3.base_stack.bottom, q3.base_stack.right, q3.base_stack.top)
 
-# c3 line: q3, the c3 shunt's capacitor, cout; cs3 sits low so that its shunt fits above it
-cs3 = on_line("cs3", q3.coll_stack.right + 1.2, -4.0)
+# c3 line: q3, the c3 shunt's capacitor, cout; cs3 is narrower than its shunt, so it keeps 3.3 um
+# from q3's stack, which holds the shunt's ground pin 2 um (TM2.b) from the c3 pin
+cs3 = on_line("cs3", q3.coll_stack.right + 3.3)
 cout = on_line("cout", cs3.bottom.right + 2.6)
 strap(q3.coll_stack.left, cs3.plate.left + 1.0, 3.0)
 strap(cs3.plate.right - 1.0, cout.plate.left + 1.0)
@@ -429,7 +432,7 @@ def to_bus(x1, x2, y_from):
 
 # shunt gates, bleeds and gate capacitors under the rf line: rds from each drain down to the bus,
 # rg down the gap after cs to the mode line, the gate on m4 beside it to its capacitor
-MODE_Y = (10.0, 10.8)
+MODE_Y = (6.0, 6.8)
 gates = {}
 for tag, switch, after in (("1", shunt1, c12), ("3", shunt3, cout)):
     drain, gate = switch["drain"], switch["gate"]
@@ -690,7 +693,7 @@ X_SINK = row_right + 5.3
 Y_SINK = y_row + 3.66
 mn0 = mos(pcell(*DEVICES["mn0"]), X_SINK, Y_SINK)
 mn1 = mos(pcell(*DEVICES["mn1"]), mn0.active.right + 1.5, Y_SINK)
-mn2 = mos(pcell(*DEVICES["mn2"]), mn1.active.right - 1.32, buses["ref2"].top + 2.66)
+mn2 = mos(pcell(*DEVICES["mn2"]), mn1.active.right - pcell(*DEVICES["mn2"]).dbbox().width(), buses["ref2"].top + 2.66)
 VSS_LINE = (WIDTH - 3.4, WIDTH - 2.4)
 MODE_LINE = (WIDTH - 5.0, WIDTH - 4.2)
 ptap(X_SINK - 1.0, mn1.active.right + 1.0, Y_SINK - 0.65, to_m2=False)
@@ -724,10 +727,12 @@ for stripe in mn2.stripes[0::2]:
     rect("M1", stripe.left, source_strap.bottom, stripe.right, mn2.active.bottom + 0.1)
 stack(box(riser.left, source_strap.bottom - 0.6, riser.right, source_strap.top), "M1", "M3")
 
-# switch drain down to the ref2 bus, drawn on past the row end
+# switch drains joined on m2 and down to the ref2 bus, drawn on past the row end
 switch_drain = mn2.stripes[1]
 y_drain = mn2.active.center().y
-drain_via(switch_drain, y_drain, 0.6)
+for stripe in mn2.stripes[1::2]:
+    drain_via(stripe, y_drain, 0.6)
+rect("M2", switch_drain.center().x - 0.145, y_drain - 0.3, mn2.stripes[1::2][-1].center().x + 0.145, y_drain + 0.3)
 rect("M2", switch_drain.center().x - 0.145, buses["ref2"].bottom, switch_drain.center().x + 0.145, y_drain + 0.3)
 rect("M2", row_end, buses["ref2"].bottom, switch_drain.center().x + 0.145, buses["ref2"].top)
 
