@@ -20,11 +20,11 @@ xlc3 c3 vdd vetal_coil l=100.4p
 xlout rfout vss vetal_coil l=1077p
 
 * ground returns of the core's vss pins, written by scripts/ground.py (make returns)
-* from the layout of commit 8b2989c
-xreturn_core vss_core vss vetal_return l=1.44p r=0.153
+* from the layout of commit f3f449c
+xreturn_core vss_core vss vetal_return l=1.45p r=0.151
 xreturn_stage2 vss_stage2 vss vetal_return l=9.19p r=1.43
 xreturn_stage3 vss_stage3 vss vetal_return l=10.2p r=1.53
-xreturn_shunt1 vss_shunt1 vss vetal_return l=8.42p r=2.19
-xreturn_shunt3 vss_shunt3 vss vetal_return l=8.57p r=2.19
+xreturn_shunt1 vss_shunt1 vss vetal_return l=8.23p r=2.19
+xreturn_shunt3 vss_shunt3 vss vetal_return l=8.34p r=2.19
 xreturn_output vss_output vss vetal_return l=9.67p r=3.63
 .ends vetal_lna
