@@ -732,3 +732,55 @@ vss_output output damping resistor                       6.51         3.16      
 The stage returns first had stacks of 2 by 2 um, with one TopVia1 and one TopVia2, which put 3.3 ohm in each emitter and 10.8 ohm in each stage return with a stack of the pin's width to the plane. The stacks under the stage pins are now 4 by 5 um, and 0.72 ohm each.
 
 The main vss first had its pin at the left end of the bus alone, and its return, the rail from the stage-1 reference to that pin, came to 6.25 pH. With it the amplifier oscillated near 80 GHz: on the extracted core of the layout before the substrate ties, with the coils of the last retune, the sparam testbench read mu of -0.33 in high gain at tt with |S11| of 1.45 at 79 GHz. The extraction joins the wiring capacitance of every RF node to the substrate, which is the main vss, so that node couples the output to the input. What-if runs on the same deck at tt read mu of 1.63 with the main return at 0.5 pH, 1.50 at 2 pH, 1.26 at 3 pH and -0.15 at 4 pH, and with the return of any one other pin made ideal the amplifier still oscillated. The substrate ties at the top edge, each up a stack to its own piece of the vss pin, bring the main return to 1.44 pH. With them the sparam testbench reads mu of 1.57 in high gain and 1.53 in low gain at tt, and 1.60 in both modes at ff_cold, with the coils of the last retune (``signoff sim signoff/vetal.toml sparam --corner CORNER --samples 0`` on commit 041410d). The estimate takes the substrate's return as the ties' stacks in parallel, which holds for wiring near a tie, and the retune must keep margin for it.
+
+Final sizes of the low-gain parts
+---------------------------------
+
+The low-gain parts take their sizes from the low-gain search, a search of the six coils and both shunts on a copy of the extracted core with C23 at 1.2 times its former 70 fF and the sink's depth set by hand. Most of the step is now taken ahead of Q3.
+
+============ ================================================ ===================================================================
+part         size                                             reason
+============ ================================================ ===================================================================
+c1 shunt     Cs 95.5 fF (7.98 um), switch 17.4 um in two      about 3 dB off the drive at b2 in low gain, the most that holds the
+             fingers, Rsh 109 ohm (4 by 1.683 um)             change of input reflection between the modes near 0.25
+c3 shunt     Cs 81.4 fF (7.37 um), switch 20 um in four       a small share of the step, because a step taken after Q3 lowers its
+             fingers, Rsh 193 ohm (4 by 2.965 um)             clip power as much as its gain
+C23          84 fF (7.486 um)                                 more gain ahead of Q3, which lowers Q2's and Q3's share of the noise
+sink         25 output fingers of 8 by 1 um, switch 28 um in  about 0.46 of ref2's mirror current in low gain, which takes about
+             four fingers                                     1.5 dB more off the drive at b3 without loading a tank
+============ ================================================ ===================================================================
+
+The switch of the c1 shunt has fingers of 8.7 um, which no longer fit under the top edge above Cs1, so Cs1 now sits 3.7 um below the RF line, and the mode line runs 6 um above the ground bus, below the lower end of its gate resistor. The c3 shunt is wider than its capacitor, and its ground pin must keep the 2 um TopMetal2 space from the c3 pin, so Cs3 sits 3.3 um from Q3's collector stack. The larger C23 first failed DRC (TM2.b): its plate rose 0.77 um above the strap and left a notch 1.96 um wide against the c2 pin. C23 now sits 0.8 um low, inside the strap's edge. The sink's output row is 35 um long, and the switch's two drains are joined on Metal2.
+
+The planted Rsh fault drew its drain vias at the middle of the switch. With the taller c1 switch that point fell below Rsh's head, which left the drains open in LVS and a Metal1 island under the area rule. The vias now sit at the height of Rsh's head, and the patched copy passes DRC and LVS.
+
+Wiring capacitance of the tuned nodes and the shunt drains (``signoff extract signoff/vetal_core.toml vetal_core``):
+
+===================== ================= =================
+node                  layout of f3f449c layout of c91f8ca
+===================== ================= =================
+c1                    14.64 fF          14.56 fF
+c2                    8.71 fF           8.22 fF
+c3                    10.34 fF          12.49 fF
+b1                    12.58 fF          12.58 fF
+b2                    8.20 fF           8.24 fF
+b3                    9.46 fF           9.14 fF
+rfout                 10.25 fF          9.85 fF
+drain of the c1 shunt 5.69 fF           5.46 fF
+drain of the c3 shunt 5.79 fF           9.03 fF
+===================== ================= =================
+
+The smaller Cs3 takes 2.15 fF off c3. The larger C23 adds 0.21 fF between c2 and b3 and 0.26 fF between c2 and c3, and the longer TopMetal2 run from Cout to the right edge adds 0.40 fF to rfout.
+
+The function testbench on the extracted core of commit df9241f (``signoff sim signoff/vetal.toml function --corner C``, with the coils of the last retune) reads:
+
+======= ========================= ============ ============ ========== ===============
+corner  PMOS margin HG / LG (V)   Q2 HG (mA)   Q2 LG (mA)   Q2 share   sink, LG (mA)
+======= ========================= ============ ============ ========== ===============
+tt      0.156 / 0.156             2.84         1.46         0.515      1.37
+ss_hot  0.063 / 0.063             3.44         1.94         0.564      1.61
+ff_cold 0.228 / 0.228             2.29         1.03         0.452      1.17
+ss_cold 0.089 / 0.089             1.92         0.97         0.506      0.98
+======= ========================= ============ ============ ========== ===============
+
+The sink's current and voltages come from operating points of the same decks in low gain, with a zero-volt source in the switch's source lead, run outside the project. The sink takes 0.47 (ss_hot) to 0.55 (ff_cold) of ref2's mirror current, against the 0.46 aimed for. Its PMOS unit works at 0.36 to 0.52 V more source-drain voltage than ref2's outputs, and the NMOS output's drain sits 0.05 V (tt) and 0.19 V (ff_cold) above its diode's, which takes the most at ff_cold. Its output fingers keep 0.10 V over their saturation voltage at ss_hot (0.372 V against 0.268 V) and 0.24 V or more at the other corners, and the switch drops 0.33 to 0.52 V. With the coils tuned for the former sizes the high-gain tone gain reads 12.83 dB at ss_hot and 13.78 dB at ss_cold, so the coils must be retuned on these sizes before any gain figure counts.
