@@ -19,14 +19,15 @@ RECORD = "model.json"
 DRIVE_RECORD = "drive.json"
 
 # a shorter transistor sweep than make drive's: trapezoidal steps of 0.5 ps, a search from
-# -40 dBm, fine steps from 0.5 dB below to 2 dB above its estimate, a 35 ns jump and 4 ns steps;
+# -40 dBm, fine steps from 0.5 dB below to 2 dB above its estimate, a 50 ns jump and 4 ns steps;
 # it read within 0.06 dB of make drive's low-gain sweep at the four corners in half the time
 # with the low-gain cut of Q2's bias the compression at ff_cold lies 2.4 dB higher, and the
 # low-gain gain there still moved 0.062 dB in the second half of a 25 ns jump and 0.050 dB
-# after 30 ns, against the 0.05 dB that the routine accepts; with fast transistors and slow
+# after 30 ns, against the 0.05 dB that the routine accepts; with the deeper sink of the
+# redrawn core it moved 0.052 dB in the second half of a 35 ns jump at ff_cold; with fast transistors and slow
 # passives the high-gain gain reaches 26 dB and already moved 0.1 dB between -34 and -32 dBm
 SWEEP = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above=2.0,
-                    jump_length=35e-9, step_length=4e-9, search_start=-40.0)
+                    jump_length=50e-9, step_length=4e-9, search_start=-40.0)
 
 MODE_LEVEL = {"hg": "0", "lg": "{vdd}"}
 
