@@ -29,7 +29,6 @@ from vetal import MeasurementError, git_commit, noise  # noqa: E402
 
 CONFIG = Path("signoff") / "vetal.toml"
 CELL = ROOT / "cells" / "vetal_lna.spice"
-COIL_MODEL = ROOT / "cells" / "vetal_coil.spice"
 BENCHES = {"sparam": ROOT / "benches" / "sparam.sp", "noise": ROOT / "benches" / "noise.sp"}
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CROSSING_NAMES = [item["name"] for item in CROSSINGS]
@@ -443,7 +442,9 @@ def search_figures(folder):
 def write_candidate(folder, values):
     folder.mkdir(parents=True, exist_ok=True)
     text = write_coils(CELL.read_text(), values, ["coil values of a retune candidate"])
-    shutil.copy(COIL_MODEL, folder / COIL_MODEL.name)
+    # the cells that vetal_lna includes, the coil and the ground return among them
+    for name in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        shutil.copy(CELL.parent / name, folder / name)
     (folder / CELL.name).write_text(text)
     return folder / CELL.name
 

@@ -529,3 +529,19 @@ def test_search_crossings_by_name():
     for text in ("nokit_corner", "ff_rcwcs,ff_rcwcs", "tt"):
         with pytest.raises(retune.argparse.ArgumentTypeError, match="not a list"):
             retune.search_crossings(text)
+
+
+def test_candidate_folder_holds_every_included_cell(cell, tmp_path):
+    (cell.parent / "vetal_coil.spice").write_text("* coil\n")
+    (cell.parent / "vetal_return.spice").write_text("* return\n")
+    cell.write_text(".include vetal_coil.spice\n.include vetal_return.spice\n" + cell.read_text())
+    written = retune.write_candidate(tmp_path / "candidate", retune.START)
+    assert (written.parent / "vetal_return.spice").read_text() == "* return\n"
+    assert (written.parent / "vetal_coil.spice").read_text() == "* coil\n"
+    assert retune.read_coils(written.read_text()) == retune.START
+
+
+def test_candidate_with_a_missing_included_cell_fails(cell, tmp_path):
+    cell.write_text(".include vetal_nothing.spice\n" + cell.read_text())
+    with pytest.raises(OSError):
+        retune.write_candidate(tmp_path / "candidate", retune.START)
