@@ -641,11 +641,22 @@ def split_columns(line, starts):
 
 
 def crossing_misses(tables, row):
-    missed = [entry for table in tables.get("Summary", []) for entry in table
-              if entry.get("row") == row]
-    if not missed:
-        raise MeasurementError(f"the crossings record lists no miss of row {row}")
-    return [(entry["crossing"], float(entry["value"].split()[0])) for entry in missed]
+    """Crossings where the page lists a row as missed, with its value, and where it lists the
+    row as not measured."""
+    missed, unmeasured = [], []
+    for table in tables.get("Summary", []):
+        for entry in table:
+            if entry.get("row") != row:
+                continue
+            if "value" in entry:
+                try:
+                    missed.append((entry["crossing"], float(entry["value"].split()[0])))
+                except (IndexError, ValueError):
+                    raise MeasurementError(f"the crossings record gives {entry['value']!r} for "
+                                           f"row {row} at {entry['crossing']}") from None
+            elif "reason" in entry:
+                unmeasured.append(entry["crossing"])
+    return missed, unmeasured
 
 
 class Limitations:
@@ -685,13 +696,24 @@ class Limitations:
     def crossings_p1db(self):
         tables, commit = self.crossings()
         limit = self.context.rows["p1db_lg"].minimum
-        misses = crossing_misses(tables, "p1db_lg")
-        worst = min(misses, key=lambda entry: entry[1])
-        return (f"The low-gain input P1dB falls below {limit:g} dBm at {count(len(misses))} "
-                f"crossings of the supply, temperature and passive ranges, down to "
-                f"{worst[1]:.2f} dBm at {worst[0]}. These crossings are not sign-off corners, "
-                f"and their figures come from the page Crossing corners (extracted core, cells "
-                f"of commit {commit}).")
+        misses, unmeasured = crossing_misses(tables, "p1db_lg")
+        source = (f"These crossings are not sign-off corners, and their figures come from the "
+                  f"page Crossing corners (``make crossings`` on the extracted core, commit "
+                  f"{commit}).")
+        if not misses and not unmeasured:
+            raise MeasurementError("the crossings record lists no miss of row p1db_lg, so the "
+                                   "pending row crossings-p1db should go")
+        sentences = []
+        if misses:
+            worst = min(misses, key=lambda entry: entry[1])
+            plural = "crossing" if len(misses) == 1 else "crossings"
+            sentences.append(f"The low-gain input P1dB falls below {limit:g} dBm at "
+                             f"{count(len(misses))} {plural} of the supply, temperature and "
+                             f"passive ranges, down to {worst[1]:.2f} dBm at {worst[0]}.")
+        if unmeasured:
+            sentences.append(f"The low-gain input P1dB was not measured at "
+                             f"{', '.join(unmeasured)}, where the run failed.")
+        return " ".join(sentences + [source])
 
     def mirror_ratio(self):
         context = self.context

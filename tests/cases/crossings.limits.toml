@@ -15,11 +15,11 @@ min = 14
 unit = "dB"
 
 [[spec]]
-name = "step"
-figure = "sparam.gain_step_db"
-min = 6
-max = 10
+name = "s11_stretch"
+figure = "sparam.s11_hg_db"
+max = -10
 unit = "dB"
+stretch = true
 
 [[spec]]
 name = "power"
@@ -35,3 +35,9 @@ figure = "sparam.gain_hg_db"
 min = 14
 unit = "dB"
 samples = 10
+
+[[spec]]
+name = "model_p1db"
+figure = "model.p1db_lg_dbm"
+min = -20
+unit = "dBm"

@@ -115,7 +115,7 @@ The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make typical` | installs the Python packages, draws the GDS, compiles the model, runs the sparam, noise, function and model testbenches at tt side by side (about a minute and a half on eight cores), prints the table of results and redraws doc/plots/sparam.png; a failing testbench's own log is shown |
 | `make test` | installs the Python packages and runs the measurement tests (pytest) |
 | `make ft` | npn13G2 fT and minimum noise figure against current density at the four corners (doc/ft_table.rst) |
-| `make crossings` | every testbench once at nine crossing corners outside the four sign-off corners, checked against the rows (doc/crossings.rst; `CROSSINGS_PROCESSES=N` sets the runs at a time) |
+| `make crossings` | runs the model and function testbenches, which signoff/vetal_range.toml leaves out, once at each of the nine crossings and judges their figures against the rows that apply there (doc/crossings.rst). `CROSSINGS_PROCESSES=N` sets the ngspice processes at a time, two or more, and a model testbench counts as two |
 | `make drive` | runs the drive testbench in both modes at the four corners, through build/drive/drive.toml (signoff/vetal.toml and the drive bench), and writes doc/drive.rst with its plot |
 | `make drive-page` | writes doc/drive.rst and its plot from a folder of drive records, one folder per corner (`RECORDS=DIR`, by default those that the model testbench left in the last `signoff run signoff/vetal.toml`) |
 | `make drive-check` | compares the stepped drive sweep with one transient per power (30 ns of tone each) in low gain at tt and ff_cold, at most three ngspice processes at once (doc/drive_check.json), and writes doc/drive.rst and its plot from those two corners |
