@@ -73,9 +73,10 @@ CORE_PINS = {
     "c2": "Lc2, collector of Q2",
     "c3": "Lc3, collector of Q3 and the c3 low-gain shunt",
     "vdd": "supply",
-    "vss": "ground of the bias, the stage-1 reference and the substrate",
-    "vss_stage2": "ground return of Q2, its references and their decoupling",
-    "vss_stage3": "ground return of Q3, its references and their decoupling",
+    "vss": "ground of the bias, the stage-1 reference, the gate capacitors of the shunts and "
+           "the substrate",
+    "vss_stage2": "ground return of Q2, its reference pair and their decoupling",
+    "vss_stage3": "ground return of Q3, its reference pair and their decoupling",
     "vss_shunt1": "ground return of the c1 low-gain shunt",
     "vss_shunt3": "ground return of the c3 low-gain shunt",
     "vss_output": "ground return of the output damping resistor",
@@ -83,11 +84,12 @@ CORE_PINS = {
     "mode": "mode level",
 }
 
-MODEL_FIGURES = ["p1db_lg_dbm", "gain_error_hg_db", "gain_error_lg_db", "transistor_p1db_lg_dbm",
-                 "transistor_p1db_hg_dbm", "transistor_gain_hg_db", "transistor_gain_lg_db",
-                 "transistor_nf_hg_db", "model_p1db_hg_dbm", "model_gain_hg_db",
-                 "model_gain_lg_db", "model_nf_hg_db"]
-MODEL_ROWS = ["model_gain_hg", "model_gain_lg", "model_p1db_lg"]
+MODEL_FIGURES = ["p1db_lg_dbm", "gain_error_hg_db", "gain_error_lg_db", "band_error_hg_db",
+                 "band_error_lg_db", "transistor_p1db_lg_dbm", "transistor_p1db_hg_dbm",
+                 "transistor_gain_hg_db", "transistor_gain_lg_db", "transistor_nf_hg_db",
+                 "model_p1db_hg_dbm", "model_gain_hg_db", "model_gain_lg_db", "model_nf_hg_db"]
+MODEL_ROWS = ["model_gain_hg", "model_gain_lg", "model_band_hg", "model_band_lg", "model_p1db_lg",
+              "model_p1db_lg_held", "model_p1db_fit_hg", "model_p1db_fit_lg"]
 MODEL_FILES = ["transistor_hg.s2p", "transistor_lg.s2p", "model_hg.s2p", "model_lg.s2p",
                "transistor_noise_hg.txt", "model_noise_hg.txt", "drive.json"]
 
@@ -131,6 +133,8 @@ CHARACTERISTICS = [
                    "s11_hg_stretch"),
     Characteristic("worst S11, 57 to 64 GHz", "low gain", "dB", 1, "sparam", "s11_lg_db", "s11_lg",
                    "s11_lg_stretch"),
+    Characteristic("largest change of S11 between the modes, 57 to 64 GHz",
+                   "high less low gain, complex, linear", "", 3, "sparam", "s11_mode_change"),
     Characteristic("least mu, 1 to 120 GHz", "high gain", "", 2, "sparam", "mu_hg", "mu_hg"),
     Characteristic("least mu, 1 to 120 GHz", "low gain", "", 2, "sparam", "mu_lg", "mu_lg"),
     Characteristic("noise figure at 60 GHz", "high gain, source at 290 K", "dB", 2, "noise",
@@ -187,6 +191,19 @@ BIAS = [
     ("mirror output to the stage-2 reference", "mirror2_ma", "fingers"),
     ("mirror output to the stage-3 reference", "mirror3_ma", "fingers"),
 ]
+
+STAGE_CURRENTS = [("Q1 (mA)", "ic_q1_ma"), ("Q2 (mA)", "ic_q2_ma"), ("Q3 (mA)", "ic_q3_ma")]
+
+# each planted fault's slip, in the words of the datasheet
+FAULTS = {
+    "switch_rsh_at_drain": "Rsh moved from the switch source to between Cs and the switch drain, "
+                           "in the shunt cell and the layout script, so both shunts carry it",
+    "c1_shunt_gate_low": "the c1 shunt's gate resistor tied to vss in place of the mode pin, in "
+                         "the schematic and the layout script, so the c1 shunt stays off in "
+                         "low gain",
+    "switch_ground_via": "the Via1 array under the ground stack of the c3 shunt left out of the "
+                         "layout script, so its Rsh has no ground",
+}
 
 
 # inputs
@@ -402,6 +419,8 @@ def read_pending():
 
 def subcircuit_pins(path, name):
     text = need_file(ROOT / path, "a cell").read_text()
+    # a SPICE line goes on over lines that start with +
+    text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)", text)
     if not match:
         raise MeasurementError(f"{path}: no .subckt {name}")
@@ -666,7 +685,7 @@ class Limitations:
 
     def crossings(self):
         if self._crossings is None:
-            self._crossings = crossing_tables(ROOT / "doc" / "crossings.rst")
+            self._crossings = crossing_tables(self.context.crossings_page)
         return self._crossings
 
     def spec_row(self, config_name, row_name):
@@ -805,6 +824,7 @@ class Context:
     commit: str
     kind: str
     crossings: Crossings
+    crossings_page: Path = ROOT / "doc" / "crossings.rst"
 
 
 def corner_values(context, item):
@@ -972,8 +992,8 @@ def model_tables(context):
     parameters = rst_table(header, rows)
 
     header = ["corner", "mode", "gain, transistors (dB)", "gain, model (dB)", "gain error (dB)",
-              "P1dB, transistors (dBm)", "P1dB, model (dBm)", "NF, transistors (dB)",
-              "NF, model (dB)"]
+              "band error (dB)", "P1dB, transistors (dBm)", "P1dB, model (dBm)",
+              "NF, transistors (dB)", "NF, model (dB)"]
     rows = []
     for corner in CORNERS:
         figures = context.run.model(corner)["figures"]
@@ -983,7 +1003,8 @@ def model_tables(context):
                             f"{figures['model_nf_hg_db']:.2f}"] if mode == "hg" else ["", ""])
             rows.append([corner, MODES[mode], f"{figures[f'transistor_gain_{mode}_db']:.2f}",
                          f"{figures[f'model_gain_{mode}_db']:.2f}",
-                         f"{figures[f'gain_error_{mode}_db']:.2f}",
+                         f"{figures[f'gain_error_{mode}_db']:.3f}",
+                         f"{figures[f'band_error_{mode}_db']:.3f}",
                          f"{figures[f'transistor_p1db_{mode}_dbm']:.2f}", f"{model_p1db:.2f}"]
                         + noise_cells)
     accuracy = rst_table(header, rows)
@@ -993,7 +1014,8 @@ def model_tables(context):
     for name in MODEL_ROWS:
         row = context.rows[name]
         value, where = worst_value(context.run, row)
-        rows.append([name, row.about, limit_text(row), f"{value:.2f} ({where})",
+        digits = 2 if row.unit == "dBm" else 3
+        rows.append([name, row.about, limit_text(row), f"{value:.{digits}f} ({where})",
                      context.run.row_verdict(row)])
     return parameters, accuracy, rst_table(header, rows)
 
@@ -1018,6 +1040,80 @@ def core_section(context):
     return area, wiring, passed, failed, pins
 
 
+def ground_returns():
+    """Each core pin's lumped return to vss in vetal_lna, as L in pH and R in ohm."""
+    path = "cells/vetal_lna.spice"
+    text = re.sub(r"\n\+", " ", need_file(ROOT / path, "a cell").read_text())
+    core = re.search(rf"(?im)^xcore\s+([^\n]*)\b{CORE}\s*$", text)
+    if not core:
+        raise MeasurementError(f"{path}: no instance of {CORE}")
+    nodes = core[1].split()
+    pins = subcircuit_pins(f"cells/{CORE}.spice", CORE)
+    if len(nodes) != len(pins):
+        raise MeasurementError(f"{path}: {CORE} has {len(pins)} pins, its instance {len(nodes)} "
+                               f"nodes")
+    pin_of = dict(zip(nodes, pins))
+    returns = {}
+    for match in re.finditer(r"(?im)^x\S+\s+(\S+)\s+vss\s+vetal_return\s+l=(\S+)p\s+r=(\S+)\s*$",
+                             text):
+        node, inductance, resistance = match.groups()
+        if node not in pin_of:
+            raise MeasurementError(f"{path}: a return from {node}, which is no pin of {CORE}")
+        try:
+            returns[pin_of[node]] = (float(inductance), float(resistance))
+        except ValueError:
+            raise MeasurementError(f"{path}: the return from {node} is not L and R") from None
+    grounds = [pin for pin in pins if pin == "vss" or pin.startswith("vss_")]
+    missing = [pin for pin in grounds if pin not in returns]
+    if missing:
+        raise MeasurementError(f"{path}: no lumped return from {', '.join(missing)}")
+    return [(pin, *returns[pin]) for pin in grounds]
+
+
+def returns_table():
+    return rst_table(["core pin", "connects to", "L (pH)", "R (ohm)"],
+                     [[pin, CORE_PINS[pin], f"{inductance:g}", f"{resistance:g}"]
+                      for pin, inductance, resistance in ground_returns()])
+
+
+def faults_table(context):
+    """Every planted fault of both configurations, with the check that must catch it and
+    whether it did in the run."""
+    rows = []
+    for run in (context.run, context.core):
+        config = read_toml(run.config)
+        items = {item.get("name"): item for item in run.check("faults").get("items", [])}
+        for fault in config.get("fault", []):
+            name = fault["name"]
+            if name not in FAULTS:
+                raise MeasurementError(f"{run.config}: fault {name} has no description in "
+                                       f"scripts/datasheet.py")
+            if name not in items:
+                raise MeasurementError(f"{run.folder / 'report.json'}: no result of fault {name}")
+            status = items[name].get("status")
+            result = {"pass": "caught", "fail": "not caught"}.get(status)
+            if result is None:
+                raise MeasurementError(f"{run.folder / 'report.json'}: fault {name} has status "
+                                       f"{status!r}")
+            must = fault["fails"].removeprefix("spec:")
+            rows.append([name, FAULTS[name], f"{must} of {Path(run.config).stem}", result])
+    if not rows:
+        raise MeasurementError(f"{CONFIG} and {CORE_CONFIG} plant no fault")
+    return rst_table(["fault", "slip", "must fail", "result"], rows)
+
+
+def stage_current_table(context):
+    """Each stage's collector current at the high-gain operating point of the sparam
+    testbench, at the sign-off corners and the crossings."""
+    rows = []
+    for run, corners in ((context.run, CORNERS), (context.crossings.run,
+                                                  list(context.crossings.corners))):
+        for corner in corners:
+            rows.append([corner] + [f"{run.figure('sparam', corner, name):.2f}"
+                                    for _, name in STAGE_CURRENTS])
+    return rst_table(["corner or crossing"] + [label for label, _ in STAGE_CURRENTS], rows)
+
+
 def limitations(context):
     wording = Limitations(context)
     sentences = []
@@ -1031,7 +1127,8 @@ def limitations(context):
 def page(context, plots):
     run_label = f"``signoff run {CONFIG}`` at commit {context.commit}"
     kind = {"extracted": "the extracted core (vetal_core as drawn, with the wiring capacitance "
-                         "of its layout, inside the amplifier with its six lumped coils)",
+                         "of its layout, inside the amplifier with its six lumped coils and the "
+                         "lumped ground returns)",
             "schematic": "the schematic, with no layout parasitics"}[context.kind]
     step = context.run.row_values(context.rows["gain_step"])[TYPICAL]
     vdd = [context.corners[corner]["vdd"] for corner in CORNERS]
@@ -1053,6 +1150,9 @@ def page(context, plots):
     shares = [context.run.figure("function", corner, "q2_share_lg") for corner in CORNERS]
     settle = max(context.run.figure("function", corner, f"settle_to_{mode}_ns")
                  for corner in CORNERS for mode in MODES)
+    changes = {corner: context.run.figure("sparam", corner, "s11_mode_change")
+               for corner in CORNERS}
+    change_worst = max(changes, key=changes.get)
     netlist = NETLISTS[context.kind]
 
     lines = [
@@ -1068,12 +1168,13 @@ def page(context, plots):
         "loads, and an L-section matches the third stage to the output. A current mirror biases "
         "every stage from a reference current that the bench supplies. A static mode pin selects "
         f"high gain for weak echoes or low gain, {step:.1f} dB lower at {TYPICAL}, for strong "
-        "reflections.",
+        "reflections. In low gain two switched shunts load the tuned nodes at c1 and c3, and a "
+        "sink takes part of the second stage's bias.",
         "",
         f"Every figure on this sheet was made by {run_label} (run folder "
         f"{display(context.run.folder)}), on {kind}. Figures marked model come from the "
-        "Verilog-A model that the same run fitted to the transistors. The core's area and pins "
-        f"come from ``signoff run {CORE_CONFIG}`` at the same commit (run folder "
+        "Verilog-A model that the same run fitted to the transistors. The core's area, pins and "
+        f"layout checks come from ``signoff run {CORE_CONFIG}`` at the same commit (run folder "
         f"{display(context.core.folder)}). The first run's verdict is SIGNOFF "
         f"{context.run.verdict} and the second's SIGNOFF {context.core.verdict}.",
         "",
@@ -1085,12 +1186,22 @@ def page(context, plots):
         *[f"   {line}".rstrip() for line in block_diagram()],
         "",
         "Pins marked o are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3 and Lout) are lumped "
-        "models outside the core, with Q = 12 at 60 GHz.",
+        "models outside the core, with Q = 12 at 60 GHz, and so is the return from each vss pin "
+        "of the core to the amplifier's ground (Core).",
+        "",
+        "These parts go beyond the topology of the specification:",
+        "",
+        "- the c1 shunt, a second low-gain shunt of the same structure as the specification's "
+        "shunt at c3, which loads the first stage's tuned load ahead of Q2,",
+        "- the low-gain sink, which takes part of the stage-2 reference current in low gain,",
+        "- the output damping resistor Rout from rfout to its own ground pin, which holds S22 "
+        "off the unit circle out of band.",
         "",
         "Ports",
         "-----",
         "",
-        "The amplifier vetal_lna, which is the core with its coils, has these ports.",
+        "The amplifier vetal_lna, which is the core with its coils and ground returns, has these "
+        "ports.",
         "",
         *rst_table(["port", "direction", "description"],
                    [[port, LNA_PORTS[port][0],
@@ -1114,8 +1225,8 @@ def page(context, plots):
         "The bench sinks iref from the iref pin, which sits one PMOS gate voltage below vdd. "
         "In every testbench the mode pin is driven through 1 kohm, and the source and load are "
         "50 ohm. Every row is judged at the four sign-off corners below, and the mismatch rows "
-        "over samples at the corners that each names. The same testbenches also run at nine "
-        "crossings of these ranges (Crossings).",
+        "over samples at the corners that each names. The sparam and noise testbenches also "
+        "run at nine crossings of these ranges (Crossings).",
         "",
         *corner_table(context),
         "",
@@ -1127,16 +1238,22 @@ def page(context, plots):
             ["vdd", "low gain", f"{gains['lg']:.1f}"],
         ]),
         "",
-        "The mode pin sets both the shunt at c3 and the bias of the second stage. In low gain "
-        "it turns on the switch Msw (sg13_lv_nmos), which shunts the third stage's tuned load at "
-        "c3 to ground through the DC block Cs and the rppd resistor Rsh. It also turns on an "
-        "sg13_lv_nmos that lets a sink, mirrored from iref, take part of the stage-2 reference "
+        "In low gain the mode pin turns on three sg13_lv_nmos switches. Two of them each close "
+        "a low-gain shunt, the DC block Cs, the switch Msw and the rppd resistor Rsh, from a "
+        "tuned node to the shunt's own ground pin. The c3 shunt loads the third stage's tuned "
+        "load, as the specification asks. The c1 shunt loads the first stage's tuned load and "
+        "takes part of the step ahead of Q2 and Q3, which then see less drive and compress "
+        "later. The third switch lets the low-gain sink take part of the stage-2 reference "
         f"current, so Q2 keeps {min(shares):.2f} to {max(shares):.2f} of its high-gain current "
-        "over the corners and the stages ahead of Q3 compress later. The sink is an addition to "
-        "the topology of the specification. In high gain both switches are off, and Msw's drain "
-        "capacitance is a lossless shunt that Lc3 absorbs. Msw's gate is held at AC ground "
-        "through an RC filter, and the mode pin draws no DC current. After a change of mode "
-        f"every stage current settles within 1% in at most {settle:.0f} ns (function testbench).",
+        "over the corners (Bias). In high gain the switches are off, and each Msw's drain "
+        "capacitance is a lossless shunt that the tank's coil absorbs. Each Msw's gate is held "
+        "at AC ground through an RC filter, and the mode pin draws no DC current.",
+        "",
+        "The c1 shunt lowers Q1's voltage gain and with it the Miller admittance at the input, "
+        "so the input reflection moves between the modes. Over 57 to 64 GHz the two S11 differ "
+        f"by at most {changes[change_worst]:.3f} ({change_worst}), as complex numbers. After a "
+        f"change of mode every stage current settles within 1% in at most {settle:.0f} ns "
+        "(function testbench).",
         "",
         "VETAL has no logic, because the mode pin is a static level. There is therefore no "
         "logic testbench, flow or logic fault.",
@@ -1163,8 +1280,8 @@ def page(context, plots):
         "",
         "The noise testbench splits F - 1 at 60 GHz in high gain by device. Each stage is every "
         "npn13G2 whose collector is on its load (c1, c2 or c3), the coils are the six lumped "
-        "coils, and the rest is every other device, the reference diodes among them. The terms "
-        "add up to F - 1.",
+        "coils, and the rest is every other device, the reference diodes and the resistors "
+        "among them. The terms add up to F - 1.",
         "",
         *noise_split_table(context),
         "",
@@ -1183,6 +1300,10 @@ def page(context, plots):
         "Each row of the crossings is judged at all nine, and its worst crossing is given here.",
         "",
         *crossing_rows,
+        "",
+        "The drive sweep of the model testbench is too long for CI at nine more corners, so the "
+        "low-gain input P1dB at the crossings comes from ``make crossings``, outside the "
+        "sign-off, on the page Crossing corners.",
         "",
         f".. figure:: plots/{plots['sparam'].name}",
         "",
@@ -1203,15 +1324,33 @@ def page(context, plots):
         "Bias",
         "----",
         "",
-        f"The currents come from the settled function testbench of the run at each corner, on "
-        f"the {netlist}, with self-heating on. The stage currents are read through the load "
-        "coils, and each mirror output as its finger count times the current of one finger at "
-        "that output's voltages. "
-        "Each stage has its own reference diode, fed by its own PMOS mirror output. A resistor "
-        "across the stage-1 reference takes about Vbe / R from its mirror current, so that Q1's "
-        "current rises faster than the bench reference.",
+        "Each stage has a reference of one-emitter npn13G2 diodes, fed by its own output of a "
+        "PMOS mirror from the bench reference, and each base is fed from its reference through "
+        "an rppd resistor. Q1 is four instances of two emitters against a reference of two "
+        "diodes, which takes the whole mirror output, so Q1's current follows the bench "
+        "reference. Q2 is two instances and Q3 three, each against a pair of diodes. The kit "
+        "draws one area for each npn13G2 instance, so the split averages the mismatch of a "
+        "stage current. The extraction writes Q2 and each reference pair as one instance of two "
+        "emitters, because Q1's instances of two make two an emitter count of the schematic "
+        "(design notes, Split devices in the extracted core), so the mismatch samples of this "
+        "run draw one area for each of them.",
+        "",
+        "In low gain the sink, an NMOS mirror fed from its own PMOS unit and switched by the "
+        "mode pin, is sized to take about half of the stage-2 mirror output away from the "
+        "stage-2 reference, which lowers Q2's current.",
+        "",
+        f"The currents below come from the settled function testbench of the run at each "
+        f"corner, on the {netlist}, with self-heating on. The stage currents are read through "
+        "the load coils, and each mirror output as its finger count times the current of one "
+        "finger at that output's voltages.",
         "",
         *bias_table(context),
+        "",
+        f"The sparam testbench reads each stage's collector current through its load coil at "
+        f"the DC operating point in high gain, at the four corners in {run_label} and at the "
+        f"nine crossings in {crossings_label}.",
+        "",
+        *stage_current_table(context),
         "",
         "Core",
         "----",
@@ -1227,6 +1366,14 @@ def page(context, plots):
         "",
         *rst_table(["pin", "connects to"], [[pin, CORE_PINS[pin]] for pin in pins]),
         "",
+        "Every RF return has its own vss pin at the core edge. vetal_lna joins each of them to "
+        "vss through a lumped return (cells/vetal_return.spice), an inductance in series with "
+        "its resistance. ``make returns`` estimates each return from the drawing and a via "
+        "stack down to a Metal1 ground plane of the chip, and every run on this sheet carries "
+        "them. The figures on this sheet hold for these returns.",
+        "",
+        *returns_table(),
+        "",
         ".. figure:: plots/layout.png",
         "",
         "   The drawn vetal_core, pictured from the GDS of the layout script by "
@@ -1241,18 +1388,28 @@ def page(context, plots):
         "that drives a 50 ohm Norton output. The model testbench fits its twelve parameters at "
         f"each corner to the transistor runs of the same testbench on the {netlist} "
         "(S-parameters, noise and the stepped drive sweep) and then runs the same analyses on "
-        "the model.",
+        "the model. The tank's gain, centre and bandwidth are fitted by least squares to S21 in "
+        "dB over 57 to 64 GHz.",
         "",
         *parameters,
         "",
         f"The model testbench of the same run compares the model with the transistors "
-        f"({netlist}) at 60 GHz.",
+        f"({netlist}) at 60 GHz and over 57 to 64 GHz.",
         "",
         *accuracy,
         "",
         "The model's own rows judge it against the transistors.",
         "",
         *model_rows,
+        "",
+        "Planted faults",
+        "--------------",
+        "",
+        "Each fault is a slip applied as a patch to a copy of the project, and the sign-off "
+        "run must see the named check fail on that copy. The results are those of the two runs "
+        "above.",
+        "",
+        *faults_table(context),
         "",
         "Known limitations",
         "-----------------",
@@ -1276,7 +1433,7 @@ def layout_commit():
     return commit.strip()
 
 
-def generate(run_folder, core_folder, range_folder, out):
+def generate(run_folder, core_folder, range_folder, out, crossings_page=None):
     config, rows, corners = read_config(CONFIG)
     range_config, range_rows, range_corners = read_config(RANGE_CONFIG, needed=())
     run = Run(run_folder, CONFIG)
@@ -1297,6 +1454,8 @@ def generate(run_folder, core_folder, range_folder, out):
                                f"at different corners")
     context = Context(run, core, config.get("name", Path(CONFIG).stem), rows, corners, iref,
                       commit, kind, crossings)
+    if crossings_page is not None:
+        context.crossings_page = Path(crossings_page)
 
     netlist = NETLISTS[kind]
     label = f"signoff run {CONFIG} at {commit}"
@@ -1324,10 +1483,13 @@ def main():
                         help=f"folder of signoff run {RANGE_CONFIG}")
     parser.add_argument("--out", type=Path, default=ROOT / "doc",
                         help="folder for datasheet.rst, with its plots under plots/")
+    parser.add_argument("--crossings", type=Path, default=ROOT / "doc" / "crossings.rst",
+                        help="page of make crossings, read for the low-gain P1dB there")
     arguments = parser.parse_args()
     try:
         context = generate(arguments.run.resolve(), arguments.core.resolve(),
-                           arguments.range.resolve(), arguments.out.resolve())
+                           arguments.range.resolve(), arguments.out.resolve(),
+                           arguments.crossings.resolve())
     except MeasurementError as error:
         sys.exit(f"datasheet: {error}")
     print(f"datasheet: {display(arguments.out / 'datasheet.rst')} from signoff run {CONFIG} "
