@@ -24,8 +24,9 @@ DRIVE_RECORD = "drive.json"
 # with the low-gain cut of Q2's bias the compression at ff_cold lies 2.4 dB higher, and the
 # low-gain gain there still moved 0.062 dB in the second half of a 25 ns jump and 0.050 dB
 # after 30 ns, against the 0.05 dB that the routine accepts; with the deeper sink of the
-# redrawn core it moved 0.052 dB in the second half of a 35 ns jump at ff_cold; with fast transistors and slow
-# passives the high-gain gain reaches 26 dB and already moved 0.1 dB between -34 and -32 dBm
+# redrawn core it moved 0.052 dB in the second half of a 35 ns jump at ff_cold; with fast
+# transistors and slow passives the high-gain gain reaches 26 dB and already moved 0.1 dB
+# between -34 and -32 dBm
 SWEEP = drive.Sweep(time_step=0.5e-12, method="trap", fine_below=0.5, fine_above=2.0,
                     jump_length=50e-9, step_length=4e-9, search_start=-40.0)
 
