@@ -93,7 +93,8 @@ TARGETS = [
 ROW_BENCHES = [*BENCHES, "model"]
 FINAL_ONLY = {"ring_decay_hg", "ring_decay_lg", "p1db_lg_dbm", "gain_error_hg_db",
               "gain_error_lg_db", "p1db_error_lg_db", "p1db_error_hg_db",
-              "transistor_p1db_lg_dbm", "transistor_p1db_hg_dbm"}
+              "transistor_p1db_lg_dbm", "transistor_p1db_hg_dbm", "band_error_hg_db",
+              "band_error_lg_db"}
 LOCKED_WEIGHT = 10.0
 MARGIN_DB = 0.5
 MARGIN_WEIGHT = 0.1
