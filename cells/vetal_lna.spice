@@ -3,21 +3,21 @@
 .include vetal_return.spice
 
 .subckt vetal_lna rfin rfout vdd vss iref mode
-* coil values written by scripts/retune.py (make retune) from the cells of commit 36af66a,
-* evaluation 0395 of the run recorded in doc/retune.json
+* coil values written by scripts/retune.py (make retune) from the cells of commit 05ad49d,
+* evaluation 0148 of the run recorded in doc/retune.json
 xcore rfin rfout xin b1 e1 c1 c2 c3 vdd vss_core vss_stage2 vss_stage3 vss_shunt1 vss_shunt3 vss_output iref mode vetal_core
 
 * input match: Lb with Cin and Q1's input, Le for the real part
-xlb xin b1 vetal_coil l=55.4p
-xle e1 vss vetal_coil l=83.9p
+xlb xin b1 vetal_coil l=73.34p
+xle e1 vss vetal_coil l=46.65p
 
 * tuned loads
-xlc1 c1 vdd vetal_coil l=193.5p
-xlc2 c2 vdd vetal_coil l=60.77p
-xlc3 c3 vdd vetal_coil l=100.4p
+xlc1 c1 vdd vetal_coil l=123.8p
+xlc2 c2 vdd vetal_coil l=104.4p
+xlc3 c3 vdd vetal_coil l=196.4p
 
 * shunt arm of the output L-section
-xlout rfout vss vetal_coil l=1077p
+xlout rfout vss vetal_coil l=991.8p
 
 * ground returns of the core's vss pins, written by scripts/ground.py (make returns)
 * from the layout of commit f3f449c
