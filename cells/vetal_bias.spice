@@ -16,13 +16,14 @@ xmp3 ref3 iref vdd vdd sg13_lv_pmos w=3360u l=0.25u ng=56 ad=319.2p as=330.6p pd
 * 1/2 x iref, 50 uA at 27 C, into the diode of the low-gain sink; the single finger closes the row
 xmp4 sinkgate iref vdd vdd sg13_lv_pmos w=60u l=0.25u ng=1 ad=11.4p as=11.4p pd=120.8u ps=120.8u
 
-* low-gain sink: 25 x the diode current, 1.25 mA at 27 C, takes about 0.46 of ref2's mirror
+* low-gain sink: 27 x the diode current, 1.35 mA at 27 C, takes about half of ref2's mirror
 * current while mode is high and follows iref at every corner; the deeper cut takes about 1.5 dB
-* more off the drive at b3 in low gain without loading a tank
+* more off the drive at b3 in low gain without loading a tank, and the two fingers over the
+* searched 25 hold the step at ss_hot over 6 dB with the retuned coils
 * 8 um by 1 um fingers: about 0.2 V over threshold, so the output stays saturated with the switch
 * in series, and a length that holds the threshold spread down
 xmn0 sinkgate sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmn1 sink sinkgate vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=39.2p as=39.2p pd=217.8u ps=217.8u
+xmn1 sink sinkgate vss vss sg13_lv_nmos w=216u l=1u ng=27 ad=42.3p as=42.3p pd=235.2u ps=235.2u
 * switch gated by mode: 28 um for 1.5 mA at ss_hot; off in high gain
 xmn2 ref2 mode sink vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
 
