@@ -797,3 +797,10 @@ ss_cold 0.089 / 0.089             1.92         0.97         0.506      0.98
 ======= ========================= ============ ============ ========== ===============
 
 The sink's current and voltages come from operating points of the same decks in low gain, with a zero-volt source in the switch's source lead, run outside the project. The sink takes 0.47 (ss_hot) to 0.55 (ff_cold) of ref2's mirror current, against the 0.46 aimed for. Its PMOS unit works at 0.36 to 0.52 V more source-drain voltage than ref2's outputs, and the NMOS output's drain sits 0.05 V (tt) and 0.19 V (ff_cold) above its diode's, which takes the most at ff_cold. Its output fingers keep 0.10 V over their saturation voltage at ss_hot (0.372 V against 0.268 V) and 0.24 V or more at the other corners, and the switch drops 0.33 to 0.52 V. With the coils tuned for the former sizes the high-gain tone gain reads 12.83 dB at ss_hot and 13.78 dB at ss_cold, so the coils must be retuned on these sizes before any gain figure counts.
+
+Coils retuned on the redrawn core
+---------------------------------
+
+``make retune`` ran on the redrawn core with its lumped returns, from the coils of the low-gain what-if search, at the four corners and the nine crossings (150 evaluations on six processes, about 10 s each, doc/retune.rst). Two first starts stopped early and were mended: the model testbench at ff_cold stopped on its drift check with the start coils (0.052 dB in the second half of the 35 ns jump, now 50 ns), and the candidate folders lacked the ground-return cell that vetal_lna includes. With the start coils high-gain mu fell to 0.62 near 48 GHz at ff_rcwcs_cold and 0.96 at ff_cold, and the search took it back to 1.01 and 1.39.
+
+Its final runs held every row but the gain step at ss_hot, 5.999 dB against 6 dB, with the step at 9.09 dB at ff_cold. The step spreads by about 3 dB between those corners, because both shunts take more where the tanks are least loaded. Two more sink fingers, 27 in all, were drawn without a new retune, since the sink is off in high gain. On the retune's extracted core three more fingers raised the step by 0.29 dB at ss_hot, 0.42 dB at tt and 0.65 dB at ff_cold (sparam decks of the retune's final point, run outside the project). The targets that the retune missed are listed in signoff/pending with their figures.
