@@ -45,9 +45,11 @@ meas tran vout_rms rms v(rfout) from=200.5n to=201n
 let gain_hg_db = 10*log10(vout_rms^2/50/1e-7)
 echo gain_hg_db = $&gain_hg_db
 
-meas tran idd_end avg i(vdd) from=200.5n to=201n
-meas tran idd_early avg i(vdd) from=195.5n to=196n
-meas tran vdd_end avg v(vdd) from=200.5n to=201n
+* quiescent supply over the last 0.5 ns before the tone: under the tone each stage rectifies
+* (Q3 drew 5.35 mA against 3.23 mA at ff_cold, 24 dB of gain), which is not the settled power
+meas tran idd_end avg i(vdd) from=199.5n to=200n
+meas tran idd_early avg i(vdd) from=194.5n to=195n
+meas tran vdd_end avg v(vdd) from=199.5n to=200n
 let power_mw = -1e3*idd_end*vdd_end
 let drift_pct = 100*abs(idd_end-idd_early)/abs(idd_end)
 echo supply_drift_pct = $&drift_pct

@@ -785,6 +785,11 @@ class Limitations:
             "step-design-aim": lambda: None,
             "s11-design-aim": lambda: None,
             "nf-design-aim": lambda: None,
+            "mode-change-design-aim": lambda: None,
+            "mu-design-aim": lambda: None,
+            "gain-design-aim": lambda: None,
+            # a second product, the differential version, not a property of this part
+            "vetal_diff": lambda: None,
         }
         if key not in wording:
             raise MeasurementError(f"{PENDING}: row {key} has no wording on the datasheet; add "
