@@ -804,3 +804,37 @@ Coils retuned on the redrawn core
 ``make retune`` ran on the redrawn core with its lumped returns, from the coils of the low-gain what-if search, at the four corners and the nine crossings (150 evaluations on six processes, about 10 s each, doc/retune.rst). Two first starts stopped early and were mended: the model testbench at ff_cold stopped on its drift check with the start coils (0.052 dB in the second half of the 35 ns jump, now 50 ns), and the candidate folders lacked the ground-return cell that vetal_lna includes. With the start coils high-gain mu fell to 0.62 near 48 GHz at ff_rcwcs_cold and 0.96 at ff_cold, and the search took it back to 1.01 and 1.39.
 
 Its final runs held every row but the gain step at ss_hot, 5.999 dB against 6 dB, with the step at 9.09 dB at ff_cold. The step spreads by about 3 dB between those corners, because both shunts take more where the tanks are least loaded. Two more sink fingers, 27 in all, were drawn without a new retune, since the sink is off in high gain. On the retune's extracted core three more fingers raised the step by 0.29 dB at ss_hot, 0.42 dB at tt and 0.65 dB at ff_cold (sparam decks of the retune's final point, run outside the project). The targets that the retune missed are listed in signoff/pending with their figures.
+
+Settled power voided at ff_cold
+-------------------------------
+
+On the redrawn core the function testbench printed no supply power at ff_cold: its drift test compared the supply current under the -40 dBm tone with the current 5 ns before it, and read 0.72%. The bias had settled (each load-coil current moved less than 0.01% between 195 and 200 ns); under the tone each stage rectifies, and Q3 drew 5.35 mA against 3.23 mA at 24 dB of gain. The testbench now takes the power and its drift over the last 0.5 ns before the tone, which is the settled supply power that the specification's row asks for: 17.43 mW at ff_cold (``signoff sim signoff/vetal.toml function --corner ff_cold``, extracted core).
+
+Gain step over the corners: a third attempt
+-------------------------------------------
+
+The gain step over ten samples each at ss_hot and ff_cold stays outside 6 to 10 dB after two attempts: the retune, which carried a step of 7 to 9 dB at the four corners as a target, and two more sink fingers. A third attempt looked for the spread in the low-gain sink, on edited copies of the sign-off run's extracted sparam decks at the four corners (run outside the project, 57 to 64 GHz, S21 at 60 GHz).
+
+Taking each low-gain part out in turn (held off in low gain) gives its share of the step; each figure is the change of the step:
+
+========  ======  ============  ============  ============  ===================
+corner    step    c1 shunt off  c3 shunt off  sink off      Q2 low / high gain
+========  ======  ============  ============  ============  ===================
+tt        7.63    -3.26         -2.43         -2.22         0.477
+ss_hot    6.19    -2.66         -2.10         -1.60         0.530
+ff_cold   9.50    -3.89         -2.82         -3.18         0.411
+ss_cold   7.57    -3.08         -2.41         -2.26         0.469
+========  ======  ============  ============  ============  ===================
+
+The sink carries half of the spread. Its current is 12.8 times the bench reference at ss_hot and 17.3 times at ff_cold against 13.5 drawn: its reference finger's drain sits 0.10 to 0.40 V lower than the mirror diode's and its output runs from 0.36 to 0.56 V, with the switch dropping 0.33 to 0.52 V, and both mirrors then follow their drain voltage. Three changes to the sink were tried:
+
+=====================================================  ===========  ============  ======
+change                                                 ss_hot (dB)  ff_cold (dB)  spread
+=====================================================  ===========  ============  ======
+as drawn                                               6.19         9.50          3.31
+switch three times wider                               6.31         9.76          3.45
+switch three times wider, sink 0.9 times as wide       5.99         8.99          3.00
+6 kohm in the drain of the sink's reference finger     5.97         9.17          3.20
+=====================================================  ===========  ============  ======
+
+None brings the spread under the 3.2 dB that 6 to 10 dB over the samples leaves once the samples spread by about 0.4 dB at ss_hot and 0.7 dB at ff_cold. With the sink switched off the two shunts alone spread by 1.74 dB (4.59 dB at ss_hot, 6.33 dB at ff_cold), because each shunt works against a tank whose loss follows the high-gain gain, 15.6 dB at ss_hot against 24.2 dB at ff_cold. The lead for the next attempt is therefore a step taken by the shunts alone, sized by the low-gain search without the sink, at the cost of the 1.5 dB that the sink takes off the drive at b3; it needs a new layout and retune and was not done. The row stays in signoff/pending with its figure.

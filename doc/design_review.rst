@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of VETAL was reviewed before design work by readings that worked concrete cases through it at the worst corner, with real loads and parasitics. Each finding below was shown with a failing case. The table gives the fix taken into the design and the testbench or run that now covers the case. A second reading of the plan added case S1, which is covered in the same way. Two later readings of the corner-closure plan added cases C1 to C5 and D1 to D5, and a reading of the low-gain cut of Q2's bias added cases E1 to E4, whose fix column names its own run.
+The plan of VETAL was reviewed before design work by readings that worked concrete cases through it at the worst corner, with real loads and parasitics. Each finding below was shown with a failing case. The table gives the fix taken into the design and the testbench or run that now covers the case. A second reading of the plan added case S1, which is covered in the same way. Two later readings of the corner-closure plan added cases C1 to C5 and D1 to D5, a reading of the low-gain cut of Q2's bias added cases E1 to E4, whose fix column names its own run, and a fourth round added cases L1 to L6 on the landed core and F1 to F5 on the core that holds over the specification's range. The fix column of L1 to L6 and F1 to F5 quotes ``signoff run signoff/vetal.toml`` and ``signoff run signoff/vetal_range.toml`` at commit 7aeb1a2, marked (sign-off run at 7aeb1a2).
 
 The figures in the failing cases are the readings' own estimates on the plan. A figure in the fix column comes from the extracted core in the sign-off run that the README quotes, ``signoff run signoff/vetal.toml`` on commit 86e845b, and is marked (sign-off run at 86e845b). Where a figure comes from another run or record, that source is named beside it, and where the sign-off run has no counterpart, the cell says so.
 
@@ -135,3 +135,58 @@ The figures in the failing cases are the readings' own estimates on the plan. A 
      - moderate
      - The transient runs join parallel mirror fingers into one instance each at a corner (design notes, Mirror fingers joined for the transient runs), and the sink adds two fingers (158 in all). The model testbench's transistor work fell from 11.4 to 1.4 processor minutes at tt, and ``.ci/run`` on a clean clone took 6.4 minutes before the new sample rows and 9.5 minutes with them (commit 248e6b9).
      - tests/test_netlist.py; the time of ``.ci/run``
+   * - L1
+     - ss_hot sample 9 and ff_cold sample 1, with the drawn ground returns (25 to 71 pH on one shared vss pin) added to the sign-off decks: the step falls from 6.30 to 5.73 dB and low-gain S11 rises from -8.34 to -7.58 dB; high-gain mu at ff_cold falls from 1.625 to 1.27. The sign-off netlist had no return inductance.
+     - serious
+     - Every RF return has its own vss pin at the core edge (Q2 with its references and their decoupling, Q3 likewise, each shunt's Rsh, Rout, and the main vss with the substrate ties), and vetal_lna joins each pin to ground through a lumped return written by ``make returns`` from the drawing's bars and a stated via stack (design notes, Ground returns as pins). Every sign-off run carries them. With the returns, the step reads 6.19 to 9.50 dB over the corners, low-gain S11 -10.30 dB in the worst of ten samples at ff_cold and high-gain mu 1.39 at ff_cold (sign-off run at 7aeb1a2); the gain step over the samples at ss_hot and ff_cold still reads 5.80 to 10.21 dB (gain_step_mismatch_extremes in signoff/pending).
+     - every row of vetal and vetal_range; scripts/ground.py and tests/test_ground.py for the returns
+   * - L2
+     - ss_hot, high gain: F - 1 = 2.84 splits as Q1 1.03, Q2 0.73, Q3 0.75, coils 0.25, and Q2 and Q3 carry 52% of it; the noise figure reads 5.85 dB nominal and 6.37 dB in the worst of ten samples.
+     - serious
+     - C23 grows to 84 fF and the coils are retuned with the noise figure at ss_hot weighted three times. The noise testbench prints the split by device. At ss_hot the noise figure reads 5.49 dB, 5.64 dB in the worst of thirty samples, and F - 1 splits as Q1 0.47, Q2 0.33, Q3 0.07, coils 0.08 and the rest 0.05 of the whole, so Q2 and Q3 still carry 40% against the 30% aimed for (noise-split-design-aim in signoff/pending) (sign-off run at 7aeb1a2).
+     - nf_hg at every corner; nf_hg_mismatch_hot (thirty samples at ss_hot); the printed split (noise_share_*)
+   * - L3
+     - Every corner, low gain: the low-gain P1dB lies above the high-gain P1dB by only 0.4 to 6.2 dB, because the step is taken at c3, after Q2, which clips first.
+     - serious
+     - A second shunt on c1 ahead of Q2 (about 3 dB off the drive at b2), a deeper sink (about half of ref2's current) and a small c3 shunt, since a step taken after Q3 lowers its clip power as much as its gain (design notes, Low-gain step split ahead of Q3). The low-gain input P1dB reads -18.81 dBm at tt, -17.23 dBm at ss_hot, -17.49 dBm at ff_cold and -19.49 dBm at ss_cold, 3.93, 2.84, 7.96 and 3.35 dB over the high-gain P1dB (sign-off run at 7aeb1a2); the 4 dB aimed for is missed at three corners (p1db-design-aim in signoff/pending), and the crossings were not rerun on this core (crossings-p1db).
+     - p1db_lg and model_p1db_lg at every corner; transistor_p1db_margin_db printed by the model testbench; make crossings
+   * - L4
+     - Crossings: Q1's current runs from 0.68 to 6.20 mA and high-gain gain from 13.95 to 26.2 dB, because the slope resistor's Vbe / R magnifies the rppd spread; S11, gain, noise figure and low-gain P1dB miss rows there.
+     - serious
+     - The slope resistor is gone and Q1's reference takes the whole PTAT mirror output (design notes, Stage-1 bias from the mirror alone). signoff/vetal_range.toml runs the sparam and noise testbenches at the nine crossings in CI. Q1 runs from 2.87 mA (ss_cold) to 5.59 mA (ff_rcwcs_hot) over the corners and crossings, and high-gain gain from 14.02 dB (ss_rcbcs_hot) to 25.77 dB (ff_rcwcs_cold) (sign-off run at 7aeb1a2), with every row of vetal_range met.
+     - vetal_range at the nine crossings; ic_q1_ma printed by the sparam testbench at every corner and crossing
+   * - L5
+     - Mode change and corners: the input impedance moves by -7.4 - j4.8 ohm at tt between the modes, and its imaginary part spans -14 to +34 ohm over the crossings.
+     - moderate
+     - The retune holds the in-band S11 of both modes at every corner and crossing and counts the change of input reflection between the modes against 0.15. The c1 shunt moves Q1's Miller term, so the change grows with the step taken at c1, and 0.15 is not met. The change of input reflection between the modes reads 0.14 at ss_hot to 0.31 at ff_cold over the corners and 0.14 to 0.30 over the crossings (sign-off run at 7aeb1a2) (mode-change-design-aim in signoff/pending).
+     - s11_mode_change printed by the sparam testbench; s11_hg and s11_lg at every corner and crossing
+   * - L6
+     - ff_cold and ff_cold_1v14, below the band: |S11| reads 0.987 and 0.993, about 3.8 - j165 ohm at 30 to 37 GHz, so a reactive source can form a resonance that rings for about 0.5 ns.
+     - moderate
+     - Without the slope resistor Q1 runs at about 3 mA at the cold corners in place of 0.7 to 1 mA, which takes the negative resistance away, so no loss element was needed. The retune holds 0.98 at every point. The largest |S11| from 25 to 50 GHz reads 0.976 at ff_cold and 0.978 at ff_cold_1v14 (sign-off run at 7aeb1a2).
+     - s11_below_hg and s11_below_lg at every corner and crossing
+   * - F1
+     - ss_hot, high gain: degenerating the references in DC is capped by the mirror's 0.068 V of margin at about 18 mV, which takes the 14% stage-current spread only to 11.7%.
+     - serious
+     - No reference degeneration. Q1 is four instances of two emitters against two reference diodes, Q2 and Q3 are two and three instances against reference pairs. The extraction keeps Q1 and Q3 as drawn but joins Q2 and each reference pair into one instance of two, so the sign-off samples draw one area for each of those (design notes, Split devices in the extracted core). The high-gain gain reads 14.98 dB in the worst of ten samples each at ss_hot and ss_cold, and the PMOS margin at least 0.063 V (ss_hot) (sign-off run at 7aeb1a2).
+     - pmos_headroom at every corner; gain_hg_mismatch_slow and nf_hg_mismatch_hot, with each stage current printed in every sample
+   * - F2
+     - Differential version, every corner: coupled coil halves of Q = 12 each give the differential mode a Q of 12 (1 + k) and a self-resonance of 131 GHz at k = 0.5.
+     - serious
+     - Not built yet: the differential version is the next step, and its coupled coil is to be defined by its differential terminal values.
+     - listed in signoff/pending (vetal_diff)
+   * - F3
+     - ff_cold_1v14, below the band: 0.98 needs about 6 ohm of real input; an off switch gives 0.05 mS, and a loss through a series capacitor grows toward the band, so both cost noise figure in band.
+     - moderate
+     - The crossing was rerun with the PTAT stage-1 bias first, as the finding asks, and it no longer needs a loss (see L6).
+     - s11_below_hg and s11_below_lg at ff_cold_1v14 (vetal_range)
+   * - F4
+     - tt, ss_hot, ss_cold, the planted model fault: stage1_mirror_doubled moved Q1 three to five times only through the slope resistor; without it the low-gain P1dB moves 0.5 to 0.7 dB and the faulted copy passes.
+     - serious
+     - The fault is now c1_shunt_gate_low: the c1 shunt's gate resistor tied to vss in the schematic and the layout, so the shunt stays off in low gain. The fault stage catches it, and c1_shunt_gate_low and switch_ground_via are both caught (sign-off run at 7aeb1a2).
+     - the faults stage of ``signoff run signoff/vetal.toml``
+   * - F5
+     - Differential version, tt, high gain: two halves with one shared bias draw about 29.6 mW against the specification's 25 mW.
+     - serious
+     - Not built yet; the differential version's power row is to be held at 25 mW.
+     - listed in signoff/pending (vetal_diff)

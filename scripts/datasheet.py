@@ -786,6 +786,7 @@ class Limitations:
             "s11-design-aim": lambda: None,
             "nf-design-aim": lambda: None,
             "mode-change-design-aim": lambda: None,
+            "noise-split-design-aim": lambda: None,
             "mu-design-aim": lambda: None,
             "gain-design-aim": lambda: None,
             # a second product, the differential version, not a property of this part

@@ -31,7 +31,19 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet still holds the sign-off run on commit 6ff0068, on the earlier core, which had the c3 shunt alone, a shallower sink, a slope resistor across the stage-1 reference, Q1 as one instance of eight emitters and one vss pin with no return inductance. It will be regenerated from the sign-off run of the redrawn core. The work on the redrawn core is recorded in doc/design_notes.rst, from Stage-1 bias from the mirror alone to Final sizes of the low-gain parts, each figure with the run that made it.
+The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet comes from `signoff run` on signoff/vetal.toml, signoff/vetal_core.toml and signoff/vetal_range.toml at commit 7aeb1a2, on the redrawn core as extracted with its lumped ground returns. The main rows of that run:
+
+| row | figure | limit |
+|---|---|---|
+| high-gain gain at 60 GHz | 15.58 dB at ss_hot, 14.02 dB at the worst crossing (ss_rcbcs_hot) | at least 14 dB |
+| noise figure at 60 GHz | 5.49 dB at ss_hot, 5.79 dB at the worst crossing | at most 6 dB |
+| in-band S11, high / low gain | -10.98 / -11.23 dB at ff_cold | at most -8 dB |
+| gain step at 60 GHz | 6.19 (ss_hot) to 9.50 dB (ff_cold); 5.80 to 10.21 dB over ten samples each at ss_hot and ff_cold, **not met** | 6 to 10 dB |
+| low-gain input P1dB | -19.49 dBm at ss_cold | at least -20 dBm |
+| mu, 1 to 120 GHz | 1.39 at ff_cold, 1.011 at the worst crossing (ff_rcwcs_cold) | at least 1 |
+| supply power, high gain | 20.93 mW at tt | at most 25 mW |
+
+The gain step over the samples at the extreme corners is the one row that the run does not meet; it stands in signoff/pending with its three recorded attempts (design notes, Gain step over the corners: a third attempt). The low-gain input P1dB at the crossings (`make crossings`), the drive sweep (`make drive`), the P1dB over samples (`make p1db-samples`) and the long records (`make records`) were not rerun on the redrawn core; their pages still hold the earlier core and say which commit they ran on. The work on the redrawn core is recorded in doc/design_notes.rst, from Stage-1 bias from the mirror alone on, each figure with the run that made it.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
@@ -49,7 +61,7 @@ Each stage has a reference of one-emitter npn13G2 diodes, fed by its own output 
 
 The kit draws one area for each npn13G2 instance, so splitting a stage and its reference into instances averages the mismatch of the stage current. The extraction keeps Q1 and Q3 as drawn but writes Q2 and each reference pair as one instance of two emitters, because Q1's instances of two make two an emitter count of the schematic. The mismatch samples of the sign-off runs therefore draw one area for Q2 and one for each reference pair (design notes, Split devices in the extracted core).
 
-In low gain the sink, an NMOS mirror fed from its own PMOS finger of the mirror row and switched by the mode pin, takes current away from the stage-2 reference. Its 25 output fingers are sized to take about half of the stage-2 mirror output, which lowers Q2's current without loading a tank (design notes, Final sizes of the low-gain parts). The datasheet gives every stage and mirror current from the settled function testbench, and each stage's collector current at the high-gain operating point of the sparam testbench, at the four corners and the nine crossings.
+In low gain the sink, an NMOS mirror fed from its own PMOS finger of the mirror row and switched by the mode pin, takes current away from the stage-2 reference. Its 27 output fingers are sized to take about half of the stage-2 mirror output, which lowers Q2's current without loading a tank (design notes, Final sizes of the low-gain parts). The datasheet gives every stage and mirror current from the settled function testbench, and each stage's collector current at the high-gain operating point of the sparam testbench, at the four corners and the nine crossings.
 
 ## Ports
 
