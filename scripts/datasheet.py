@@ -734,6 +734,24 @@ class Limitations:
                              f"{', '.join(unmeasured)}, where the run failed.")
         return " ".join(sentences + [source])
 
+    def crossings_function(self):
+        tables, commit = self.crossings()
+        limit = self.context.rows["function"].minimum
+        misses, unmeasured = crossing_misses(tables, "function")
+        if not misses and not unmeasured:
+            raise MeasurementError("the crossings record lists no miss of row function, so the "
+                                   "pending row crossings-function should go")
+        sentences = [f"The high-gain gain of the whole amplifier from power-up, read from the "
+                     f"60 GHz tone of the function testbench, falls below {limit:g} dB at "
+                     + ", ".join(f"{where} ({value:.2f} dB)" for where, value in misses) + "."]
+        if unmeasured:
+            sentences.append(f"It was not measured at {', '.join(unmeasured)}, where the run "
+                             f"failed.")
+        sentences.append(f"These crossings are not sign-off corners, and their figures come from "
+                         f"the page Crossing corners (``make crossings`` on the extracted core, "
+                         f"commit {commit}).")
+        return " ".join(sentences)
+
     def mirror_ratio(self):
         context = self.context
         shortfalls = []
@@ -770,6 +788,7 @@ class Limitations:
             return self.spec_row(parts[0], parts[2])
         wording = {
             "crossings-p1db": self.crossings_p1db,
+            "crossings-function": self.crossings_function,
             "mirror-ratio": self.mirror_ratio,
             "drive-agreement": self.drive_agreement,
             "model": lambda: ("The behavioural model is listed as not complete, so its "

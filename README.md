@@ -43,7 +43,7 @@ The figures of VETAL are those of the datasheet, which `make datasheet` generate
 | mu, 1 to 120 GHz | 1.39 at ff_cold, 1.011 at the worst crossing (ff_rcwcs_cold) | at least 1 |
 | supply power, high gain | 20.93 mW at tt | at most 25 mW |
 
-The gain step over the samples at the extreme corners is the one row that the run does not meet; it stands in signoff/pending with its three recorded attempts (design notes, Gain step over the corners: a third attempt). The low-gain input P1dB at the crossings (`make crossings`), the drive sweep (`make drive`), the P1dB over samples (`make p1db-samples`) and the long records (`make records`) were not rerun on the redrawn core; their pages still hold the earlier core and say which commit they ran on. The work on the redrawn core is recorded in doc/design_notes.rst, from Stage-1 bias from the mirror alone on, each figure with the run that made it.
+The gain step over the samples at the extreme corners is the one row that the run does not meet; it stands in signoff/pending with its three recorded attempts (design notes, Gain step over the corners: a third attempt). `make crossings` was rerun on the redrawn core (cells of 7d85608, doc/crossings.rst): the low-gain input P1dB misses -20 dBm at ff_rcwcs (-20.11 dBm) and ff_rcwcs_hot (-20.99 dBm), and the function testbench's tone gain reads 13.975 dB against 14 dB at ss_rcbcs_hot; both stand in signoff/pending. The drive sweep (`make drive`), the P1dB over samples (`make p1db-samples`) and the long records (`make records`) were not rerun on the redrawn core; their pages still hold the earlier core and say which commit they ran on. The work on the redrawn core is recorded in doc/design_notes.rst, from Stage-1 bias from the mirror alone on, each figure with the run that made it.
 
 ![S-parameters at tt](doc/plots/sparam.png)
 
@@ -126,7 +126,7 @@ The noise testbench also prints each group's share of F - 1 at 60 GHz in high ga
 
 signoff/vetal_range.toml takes the nine crossings of the specification's ranges that scripts/crossings.py defines (slow and cold at 1.26 V, fast and hot or cold at 1.14 V, and passives against transistors) as its corners, each with its PTAT iref, and runs the sparam and noise testbenches there on the extracted core. It holds the specification's limits on high-gain gain, noise figure, in-band S11 in both modes, step and mu at every crossing, with the kick and below-band rows of signoff/vetal.toml, and CI runs it with the other configurations. Its run on the earlier core (cells and layout of eb62595), with the slope resistor across the stage-1 reference, misses the gain (13.95 dB at ss_rcbcs_cold), the noise figure (6.22 dB at ss_rcbcs_hot), in-band S11 (-7.33 dB in high gain and -7.73 dB in low gain at ff_rcwcs_hot, -7.34 and -7.93 dB at ff_rcwcs) and the largest |S11| below the band (0.993 at ff_cold_1v14), all listed in signoff/pending. The least mu there is 1.48 (ff_rcwcs_cold, low gain) and the step reads 7.21 to 8.74 dB.
 
-The low-gain input P1dB at the crossings needs the drive sweep of the model testbench, which is too long for CI. `make crossings` runs the model and function testbenches there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each, and judges their figures against the rows that apply. A run that fails or prints no figure leaves its rows not measured on the page and fails the command. doc/crossings.rst still holds the run on the earlier core, with the cells of commit b0391d9, made while `make crossings` ran every testbench, where the low-gain input P1dB misses -20 dBm at five crossings, from -20.03 dBm at ff_rcwcs_cold to -21.16 dBm at ff_rcwcs_hot (listed in signoff/pending).
+The low-gain input P1dB at the crossings needs the drive sweep of the model testbench, which is too long for CI. `make crossings` runs the model and function testbenches there outside CI, through configurations under build/crossings/ that include signoff/vetal.toml and add one corner each, and judges their figures against the rows that apply. A run that fails or prints no figure leaves its rows not measured on the page and fails the command. doc/crossings.rst holds the run on the redrawn core, with the cells of commit 7d85608: the low-gain input P1dB misses -20 dBm at ff_rcwcs and ff_rcwcs_hot, down to -20.99 dBm, and the tone gain of the function testbench misses 14 dB at ss_rcbcs_hot, 13.975 dB (both listed in signoff/pending).
 
 ## Layout
 
