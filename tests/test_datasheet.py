@@ -585,6 +585,21 @@ def test_crossings_p1db_worst_in_the_other_order(runs, tmp_path):
     assert "down to -21.30 dBm at ss_cold_1v26" in page
 
 
+def test_crossings_function_names_each_miss(runs):
+    generate(runs)
+    page = (runs / "doc" / "datasheet.rst").read_text()
+    assert ("falls below 14 dB at ss_rcbcs (13.95 dB)" in " ".join(page.split()))
+
+
+def test_crossings_page_without_a_function_miss_stops_the_page(runs, tmp_path):
+    text = (CASES / "datasheet_crossings.rst").read_text()
+    clean = tmp_path / "crossings.rst"
+    clean.write_text("\n".join(line for line in text.splitlines()
+                               if " function " not in line) + "\n")
+    with pytest.raises(MeasurementError, match="crossings-function should go"):
+        generate(runs, clean)
+
+
 def test_crossings_page_without_a_miss_stops_the_page(runs, tmp_path):
     text = (CASES / "datasheet_crossings.rst").read_text()
     clean = tmp_path / "crossings.rst"
