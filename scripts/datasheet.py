@@ -712,16 +712,21 @@ class Limitations:
         return (f"{label[0].upper()}{label[1:]} reads {number(value, digits)}{unit} at "
                 f"{where}{crossing} against {limit_text(row)}, so the row is {verdict}.")
 
-    def crossings_p1db(self):
+    def crossing_record(self, row, key):
+        """The limit of a row, its misses and unmeasured crossings on the crossings page, and
+        the sentence that names the page; a pending row with nothing to report stops."""
         tables, commit = self.crossings()
-        limit = self.context.rows["p1db_lg"].minimum
-        misses, unmeasured = crossing_misses(tables, "p1db_lg")
+        misses, unmeasured = crossing_misses(tables, row)
+        if not misses and not unmeasured:
+            raise MeasurementError(f"the crossings record lists no miss of row {row}, so the "
+                                   f"pending row {key} should go")
         source = (f"These crossings are not sign-off corners, and their figures come from the "
                   f"page Crossing corners (``make crossings`` on the extracted core, commit "
                   f"{commit}).")
-        if not misses and not unmeasured:
-            raise MeasurementError("the crossings record lists no miss of row p1db_lg, so the "
-                                   "pending row crossings-p1db should go")
+        return self.context.rows[row].minimum, misses, unmeasured, source
+
+    def crossings_p1db(self):
+        limit, misses, unmeasured, source = self.crossing_record("p1db_lg", "crossings-p1db")
         sentences = []
         if misses:
             worst = min(misses, key=lambda entry: entry[1])
@@ -735,22 +740,18 @@ class Limitations:
         return " ".join(sentences + [source])
 
     def crossings_function(self):
-        tables, commit = self.crossings()
-        limit = self.context.rows["function"].minimum
-        misses, unmeasured = crossing_misses(tables, "function")
-        if not misses and not unmeasured:
-            raise MeasurementError("the crossings record lists no miss of row function, so the "
-                                   "pending row crossings-function should go")
-        sentences = [f"The high-gain gain of the whole amplifier from power-up, read from the "
-                     f"60 GHz tone of the function testbench, falls below {limit:g} dB at "
-                     + ", ".join(f"{where} ({value:.2f} dB)" for where, value in misses) + "."]
+        limit, misses, unmeasured, source = self.crossing_record("function",
+                                                                 "crossings-function")
+        sentences = []
+        if misses:
+            sentences.append(f"The high-gain gain of the whole amplifier from power-up, read from "
+                             f"the 60 GHz tone of the function testbench, falls below {limit:g} "
+                             f"dB at " + ", ".join(f"{where} ({value:.2f} dB)"
+                                                   for where, value in misses) + ".")
         if unmeasured:
-            sentences.append(f"It was not measured at {', '.join(unmeasured)}, where the run "
-                             f"failed.")
-        sentences.append(f"These crossings are not sign-off corners, and their figures come from "
-                         f"the page Crossing corners (``make crossings`` on the extracted core, "
-                         f"commit {commit}).")
-        return " ".join(sentences)
+            sentences.append(f"The function testbench's tone gain was not measured at "
+                             f"{', '.join(unmeasured)}, where the run failed.")
+        return " ".join(sentences + [source])
 
     def mirror_ratio(self):
         context = self.context

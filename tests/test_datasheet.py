@@ -591,21 +591,14 @@ def test_crossings_function_names_each_miss(runs):
     assert ("falls below 14 dB at ss_rcbcs (13.95 dB)" in " ".join(page.split()))
 
 
-def test_crossings_page_without_a_function_miss_stops_the_page(runs, tmp_path):
+@pytest.mark.parametrize("row, key", [("p1db_lg", "crossings-p1db"),
+                                      ("function", "crossings-function")])
+def test_crossings_page_without_a_miss_stops_the_page(runs, tmp_path, row, key):
     text = (CASES / "datasheet_crossings.rst").read_text()
     clean = tmp_path / "crossings.rst"
     clean.write_text("\n".join(line for line in text.splitlines()
-                               if " function " not in line) + "\n")
-    with pytest.raises(MeasurementError, match="crossings-function should go"):
-        generate(runs, clean)
-
-
-def test_crossings_page_without_a_miss_stops_the_page(runs, tmp_path):
-    text = (CASES / "datasheet_crossings.rst").read_text()
-    clean = tmp_path / "crossings.rst"
-    clean.write_text("\n".join(line for line in text.splitlines()
-                               if " p1db_lg " not in line) + "\n")
-    with pytest.raises(MeasurementError, match="crossings-p1db should go"):
+                               if f" {row} " not in line) + "\n")
+    with pytest.raises(MeasurementError, match=f"{key} should go"):
         generate(runs, clean)
 
 
