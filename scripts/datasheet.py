@@ -38,6 +38,7 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 TYPICAL = "tt"
 MODES = {"hg": "high gain", "lg": "low gain"}
 MATCH_BAND = (57e9, 64e9)
+TEST_FREQUENCY = 60e9
 PLOT_BAND = (40e9, 80e9)
 COMPRESSION = 1.0
 DPI = 100
@@ -56,8 +57,9 @@ PARAMETERS = {
 
 LNA_PORTS = {
     "rfin": ("input", "50 ohm RF input, DC-blocked inside the core"),
-    "rfout": ("output", "50 ohm RF output, DC path to vss through Lout"),
-    "vdd": ("supply", "{vdd}"),
+    "rfout": ("output", "RF output into a 50 ohm load, not matched to it, DC path to vss through "
+                        "Lout"),
+    "vdd": ("supply", "{vdd}, held at AC ground at the port (no decoupling inside)"),
     "vss": ("ground", ""),
     "iref": ("bias", "reference current sunk by the bench, {iref}"),
     "mode": ("input", "static level, 0 for high gain and vdd for low gain"),
@@ -122,6 +124,9 @@ class Characteristic:
     row: str = ""
     stretch: str = ""
     model: bool = False
+    # a mode whose Touchstone file of the sparam testbench gives the worst S22, which the
+    # testbench writes but prints no figure of
+    s22_mode: str = ""
 
 
 CHARACTERISTICS = [
@@ -135,6 +140,10 @@ CHARACTERISTICS = [
                    "s11_lg_stretch"),
     Characteristic("largest change of S11 between the modes, 57 to 64 GHz",
                    "high less low gain, complex, linear", "", 3, "sparam", "s11_mode_change"),
+    Characteristic("worst S22, 57 to 64 GHz", "high gain", "dB", 1, "sparam", "s22_hg_db",
+                   s22_mode="hg"),
+    Characteristic("worst S22, 57 to 64 GHz", "low gain", "dB", 1, "sparam", "s22_lg_db",
+                   s22_mode="lg"),
     Characteristic("least mu, 1 to 120 GHz", "high gain", "", 2, "sparam", "mu_hg", "mu_hg"),
     Characteristic("least mu, 1 to 120 GHz", "low gain", "", 2, "sparam", "mu_lg", "mu_lg"),
     Characteristic("noise figure at 60 GHz", "high gain, source at 290 K", "dB", 2, "noise",
@@ -359,6 +368,11 @@ class Run:
         if name not in figures:
             raise MeasurementError(f"{where}: the {bench} testbench printed no {name}")
         return finite(figures[name], f"{where}, {name}")
+
+    def worst_s22_db(self, corner, mode):
+        network = rf.read_s2p(self.bench_folder("sparam", corner) / f"{mode}.s2p")
+        rf.check_port_order(network, TEST_FREQUENCY)
+        return finite(rf.worst_s22_db(network, *MATCH_BAND), f"{network.name}, worst S22")
 
     def model(self, corner):
         if corner not in self._models:
@@ -860,6 +874,8 @@ def corner_values(context, item):
     for corner in CORNERS:
         if corner in recorded:
             values[corner] = recorded[corner]
+        elif item.s22_mode:
+            values[corner] = context.run.worst_s22_db(corner, item.s22_mode)
         else:
             values[corner] = context.run.figure(item.bench, corner, item.figure)
     return values
@@ -1189,9 +1205,10 @@ def page(context, plots):
         "",
         "VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial "
         "radar chip, on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo "
-        "between a 50 ohm input and a 50 ohm output. The first stage has inductive emitter "
+        "from a 50 ohm source into a 50 ohm load. The first stage has inductive emitter "
         "degeneration for a simultaneous noise and power match, the second and third have tuned "
-        "loads, and an L-section matches the third stage to the output. A current mirror biases "
+        "loads, and an L-section (Cout and Lout) couples the third stage to the output, which is "
+        "not matched to 50 ohm. Every gain figure is into a 50 ohm load. A current mirror biases "
         "every stage from a reference current that the bench supplies. A static mode pin selects "
         f"high gain for weak echoes or low gain, {step:.1f} dB lower at {TYPICAL}, for strong "
         "reflections. In low gain two switched shunts load the tuned nodes at c1 and c3, and a "
@@ -1241,6 +1258,7 @@ def page(context, plots):
         "",
         *rst_table(["condition", "range"], [
             ["supply vdd", f"{min(vdd):.2f} to {max(vdd):.2f} V"],
+            ["supply impedance", "vdd held at AC ground at the vdd port from 1 to 120 GHz"],
             ["temperature", f"{min(temp):g} to {max(temp):g} C"],
             ["reference current iref", f"{iref_typical:.0f} uA at {typical_temp:g} C, "
                                        "proportional to absolute temperature"],
@@ -1248,6 +1266,9 @@ def page(context, plots):
             ["source and load", "50 ohm"],
         ]),
         "",
+        "The three tank coils and the PMOS mirror return to vdd, and the amplifier holds no "
+        "decoupling of its own. Every electrical figure on this sheet comes from testbenches "
+        "that drive vdd from an ideal source, so the chip must decouple vdd at the port. "
         "The bench sinks iref from the iref pin, which sits one PMOS gate voltage below vdd. "
         "In every testbench the mode pin is driven through 1 kohm, and the source and load are "
         "50 ohm. Every row is judged at the four sign-off corners below, and the mismatch rows "
@@ -1411,7 +1432,9 @@ def page(context, plots):
         "model/vetal.va is a Verilog-A two-port with a mode input, compiled with OpenVAF "
         "(``make model``). It has a 50 ohm input with an input-referred noise source, a "
         "transconductance with Rapp saturation, and a parallel tank at the centre frequency "
-        "that drives a 50 ohm Norton output. The model testbench fits its twelve parameters at "
+        "that drives a 50 ohm Norton output, so the model's output is matched to 50 ohm where "
+        "the amplifier's is not (worst S22 under Electrical characteristics). The model "
+        "testbench fits its twelve parameters at "
         f"each corner to the transistor runs of the same testbench on the {netlist} "
         "(S-parameters, noise and the stepped drive sweep) and then runs the same analyses on "
         "the model. The tank's gain, centre and bandwidth are fitted by least squares to S21 in "

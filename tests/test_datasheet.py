@@ -433,6 +433,18 @@ def test_mode_change_worst_in_the_other_order(runs):
     assert "0.180 (ss_hot)" in row and "0.310 (ss_cold)" in row
 
 
+def test_worst_s22_is_read_from_the_output_reflection_of_its_mode(runs, write_s2p):
+    frequencies = np.linspace(1e9, 120e9, 239)
+    parameters = sparameters(frequencies, GAIN["ss_hot"])
+    parameters[:, 1, 1] = 0.56
+    write_s2p(runs / "vetal" / "spec" / "sparam" / "ss_hot" / "hg.s2p", frequencies, parameters)
+    generate(runs)
+    page = (runs / "doc" / "datasheet.rst").read_text()
+    rows = dict(re.findall(r"(?m)^worst S22, 57 to 64 GHz \(dB\) +(high|low) gain +(.*)$", page))
+    assert "-5.0 (ss_hot)" in rows["high"]
+    assert "-14.0 (tt)" in rows["low"] and "ss_hot" not in rows["low"]
+
+
 @pytest.mark.parametrize("folder, name", [
     ("vetal/spec/sparam/ss_hot", "s11_mode_change"),
     ("vetal/spec/sparam/tt", "ic_q1_ma"),

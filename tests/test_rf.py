@@ -184,6 +184,12 @@ def test_worst_s11_interpolates_band_edge():
     assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
 
 
+def test_worst_s22_reads_the_output_not_the_input():
+    network = two_port(BAND_GRID, s11=0.8, s21=3.0, s22=np.array([0.9, 0.2, 0.5, 0.4, 0.9]) * np.exp(-1.1j))
+    assert rf.worst_s22_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.5), abs=1e-12)
+    assert rf.worst_s11_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(20 * math.log10(0.8), abs=1e-12)
+
+
 def test_largest_s11_on_fine_grid():
     grid = np.linspace(20, 55, 701) * GHZ
     magnitudes = np.where(np.isclose(grid, 36.8 * GHZ), 0.999, 0.5)

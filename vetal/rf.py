@@ -170,10 +170,19 @@ def gain_db(network, frequency):
     return _decibels(_magnitude_at(network, 1, 0, frequency))
 
 
-def worst_s11_db(network, start, stop):
+def _worst_reflection_db(network, port, start, stop):
     _check_two_port(network)
-    magnitudes = _band_values(network, np.abs(network.s[:, 0, 0]), start, stop)
+    magnitudes = _band_values(network, np.abs(network.s[:, port, port]), start, stop)
     return _decibels(magnitudes.max())
+
+
+def worst_s11_db(network, start, stop):
+    return _worst_reflection_db(network, 0, start, stop)
+
+
+def worst_s22_db(network, start, stop):
+    """Largest |S22| over a band in dB, the output's reflection against 50 ohm."""
+    return _worst_reflection_db(network, 1, start, stop)
 
 
 def largest_s11(network, start, stop, step):

@@ -1,6 +1,6 @@
 # VETAL
 
-VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section matches the third stage to the 50 ohm output. A current mirror biases every base from a reference current supplied by the bench.
+VETAL is a two-mode 60 GHz low-noise amplifier for the receive path of an industrial radar chip on IHP SG13G2. Three common-emitter stages of npn13G2 amplify the echo. The first stage has inductive emitter degeneration, with its base and emitter coils set for a simultaneous noise and power match to 50 ohm. The second and third stages have tuned loads, and an L-section (Cout and Lout) couples the third stage to the output, which is not matched to 50 ohm. Every gain figure is into a 50 ohm load. A current mirror biases every base from a reference current supplied by the bench.
 
 A static mode pin selects low gain for strong reflections. It closes two low-gain shunts, each an rppd resistor behind a DC block and an sg13_lv_nmos switch. The c3 shunt on the third stage's load is the one that the specification asks for. The c1 shunt on the first stage's load, ahead of Q2, is an addition, and so is a sink, mirrored from the reference behind a third switch, that takes about half of the stage-2 reference current in low gain. With most of the step taken ahead of the third stage, the stages ahead of it see less drive in low gain and compress later.
 
@@ -51,7 +51,7 @@ The plot is drawn by scripts/plot_sparam.py from the sparam run at tt of the sig
 
 ## Behavioural model
 
-model/vetal.va is a two-port with a mode input, compiled by OpenVAF (`make model`). Its input is 50 ohm with a noise current that refers the amplifier's noise figure to a 50 ohm source at 290 K. A transconductance with Rapp saturation, x / (1 + (x / vsat)^(2p))^(1 / 2p), drives a parallel tank at the centre frequency with its 3 dB bandwidth, and the output is a Norton source behind 50 ohm. Each mode has its own gain, centre, bandwidth, noise figure, vsat and p.
+model/vetal.va is a two-port with a mode input, compiled by OpenVAF (`make model`). Its input is 50 ohm with a noise current that refers the amplifier's noise figure to a 50 ohm source at 290 K. A transconductance with Rapp saturation, x / (1 + (x / vsat)^(2p))^(1 / 2p), drives a parallel tank at the centre frequency with its 3 dB bandwidth, and the output is a Norton source behind 50 ohm, so the model's output is matched to 50 ohm where the amplifier's is not. Each mode has its own gain, centre, bandwidth, noise figure, vsat and p.
 
 The model testbench (benches/model.py, with vetal/model.py) runs the transistors at the corner: `.sp` and `.noise` in both modes and the stepped drive sweep in both modes. It fits the tank's gain, centre and bandwidth to S21 in dB over 57 to 64 GHz by least squares, takes the noise figure at 60 GHz, and fits vsat and p so that the Rapp curve has the transistors' input P1dB, read against the same reference step, and follows their other steps. It then runs the same three analyses on the compiled model and prints each figure with a name that says whether it comes from the model or the transistors. Among them are the model's largest S21 error over 57 to 64 GHz in each mode (band_error_hg_db, band_error_lg_db) and the transistors' low-gain input P1dB over the high-gain one (transistor_p1db_margin_db). Long records on the model (compression curves at every corner, two-tone intercept, S-parameters and noise figure against the transistors) are written by `make records` to doc/records.rst.
 
@@ -68,8 +68,8 @@ In low gain the sink, an NMOS mirror fed from its own PMOS finger of the mirror 
 | port | direction | description |
 |---|---|---|
 | rfin | input | 50 ohm RF input, DC-blocked inside the core |
-| rfout | output | 50 ohm RF output, DC path to vss through Lout |
-| vdd | supply | 1.14 to 1.26 V |
+| rfout | output | RF output into a 50 ohm load, not matched to it, DC path to vss through Lout |
+| vdd | supply | 1.14 to 1.26 V, held at AC ground at the port (no decoupling inside) |
 | vss | ground | |
 | iref | bias | reference current sunk by the bench, 100 uA at 27 C and proportional to absolute temperature; the pin sits one PMOS gate voltage below vdd |
 | mode | input | static; 0 selects high gain, vdd selects low gain |
