@@ -838,3 +838,10 @@ switch three times wider, sink 0.9 times as wide       5.99         8.99        
 =====================================================  ===========  ============  ======
 
 None brings the spread under the 3.2 dB that 6 to 10 dB over the samples leaves once the samples spread by about 0.4 dB at ss_hot and 0.7 dB at ff_cold. With the sink switched off the two shunts alone spread by 1.74 dB (4.59 dB at ss_hot, 6.33 dB at ff_cold), because each shunt works against a tank whose loss follows the high-gain gain, 15.6 dB at ss_hot against 24.2 dB at ff_cold. The lead for the next attempt is therefore a step taken by the shunts alone, sized by the low-gain search without the sink, at the cost of the 1.5 dB that the sink takes off the drive at b3; it needs a new layout and retune and was not done. The row stays in signoff/pending with its figure.
+
+Output match and supply decoupling in the documents
+---------------------------------------------------
+
+The README and the datasheet gave rfout as a 50 ohm output and said that the L-section matched the third stage to it. The specification sets no S22 limit, and the coil search weighs only the locked rows and its own targets, none of which holds S22, so Cout and Lout were sized for gain, noise, S11 and mu and leave the output unmatched. The worst S22 over 57 to 64 GHz reads -5.4 to -4.7 dB in high gain and -5.3 to -4.9 dB in low gain over the four corners (``signoff run signoff/vetal.toml`` at ce55bdc, extracted core, from the sparam testbench's Touchstone files). Every gain row is judged into a 50 ohm load, so no row is missed. Both documents now describe rfout as an output into a 50 ohm load that is not matched to it, and the datasheet lists the worst S22 for information.
+
+The documents also gave vdd as a voltage range alone. The three tank coils and the PMOS mirror return to vdd and the core holds no decoupling capacitor from vdd to vss, so any impedance in series with the vdd port is shared by the three stages and couples them. Every testbench drives vdd from an ideal source, and no run of the project places an impedance in the supply. The datasheet's operating conditions and both port tables now require vdd to be held at AC ground at the port from 1 to 120 GHz.

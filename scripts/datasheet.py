@@ -59,7 +59,7 @@ LNA_PORTS = {
     "rfin": ("input", "50 ohm RF input, DC-blocked inside the core"),
     "rfout": ("output", "RF output into a 50 ohm load, not matched to it, DC path to vss through "
                         "Lout"),
-    "vdd": ("supply", "{vdd}, held at AC ground at the port (no decoupling inside)"),
+    "vdd": ("supply", "{vdd}, held at AC ground at the port (no vdd decoupling inside)"),
     "vss": ("ground", ""),
     "iref": ("bias", "reference current sunk by the bench, {iref}"),
     "mode": ("input", "static level, 0 for high gain and vdd for low gain"),
@@ -1267,7 +1267,7 @@ def page(context, plots):
         ]),
         "",
         "The three tank coils and the PMOS mirror return to vdd, and the amplifier holds no "
-        "decoupling of its own. Every electrical figure on this sheet comes from testbenches "
+        "decoupling capacitor on vdd. Every electrical figure on this sheet comes from testbenches "
         "that drive vdd from an ideal source, so the chip must decouple vdd at the port. "
         "The bench sinks iref from the iref pin, which sits one PMOS gate voltage below vdd. "
         "In every testbench the mode pin is driven through 1 kohm, and the source and load are "

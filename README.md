@@ -31,7 +31,7 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet comes from `signoff run` on signoff/vetal.toml, signoff/vetal_core.toml and signoff/vetal_range.toml at commit 7aeb1a2, on the redrawn core as extracted with its lumped ground returns. The main rows of that run:
+The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet comes from `signoff run` on signoff/vetal.toml, signoff/vetal_core.toml and signoff/vetal_range.toml at commit ce55bdc, on the redrawn core as extracted with its lumped ground returns. The main rows of that run:
 
 | row | figure | limit |
 |---|---|---|
@@ -69,7 +69,7 @@ In low gain the sink, an NMOS mirror fed from its own PMOS finger of the mirror 
 |---|---|---|
 | rfin | input | 50 ohm RF input, DC-blocked inside the core |
 | rfout | output | RF output into a 50 ohm load, not matched to it, DC path to vss through Lout |
-| vdd | supply | 1.14 to 1.26 V, held at AC ground at the port (no decoupling inside) |
+| vdd | supply | 1.14 to 1.26 V, held at AC ground at the port (no vdd decoupling inside) |
 | vss | ground | |
 | iref | bias | reference current sunk by the bench, 100 uA at 27 C and proportional to absolute temperature; the pin sits one PMOS gate voltage below vdd |
 | mode | input | static; 0 selects high gain, vdd selects low gain |
