@@ -307,6 +307,7 @@ class Run:
         self.values = self._read_values()
         self._figures = {}
         self._models = {}
+        self._networks = {}
 
     def _read_values(self):
         path = need_file(self.folder / "spec" / "values.csv",
@@ -369,8 +370,14 @@ class Run:
             raise MeasurementError(f"{where}: the {bench} testbench printed no {name}")
         return finite(figures[name], f"{where}, {name}")
 
+    def sparameters(self, corner, mode):
+        key = (corner, mode)
+        if key not in self._networks:
+            self._networks[key] = rf.read_s2p(self.bench_folder("sparam", corner) / f"{mode}.s2p")
+        return self._networks[key]
+
     def worst_s22_db(self, corner, mode):
-        network = rf.read_s2p(self.bench_folder("sparam", corner) / f"{mode}.s2p")
+        network = self.sparameters(corner, mode)
         rf.check_port_order(network, TEST_FREQUENCY)
         return finite(rf.worst_s22_db(network, *MATCH_BAND), f"{network.name}, worst S22")
 
@@ -570,7 +577,7 @@ def plot_sparam(run, title, path):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharex=True)
     for corner in CORNERS:
         for mode, style in (("hg", "-"), ("lg", "--")):
-            network = rf.read_s2p(run.bench_folder("sparam", corner) / f"{mode}.s2p")
+            network = run.sparameters(corner, mode)
             band = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
             frequency = network.f[band] / 1e9
             label = corner if mode == "hg" else None
