@@ -845,3 +845,10 @@ Output match and supply decoupling in the documents
 The README and the datasheet gave rfout as a 50 ohm output and said that the L-section matched the third stage to it. The specification sets no S22 limit, and the coil search weighs only the locked rows and its own targets, none of which holds S22, so Cout and Lout were sized for gain, noise, S11 and mu and leave the output unmatched. The worst S22 over 57 to 64 GHz reads -5.4 to -4.7 dB in high gain and -5.3 to -4.9 dB in low gain over the four corners (``signoff run signoff/vetal.toml`` at ce55bdc, extracted core, from the sparam testbench's Touchstone files). Every gain row is judged into a 50 ohm load, so no row is missed. Both documents now describe rfout as an output into a 50 ohm load that is not matched to it, and the datasheet lists the worst S22 for information.
 
 The documents also gave vdd as a voltage range alone. The three tank coils and the PMOS mirror return to vdd and the core holds no decoupling capacitor from vdd to vss, so any impedance in series with the vdd port is shared by the three stages and couples them. Every testbench drives vdd from an ideal source, and no run of the project places an impedance in the supply. The datasheet's operating conditions and both port tables now require vdd to be held at AC ground at the port from 1 to 120 GHz.
+
+Substrate tie of the low-gain switch
+------------------------------------
+
+The kit's layout rule LU.b (SG13G2 layout rules, section 7.2, Latch-up) allows at most 20 um from any part of an N+ Activ outside NWell to a substrate tie. The low-gain switch stands over the sink, and the only tie near it was the ptap strip under the sink's fingers: the far end of the switch's Activ lay 21.65 um from that strip, at (143.18, -115.175) in the core's coordinates. The drc of ``signoff run signoff/vetal_core.toml`` passed, because the kit's deck flags an N+ Activ only when no part of it lies within 20 um of a tie, and the near end of the switch's Activ does.
+
+The switch now has a tie of its own: a 1 um ptap 2.3 um above its Activ, beyond the gate strap, running right to the vss line on Metal3 at the edge, with a stack down onto it there. With the ties grown by 20 um and taken from the N+ Activ outside NWell, nothing is left, where 3.86 um2 of the switch's Activ was left before (a KLayout script run outside the project on build/gds/vetal_core.gds). In the extracted core the mode line gains 0.14 fF to vss and loses 0.003 fF to vdd, two capacitances of the bias nets move by less than 0.001 fF, and no other capacitance changes (``signoff run signoff/vetal_core.toml --only pex`` before and after).

@@ -743,6 +743,12 @@ stack(sink_gate, "M1", "M3")
 rect("M3", sink_gate.left, sink_gate.bottom, MODE_LINE[1], sink_gate.top)
 rect("M3", MODE_LINE[0], sink_gate.bottom, MODE_LINE[1], MODE_Y[1])
 
+# substrate tie over the switch, up to the vss line at its right end: the far end of the switch's
+# Activ lies 21.65 um from the ptap strip under the sink, past the 20 um of LU.b
+y_tie = sink_gate.top + 1.6
+ptap(mn2.active.left, VSS_LINE[1], y_tie, to_m2=False)
+stack(box(VSS_LINE[0], y_tie - 0.9, VSS_LINE[1], y_tie - 0.1), "M1", "M3")
+
 
 
 # ground returns for scripts/ground.py: for each vss pin, the chain of bars that its return

@@ -132,7 +132,7 @@ The low-gain input P1dB at the crossings needs the drive sweep of the model test
 
 scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`make gds`, into build/gds/vetal_core.gds), by hand placement and straight wires. The RF line runs from rfin at the left edge to rfout at the right, close to the top edge, where the coil pins and the ground pins of the RF returns are on TopMetal2. Each stage transistor is a column of instances with their bars and emitter plates joined, and its collector leaves through one stack of 6 um to TopMetal2. Each low-gain shunt's capacitor sits on the RF line (Cs1 between Q1's collector and C12, Cs3 between Q3 and Cout), with the switch, Rsh and the shunt's ground pin above the capacitor, so that the drain drops straight onto its bottom plate and no metal of the shunt runs under the c1 or c3 strap.
 
-Below the RF line lie the drain bleeds, the gate resistors in the gaps after Cs1 and Cs3 and the two gate capacitors over the ground bus, then the bus, the reference pairs under their stages in the same orientation, the rail, the decoupling row and the PMOS mirror. The mirror is one row of 137 fingers of 60 um in three groups, with an upright ntap between the groups and at each end and one along each long side, the largest output outermost and the diode in the middle, and the single finger of the sink's diode at the right end. Q2's and Q3's reference pairs reach their stage's ground pin through Metal3 spines across the bus, and the main vss pin runs along the left edge, with four more pieces on substrate ties along the top edge.
+Below the RF line lie the drain bleeds, the gate resistors in the gaps after Cs1 and Cs3 and the two gate capacitors over the ground bus, then the bus, the reference pairs under their stages in the same orientation, the rail, the decoupling row and the PMOS mirror. The mirror is one row of 137 fingers of 60 um in three groups, with an upright ntap between the groups and at each end and one along each long side, the largest output outermost and the diode in the middle, and the single finger of the sink's diode at the right end. Right of the mirror lie the low-gain sink on a ptap strip and the switch over it, with a ptap of its own beyond its gate strap, joined to the vss line along the right edge. Q2's and Q3's reference pairs reach their stage's ground pin through Metal3 spines across the bus, and the main vss pin runs along the left edge, with four more pieces on substrate ties along the top edge.
 
 `signoff run signoff/vetal_core.toml --only drc,lvs,pex,faults` on commit df9241f, with the final sizes of the low-gain parts, passed DRC, LVS, extraction and the planted layout fault. The core is 28,789 um2 (158 by 182.2 um), with 1,549 fF of wiring capacitance from the extraction with capacitance only. The full run of that configuration, which adds the gain row, was not made here, and the coils have not yet been retuned on these sizes. The extracted netlist is what every row of both configurations simulates. The wiring capacitance of the tuned nodes and the shunt drains on that layout, against the core before those sizes, is in the design notes (Final sizes of the low-gain parts).
 
