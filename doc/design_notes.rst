@@ -849,6 +849,6 @@ The documents also gave vdd as a voltage range alone. The three tank coils and t
 Substrate tie of the low-gain switch
 ------------------------------------
 
-The kit's layout rule LU.b (SG13G2 layout rules, section 7.2, Latch-up) allows at most 20 um from any part of an N+ Activ outside NWell to a substrate tie. The low-gain switch stands over the sink, and the only tie near it was the ptap strip under the sink's fingers: the far end of the switch's Activ lay 21.65 um from that strip, at (143.18, -115.175) in the core's coordinates. The drc of ``signoff run signoff/vetal_core.toml`` passed, because the kit's deck flags an N+ Activ only when no part of it lies within 20 um of a tie, and the near end of the switch's Activ does.
+The kit's layout rule LU.b (SG13G2 layout rules, section 7.2, Latch-up) allows at most 20 um from any part of an N+ Activ outside NWell to a substrate tie. The low-gain switch stands over the sink, and the only tie near it was the ptap strip under the sink's fingers: the far end of the switch's Activ lay 21.65 um from that strip, around (143.18, -115.175) in the core's coordinates. The drc of ``signoff run signoff/vetal_core.toml`` at commit 7961dcf passed, because the kit's deck flags an N+ Activ only when no part of it lies within 20 um of a tie, and the near end of the switch's Activ does.
 
-The switch now has a tie of its own: a 1 um ptap 2.3 um above its Activ, beyond the gate strap, running right to the vss line on Metal3 at the edge, with a stack down onto it there. With the ties grown by 20 um and taken from the N+ Activ outside NWell, nothing is left, where 3.86 um2 of the switch's Activ was left before (a KLayout script run outside the project on build/gds/vetal_core.gds). In the extracted core the mode line gains 0.14 fF to vss and loses 0.003 fF to vdd, two capacitances of the bias nets move by less than 0.001 fF, and no other capacitance changes (``signoff run signoff/vetal_core.toml --only pex`` before and after).
+Since commit f032cc5 the switch has a tie of its own: a 1 um ptap 2.3 um above its Activ, beyond the gate strap, running right to the vss line on Metal3 at the edge, with a stack down onto it there. With the ties grown by 20 um and taken from the N+ Activ outside NWell, nothing is left, where 3.86 um2 of the switch's Activ was left at commit 7961dcf (a KLayout script run outside the project on build/gds/vetal_core.gds of each commit). In the extracted core the mode line gains 0.14 fF to vss and loses 0.003 fF to vdd, two capacitances of the bias nets move by less than 0.001 fF, and no other capacitance changes (``signoff run signoff/vetal_core.toml --only pex`` at 7961dcf and at f032cc5).

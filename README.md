@@ -31,7 +31,7 @@ Pins marked `o` are core pins. The six coils (Lb, Le, Lc1, Lc2, Lc3, Lout) are l
 
 ## Results
 
-The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet comes from `signoff run` on signoff/vetal.toml, signoff/vetal_core.toml and signoff/vetal_range.toml at commit ce55bdc, on the redrawn core as extracted with its lumped ground returns. The main rows of that run:
+The figures of VETAL are those of the datasheet, which `make datasheet` generates from the folders of the last `signoff run` on each configuration. The committed datasheet comes from `signoff run` on signoff/vetal.toml, signoff/vetal_core.toml and signoff/vetal_range.toml at commit f032cc5, on the redrawn core as extracted with its lumped ground returns. The main rows of that run:
 
 | row | figure | limit |
 |---|---|---|
@@ -134,7 +134,7 @@ scripts/layout_core.py draws vetal_core from the kit's PCells with KLayout (`mak
 
 Below the RF line lie the drain bleeds, the gate resistors in the gaps after Cs1 and Cs3 and the two gate capacitors over the ground bus, then the bus, the reference pairs under their stages in the same orientation, the rail, the decoupling row and the PMOS mirror. The mirror is one row of 137 fingers of 60 um in three groups, with an upright ntap between the groups and at each end and one along each long side, the largest output outermost and the diode in the middle, and the single finger of the sink's diode at the right end. Right of the mirror lie the low-gain sink on a ptap strip and the switch over it, with a ptap of its own beyond its gate strap, joined to the vss line along the right edge. Q2's and Q3's reference pairs reach their stage's ground pin through Metal3 spines across the bus, and the main vss pin runs along the left edge, with four more pieces on substrate ties along the top edge.
 
-`signoff run signoff/vetal_core.toml --only drc,lvs,pex,faults` on commit df9241f, with the final sizes of the low-gain parts, passed DRC, LVS, extraction and the planted layout fault. The core is 28,789 um2 (158 by 182.2 um), with 1,549 fF of wiring capacitance from the extraction with capacitance only. The full run of that configuration, which adds the gain row, was not made here, and the coils have not yet been retuned on these sizes. The extracted netlist is what every row of both configurations simulates. The wiring capacitance of the tuned nodes and the shunt drains on that layout, against the core before those sizes, is in the design notes (Final sizes of the low-gain parts).
+`signoff run signoff/vetal_core.toml` at commit f032cc5 passed DRC, LVS, extraction, its gain row and the planted layout fault. The core is 28,789 um2 (158 by 182.2 um), with 1,553 fF of wiring capacitance from the extraction with capacitance only. The extracted netlist is what every row of both configurations simulates. The wiring capacitance of the tuned nodes and the shunt drains on the layout of commit df9241f is in the design notes (Final sizes of the low-gain parts).
 
 ![Layout of vetal_core](doc/plots/layout.png)
 
